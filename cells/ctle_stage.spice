@@ -1,0 +1,95 @@
+* Peaking stage
+
+.subckt ctle_load outp outn vcc gnd
+* load a peaking node
+xrlp vcc outp gnd rppd w=2u l=2.8u           $ 400 ohm puts the node at vcc-0.3 V
+xrln vcc outn gnd rppd w=2u l=2.8u
+xcl outp outn cap_cmim w=4.5u l=4.5u          $ cross capacitor sets R*C near 32 ps a node
+.ends
+
+.subckt ctle_gain inp inn outp outn ibias gnd
+* amplify without inversion
+xqp outn inp ep gnd npn13G2 Nx=2
+xqn outp inn en gnd npn13G2 Nx=2
+xrep ep tail gnd rppd w=2u l=0.5u            $ 100 ohm sets Gm*R near 3, so Gf needs less current
+xren en tail gnd rppd w=2u l=0.5u
+xqt tail ibias et gnd npn13G2 Nx=1 m=6
+xrt et gnd gnd rppd w=1u l=2u m=6
+.ends
+
+.subckt ctle_feedback inp inn outp outn ifb ibias gn vcc gnd
+* follow the stage outputs down one V_BE
+xqfp vcc inp fp gnd npn13G2 Nx=1
+xqfn vcc inn fn gnd npn13G2 Nx=1
+xqtp fp ibias etp gnd npn13G2 Nx=1
+xrtp etp gnd gnd rppd w=1u l=2u
+xqtn fn ibias etn gnd npn13G2 Nx=1
+xrtn etn gnd gnd rppd w=1u l=2u
+
+* convert to current, split tails
+xqip dp fp eip gnd npn13G2 Nx=1
+xqin dn fn ein gnd npn13G2 Nx=1
+xrx eip ein gnd rppd w=1u l=8.6u             $ 2.3 kohm keeps the input current under 40 % of its tail at 250 mVpd
+xmip eip gn gnd gnd sg13_lv_nmos w=8u l=0.5u
+xmin ein gn gnd gnd sg13_lv_nmos w=8u l=0.5u
+
+* scale by ifb over the input tail
+* The diodes and the output pair form a translinear loop, so the fed-back current is linear in the output
+* swing while its gain follows ifb. A plain pair on ifb saturates at a few tens of mV.
+xqdp vcc vcc dp gnd npn13G2 Nx=1
+xqdn vcc vcc dn gnd npn13G2 Nx=1
+xqop outn dp ifb gnd npn13G2 Nx=1
+xqon outp dn ifb gnd npn13G2 Nx=1
+.ends
+
+.subckt ctle_stage inp inn outp outn cal ibias ifb vcc gnd
+* follow the inputs
+xqfp vcc inp fp gnd npn13G2 Nx=4             $ 4 emitters hold the follower offset under 2 mV sigma
+xqfn vcc inn fn gnd npn13G2 Nx=4
+xqtfp fp ibias etfp gnd npn13G2 Nx=1 m=2
+xrtfp etfp gnd gnd rppd w=1u l=2u m=2
+xqtfn fn ibias etfn gnd npn13G2 Nx=1 m=2
+xrtfn etfn gnd gnd rppd w=1u l=2u m=2
+
+* amplify in G1 and its cascode
+xq1p c1n fp e1p gnd npn13G2 Nx=2
+xq1n c1p fn e1n gnd npn13G2 Nx=2
+xre1 e1p e1n gnd rppd w=1u l=8.6u            $ 2.3 kohm takes G1 to -9 dB, so the stage output stays inside Gf's range
+xqc1p n1p vcb c1p gnd npn13G2 Nx=2
+xqc1n n1n vcb c1n gnd npn13G2 Nx=2
+
+* steer G1's tails into the dummy pair
+xqdp c1n dummy e1p gnd npn13G2 Nx=2
+xqdn c1p dummy e1n gnd npn13G2 Nx=2
+
+* sink G1's split tails
+xmt1p e1p gn gnd gnd sg13_lv_nmos w=7u l=0.5u m=2
+xmt1n e1n gn gnd gnd sg13_lv_nmos w=7u l=0.5u m=2
+xmg gn gn gnd gnd sg13_lv_nmos w=8u l=0.5u
+xmpm gn pg vcc vcc sg13_hv_pmos w=40u l=0.5u
+xmpd pg pg vcc vcc sg13_hv_pmos w=40u l=0.5u     $ wide so the reference npn clears saturation at ss
+xqrg pg ibias erg gnd npn13G2 Nx=1
+xrrg erg gnd gnd rppd w=1u l=2u
+
+* bias the cascode base at vcc-0.2 V
+xrcb1 vcc vcb gnd rppd w=1u l=15u
+xqcb1 vcb vcb cb2 gnd npn13G2 Nx=1
+xqcb2 cb2 cb2 cb3 gnd npn13G2 Nx=1
+xrcb2 cb3 gnd gnd rppd w=1u l=46u
+xccb vcb gnd cap_cmim w=8u l=8u
+
+* set the dummy bases, low in operation and above G1's bases in cal
+xrd1 vcc dummy gnd rppd w=0.5u l=96u
+xrd2 dummy gnd gnd rppd w=0.5u l=186u
+xmcal2 dummy calb gnd gnd sg13_hv_nmos w=2u l=0.5u
+xrcal vcc calb gnd rppd w=0.5u l=96u
+xmcal1 calb cal gnd gnd sg13_hv_nmos w=2u l=0.5u
+
+* close the peaking loop
+xl1 n1p n1n vcc gnd ctle_load
+xg2 n1p n1n n2p n2n ibias gnd ctle_gain
+xl2 n2p n2n vcc gnd ctle_load
+xg3 n2p n2n outp outn ibias gnd ctle_gain
+xl3 outp outn vcc gnd ctle_load
+xgf outp outn n1p n1n ifb ibias gn vcc gnd ctle_feedback
+.ends

@@ -1,0 +1,154 @@
+# Lane measurements on signals with known answers
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasurementError
+from model.prbs import prbs
+
+PATTERN = prbs(7, 127, seed=1)
+
+
+def lane_words(count, base=5, positions=None, flip=()):
+    """Words as the deserialiser gives them: even streams at 0, 2, 4, 6 of each group of eight, odd at 1, 3, 5, 7."""
+    positions = positions or [0, 2, 4, 6, 1, 3, 5, 7]
+    words = np.zeros((count, 48), dtype=np.uint8)
+    for k, position in enumerate(positions):
+        for w in range(count):
+            for s in range(4):
+                words[w, 4 * k + s] = PATTERN[(base + position + 8 * (4 * w + s)) % 127]
+    for w, q in flip:
+        words[w, q] ^= 1
+    return words
+
+
+def test_clean_lane_aligns_with_no_error():
+    print("alignment: clean words give zero errors, in time order, with the odd group one bit after the even")
+    result = measure.align_lane(lane_words(6), PATTERN)
+    assert result["errors"] == 0
+    assert result["bits"] == 6 * 32
+    assert result["ordered"]
+    assert result["group_step"] == 1
+
+
+def test_divider_start_states_keep_the_order():
+    print("alignment: groups moved apart by the dividers' start state stay in order")
+    for odd_start in (-1, 3, 5, -3):
+        positions = [0, 2, 4, 6] + [odd_start + 2 * k for k in range(4)]
+        result = measure.align_lane(lane_words(6, positions=positions), PATTERN)
+        assert result["errors"] == 0 and result["ordered"], odd_start
+        assert result["group_step"] == odd_start
+
+
+def test_each_flipped_bit_counts_once():
+    print("alignment: two flipped data bits are two errors; a flipped error bit is none")
+    result = measure.align_lane(lane_words(6, flip=[(2, 5), (4, 30), (3, 40)]), PATTERN)
+    assert result["errors"] == 2
+    assert result["stream_errors"][1] == 1 and result["stream_errors"][7] == 1
+
+
+def test_swapped_streams_are_out_of_order():
+    print("alignment: swapped streams are caught although no bit is wrong")
+    for positions in ([0, 1, 4, 6, 2, 3, 5, 7], [0, 4, 2, 6, 1, 3, 5, 7], [0, 2, 4, 6, 1, 5, 3, 7],
+                      [6, 4, 2, 0, 7, 5, 3, 1], [0, 2, 4, 6, 4, 6, 8, 10]):
+        result = measure.align_lane(lane_words(6, positions=positions), PATTERN)
+        assert result["errors"] == 0
+        assert not result["ordered"], positions
+
+
+def test_wrong_words_fail():
+    print("alignment: words of the wrong width fail")
+    with pytest.raises(MeasurementError):
+        measure.align_lane(np.zeros((4, 47), dtype=np.uint8), PATTERN)
+    with pytest.raises(MeasurementError):
+        measure.align_stream([], PATTERN, 8)
+    with pytest.raises(MeasurementError):
+        measure.align_stream([1, 0, 1], PATTERN[:126], 8)
+
+
+def test_words_read_on_the_falling_word_clock_edge():
+    print("words: outputs read mid-word at each falling edge of the word clock")
+    time = np.linspace(0, 12.8e-9, 12801)
+    clock = (np.sin(2 * np.pi * 312.5e6 * time) > 0).astype(float) * 1.2
+    word_index = np.floor(time * 312.5e6)
+    outputs = np.array([((word_index + q) % 3 == 0) * 1.2 for q in range(48)])
+    result = measure.words(time, outputs, clock, 0.6)
+    assert result.shape == (4, 48)
+    assert list(result[:, 0]) == [1, 0, 0, 1]
+    assert list(result[:, 1]) == [0, 0, 1, 0]
+    with pytest.raises(MeasurementError):
+        measure.words(time, outputs[:47], clock, 0.6)
+    garbled = outputs.copy()
+    garbled[3, 100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.words(time, garbled, clock, 0.6)
+
+
+def test_eye_height_known_answer():
+    print("eye height: ones at 50 mV less 8 mV ripple, zeros at -50 mV plus 5 mV give 87 mV")
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    values = np.where(bits > 0, 0.050, -0.050)
+    values[2] -= 0.008
+    values[5] += 0.005
+    assert measure.eye_height(values, bits) == pytest.approx(0.087)
+    assert measure.eye_height(-values, 1 - bits) == pytest.approx(0.087)
+    swapped = measure.eye_height(values, 1 - bits)
+    assert swapped < 0
+    with pytest.raises(MeasurementError):
+        measure.eye_height(values, bits[:-1])
+    with pytest.raises(MeasurementError):
+        measure.eye_height(values, np.ones(8))
+
+
+def test_eye_width_of_a_triangle_eye():
+    print("eye width: an eye open for 0.6 UI reads 0.6 UI from any instant inside it, and 0 from outside")
+    unit = 100e-12
+    time = np.linspace(0, 40 * unit, 40001)
+    bits = prbs(7, 40, seed=3)
+    # build a trapezoidal eye that crosses zero 0.2 UI from each bit boundary
+    phase = (time / unit) % 1.0
+    shape = np.clip((np.minimum(phase, 1 - phase) - 0.2) / 0.3, -1, 1)
+    index = np.minimum((time / unit).astype(int), 39)
+    signal = np.where(bits[index] > 0, 1.0, -1.0) * np.maximum(shape, 0) - 0.01 * (shape < 0)
+    instants = (np.arange(2, 38) + 0.5) * unit
+    width = measure.eye_width(time, signal, instants, bits[2:38], unit)
+    assert width == pytest.approx(0.6, abs=0.02)
+    assert measure.eye_width(time, signal, instants + 0.2 * unit, bits[2:38], unit) == pytest.approx(width)
+    assert measure.eye_width(time, signal, instants + 0.35 * unit, bits[2:38], unit) == 0.0
+
+
+def test_worst_picks_the_smaller_in_both_orders():
+    print("worst: the smaller figure wins whichever comes first")
+    assert measure.worst({"even": 0.040, "odd": 0.030}) == ("odd", 0.030)
+    assert measure.worst({"odd": 0.030, "even": 0.040}) == ("odd", 0.030)
+    assert measure.worst({"even": 0.020, "odd": 0.030}) == ("even", 0.020)
+    with pytest.raises(MeasurementError):
+        measure.worst({})
+
+
+def test_energy_known_answer():
+    print("energy: 100 mA at 2.5 V and 5 mA at 1.2 V at 10 Gb/s give 25.6 pJ/bit")
+    time = np.linspace(0, 10e-9, 1001)
+    vcc = np.full_like(time, -0.100)
+    vddl = np.full_like(time, -0.005)
+    figure = measure.energy_per_bit(time, [(2.5, vcc), (1.2, vddl)], 1e-9, 9e-9, 10e9)
+    assert figure == pytest.approx(25.6, rel=1e-6)
+    assert measure.energy_per_bit(time, [(2.5, vcc)], 1e-9, 9e-9, 10e9) == pytest.approx(25.0)
+    with pytest.raises(MeasurementError):
+        measure.energy_per_bit(time, [(2.5, -vcc)], 1e-9, 9e-9, 10e9)
+    with pytest.raises(MeasurementError):
+        measure.energy_per_bit(time, [(2.5, vcc[:-1])], 1e-9, 9e-9, 10e9)
+    with pytest.raises(MeasurementError):
+        measure.energy_per_bit(time, [(2.5, vcc)], 1e-9, 11e-9, 10e9)
+
+
+def test_error_path_against_threshold():
+    print("error path: decisions checked against sign(even - dLev) outside a 10 mV guard")
+    margins = np.array([0.030, -0.020, 0.005, -0.040, 0.015])
+    right = np.array([1, 0, 0, 0, 1])
+    assert measure.error_path_mismatches(right, margins, 0.010) == (0, 4)
+    swapped = np.array([1, 1, 1, 1, 1])
+    assert measure.error_path_mismatches(swapped, margins, 0.010) == (2, 4)
+    with pytest.raises(MeasurementError):
+        measure.error_path_mismatches(right[:-1], margins, 0.010)
