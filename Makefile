@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/lane.toml
 
-.PHONY: all build test pytest signoff lane peaking rl channel plots budget train layout datasheet sweep-temp clean
+.PHONY: all build test pytest signoff lane peaking rl channel plots benches budget train layout datasheet sweep-temp clean
 
 all: build
 
@@ -27,6 +27,9 @@ lane peaking rl: build
 
 channel:
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+
+benches:
+	for deck in demux summer dfe_loop peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
 plots:
 	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png

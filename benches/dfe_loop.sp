@@ -1,4 +1,5 @@
 h1 loop from the even master to the odd summer, 5 GHz clock, with the error slicer
+* written by benches/generate/dfe_loop.py
 .include cells/summer.spice
 .include cells/trim_dac.spice
 .include cells/tap_dac.spice

@@ -1,4 +1,5 @@
 Front end behind the channel, PRBS7 eye over the boost codes
+* written by benches/generate/frontend_tran.py
 .include cells/rx_pad.spice
 .include cells/rx_term.spice
 .include cells/ctle_stage.spice

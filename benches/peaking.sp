@@ -1,4 +1,5 @@
 Peaking stages, boost and loop margin over the boost codes
+* written by benches/generate/peaking.py
 .include cells/rx_pad.spice
 .include cells/rx_term.spice
 .include cells/ctle_stage.spice

@@ -1,4 +1,5 @@
 data and error summers with their DACs behind 50 ohm, each loaded by a master latch
+* written by benches/generate/summer.py
 .include cells/summer.spice
 .include cells/trim_dac.spice
 .include cells/tap_dac.spice

@@ -1,0 +1,141 @@
+# DFE loop bench deck
+
+import sys
+from pathlib import Path
+
+# Put the project root on the path, so the script also runs as benches/generate/dfe_loop.py.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.generate import cells
+from benches.generate.deck import write_deck
+
+# slicers as (instance, data p, data n, tap p, tap n, clock, clock bar, master p, master n, slave p, slave n,
+# tap current, trim p, trim n)
+SLICERS = [
+    ("xeven", "ep", "en", "mpo", "mno", "ck", "ckb", "mpe", "mne", "qpe", "qne", "itape", "itpe", "itne"),
+    ("xodd", "op", "on", "mpe", "mne", "ckb", "ck", "mpo", "mno", "qpo", "qno", "itapo", "itpo", "itno"),
+    ("xerr", "ep", "en", "mpo", "mno", "ck", "ckb", "mpx", "mnx", "qpx", "qnx", "itapx", "itpx", "itnx"),
+]
+
+
+def main():
+    # list the slicer devices
+    npns = []
+    for x, dp, dn, hp, hn, ck, ckb, mp, mn, qp, qn, tap, ip, i_n in SLICERS:
+        npns += cells.summer(f"{x}.xsum", f"{x}.sp", f"{x}.sn", tap, hp, hn)
+        npns += cells.latch(f"{x}.xmaster", f"{x}.sp", f"{x}.sn", ck, ckb, mp, mn)
+        npns += cells.latch(f"{x}.xslave", mp, mn, ckb, ck, qp, qn)
+
+    # list the DAC devices
+    npns += cells.steer("xte", "itpe", "itne") + cells.steer("xto", "itpo", "itno") + cells.steer("xtx", "itpx", "itnx")
+    npns += cells.steer("xdx", "itpx", "itnx")
+    mosfets = (cells.steer_mos("xte", "irte", 6, "t") + cells.steer_mos("xto", "irto", 6, "t")
+               + cells.steer_mos("xtx", "irtx", 6, "t") + cells.steer_mos("xdx", "ird", 6, "d")
+               + cells.tap_mos("xhe", "irhe", "itape") + cells.tap_mos("xho", "irho", "itapo")
+               + cells.tap_mos("xhx", "irhx", "itapx"))
+    checks = cells.stress_checks(npns, mosfets=mosfets)
+    print(f"dfe_loop: {len(npns)} npn13G2 and {len(mosfets)} sg13_lv checks")
+
+    # fill the deck
+    text = f'''h1 loop from the even master to the odd summer, 5 GHz clock, with the error slicer
+.include cells/summer.spice
+.include cells/trim_dac.spice
+.include cells/tap_dac.spice
+.include cells/dlev_dac.spice
+.include cells/cml_latch.spice
+.include cells/clk_buf.spice
+.include cells/bias.spice
+.include blocks/slicer.spice
+
+* supplies, vcc ramped from 1.0 V
+vvcc vcc gnd pwl(0 1.0 1n {{vdd}})
+vddl vddl gnd dc {{vddl}}
+
+* bias from 100 uA
+iref_bias vcc iref 100u
+xbias iref nb ibc irb irte irto irtx irhe irho irhx ird vddl vcc gnd bias
+
+* drive the clock after 10 ns of warm-up, 50 ohm a side, six periods then ck held low
+* The even master holds its last decision once ck stays low.
+vckp ckp_src vcc pulse(-0.3 0 10.05n 20p 20p 80p 200p 6)
+vckn ckn_src vcc pulse(0 -0.3 10.05n 20p 20p 80p 200p 6)
+rckp ckp_src ckp_in 50
+rckn ckn_src ckn_in 50
+xbuf ckp_in ckn_in ck ckb nb vcc gnd clk_buf
+cw_ck ck gnd 20f $ estimated route, 100 um
+cw_ckb ckb gnd 20f $ estimated route, 100 um
+
+* drive the even and error summers with 5 mV that changes sign every even bit, 50 ohm a side
+vep ep_src vcc pulse(-0.2975 -0.3025 10.08n 20p 20p 180p 400p)
+ven en_src vcc pulse(-0.3025 -0.2975 10.08n 20p 20p 180p 400p)
+rep ep_src ep 50
+ren en_src en 50
+
+* hold the odd summer's data input balanced, so its output is the tap alone
+vo o_src vcc dc -0.3
+rop o_src op 50
+ron o_src on 50
+
+* codes: trim 0, h1 full on the odd and error summers, zero on the even one to keep the loop open, dLev 32
+xte gnd gnd gnd gnd gnd gnd irte itpe itne vddl vcc gnd trim_dac
+xto gnd gnd gnd gnd gnd gnd irto itpo itno vddl vcc gnd trim_dac
+xtx gnd gnd gnd gnd gnd gnd irtx itpx itnx vddl vcc gnd trim_dac
+xhe gnd gnd gnd gnd gnd irhe itape vddl vddl vcc gnd tap_dac
+xho vddl vddl vddl vddl vddl irho itapo vddl vddl vcc gnd tap_dac
+xhx vddl vddl vddl vddl vddl irhx itapx vddl vddl vcc gnd tap_dac
+xdx gnd gnd gnd gnd gnd vddl ird itpx itnx vddl vcc gnd dlev_dac
+
+* even, odd and error slicers, each master feeding the opposite phase's summer taps
+xeven ep en mpo mno ck ckb mpe mne qpe qne itape itpe itne nb vcc gnd slicer
+xodd op on mpe mne ckb ck mpo mno qpo qno itapo itpo itno nb vcc gnd slicer
+xerr ep en mpo mno ck ckb mpx mnx qpx qnx itapx itpx itnx nb vcc gnd slicer legs=8
+
+* load the tap routes
+cw_mpe mpe gnd 20f $ estimated tap route, 100 um
+cw_mne mne gnd 20f $ estimated tap route, 100 um
+cw_mpo mpo gnd 30f $ estimated tap route to two summers, 150 um
+cw_mno mno gnd 30f $ estimated tap route to two summers, 150 um
+
+* load each slave with a latch input
+xle qpe qne ckb ck le lbe nb vcc gnd cml_latch units=6
+xlo qpo qno ck ckb lo lbo nb vcc gnd cml_latch units=6
+xlx qpx qnx ckb ck lx lbx nb vcc gnd cml_latch units=6
+
+.control
+tran 1p 12n 0 2p
+let vck = v(ck)-v(ckb)
+let vt = v(xodd.sp)-v(xodd.sn)
+
+* take the last even decision edge and the odd master's sampling instant one UI later
+meas tran t_edge when vck=0 fall=6 > /dev/null
+let t_sample = t_edge + 100p
+let t_final = t_edge + 600p
+meas tran v_start find vt at=t_edge > /dev/null
+meas tran v_sample find vt at=t_sample > /dev/null
+meas tran v_final find vt at=t_final > /dev/null
+let dfe_settled_pct = 100*(v_sample - v_start)/(v_final - v_start)
+
+* time the tap to 98 % after the edge
+let v98 = v_start + 0.98*(v_final - v_start)
+meas tran t98 when vt=v98 cross=last > /dev/null
+let dfe_loop_ps = 1e12*(t98 - t_edge)
+print dfe_settled_pct dfe_loop_ps
+
+* find the worst device stress once vcc and the bias have settled
+let after = time gt 8n
+let vce_worst = 0
+let vbc_worst = -1
+let vds_worst = 0
+{checks}
+let slicer_vbc_max_v = vbc_worst
+let slicer_vce_max_v = vce_worst
+let slicer_vds_max_v = vds_worst
+print slicer_vbc_max_v slicer_vce_max_v slicer_vds_max_v
+.endc
+.end
+'''
+    write_deck("dfe_loop", text)
+
+
+if __name__ == "__main__":
+    main()
