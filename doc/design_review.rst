@@ -23,14 +23,15 @@ Findings on the plan
      - serious
      - A ΔV_BE/R core in ``bias`` feeds G2, G3, Gf and ``boost_dac``, so that L depends on ratios. A fixed part
        plus three bits spans L ≈ 1.5 to 3.0.
-     - ``peaking`` bench (``make peaking CORNER=...``): present at tt. ss and ff rows, ``make budget`` and
-       ``make sweep-temp`` pending with the corners issue.
+     - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``), present: phase margin 44.2°, 37.2° and
+       45.7° at the worst code, boost 13.9 and 0.18 dB at ss. ``make budget`` and ``make sweep-temp`` are
+       pending.
    * - R2
      - G1's emitter sits two V_BE below the input, so G1 has V_CE ≈ 1.7 V at rest and 2.0 V at full swing at ff.
      - serious
      - G1 gets a common-base cascode outside the loop, and the G1 node and Gf stay at vcc − 0.3 V.
-     - Every deck runs with ``warn=1`` and the lane fails on a range warning (present at tt). The ff run with
-       codes 0 and 7 and an 800 mVppd long run is pending with the corners issue.
+     - Every deck runs with ``warn=1``, and the lane bench fails on a range warning (present). The peaking deck
+       prints the worst V_CE at each corner. The ff run with codes 0 and 7 and an 800 mVppd long run is pending.
    * - R3
      - With the summer's data pair off during calibration, the followers, G1 pairs and the summer pair are
        outside the loop, 9 to 20 mV worst case against 6 mV.
@@ -49,7 +50,8 @@ Findings on the plan
      - The h1 tap reaches only 88 % at the receiving latch's sampling instant, a residual of 14 to 28 mV.
      - serious
      - The summer is built for ≥ 14 GHz on low loads and the tap is ≥ 98 % settled at the sampling instant.
-     - ``dfe_loop`` deck at tt (``benches/dfe_loop.sp``) and ``lane.eye_height_mv``.
+     - ``dfe_loop`` deck (``benches/dfe_loop.sp``), present: 102.3 % settled at tt and 101.2 % at ss.
+       ``lane.eye_height_mv`` at ss is pending with the slow corner.
    * - R6
      - Calibration and LMS that decide on the next word after a code change see the old code, so the
        trimmed offset ends at 25 to 37 mV and h1 cycles by ±3.5 codes.
@@ -68,14 +70,15 @@ Findings on the plan
      - DAC outputs on CML nodes put sg13_lv drains at 1.67 to 2.47 V, above the kit's 1.6 V.
      - serious
      - Every DAC output that can rise above vddl is cascoded by an npn13G2.
-     - Block benches print the worst sg13_lv ``|V_DS|``. The ff run at full-scale codes is pending with the
-       corners issue.
+     - The block benches print the worst sg13_lv ``|V_DS|`` (1.37 V in the summer deck at tt). The ff run at
+       full-scale codes is pending.
    * - R9
      - Tap bases at vcc forward-bias the summer's tap pair by 0.35 to 0.5 V at the linear limit and with dLev.
      - moderate
      - The tap pairs are driven through followers, dLev stops at 200 mV, and the error summer's load current
        is fixed.
-     - ``summer`` deck prints the worst forward V_BC with h1 and dLev at zero and full scale.
+     - ``summer`` deck, present: worst forward V_BC 0.22 V at tt and 0.18 V at ss with h1 and dLev at zero and
+       full scale. ff is pending.
 
 Cases from the second review
 ----------------------------

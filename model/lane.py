@@ -23,7 +23,6 @@ SETTLE = 8e-9
 MAX_STEPS = (5e-12, 3e-12)
 SAMPLE_STEP = 2e-12
 PRBS_SEED = 0x41
-GUARD = 0.010
 
 
 # Bench pieces
@@ -93,11 +92,12 @@ def header(corner, names, channel_file=True):
     return "\n".join(lines) + "\n"
 
 
-def run_ramped(build, corner, name, minutes=30):
+def run_retried(build, corner, name, minutes=30):
     """Run a deck built by build(max_step) with each maximum step in turn until one runs; the count is fixed.
 
     ngspice stops now and then with a time step too small at a clock or data edge on these decks, at a place
-    that moves with the step size, so a failed run is repeated with the next maximum step.
+    that moves with the step size, so a failed run is repeated with the next maximum step. A range warning is a
+    property of the circuit, not of the step, so it ends the retries.
     """
     failures = []
     for max_step in MAX_STEPS:
@@ -106,7 +106,9 @@ def run_ramped(build, corner, name, minutes=30):
         except spice.SimulationError as failure:
             print(f"lane: {name} with a {max_step * 1e12:g} ps maximum step failed: {str(failure)[:300]}", flush=True)
             failures.append(f"{max_step * 1e12:g} ps: {failure}")
-    raise spice.SimulationError(f"{name} failed at every maximum step: " + " | ".join(failures))
+            if "has exceeded" in str(failure):
+                break
+    raise spice.SimulationError(f"{name} failed: " + " | ".join(failures))
 
 
 def without_self_heating(corner):
@@ -252,7 +254,7 @@ def pulse_response(corner, boost):
         deck += slicer_rig(corner, ("fep", "fen"))
         return deck + transient(len(bits) * UNIT_INTERVAL, "pulse.dat", vectors, max_step)
 
-    run_ramped(build, corner, "pulse")
+    run_retried(build, corner, "pulse")
     time_axis, data = spice.read_table(corner.folder / "pulse.dat", ["sp", "sn", "fep", "fen"])
     signal = data["sp"] - data["sn"]
     quiet = [PULSE_LEAD * UNIT_INTERVAL - 1e-9]
@@ -314,7 +316,7 @@ def insertion_delay(corner, common):
         deck += slicer_rig(corner, ("ep", "en"))
         return deck + transient(times[-1], "insertion.dat", vectors, max_step)
 
-    run_ramped(build, corner, "insertion")
+    run_retried(build, corner, "insertion")
     time_axis, data = spice.read_table(corner.folder / "insertion.dat", ["sp", "sn", "mp", "mn"])
     return vernier(time_axis, data["sp"] - data["sn"], data["mp"] - data["mn"], edges, INSERTION_OFFSETS)
 
@@ -355,7 +357,6 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=MAX_STEPS[0]):
     vectors = [f"v(q{bit})" for bit in range(48)] + ["v(ck312)", "i(vvcc)", "i(vvddl)"]
     for summer in SUMMERS.values():
         vectors += [f"v({summer}.sp)", f"v({summer}.sn)"]
-    names = lane_names()
     deck = "transistor lane, PRBS7 through the channel\n"
     deck += header(corner, ["rx_frontend", "slicer", "cml_div", "cml_demux4", "rx_lane"])
     deck += supplies(corner) + driver(bits, corner) + clock(corner, falling_edge)
@@ -363,7 +364,7 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=MAX_STEPS[0]):
     deck += f"xlane {LANE_PORTS[:-len('gnd')]}0 rx_lane\n"
     deck += "\n".join(f"cq{bit} q{bit} 0 5f" for bit in range(48)) + "\n"
     deck += dynamic_state(corner)
-    return deck + transient(stop, "lane.dat", vectors, max_step), names
+    return deck + transient(stop, "lane.dat", vectors, max_step)
 
 
 def main():
@@ -406,10 +407,9 @@ def main():
     # run the whole lane
     bits = prbs(7, LANE_BITS, seed=PRBS_SEED)
     stop = LANE_BITS * UNIT_INTERVAL
-    names = lane_deck(corner, bits, codes, falling_edge, stop)[1]
-    run_ramped(lambda max_step: lane_deck(corner, bits, codes, falling_edge, stop, max_step)[0], corner, "lane",
-               minutes=28)
-    lane_time, data = spice.read_table(corner.folder / "lane.dat", names)
+    run_retried(lambda max_step: lane_deck(corner, bits, codes, falling_edge, stop, max_step), corner, "lane",
+                minutes=28)
+    lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
     report(corner, lane_time, data, bits, phase, table)
     print(f"lane: wall {time.time() - started:.0f} s", flush=True)
 

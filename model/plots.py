@@ -18,7 +18,7 @@ def eye_plot(folder, path, corner_name):
     time_axis, data = spice.read_table(Path(folder) / "lane.dat", names)
     phase = float((Path(folder) / "phase.txt").read_text())
     keep = time_axis >= lane.SETTLE
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=80, sharey=True)
     for axis, phase_name, parity in ((axes[0], "even", 0), (axes[1], "odd", 1)):
         signal = (data[f"{phase_name}_p"] - data[f"{phase_name}_n"])[keep] * 1e3
         centre = phase + parity * lane.UNIT_INTERVAL
@@ -26,7 +26,7 @@ def eye_plot(folder, path, corner_name):
         order = np.argsort(time_axis[keep])
         breaks = np.nonzero(np.diff(folded[order]) < 0)[0] + 1
         for piece_time, piece_value in zip(np.split(folded[order], breaks), np.split(signal[order], breaks)):
-            axis.plot(piece_time * 1e12, piece_value, color="tab:blue", linewidth=0.4, alpha=0.5)
+            axis.plot(piece_time[::4] * 1e12, piece_value[::4], color="tab:blue", linewidth=0.5)
         axis.axvline(0, color="tab:red", linewidth=0.8)
         axis.set_title(f"{phase_name} summer, {corner_name} (schematic)", fontsize=9)
         axis.set_xlabel("time from the sampling instant (ps)")
@@ -35,6 +35,10 @@ def eye_plot(folder, path, corner_name):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+    # keep the picture small
+    from PIL import Image
+    Image.open(path).convert("P", palette=Image.ADAPTIVE, colors=32).save(path, optimize=True)
 
 
 def main():

@@ -21,7 +21,28 @@ H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell'
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the command
+given. The lane bench simulates the whole transistor lane in ngspice: 260 bits of PRBS7 from the bench driver
+through the channel, and 160 of them compared at the 48-bit output after the first 8 ns.
+
+| figure | result | limit | corner | source |
+|---|---|---|---|---|
+| PRBS7 bits compared, errors | 160, 0 | at least 127, none | tt | `make lane CORNER=tt` |
+| summer-output eye height at the sampling instant (worse phase) | 88.1 mV | at least 40 mV at ss | tt | `make lane CORNER=tt` |
+| summer-output eye width at the latch threshold | 0.74 UI | at least 0.35 UI at ss | tt | `make lane CORNER=tt` |
+| energy, both supplies, bench sources excluded | 21.2 pJ/bit | at most 35 pJ/bit | tt | `make lane CORNER=tt` |
+| boost at 5 GHz over DC, code 7 and code 0 | 13.9 dB, 0.18 dB | at least 12, at most 3 | ss | `make peaking CORNER=ss` |
+| smallest boost step | 1.19 dB | at least 0.1 dB | ss | `make peaking CORNER=ss` |
+| open-loop phase margin, worst code and stage | 44.2°, 37.2°, 45.7° | at least 35° | tt, ss, ff | `make peaking CORNER=...` |
+| differential return loss, 0.1 to 5 GHz | 15.7 dB, 14.8 dB, 15.8 dB | at least 10 dB | tt, ss, ff | `make rl CORNER=...` |
+| channel loss at 5 GHz, pad to pad | 16.31 dB | at least 16 dB | — | `make channel` (model) |
+
+The lane bench picks its sampling phase from the front end's pulse response (4.100 ns after the driver's bit),
+measures the clock insertion delay to the latch's effective sampling instant (8.5 ps), and places the bench clock
+by both. The register codes come from `benches/lane_codes.toml` (boost 0, h1 11, dLev 31, trims 0), which says
+how they were chosen, until the logic trains them. Note that the lane bench runs the npn13G2 with its
+self-heating off, because ngspice's operating point and transient fail on the whole lane with it on; the block
+decks keep it. `doc/eye_tt.png` shows the summer-output eyes of that run.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in
 `signoff/pending`, which CI prints at the end of each run.
@@ -38,7 +59,10 @@ make lane CORNER=tt      # the whole transistor lane at one corner, through sign
 make test                # the unit tests, then signoff run on signoff/lane.toml
 ```
 
-`make peaking` and `make rl` run the peaking and return-loss decks at `CORNER`. `make channel` redraws
+`make lane` prints every row of the lane bench and exits non-zero while one of them is not measured yet (the
+model's agreement row, until the model exists). A run takes about 13 minutes of one core at tt. `make peaking`
+and `make rl` run the peaking and return-loss decks at `CORNER`, and `make plots` redraws `doc/eye_tt.png` from
+the last lane run. `make channel` redraws
 `doc/channel_loss.png`. The targets `budget`, `train`, `layout`, `datasheet` and `sweep-temp` belong to parts that
 are not built yet and stop with a message that says so.
 
