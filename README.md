@@ -23,13 +23,17 @@ H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell'
 
 Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the command
 given. The lane bench simulates the whole transistor lane in ngspice: 260 bits of PRBS7 from the bench driver
-through the channel, and 160 of them compared at the 48-bit output after the first 8 ns.
+through the channel, and 160 of them compared at the 48-bit output after the first 8 ns. At ff the lane bench
+stops on a range warning (the first stage's follower tail at V_CE 1.601 V), so the ff rows stay open in
+`signoff/pending`. The specification binds the eye and the boost on the extracted peaking stages, which are not
+drawn yet, so those figures are the schematic's.
 
 | figure | result | limit | corner | source |
 |---|---|---|---|---|
 | PRBS7 bits compared, errors | 160, 0 | at least 127, none | tt | `make lane CORNER=tt` |
-| summer-output eye height at the sampling instant (worse phase) | 88.1 mV | at least 40 mV at ss | tt | `make lane CORNER=tt` |
-| summer-output eye width at the latch threshold | 0.74 UI | at least 0.35 UI at ss | tt | `make lane CORNER=tt` |
+| PRBS7 bits compared, errors | 160, 0 | at least 127, none | ss | `make lane CORNER=ss` |
+| summer-output eye height at the sampling instant (worse phase) | 88.1 mV, 104.6 mV | at least 40 mV at ss | tt, ss | `make lane CORNER=...` |
+| summer-output eye width at the latch threshold | 0.74 UI, 0.80 UI | at least 0.35 UI at ss | tt, ss | `make lane CORNER=...` |
 | energy, both supplies, bench sources excluded | 21.2 pJ/bit | at most 35 pJ/bit | tt | `make lane CORNER=tt` |
 | boost at 5 GHz over DC, code 7 and code 0 | 13.9 dB, 0.18 dB | at least 12, at most 3 | ss | `make peaking CORNER=ss` |
 | smallest boost step | 1.19 dB | at least 0.1 dB | ss | `make peaking CORNER=ss` |
