@@ -56,7 +56,7 @@ The rows that are not met yet, and every part of the specification that is not b
 You need the machine's ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the
 project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. The Python packages are in `requirements.txt` (numpy,
-scipy, scikit-rf, matplotlib, pytest).
+scipy, scikit-rf, matplotlib with pillow, pytest).
 
 ```
 make lane CORNER=tt      # the whole transistor lane at one corner, through signoff's bench runner
