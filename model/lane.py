@@ -410,11 +410,11 @@ def main():
     run_retried(lambda max_step: lane_deck(corner, bits, codes, falling_edge, stop, max_step), corner, "lane",
                 minutes=28)
     lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
-    report(corner, lane_time, data, bits, phase, table)
+    report(corner, lane_time, data, bits, phase)
     print(f"lane: wall {time.time() - started:.0f} s", flush=True)
 
 
-def report(corner, time_axis, data, bits, phase, table):
+def report(corner, time_axis, data, bits, phase):
     threshold = corner.vddl / 2
     outputs = np.array([data[f"q{bit}"] for bit in range(48)])
     word_array = measure.words(time_axis, outputs, data["ck312"], threshold, after=SETTLE)
