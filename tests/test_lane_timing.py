@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import lane
+from benches import lane, rig
 from model.measure import MeasurementError
 
 UI = lane.UNIT_INTERVAL
@@ -74,7 +74,7 @@ def test_best_phase_of_a_known_pulse():
 def test_bench_clock_falls_where_asked():
     print("clock: the bench clock's p side crosses its middle falling at the time asked, modulo 200 ps")
     for falling in (0.0, 37e-12, 4078e-12):
-        card = lane.clock(type("Corner", (), {"vdd": 2.5})(), falling).splitlines()[0]
+        card = rig.clock(type("Corner", (), {"vdd": 2.5})(), falling).splitlines()[0]
         v1, v2, delay, rise, fall, width, period = (float(word) for word in card.split("pulse(")[1].rstrip(")").split())
         assert v1 > v2
         middle = delay + rise / 2
@@ -96,6 +96,6 @@ xm2 q s vdd vdd sg13_lv_pmos w=1u l=0.13u
 c1 s gnd 1f $ estimated route
 .ends
 """)
-    assert lane.internal_nodes(netlist, "latchy") == ["s"]
-    with pytest.raises(lane.spice.SimulationError):
-        lane.internal_nodes(netlist, "nothere")
+    assert rig.internal_nodes(netlist, "latchy") == ["s"]
+    with pytest.raises(rig.spice.SimulationError):
+        rig.internal_nodes(netlist, "nothere")

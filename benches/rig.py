@@ -1,0 +1,210 @@
+# Bench rig of the lane's command benches
+
+from pathlib import Path
+
+from model import spice
+from model.prbs import pwl_card, pwl_points
+
+UNIT_INTERVAL = 100e-12
+BIT_RATE = 10e9
+CLOCK_PERIOD = 2 * UNIT_INTERVAL
+RAMP = 20e-12 / 0.6
+DRIVER_SWING = 0.8
+PAD_METAL = "200f"
+MAX_STEPS = (5e-12, 3e-12)
+SAMPLE_STEP = 2e-12
+
+
+# Bench pieces
+
+def supplies(corner):
+    """Supplies and the bias reference. Every bench source is referred to vcc."""
+    return f"""vvcc vcc 0 {corner.vdd}
+vvddl vddl 0 {corner.vddl}
+* bench bias reference, from its own source so that it stays out of the energy figure
+vbench vbench vcc 0
+iiref vbench iref 100u
+"""
+
+
+def driver(bits, corner, name="drv"):
+    """800 mVppd into a matched load, 50 ohm a side, 20 ps edges, 200 fF of pad, then the channel."""
+    times, values = pwl_points(bits, UNIT_INTERVAL, edge_20_80=20e-12, low=-DRIVER_SWING / 2, high=DRIVER_SWING / 2)
+    return "\n".join([
+        pwl_card(f"v{name}p", f"{name}_sp", f"{name}_cm", times, values),
+        pwl_card(f"v{name}n", f"{name}_sn", f"{name}_cm", times, -values),
+        f"v{name}cm {name}_cm vcc -0.4",
+        f"r{name}p {name}_sp {name}_pp 50",
+        f"r{name}n {name}_sn {name}_pn 50",
+        f"c{name}p {name}_pp 0 {PAD_METAL}",
+        f"c{name}n {name}_pn 0 {PAD_METAL}",
+        f"xchannel {name}_pp {name}_pn padp padn 0 channel",
+    ]) + "\n"
+
+
+def clock(corner, falling_edge):
+    """5 GHz bench clock, 50 ohm a side, 20 ps edges, swinging vcc to vcc-0.3 V, falling (ckp) at the given time."""
+    high, low = 0.0, -0.3
+    width = CLOCK_PERIOD / 2 - RAMP
+    delay = (falling_edge - RAMP / 2) % CLOCK_PERIOD
+    return f"""vclkp clk_sp vcc pulse({high} {low} {delay:.6e} {RAMP:.6e} {RAMP:.6e} {width:.6e} {CLOCK_PERIOD:.6e})
+vclkn clk_sn vcc pulse({low} {high} {delay:.6e} {RAMP:.6e} {RAMP:.6e} {width:.6e} {CLOCK_PERIOD:.6e})
+rclkp clk_sp clkp 50
+rclkn clk_sn clkn 50
+"""
+
+
+def code_sources(codes, corner):
+    """Static register levels for every code bit."""
+    lines = []
+    for name, (value, width) in codes.items():
+        for bit in range(width):
+            rail = "vddl" if (value >> bit) & 1 else "0"
+            lines.append(f"v{name}{bit} {name}{bit} {rail} 0")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, names, channel_file=True):
+    lines = [f".include {without_self_heating(corner)}", f".include {corner.netlist}", ".option warn=1"]
+    lines += [f".include {spice.ROOT / 'blocks' / name}.spice" for name in names]
+    if channel_file:
+        lines.append(f".include {corner.folder / 'channel.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def run_retried(build, corner, name, minutes=30):
+    """Run a deck built by build(max_step) with each maximum step in turn until one runs; the count is fixed.
+
+    ngspice stops now and then with a time step too small at a clock or data edge on these decks, at a place
+    that moves with the step size, so a failed run is repeated with the next maximum step. A range warning is a
+    property of the circuit, not of the step, so it ends the retries.
+    """
+    failures = []
+    for max_step in MAX_STEPS:
+        try:
+            return spice.run(build(max_step), corner.folder, name, minutes=minutes)
+        except spice.SimulationError as failure:
+            print(f"lane: {name} with a {max_step * 1e12:g} ps maximum step failed: {str(failure)[:300]}", flush=True)
+            failures.append(f"{max_step * 1e12:g} ps: {failure}")
+            if "has exceeded" in str(failure):
+                break
+    raise spice.SimulationError(f"{name} failed: " + " | ".join(failures))
+
+
+def without_self_heating(corner):
+    """The corner's model header with the npn13G2 family's self-heating off (selft=0), written in the run folder.
+
+    ngspice's operating point and transient both fail on the lane with the npn13G2's self-heating on (its
+    temperature limiter receives NaN, or the time step collapses at the first clock edge), while every block
+    bench of the lane converges with it off. Every other part of the kit's model and corner is kept: the corner's
+    section of the HBT library is copied with its parameters and made to include a copy of the model file that
+    differs only in the default of selft.
+    """
+    target = corner.folder / "header_noheat.spice"
+    lines = corner.header.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".lib"] and "cornerHBT" in line]
+    if len(found) != 1:
+        raise spice.SimulationError("the model header has no single .lib line of the HBT corners")
+    _, library, section = lines[found[0]].split()
+    library = Path(library)
+    text = library.read_text(encoding="latin-1")
+    start = text.lower().index(f".lib {section.lower()}\n")
+    end = text.lower().index(".endl", start)
+    body = text[start:end].splitlines()[1:]
+    model = library.parent / "sg13g2_hbt_mod.lib"
+    original = model.read_text(encoding="latin-1")
+    if original.count("+selft=1") < 1:
+        raise spice.SimulationError(f"{model.name} has no selft default to change")
+    copy = corner.folder / "sg13g2_hbt_noheat.lib"
+    copy.write_text(original.replace("+selft=1", "+selft=0"), encoding="latin-1")
+    body = [f".include {copy}" if line.strip().lower().startswith(".include") else line for line in body]
+    if not any(line.startswith(".include") for line in body):
+        raise spice.SimulationError(f"section {section} of {library.name} includes no model file")
+    section_file = corner.folder / "hbt_noheat.lib"
+    section_file.write_text("\n".join(body) + "\n")
+    lines[found[0]] = f".include {section_file}"
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+DYNAMIC_CELLS = {"cmos_deser": "xlane.xdes", "cmos_div": "xlane.xcdiv"}
+
+
+def internal_nodes(netlist, cell):
+    """Nodes of a subcircuit in a netlist that are not its ports."""
+    lines = [line.split("$")[0].strip() for line in Path(netlist).read_text().splitlines()]
+    start = next((index for index, line in enumerate(lines)
+                  if line.lower().startswith(".subckt") and line.split()[1:2] == [cell]), None)
+    if start is None:
+        raise spice.SimulationError(f"{cell} is not in {Path(netlist).name}")
+    ports = lines[start].split()[2:]
+    index = start + 1
+    while lines[index].startswith("+"):
+        ports += lines[index][1:].split()
+        index += 1
+    nodes = set()
+    for line in lines[index:]:
+        if line.lower().startswith(".ends"):
+            break
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x":
+            nodes.update(plain[:-1])
+        elif words[0][0].lower() in "rcv":
+            nodes.update(plain[:2])
+    return sorted(nodes - set(ports) - {"0", "gnd"})
+
+
+def dynamic_state(corner):
+    """Initial conditions that hold the deserialiser's and divider's inner nodes low through the operating point.
+
+    Their latches store on transmission gates, so those nodes float in DC and ngspice's operating point of the lane
+    fails without them. The nodes are released at the start of the transient and take their state from the clocks.
+    """
+    entries = [f"v({instance}.{node})=0" for cell, instance in DYNAMIC_CELLS.items()
+               for node in internal_nodes(corner.netlist, cell)]
+    return "\n".join(("+ " if index else ".ic ") + " ".join(entries[index:index + 8])
+                     for index in range(0, len(entries), 8)) + "\n"
+
+
+LANE_PORTS = ("padp padn clkp clkn iref cal0 b0 b1 b2 " + " ".join(
+    [f"t{key}{bit}" for key in "eox" for bit in range(6)]
+    + [f"h{key}{bit}" for key in "eox" for bit in range(5)]
+    + [f"dl{bit}" for bit in range(6)] + [f"q{bit}" for bit in range(48)]) + " ck312 vddl vcc gnd")
+
+
+def slicer_rig(corner, inputs):
+    """Bias, the three slicers with their DACs and clock buffers, as in rx_lane, fed from the given inputs."""
+    p, n = inputs
+    return f"""xbias iref ibias ibc ir_boost ir_trim0 ir_trim1 ir_trim2 ir_tap0 ir_tap1 ir_tap2 ir_dlev vddl vcc 0 bias
+xck_e clkp clkn cke_p cke_n ibias vcc 0 clk_buf
+xck_o clkp clkn cko_p cko_n ibias vcc 0 clk_buf
+xslice_e {p} {n} mo_p mo_n cke_p cke_n me_p me_n qe_p qe_n itap_e itrim_ep itrim_en ibias vcc 0 slicer
+xslice_o {p} {n} me_p me_n cko_n cko_p mo_p mo_n qo_p qo_n itap_o itrim_op itrim_on ibias vcc 0 slicer
+xslice_x {p} {n} mo_p mo_n cke_p cke_n mx_p mx_n qx_p qx_n itap_x itrim_xp itrim_xn ibias vcc 0 slicer legs=8
+xtrim_e z z z z z z ir_trim0 itrim_ep itrim_en vddl vcc 0 trim_dac
+xtrim_o z z z z z z ir_trim1 itrim_op itrim_on vddl vcc 0 trim_dac
+xtrim_x z z z z z z ir_trim2 itrim_xp itrim_xn vddl vcc 0 trim_dac
+xtap_e z z z z z ir_tap0 itap_e vddl vddl vcc 0 tap_dac
+xtap_o z z z z z ir_tap1 itap_o vddl vddl vcc 0 tap_dac
+xtap_x z z z z z ir_tap2 itap_x vddl vddl vcc 0 tap_dac
+xdlev z z z z z z ir_dlev itrim_xp itrim_xn vddl vcc 0 dlev_dac
+vzero z 0 0
+"""
+
+
+def transient(stop, table, vectors, max_step):
+    """The deck's end: save the vectors, run the transient and write them on the output grid."""
+    listed = " ".join(vectors)
+    return f""".save {listed}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {SAMPLE_STEP} {stop} 0 {max_step}
+linearize
+wrdata {table} {listed}
+.endc
+.end
+"""
