@@ -34,7 +34,61 @@ benches:
 plots:
 	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
 
-budget train layout datasheet sweep-temp:
+.PHONY: margin-plot
+
+MARGIN_BLOCKS = build/model/ss/spec/model/ss/blocks.json
+
+margin-plot: $(MARGIN_BLOCKS)
+	$(PYTHON) -m model.pda $(MARGIN_BLOCKS) --plot doc/margin_ss.png
+
+$(MARGIN_BLOCKS):
+	signoff sim $(CONFIG) model --corner ss --out build/model/ss
+
+.PHONY: lint synth reset-test
+
+RTL = $(sort $(wildcard rtl/*.sv))
+SYNTH_TOP = rx_core
+RTL_BUILD = build/rtl
+
+lint:
+	verilator --lint-only -Wall --top-module rx_core $(RTL)
+
+# Fail on any latch or on a missing statistics line, and print the cell count
+synth:
+	mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -p 'read_slang $(RTL) --top $(SYNTH_TOP); synth -top $(SYNTH_TOP); tee -q -o $(RTL_BUILD)/synth_stat.txt stat'
+	@awk '/ cells$$/ { cells = $$1 } /DLATCH|\$$_SR_|\$$dlatch|\$$sr / { latches += $$1 } \
+	  END { if (cells == "") { print "synth: no cell count in the statistics"; exit 1 } \
+	        print "latches = " latches + 0; print "cells = " cells; exit latches > 0 }' $(RTL_BUILD)/synth_stat.txt
+
+reset-test:
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $(RTL_BUILD)/tb_reset.vvp tests/rtl/tb_reset.sv $(RTL)
+	vvp -n $(RTL_BUILD)/tb_reset.vvp
+
+.PHONY: logic
+
+logic:
+	$(PYTHON) -m benches.logic
+
+.PHONY: train
+
+TRAIN_FOLDER = build/train/$(CORNER)
+TRAIN_BLOCKS = $(TRAIN_FOLDER)/spec/model/$(CORNER)/blocks.json
+
+train:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(TRAIN_FOLDER)
+	$(PYTHON) -m benches.train --blocks $(TRAIN_BLOCKS) --out $(TRAIN_FOLDER) $(if $(filter tt,$(CORNER)),--plot doc/training_tt.png)
+
+.PHONY: lane-cases
+
+LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)
+LANE_SOURCE ?= $(LANE_RUN)
+
+lane-cases:
+	$(PYTHON) -m benches.lane --record $(LANE_RUN) --cases tests/cases --source "$(LANE_SOURCE)"
+
+budget layout datasheet sweep-temp:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
