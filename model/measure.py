@@ -48,15 +48,21 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def read_times(time, clock, threshold, after=0.0):
+    """Falling edges of the word clock at or after a time, where rx_gearbox captures q."""
+    edges = crossings(time, clock, threshold, rising=False)
+    edges = edges[edges >= after]
+    if edges.size == 0:
+        raise MeasurementError("the word clock has no falling edge after settling")
+    return edges
+
+
 def words(time, outputs, clock, threshold, after=0.0):
     """48-bit words, each output read at the falling edge of the word clock (mid-word, since q moves on the rising one)."""
     outputs = _finite("outputs", outputs, dims=2)
     if outputs.shape[0] != STREAMS * SLOTS:
         raise MeasurementError(f"expected {STREAMS * SLOTS} outputs, got {outputs.shape[0]}")
-    edges = crossings(time, clock, threshold, rising=False)
-    edges = edges[edges >= after]
-    if edges.size == 0:
-        raise MeasurementError("the word clock has no falling edge after settling")
+    edges = read_times(time, clock, threshold, after)
     return np.array([sample(time, output, edges) > threshold for output in outputs]).T.astype(np.uint8)
 
 
@@ -116,6 +122,117 @@ def align_lane(word_array, pattern):
             "errors": int(sum(errors)), "stream_errors": errors, "bits": int(bits)}
 
 
+def compare_sent(word_array, times, pattern, phase, unit_interval, sent, first_instant=0.0, align_words=4):
+    """Compare every data slot with the bit sampled into it, counting only bits that were sent.
+
+    Bit n leaves the driver at n*UI and is sampled at phase + n*UI, so the phase carries the channel's delay.
+    The latest words place each stream in the pattern. The latency from the sampling instant of a word's newest
+    slot to the read of that word is taken within one pattern period, which fixes n for every slot. A slot
+    counts when 0 <= n < sent and its instant is not before first_instant. Error stream 8 + k samples at the
+    instants of even stream k.
+    """
+    word_array = np.asarray(word_array)
+    if word_array.ndim != 2 or word_array.shape[1] != STREAMS * SLOTS:
+        raise MeasurementError(f"words must be N x {STREAMS * SLOTS}, got shape {word_array.shape}")
+    count = word_array.shape[0]
+    times = _finite("read times", times)
+    pattern = np.asarray(pattern, dtype=np.uint8)
+    period = pattern.size
+    if times.size != count:
+        raise MeasurementError("one read time is needed for each word")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("read times must increase")
+    if not 0 < align_words <= count:
+        raise MeasurementError(f"{count} words cannot give the {align_words} words to align on")
+    if not (unit_interval > 0 and np.isfinite(phase) and sent > 0):
+        raise MeasurementError("unit interval, phase and bits sent must be positive and finite")
+
+    # place the streams on the latest words
+    latest = count - align_words
+    aligned = align_lane(word_array[latest:], pattern)
+
+    # index every slot
+    index = np.zeros(word_array.shape, dtype=int)
+    position = SLOTS * (np.arange(count)[:, None] - latest) + np.arange(SLOTS)[None, :]
+    for k in range(DATA_STREAMS):
+        newest = aligned["offsets"][k] + DATA_STREAMS * (SLOTS - 1)
+        wraps = int(np.floor((times[latest] - phase - newest * unit_interval) / (period * unit_interval)))
+        index[:, SLOTS * k:SLOTS * (k + 1)] = aligned["offsets"][k] + period * wraps + DATA_STREAMS * position
+    for k, error_stream in zip(EVEN_STREAMS, ERROR_STREAMS):
+        index[:, SLOTS * error_stream:SLOTS * (error_stream + 1)] = index[:, SLOTS * k:SLOTS * (k + 1)]
+
+    # check the latencies
+    instants = phase + index * unit_interval
+    latency = times[:, None] - instants
+    spread = latency.max(axis=0) - latency.min(axis=0)
+    if spread.max() > unit_interval / 2:
+        raise MeasurementError(f"the word reads are not periodic: a slot's latency moves by {spread.max():.3e} s")
+    if latency.min() <= 0:
+        raise MeasurementError("a slot would be read before it was sampled")
+
+    # count the slots of sent bits
+    counted = (index >= 0) & (index < sent) & (instants >= first_instant)
+    data = slice(0, DATA_STREAMS * SLOTS)
+    wrong = (word_array[:, data] != pattern[index[:, data] % period]) & counted[:, data]
+    bits = int(counted[:, data].sum())
+    if bits == 0:
+        raise MeasurementError("no compared slot holds a bit that was sent")
+    stream_errors = [int(wrong[:, SLOTS * k:SLOTS * (k + 1)].sum()) for k in range(DATA_STREAMS)]
+    return {"offsets": [int(index[0, SLOTS * k] % period) for k in range(DATA_STREAMS)],
+            "group_step": aligned["group_step"], "ordered": aligned["ordered"], "index": index,
+            "instants": instants, "latency": latency, "counted": counted, "bits": bits,
+            "errors": int(sum(stream_errors)), "stream_errors": stream_errors,
+            "first_bit": int(index[:, data][counted[:, data]].min()),
+            "last_bit": int(index[:, data][counted[:, data]].max())}
+
+
+def dlev_threshold(even_values, error_values, band):
+    """dLev referred to the even summer output, from both summers sampled at the same instants.
+
+    The error summer has its own gain, so its output is fitted as gain * (even - dLev) on the samples where it
+    lies within the band around zero, where its latch decides. Returns (dLev, gain).
+    """
+    even_values = _finite("even summer samples", even_values)
+    error_values = _finite("error summer samples", error_values)
+    if even_values.shape != error_values.shape:
+        raise MeasurementError("even and error summer samples differ in length")
+    near = np.abs(error_values) <= band
+    if near.sum() < 3 or np.ptp(even_values[near]) == 0:
+        raise MeasurementError("too few samples near the error summer's zero to fit dLev")
+    gain, intercept = np.polyfit(even_values[near], error_values[near], 1)
+    if gain <= 0:
+        raise MeasurementError("the error summer does not follow the even summer")
+    return float(-intercept / gain), float(gain)
+
+
+def symbol_history(bits, index, pre, post):
+    """Symbols (+-1) of bits index - k for k = -pre..post, one row an index.
+
+    Before the first bit and after the last the driver holds its level, as the bench driver does.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasurementError("no bits")
+    lags = np.arange(-pre, post + 1)
+    positions = np.clip(np.asarray(index)[:, None] - lags[None, :], 0, bits.size - 1)
+    return np.where(bits[positions] > 0, 1.0, -1.0)
+
+
+def cursor_fit(values, history):
+    """Least-squares cursors of sampled values on their symbol history: values ~ level + history @ cursors."""
+    values = _finite("values", values)
+    history = _finite("symbol history", history, dims=2)
+    if history.shape[0] != values.size:
+        raise MeasurementError("one row of symbols is needed for each value")
+    if values.size < 2 * (history.shape[1] + 1):
+        raise MeasurementError("too few values for the cursors asked for")
+    design = np.hstack([np.ones((values.size, 1)), history])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the pattern cannot separate the cursors")
+    solution = np.linalg.lstsq(design, values, rcond=None)[0]
+    return solution[1:], float(solution[0])
+
+
 def error_path_mismatches(error_bits, margins, guard):
     """Error-latch decisions against the sign of (even summer output - dLev) where that is clear of the guard band."""
     error_bits = np.asarray(error_bits, dtype=np.uint8)
@@ -138,26 +255,48 @@ def eye_height(values, bits):
     return float(ones.min() - zeros.max())
 
 
-def eye_width(time, signal, instants, bits, unit_interval, steps=101):
-    """Horizontal opening at the zero threshold around the sampling instants, in unit intervals.
+def eye_span(time, signal, instants, bits, unit_interval, threshold, steps=401):
+    """Opening at the latch threshold around the sampling instants: (earliest, latest) shift, in s.
 
-    The instants are shifted together over one unit interval; the width is the contiguous span around
-    the nominal instant in which every one stays above zero and every zero below, counted in grid steps.
+    The instants are shifted together over one unit interval either way, so that an eye sampled off its centre
+    is still measured whole. The span is where every one stays above the threshold and every zero below it,
+    with its ends interpolated between grid steps. An eye that is shut at the nominal instant returns None.
     """
-    offsets = np.linspace(-unit_interval / 2, unit_interval / 2, steps)
-    open_at = np.array([eye_height(sample(time, signal, np.asarray(instants) + offset), bits) > 0
-                        for offset in offsets])
+    if not np.isfinite(threshold):
+        raise MeasurementError("the threshold is not finite")
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    if bits.shape != instants.shape:
+        raise MeasurementError("instants and bits differ in length")
+    if not (bits > 0).any() or (bits > 0).all():
+        raise MeasurementError("an eye needs both ones and zeros")
+    offsets = np.linspace(-unit_interval, unit_interval, steps)
+    margin = []
+    for offset in offsets:
+        values = sample(time, signal, instants + offset)
+        margin.append(min(values[bits > 0].min() - threshold, threshold - values[bits == 0].max()))
+    margin = np.array(margin)
     centre = steps // 2
-    if not open_at[centre]:
-        return 0.0
-    left = centre
-    while left > 0 and open_at[left - 1]:
-        left -= 1
-    right = centre
-    while right < steps - 1 and open_at[right + 1]:
-        right += 1
-    step = offsets[1] - offsets[0]
-    return float((right - left + 1) * step / unit_interval)
+    if margin[centre] <= 0:
+        return None
+
+    def edge(direction):
+        step = centre
+        while 0 <= step + direction < steps and margin[step + direction] > 0:
+            step += direction
+        outside = step + direction
+        if not 0 <= outside < steps:
+            raise MeasurementError("the eye stays open a whole unit interval from the sampling instant")
+        fraction = margin[step] / (margin[step] - margin[outside])
+        return offsets[step] + fraction * (offsets[outside] - offsets[step])
+
+    return float(edge(-1)), float(edge(1))
+
+
+def eye_width(time, signal, instants, bits, unit_interval, threshold, steps=401):
+    """Horizontal opening at the latch threshold, in unit intervals; an eye shut at its instants has none."""
+    span = eye_span(time, signal, instants, bits, unit_interval, threshold, steps)
+    return 0.0 if span is None else (span[1] - span[0]) / unit_interval
 
 
 def worst(figures):

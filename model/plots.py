@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane, spice
+from benches import lane
+from model import spice
 
 
 def eye_plot(folder, path, corner_name):
@@ -17,7 +18,7 @@ def eye_plot(folder, path, corner_name):
     names = lane.lane_names()
     time_axis, data = spice.read_table(Path(folder) / "lane.dat", names)
     phase = float((Path(folder) / "phase.txt").read_text())
-    keep = time_axis >= lane.SETTLE
+    keep = time_axis >= max(lane.SETTLE, phase)
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=80, sharey=True)
     for axis, phase_name, parity in ((axes[0], "even", 0), (axes[1], "odd", 1)):
         signal = (data[f"{phase_name}_p"] - data[f"{phase_name}_n"])[keep] * 1e3

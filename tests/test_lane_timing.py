@@ -1,10 +1,15 @@
 # Sampling phase and clock insertion delay on signals with known answers
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import lane, rig
+from model import measure
 from model.measure import MeasurementError
+from model.prbs import prbs
 
 UI = lane.UNIT_INTERVAL
 
@@ -99,3 +104,226 @@ c1 s gnd 1f $ estimated route
     assert rig.internal_nodes(netlist, "latchy") == ["s"]
     with pytest.raises(rig.spice.SimulationError):
         rig.internal_nodes(netlist, "nothere")
+
+
+# Bits compared by the lane
+
+PATTERN = prbs(7, 127, seed=lane.PRBS_SEED)
+SENT = prbs(7, lane.LANE_BITS, seed=lane.PRBS_SEED)
+POSITIONS = (0, 2, 4, 6, 1, 3, 5, 7)
+
+
+def ideal_lane(phase, latency, first_bit, count, error_late=0):
+    """Words of a lane that decides every bit right, and the times at which they are read.
+
+    Word w holds bits first_bit + 32*w onwards: stream k's slot s the bit 8*s + POSITIONS[k], and error stream
+    8 + k the error decision at even stream k's instant. The newest bit of a word is sampled latency before the
+    word is read. Before bit 0 the driver holds bit 0's level, so the lane decides that.
+    """
+    words = np.zeros((count, 48), dtype=np.uint8)
+    times = np.zeros(count)
+    for w in range(count):
+        start = first_bit + 32 * w
+        times[w] = phase + (start + 31) * UI + latency
+        for k, position in enumerate(POSITIONS):
+            for s in range(4):
+                n = start + 8 * s + position
+                words[w, 4 * k + s] = SENT[max(n, 0)]
+                if k < 4:
+                    late = max(n - 8 * error_late, 0)
+                    words[w, 32 + 4 * k + s] = SENT[late] & SENT[max(late - 1, 0)]
+    return words, times
+
+
+def test_slots_are_placed_by_the_latency():
+    print("compare: an ideal lane read 1.8 ns after its newest bit gives every slot's bit and a 1.8 to 4.9 ns "
+          "latency")
+    words, times = ideal_lane(4.1e-9, 1.8e-9, -12, 6)
+    result = measure.compare_sent(words, times, PATTERN, 4.1e-9, UI, len(SENT))
+    assert result["errors"] == 0 and result["ordered"] and result["group_step"] == 1
+    assert result["index"][0, :32:4].tolist() == [-12 + p for p in POSITIONS]
+    assert result["index"][2, 32:48].tolist() == result["index"][2, 0:16].tolist()
+    assert result["latency"][:, :32].min() == pytest.approx(1.8e-9, abs=1e-15)
+    assert result["latency"][:, :32].max() == pytest.approx(1.8e-9 + 31 * UI, abs=1e-15)
+    assert (result["first_bit"], result["last_bit"], result["bits"]) == (0, 179, 180)
+
+
+def test_a_longer_channel_brings_no_unsent_slot_into_the_count():
+    print("compare: with 5 ns more channel delay the words read after 8 ns hold 30 unsent slots; the fixed "
+          "settling time counts them, the sent-bit rule does not")
+    phase = 9.1e-9
+    words, times = ideal_lane(phase, 1.8e-9, -62, 7)
+    late = times >= 8e-9
+    assert late.sum() == 6
+    fixed = measure.align_lane(words[late], PATTERN)
+    assert fixed["errors"] > 0 or not fixed["ordered"]
+    result = measure.compare_sent(words[late], times[late], PATTERN, phase, UI, len(SENT))
+    assert result["errors"] == 0 and result["ordered"]
+    assert result["first_bit"] == 0
+    assert result["bits"] == 32 * 6 - 30
+    assert not result["counted"][0, :32][result["index"][0, :32] < 0].any()
+
+
+def test_settling_time_and_bits_sent_bound_the_count():
+    print("compare: slots sampled before the settling time or after the last bit sent are not counted")
+    words, times = ideal_lane(4.1e-9, 1.8e-9, 20, 5)
+    result = measure.compare_sent(words, times, PATTERN, 4.1e-9, UI, len(SENT), first_instant=4.1e-9 + 40 * UI)
+    assert result["first_bit"] == 40 and result["bits"] == 160 - 20
+    result = measure.compare_sent(words, times, PATTERN, 4.1e-9, UI, 150)
+    assert result["last_bit"] == 149 and result["bits"] == 130
+
+
+def test_only_counted_slots_carry_errors():
+    print("compare: a flipped sent bit is one error, a flipped unsent bit none, a flipped error bit none")
+    words, times = ideal_lane(4.1e-9, 1.8e-9, -12, 6)
+    words[3, 9] ^= 1
+    words[0, 0] ^= 1
+    words[4, 40] ^= 1
+    result = measure.compare_sent(words, times, PATTERN, 4.1e-9, UI, len(SENT))
+    assert result["errors"] == 1 and result["stream_errors"][2] == 1
+
+
+def test_compare_fails_on_garbled_input():
+    print("compare: words of the wrong width, times out of order or NaN, too few words, a jumping word clock fail")
+    words, times = ideal_lane(4.1e-9, 1.8e-9, -12, 6)
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words[:, :47], times, PATTERN, 4.1e-9, UI, len(SENT))
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words, times[::-1], PATTERN, 4.1e-9, UI, len(SENT))
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words, np.where(np.arange(6) == 2, np.nan, times), PATTERN, 4.1e-9, UI, len(SENT))
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words[:3], times[:3], PATTERN, 4.1e-9, UI, len(SENT))
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words, times[:-1], PATTERN, 4.1e-9, UI, len(SENT))
+    jumped = times.copy()
+    jumped[1] += 3 * UI
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words, jumped, PATTERN, 4.1e-9, UI, len(SENT))
+    with pytest.raises(MeasurementError):
+        measure.compare_sent(words, times, PATTERN, 4.1e-9, UI, len(SENT), first_instant=1e-6)
+
+
+# Error path on the tt record
+
+CASES = Path(__file__).parent / "cases"
+
+
+def read_case(name):
+    """Comment lines and data lines of a committed case."""
+    lines = (CASES / name).read_text().splitlines()
+    return [line[2:] for line in lines if line.startswith("#")], [line for line in lines if not line.startswith("#")]
+
+
+def recorded_lane():
+    comments, lines = read_case("lane_words_tt.txt")
+    timing = next(line for line in comments if "sampling phase" in line)
+    phase = float(re.search(r"sampling phase ([0-9.]+) ps", timing).group(1)) * 1e-12
+    first = float(re.search(r"first word read at ([0-9.]+) ns", timing).group(1)) * 1e-9
+    period = float(re.search(r"one word each ([0-9.]+) ns", timing).group(1)) * 1e-9
+    values = [int(line, 16) for line in lines]
+    words = np.array([[(value >> q) & 1 for q in range(48)] for value in values], dtype=np.uint8)
+    _, lines = read_case("lane_summers_tt.txt")
+    summers = {int(bit): (float(even) * 1e-3, float(error) * 1e-3)
+               for bit, even, error in (line.split() for line in lines)}
+    return words, first + period * np.arange(len(values)), phase, summers
+
+
+def error_path(words, times, phase, summers):
+    result = measure.compare_sent(words, times, PATTERN, phase, UI, len(SENT), first_instant=lane.SETTLE,
+                                  align_words=lane.ALIGN_WORDS)
+    counted = result["counted"][:, 32:]
+    bits = result["index"][:, 32:][counted]
+    even = np.array([summers[bit][0] for bit in bits])
+    error = np.array([summers[bit][1] for bit in bits])
+    dlev, gain = measure.dlev_threshold(even, error, lane.DLEV_BAND)
+    return result, dlev, measure.error_path_mismatches(words[:, 32:][counted], even - dlev, lane.ERROR_GUARD)
+
+
+def test_words_of_the_tt_record_read_right():
+    print("record: the tt words give bits 0 to 179 with no error, streams in order, odd group one bit later")
+    words, times, phase, _ = recorded_lane()
+    result = measure.compare_sent(words, times, PATTERN, phase, UI, len(SENT), first_instant=lane.SETTLE,
+                                  align_words=lane.ALIGN_WORDS)
+    assert (result["bits"], result["errors"], result["first_bit"]) == (180, 0, 0)
+    assert result["ordered"] and result["group_step"] == 1
+
+
+def test_error_path_of_the_tt_record():
+    print("record: at tt every clear error decision agrees with the even summer less dLev")
+    result, dlev, (mismatches, clear) = error_path(*recorded_lane())
+    print(f"record: dLev {dlev * 1e3:.1f} mV, {mismatches} of {clear} clear bits disagree")
+    assert 0.09 < dlev < 0.13
+    assert clear > 60
+    assert mismatches == 0
+
+
+def test_a_late_or_swapped_error_stream_is_caught():
+    print("record: error streams one slot late, or two of them swapped, disagree on many clear bits")
+    words, times, phase, summers = recorded_lane()
+    late = words.copy()
+    for stream in range(8, 12):
+        decisions = words[:, 4 * stream:4 * stream + 4].reshape(-1)
+        late[:, 4 * stream:4 * stream + 4] = np.concatenate([decisions[:1], decisions[:-1]]).reshape(-1, 4)
+    _, _, (mismatches, clear) = error_path(late, times, phase, summers)
+    print(f"record: one slot late, {mismatches} of {clear} clear bits disagree")
+    assert mismatches > clear // 5
+    swapped = words.copy()
+    swapped[:, 32:36], swapped[:, 36:40] = words[:, 36:40], words[:, 32:36]
+    _, _, (mismatches, clear) = error_path(swapped, times, phase, summers)
+    print(f"record: streams 8 and 9 swapped, {mismatches} of {clear} clear bits disagree")
+    assert mismatches > 3
+
+
+# Register codes and words
+
+def test_codes_become_pin_levels():
+    print("codes: a trained table drives the pins, a negative trim in two's complement")
+    table = {"boost": 5, "dlev": 40, "h1": {"even": 9, "odd": 10, "error": 11},
+             "trim": {"even": -1, "odd": 0, "error": 31}}
+    codes = lane.pin_codes(table)
+    assert codes["b"] == (5, 3) and codes["dl"] == (40, 6) and codes["cal"] == (0, 1)
+    assert codes["te"] == (0x3F, 6) and codes["to"] == (0, 6) and codes["tx"] == (31, 6)
+    assert (codes["he"], codes["ho"], codes["hx"]) == ((9, 5), (10, 5), (11, 5))
+    assert lane.lane_codes()[1] == lane.pin_codes(lane.lane_codes()[0])
+
+
+def test_garbled_codes_fail():
+    print("codes: a missing code, an out-of-range code or a code that is not an integer fails")
+    table = {"boost": 0, "dlev": 31, "h1": {"even": 11, "odd": 11, "error": 11},
+             "trim": {"even": 0, "odd": 0, "error": 0}}
+    for path, value in ((("boost",), 8), (("dlev",), -1), (("h1", "odd"), 32), (("trim", "even"), -33),
+                        (("trim", "error"), 1.5), (("h1", "even"), True)):
+        garbled = {key: dict(item) if isinstance(item, dict) else item for key, item in table.items()}
+        target = garbled
+        for key in path[:-1]:
+            target = target[key]
+        target[path[-1]] = value
+        with pytest.raises(ValueError):
+            lane.pin_codes(garbled)
+    with pytest.raises(KeyError):
+        lane.pin_codes({key: item for key, item in table.items() if key != "h1"})
+
+
+def test_words_are_written_q0_first(tmp_path):
+    print("words: q0 is the least significant bit of 12 hex digits, below the comment lines")
+    word = np.zeros(48, dtype=np.uint8)
+    word[[0, 5, 47]] = 1
+    assert lane.word_value(word) == (1 << 47) | (1 << 5) | 1
+    figures = {"words": [lane.word_value(word), 0xABC], "phase_ps": 4100.0, "first_read_ns": 7.77,
+               "word_period_ns": 3.2, "first_bit": 0, "last_bit": 179, "skipped_slots": 12}
+    lane.write_words(tmp_path / "words.txt", figures, ["a test"])
+    lines = (tmp_path / "words.txt").read_text().splitlines()
+    assert [line for line in lines if not line.startswith("#")] == ["800000000021", "000000000abc"]
+    assert "# a test" in lines
+
+
+def test_corner_of_a_record(tmp_path):
+    print("record: the corner comes from the run's model header; a header without supplies fails")
+    (tmp_path / "header.spice").write_text("* ss\n.lib x.lib mos_ss\n.temp 105\n.param vdd=2.375\n"
+                                           ".param vddl=1.14\n")
+    corner = lane.recorded_corner(tmp_path)
+    assert (corner.name, corner.vdd, corner.vddl, corner.temp) == ("ss", 2.375, 1.14, 105.0)
+    (tmp_path / "header.spice").write_text("* ss\n.temp 105\n.param vdd=2.375\n")
+    with pytest.raises(MeasurementError):
+        lane.recorded_corner(tmp_path)

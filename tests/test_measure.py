@@ -101,21 +101,93 @@ def test_eye_height_known_answer():
         measure.eye_height(values, np.ones(8))
 
 
-def test_eye_width_of_a_triangle_eye():
-    print("eye width: an eye open for 0.6 UI reads 0.6 UI from any instant inside it, and 0 from outside")
-    unit = 100e-12
-    time = np.linspace(0, 40 * unit, 40001)
-    bits = prbs(7, 40, seed=3)
-    # build a trapezoidal eye that crosses zero 0.2 UI from each bit boundary
+def trapezoid_eye(unit, level=0.0, count=40):
+    """Eye that crosses zero 0.2 UI from each bit boundary and flattens at +-1, moved up by level."""
+    time = np.linspace(0, count * unit, count * 1000 + 1)
+    bits = prbs(7, count, seed=3)
     phase = (time / unit) % 1.0
     shape = np.clip((np.minimum(phase, 1 - phase) - 0.2) / 0.3, -1, 1)
-    index = np.minimum((time / unit).astype(int), 39)
-    signal = np.where(bits[index] > 0, 1.0, -1.0) * np.maximum(shape, 0) - 0.01 * (shape < 0)
-    instants = (np.arange(2, 38) + 0.5) * unit
-    width = measure.eye_width(time, signal, instants, bits[2:38], unit)
-    assert width == pytest.approx(0.6, abs=0.02)
-    assert measure.eye_width(time, signal, instants + 0.2 * unit, bits[2:38], unit) == pytest.approx(width)
-    assert measure.eye_width(time, signal, instants + 0.35 * unit, bits[2:38], unit) == 0.0
+    index = np.minimum((time / unit).astype(int), count - 1)
+    signal = np.where(bits[index] > 0, 1.0, -1.0) * np.maximum(shape, 0) - 0.01 * (shape < 0) + level
+    instants = (np.arange(2, count - 2) + 0.5) * unit
+    return time, signal, instants, bits[2:count - 2]
+
+
+def test_eye_width_of_a_trapezoid_eye():
+    print("eye width: an eye open for 0.6 UI at zero reads 0.6 UI from any instant inside it, and 0 from outside")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit)
+    width = measure.eye_width(time, signal, instants, bits, unit, 0.0)
+    assert width == pytest.approx(0.6, abs=0.005)
+    assert measure.eye_width(time, signal, instants + 0.2 * unit, bits, unit, 0.0) == pytest.approx(width, abs=1e-3)
+    assert measure.eye_width(time, signal, instants + 0.35 * unit, bits, unit, 0.0) == 0.0
+
+
+def test_eye_width_is_taken_at_the_threshold():
+    print("eye width: at 0.5 of the swing the trapezoid is 0.3 UI wide, at -0.5 as wide, at the middle 0.6 UI")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit)
+    # the ones' edge binds above the middle and the zeros' edge below it
+    assert measure.eye_width(time, signal, instants, bits, unit, 0.5) == pytest.approx(0.3, abs=0.005)
+    assert measure.eye_width(time, signal, instants, bits, unit, -0.5) == pytest.approx(0.3, abs=0.005)
+    assert measure.eye_width(time, -signal, instants, 1 - bits, unit, 0.5) == pytest.approx(0.3, abs=0.005)
+
+
+def test_eye_width_of_an_eye_moved_off_the_threshold():
+    print("eye width: an eye moved up by 0.5 is 0.3 UI wide at zero, though it is 0.6 UI wide at its middle")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit, level=0.5)
+    assert measure.eye_width(time, signal, instants, bits, unit, 0.0) == pytest.approx(0.3, abs=0.005)
+    assert measure.eye_width(time, signal, instants, bits, unit, 0.5) == pytest.approx(0.6, abs=0.005)
+
+
+def test_eye_width_of_a_closed_eye_is_zero():
+    print("eye width: an eye that is open only above the latch threshold has no width at the threshold")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit, level=1.2)
+    assert measure.eye_height(measure.sample(time, signal, instants), bits) > 0
+    assert measure.eye_width(time, signal, instants, bits, unit, 0.0) == 0.0
+    assert measure.eye_width(time, signal, instants, bits, unit, 1.2) == pytest.approx(0.6, abs=0.005)
+
+
+def test_eye_span_finds_the_centre_either_side():
+    print("eye span: instants 0.2 UI late or early see the same 0.6 UI eye centred 0.2 UI the other way")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit)
+    early, late = measure.eye_span(time, signal, instants + 0.2 * unit, bits, unit, 0.0)
+    assert (early + late) / 2 == pytest.approx(-0.2 * unit, abs=0.005 * unit)
+    assert late - early == pytest.approx(0.6 * unit, abs=0.005 * unit)
+    early, late = measure.eye_span(time, signal, instants - 0.25 * unit, bits, unit, 0.0)
+    assert (early + late) / 2 == pytest.approx(0.25 * unit, abs=0.005 * unit)
+    assert measure.eye_span(time, signal, instants + 0.35 * unit, bits, unit, 0.0) is None
+
+
+def test_an_eye_that_never_closes_fails():
+    print("eye span: instants 4 UI apart on levels held 4 UI stay open past one UI, which fails")
+    unit = 100e-12
+    time = np.linspace(0, 40 * unit, 40001)
+    bits = prbs(7, 10, seed=3)
+    held = bits[np.clip(np.floor((time / unit + 1.5) / 4).astype(int), 0, 9)]
+    signal = np.where(held > 0, 1.0, -1.0)
+    instants = (4 * np.arange(1, 9) + 0.5) * unit
+    with pytest.raises(MeasurementError):
+        measure.eye_span(time, signal, instants, bits[1:9], unit, 0.0)
+
+
+def test_eye_width_fails_on_garbled_input():
+    print("eye width: a missing threshold, a NaN threshold, unequal lengths or one symbol alone fail")
+    unit = 100e-12
+    time, signal, instants, bits = trapezoid_eye(unit)
+    with pytest.raises(TypeError):
+        measure.eye_width(time, signal, instants, bits, unit)
+    with pytest.raises(MeasurementError):
+        measure.eye_width(time, signal, instants, bits, unit, float("nan"))
+    with pytest.raises(MeasurementError):
+        measure.eye_width(time, signal, instants, bits[:-1], unit, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.eye_width(time, signal, instants, np.ones_like(bits), unit, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.eye_width(time, signal, instants - 2.4 * unit, bits, unit, 0.0)
 
 
 def test_worst_picks_the_smaller_in_both_orders():
@@ -152,3 +224,77 @@ def test_error_path_against_threshold():
     assert measure.error_path_mismatches(swapped, margins, 0.010) == (2, 4)
     with pytest.raises(MeasurementError):
         measure.error_path_mismatches(right[:-1], margins, 0.010)
+
+
+def test_error_path_fails_on_a_garbled_margin():
+    print("error path: a NaN margin fails")
+    with pytest.raises(MeasurementError):
+        measure.error_path_mismatches(np.array([1, 0]), np.array([0.03, np.nan]), 0.010)
+
+
+def test_dlev_threshold_known_answer():
+    print("dLev: an error summer at 5/8 gain and 110 mV threshold, compressed far from zero, reads 110 mV")
+    even = np.linspace(-0.25, 0.25, 101)
+    error = 0.625 * (even - 0.110)
+    error = np.where(error < -0.1, -0.1 + 0.3 * (error + 0.1), error)
+    dlev, gain = measure.dlev_threshold(even, error, 0.050)
+    assert dlev == pytest.approx(0.110, abs=1e-4)
+    assert gain == pytest.approx(0.625, rel=1e-3)
+    low, _ = measure.dlev_threshold(even, 0.625 * (even + 0.040), 0.050)
+    assert low == pytest.approx(-0.040, abs=1e-4)
+
+
+def test_dlev_threshold_fails_on_garbled_input():
+    print("dLev: unequal lengths, no sample near zero, an inverted error summer or NaN fail")
+    even = np.linspace(-0.25, 0.25, 101)
+    with pytest.raises(MeasurementError):
+        measure.dlev_threshold(even, even[:-1], 0.050)
+    with pytest.raises(MeasurementError):
+        measure.dlev_threshold(even, np.where(even > 0, 0.2, -0.2), 0.050)
+    with pytest.raises(MeasurementError):
+        measure.dlev_threshold(even, -0.625 * (even - 0.11), 0.050)
+    garbled = even.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.dlev_threshold(garbled, 0.625 * even, 0.050)
+
+
+def test_cursor_fit_known_answer():
+    print("cursors: 130 mV main, 20 mV h1 and -8 mV pre-cursor on PRBS7 come back exactly, h1 apart from main")
+    bits = prbs(7, 200, seed=5)
+    index = np.arange(10, 190)
+    history = measure.symbol_history(bits, index, 2, 6)
+    truth = np.array([0.0, -0.008, 0.130, 0.020, 0.006, 0.0, 0.0, 0.0, 0.003])
+    values = 0.004 + history @ truth
+    cursors, level = measure.cursor_fit(values, history)
+    assert cursors == pytest.approx(truth, abs=1e-9)
+    assert level == pytest.approx(0.004, abs=1e-9)
+    assert cursors[3] == pytest.approx(0.020, abs=1e-9) and cursors[2] == pytest.approx(0.130, abs=1e-9)
+    flipped, _ = measure.cursor_fit(0.004 + history @ (truth * [1, 1, 1, -1, 1, 1, 1, 1, 1]), history)
+    assert flipped[3] == pytest.approx(-0.020, abs=1e-9)
+
+
+def test_symbol_history_holds_the_driver_level_outside_the_pattern():
+    print("cursors: before the first bit the history repeats the first bit's symbol, as the driver holds it")
+    bits = np.array([1, 0, 0, 1, 1])
+    history = measure.symbol_history(bits, np.array([0, 3]), 1, 2)
+    assert history.tolist() == [[-1, 1, 1, 1], [1, 1, -1, -1]]
+
+
+def test_cursor_fit_fails_on_garbled_input():
+    print("cursors: too few values, a constant pattern or NaN fail")
+    bits = prbs(7, 200, seed=5)
+    history = measure.symbol_history(bits, np.arange(10, 190), 2, 6)
+    values = history @ np.linspace(0.1, 0.0, 9)
+    with pytest.raises(MeasurementError):
+        measure.cursor_fit(values[:10], history[:10])
+    with pytest.raises(MeasurementError):
+        measure.cursor_fit(values, np.ones_like(history))
+    with pytest.raises(MeasurementError):
+        measure.cursor_fit(values[:-1], history)
+    garbled = values.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.cursor_fit(garbled, history)
+    with pytest.raises(MeasurementError):
+        measure.symbol_history([], np.arange(3), 1, 1)
