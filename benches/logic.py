@@ -21,6 +21,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CORE_CASES = ["bring_up_prbs7", "bring_up_prbs31", "calibration_cannot_succeed", "lock_time_out",
               "boost_write_recalibrates", "trims_and_h1_find_injected_values", "injected_errors_are_counted"]
 REPLAY_WORDS = 40
+REPLAY_MIN_BITS = 80
 
 
 class BenchError(RuntimeError):
@@ -101,10 +102,13 @@ def swap_groups(words):
     return np.concatenate([words[:, 16:32], words[:, 0:16], words[:, 32:]], axis=1)
 
 
-def replay(words, slip, prbs31=False, folder=None):
-    """Recorded 48-bit words through rx_gearbox and rx_prbs alone in Icarus: returns (locked, bits, errors).
+def replay_run(words, slip, prbs31=False, folder=None):
+    """Recorded 48-bit words through rx_gearbox and rx_prbs alone in Icarus.
 
-    Only the 64-bit words built from recorded words count, so the bits compared are the recording's own.
+    Only the 64-bit words built from recorded words count, so the bits compared are the recording's own. Returns
+    locked, bits, errors, the 64-bit words counted, lock_word (the record's index of the first 48-bit word of the
+    64-bit word that gave lock, None when lock came before the first counted word), and first_slot and last_slot, the record's data slots (32 a word, in time order)
+    of the first and last bit compared.
     """
     folder = Path(folder or ROOT / "build" / "logic" / "replay").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,8 +118,13 @@ def replay(words, slip, prbs31=False, folder=None):
     runner, build = runner_for("replay_top", sources, folder)
     path = folder / "replay_words.txt"
     write_words(words, path)
-    result = run_case(runner, build, "replay_top", "replay_cases", "replay",
-                      {"words": str(path), "slip": int(slip), "prbs31": int(bool(prbs31))}, folder, "")
+    return run_case(runner, build, "replay_top", "replay_cases", "replay",
+                    {"words": str(path), "slip": int(slip), "prbs31": int(bool(prbs31))}, folder, "")
+
+
+def replay(words, slip, prbs31=False, folder=None):
+    """The replay's (locked, bits, errors)."""
+    result = replay_run(words, slip, prbs31, folder)
     return result["locked"], result["bits"], result["errors"]
 
 
@@ -170,13 +179,16 @@ def main():
         print(f"logic: {LANE_WORDS.relative_to(ROOT)} is not there yet, so the replay uses the model's words only",
               flush=True)
     for name, words, should_lock in replays:
-        locked, bits, errors = replay(words, slip, folder=folder / "replay")
-        good = locked and bits > 0 and errors == 0
+        result = replay_run(words, slip, folder=folder / "replay")
+        locked, bits, errors = result["locked"], result["bits"], result["errors"]
+        good = locked and bits >= REPLAY_MIN_BITS and errors == 0
         passed = good if should_lock else not good
         outcomes.append((name, passed))
+        span = (f", record slots {result['first_slot']} to {result['last_slot']}, lock on the 64-bit word from "
+                f"record word {result['lock_word']}" if bits else "")
+        rule = f"must lock and compare {REPLAY_MIN_BITS} bits or more" if should_lock else "must fail"
         print(f"logic: {name}: {'pass' if passed else 'FAIL'}: {len(words)} words at slip {slip}, locked {locked}, "
-              f"{bits} bits compared, {errors} errors ({'must lock and count' if should_lock else 'must fail'})",
-              flush=True)
+              f"{bits} bits compared, {errors} errors{span} ({rule})", flush=True)
 
     # run the reset test
     unknowns = reset_unknowns()

@@ -23,6 +23,8 @@ module rx_lms (
   logic [7:0]  skip;
   logic [7:0]  updates;
   logic [16:0] samples, dlev_up, h1_up;
+  logic [9:0]  h1_total;
+  logic [10:0] dlev_total;
 
   logic [31:0] used, dlev_votes, h1_votes;
   logic [5:0]  used_count, dlev_count, h1_count;
@@ -31,6 +33,12 @@ module rx_lms (
   logic        dlev_raise, dlev_lower, h1_raise, h1_lower;
   logic [4:0]  h1_new;
   logic [5:0]  dlev_new;
+  logic [2:0]  tail_log;
+  logic        tail, last;
+  logic [9:0]  h1_total_next;
+  logic [10:0] dlev_total_next;
+  logic [4:0]  h1_mean;
+  logic [5:0]  dlev_mean;
 
   // Pick the even ones and their votes
   always_comb begin
@@ -66,18 +74,37 @@ module rx_lms (
   assign dlev_new = dlev_raise ? dlev + 6'd1 : dlev_lower ? dlev - 6'd1 : dlev;
   assign h1_new   = h1_raise ? h1 + 5'd1 : h1_lower ? h1 - 5'd1 : h1;
 
+  // Size the tail as the largest power of two not above a quarter of the length
+  always_comb begin
+    tail_log = '0;
+    for (int b = 2; b < 8; b++)
+      if (length[b])
+        tail_log = 3'(b - 2);
+  end
+
+  assign tail = {1'b0, updates} + (9'd1 << tail_log) >= {1'b0, length};
+  assign last = updates + 8'd1 == length;
+
+  // Average the codes that the tail's updates leave, rounded to the nearest code
+  assign h1_total_next   = h1_total + 10'(h1_new);
+  assign dlev_total_next = dlev_total + 11'(dlev_new);
+  assign h1_mean         = 5'((h1_total_next + ((10'd1 << tail_log) >> 1)) >> tail_log);
+  assign dlev_mean       = 6'((dlev_total_next + ((11'd1 << tail_log) >> 1)) >> tail_log);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      last_odd <= 1'b0;
-      skip     <= '0;
-      updates  <= '0;
-      samples  <= '0;
-      dlev_up  <= '0;
-      h1_up    <= '0;
-      h1       <= '0;
-      dlev     <= '0;
-      busy     <= 1'b0;
-      done     <= 1'b0;
+      last_odd   <= 1'b0;
+      skip       <= '0;
+      updates    <= '0;
+      samples    <= '0;
+      dlev_up    <= '0;
+      h1_up      <= '0;
+      h1         <= '0;
+      dlev       <= '0;
+      h1_total   <= '0;
+      dlev_total <= '0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
     end else begin
       if (valid)
         last_odd <= data[63];
@@ -89,13 +116,15 @@ module rx_lms (
 
       if (start) begin
         // Discard first, because the codes have just left zero
-        skip    <= discard;
-        updates <= '0;
-        samples <= '0;
-        dlev_up <= '0;
-        h1_up   <= '0;
-        busy    <= length != 0;
-        done    <= length == 0;
+        skip       <= discard;
+        updates    <= '0;
+        samples    <= '0;
+        dlev_up    <= '0;
+        h1_up      <= '0;
+        h1_total   <= '0;
+        dlev_total <= '0;
+        busy       <= length != 0;
+        done       <= length == 0;
       end else if (busy && valid) begin
         if (skip != 0) begin
           skip <= skip - 8'd1;
@@ -112,7 +141,15 @@ module rx_lms (
           dlev_up <= '0;
           h1_up   <= '0;
           updates <= updates + 8'd1;
-          if (updates + 8'd1 == length) begin
+          if (tail) begin
+            h1_total   <= h1_total_next;
+            dlev_total <= dlev_total_next;
+          end
+
+          // End on the tail's mean, because the walk itself dithers around the fixed point
+          if (last) begin
+            h1   <= h1_mean;
+            dlev <= dlev_mean;
             busy <= 1'b0;
             done <= 1'b1;
           end

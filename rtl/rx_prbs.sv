@@ -1,7 +1,6 @@
 // PRBS checker
 
 module rx_prbs #(
-  parameter int LockWords = 2,
   parameter int LossErrors = 16
 ) (
   input  logic        clk,
@@ -18,9 +17,11 @@ module rx_prbs #(
 
   logic [30:0] history;
   logic [63:0] expected;
+  logic [63:0] predicted;
   logic [63:0] mismatch;
   logic [6:0]  errors;
-  logic [3:0]  clean;
+  logic [6:0]  compared;
+  logic        consistent;
   logic        mode;
   logic [32:0] error_sum, bits_sum;
 
@@ -38,9 +39,13 @@ module rx_prbs #(
     return sequence_bits[94:31];
   endfunction
 
-  // Predict from the received bits, or run free from the history once locked
+  // Run free from the history once locked, else predict from the received bits
   assign expected = extend({data, history}, mode, locked);
-  assign mismatch = expected ^ data;
+
+  // Compare all 64 bits once locked, else only those predicted from the same word
+  assign predicted = locked ? '1 : mode ? {{33{1'b1}}, 31'd0} : {{57{1'b1}}, 7'd0};
+  assign compared  = locked ? 7'd64 : mode ? 7'd33 : 7'd57;
+  assign mismatch  = (expected ^ data) & predicted;
 
   // Count the mismatches of the word
   always_comb begin
@@ -49,29 +54,31 @@ module rx_prbs #(
       errors = errors + 7'(mismatch[t]);
   end
 
+  // Lock on a word that follows the polynomial from its own first bits, and is not all zeros
+  assign consistent = errors == 0 && data != '0;
+
   assign error_sum = {1'b0, error_count} + 33'(errors);
-  assign bits_sum  = {1'b0, bits_checked} + 33'd64;
+  assign bits_sum  = {1'b0, bits_checked} + 33'(compared);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history      <= '0;
-      clean        <= '0;
       locked       <= 1'b0;
       mode         <= 1'b0;
       error_count  <= '0;
       bits_checked <= '0;
     end else if (resync || prbs31 != mode) begin
       // Drop lock and both counts on a resync or a change of pattern
-      clean        <= '0;
       locked       <= 1'b0;
       mode         <= prbs31;
       error_count  <= '0;
       bits_checked <= '0;
     end else begin
+      // Count every locked word, and the predicted bits of the word that gives lock
       if (clear) begin
         error_count  <= '0;
         bits_checked <= '0;
-      end else if (valid && locked) begin
+      end else if (valid && (locked || consistent)) begin
         error_count  <= error_sum[32] ? '1 : error_sum[31:0];
         bits_checked <= bits_sum[32] ? '1 : bits_sum[31:0];
       end
@@ -80,17 +87,10 @@ module rx_prbs #(
         history <= locked ? expected[63:33] : data[63:33];
         if (locked) begin
           // Search again after a word with LossErrors or more errors
-          if (errors >= 7'(LossErrors)) begin
+          if (errors >= 7'(LossErrors))
             locked <= 1'b0;
-            clean  <= '0;
-          end
-        end else if (errors == 0 && data != '0) begin
-          if (clean == 4'(LockWords - 1))
-            locked <= 1'b1;
-          else
-            clean <= clean + 4'd1;
-        end else begin
-          clean <= '0;
+        end else if (consistent) begin
+          locked <= 1'b1;
         end
       end
     end

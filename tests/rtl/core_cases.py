@@ -146,8 +146,8 @@ async def brings_up_and_checks(dut):
         assert abs(trims[name] + offset / TRIM_STEP) <= 1
     h1, dlev = int(dut.h1_even.value), int(dut.dlev.value)
     dut._log.info("h1 %d (ideal %.1f), dLev %d (ideal %.1f)", h1, H1 / H1_STEP, dlev, MAIN / DLEV_STEP)
-    assert abs(h1 - H1 / H1_STEP) <= 2
-    assert abs(dlev - MAIN / DLEV_STEP) <= 2
+    assert abs(h1 - H1 / H1_STEP) <= 1
+    assert abs(dlev - MAIN / DLEV_STEP) <= 1
     assert int(dut.h1_odd.value) == h1 and int(dut.h1_error.value) == h1
 
     for _ in range(100):

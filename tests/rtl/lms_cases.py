@@ -74,6 +74,18 @@ async def converges_with_discard_equal_to_delay(dut):
 
 
 @cocotb.test()
+async def ends_within_one_code_over_seeds(dut):
+    misses = []
+    for seed in range(1, 9):
+        h1, dlev, tail = await adapt(dut, delay=3, discard=8, seed=seed)
+        dut._log.info("seed %d: the walk spans h1 %d to %d over its last 100 words and ends on h1 %d, dLev %d",
+                      seed, min(tail[:-1]), max(tail[:-1]), h1, dlev)
+        if abs(h1 - H1 / H1_STEP) > 1 or abs(dlev - MAIN / DLEV_STEP) > 1:
+            misses.append(seed)
+    assert not misses, f"seeds {misses} end more than one code from h1 {H1 / H1_STEP:.2f}, dLev {MAIN / DLEV_STEP:.2f}"
+
+
+@cocotb.test()
 async def short_discard_cycles_h1(dut):
     h1, dlev, tail = await adapt(dut, delay=8, discard=0, dwell=0, length=255, seed=3)
     dut._log.info("discard 0 at a delay of 8 words: h1 spans %d to %d over the last 100 words", min(tail), max(tail))

@@ -117,8 +117,9 @@ def cocotb_cases(module, top, sources, build_dir, count):
 
 
 def test_prbs_checker(tmp_path):
-    print("rx_prbs: lock on PRBS7 and PRBS31, exact error count, resync and clear")
-    cocotb_cases("prbs_cases", "rx_prbs", [ROOT / "rtl" / "rx_prbs.sv"], tmp_path, 4)
+    print("rx_prbs: lock on the first clean word, exact counts, no lock on a flipped bit, a wrong pattern or idle, "
+          "resync, clear and saturation")
+    cocotb_cases("prbs_cases", "rx_prbs", [ROOT / "rtl" / "rx_prbs.sv"], tmp_path, 6)
 
 
 def test_gearbox_order(tmp_path):
@@ -127,8 +128,9 @@ def test_gearbox_order(tmp_path):
 
 
 def test_lms(tmp_path):
-    print("rx_lms: convergence at the pipeline delay, and h1 cycling when the discard is too short")
-    cocotb_cases("lms_cases", "rx_lms", [ROOT / "rtl" / "rx_lms.sv"], tmp_path, 4)
+    print("rx_lms: convergence at the pipeline delay, a settled end over eight seeds, and h1 cycling when the discard "
+          "is too short")
+    cocotb_cases("lms_cases", "rx_lms", [ROOT / "rtl" / "rx_lms.sv"], tmp_path, 5)
 
 
 def test_core_bring_up(tmp_path):

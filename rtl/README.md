@@ -91,7 +91,7 @@ Through states 3 to 5, far_idle is asserted when cal_mode is 0 and cal when cal_
 With the default registers, a lane that delivers words from the first cycle is ready about 1,500 clk cycles
 after reset is released: 64 in bias wait, about 230 in boost and the three searches, about 1,200 in adapt and a few in
 PRBS lock. The run that made this figure is `brings_up_and_checks` in tests/rtl/core_cases.py (behavioural
-lane, 3 mV h1 steps on a 40 mV first post-cursor, 1,505 cycles). adapt dominates, so set a shorter adaptation
+lane, 3 mV h1 steps on a 40 mV first post-cursor, 1,503 cycles). adapt dominates, so set a shorter adaptation
 length in register 12 when you need a faster bring-up.
 
 ## Bit order
@@ -131,6 +131,13 @@ odd bit before it (the previous word's data[63] for n = 0). Once at least 2^dwel
 moves one step in the direction of its majority, saturating at 0 to 31 for h1 and 0 to 63 for dLev. A vote that
 moves either code is followed by discard words that are not used.
 
+A walk in single steps keeps dithering around its fixed point, so the last step alone can leave h1 or dLev more
+than one code away. rx_lms therefore sums the codes that the updates of the tail leave, and ends on their mean,
+rounded to the nearest code. The tail holds the last 2^k updates, where 2^k is the largest power of two not above
+a quarter of the adaptation length (32 updates at the reset length of 128, the last update alone below a length
+of 8). No discard follows the move to the mean, so the PRBS lock state can take a word decided with the walk's
+last codes, which lie within two codes of the mean.
+
 ## Discard count and the pipeline delay
 
 A code change reaches rx_cal and rx_lms through the lane's code-to-q delay and the gearbox. The word that a
@@ -140,18 +147,24 @@ holds this rule at a delay of 12.8 ns (discard 5 calibrates, 4 does not).
 
 ## PRBS checker
 
-While unlocked, rx_prbs predicts each bit from the received bits (b[t−7] ⊕ b[t−6] for PRBS7, b[t−31] ⊕ b[t−28]
-for PRBS31). Two consecutive words with no error and at least one 1 give lock. Once locked it runs on its own
-sequence, so every wrong bit counts exactly once. A word with 16 or more errors drops lock and the checker
-searches again, keeping both counts. A change of pattern, the entry to the PRBS lock state and a write to
-error_count clear both counts.
+While unlocked, rx_prbs tests each word on its own. It predicts bits 7 to 63 of the word from the bits before
+them for PRBS7 (b[t−7] ⊕ b[t−6]), and bits 31 to 63 for PRBS31 (b[t−31] ⊕ b[t−28]). The first
+word whose predicted bits all agree and which is not all zeros gives lock, and its predicted bits (57 for PRBS7,
+33 for PRBS31) count as compared. From then on the checker runs on its own sequence, seeded by the last 31 bits of
+that word, so every wrong bit counts exactly once. A word with 16 or more errors drops lock and the checker
+searches again, keeping both counts. Both counts saturate at 2^32 − 1. A change of pattern, the entry to the PRBS
+lock state and a write to error_count clear both counts.
+
+A word of random data passes the lock test with a probability of (2^k − 1)/2^64 for PRBS order k, which is
+below 2^−33 a word for PRBS31 and below 2^−57 for PRBS7. After a false lock the checker meets about 32 errors in
+the next word and drops lock again, but the lock word's bits and those errors stay in the counts.
 
 ## Checks
 
 | command | what it checks | result |
 |---|---|---|
 | `make lint` | Verilator 5.046, `--lint-only -Wall` on rx_core | no warning |
-| `make synth` | Yosys 0.69 with read_slang, generic `synth -top rx_core`, fails on any latch | 0 latches, 4,980 generic cells |
+| `make synth` | Yosys 0.69 with read_slang, generic `synth -top rx_core`, fails on any latch | 0 latches, 5,431 generic cells |
 | `make reset-test` | tests/rtl/tb_reset.sv in Icarus 13: every output and every register read at 10 points during and after reset | reset_unknowns = 0 |
 | `python3 -m pytest tests/rtl` | the three targets above, a latch case and a no-reset case that must fail, and the unit benches of rx_cal (tb_cal.sv), rx_prbs, rx_gearbox, rx_lms and rx_core (cocotb) | 10 passed |
 
