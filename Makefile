@@ -31,6 +31,14 @@ channel:
 benches:
 	for deck in demux summer dfe_loop peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
+.PHONY: offset
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER) -j 2 --out build/offset/$(CORNER)
+
+.PHONY: limits
+limits: build
+	$(PYTHON) -m benches.limits --corner $(CORNER) --out build/limits/$(CORNER)
+
 plots:
 	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
 
