@@ -15,8 +15,10 @@ xqdn qp dn ed gnd npn13G2 Nx=1
 * cancel the input pair's C_BC
 * Each dummy puts a copy of the coupling from a data input to the opposite output, so the step that the output takes when
 * this latch starts to track kicks both inputs alike and does not bias the driving latch's decision.
-xqxp qp dp dp gnd npn13G2 Nx=2              $ 2 emitters match the conducting device's C_BC plus base-width modulation
-xqxn qn dn dn gnd npn13G2 Nx=2
+* One emitter matches the track device. Two overcompensated the kick, and the driving master then favoured the
+* opposite of its own last decision by 2.2 to 3.2 mV.
+xqxp qp dp dp gnd npn13G2 Nx=1
+xqxn qn dn dn gnd npn13G2 Nx=1
 
 * hold by regeneration
 xqrp qn qp er gnd npn13G2 Nx=1
