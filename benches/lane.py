@@ -1,106 +1,117 @@
 # Transistor lane bench
 
 import argparse
+import json
+import resource
 import sys
+import tempfile
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from benches import logic, train
+from benches import model as model_bench
 from benches.rig import (BIT_RATE, CLOCK_PERIOD, LANE_PORTS, MAX_STEPS, RAMP, UNIT_INTERVAL, clock, code_sources,
                          driver, dynamic_state, header, run_retried, slicer_rig, supplies, transient)
-from model import channel, measure, spice
+from model import bitwise, channel, measure, pda, spice
+from model.blocks import Blocks, BlocksError
 from model.prbs import prbs, pwl_card
 
-CODES = spice.ROOT / "benches" / "lane_codes.toml"
-LANE_BITS = 260
+LANE_BITS = 324
 PRBS_SEED = 0x41
 ALIGN_WORDS = 4
 ERROR_GUARD = 0.010
 DLEV_BAND = 0.050
 CURSORS = (2, 10)
+REPLAY_MIN_BITS = logic.REPLAY_MIN_BITS
+REPLAY_PAIR_SLOTS = 64
+HISTORY_BITS = bitwise.POST_CURSORS
 
 # The lane starts from its operating point, and its clocks and deserialiser hold valid words from the second
 # word clock on (slots sampled from 0.4 ns in the tt record). Decisions sampled before SETTLE are not compared.
 SETTLE = 4e-9
 
 
+class TrainingError(RuntimeError):
+    """Training of rx_core on the model that did not end ready on the code asked for."""
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators that it has run."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 # Register codes
 
-CODE_RANGES = {"boost": (0, 7), "dlev": (0, 63), "h1": (0, 31), "trim": (-32, 31)}
+CODE_RANGES = {"boost": (0, 7), "trim_even": (-32, 31), "trim_odd": (-32, 31), "trim_error": (-32, 31),
+               "h1": (0, 31), "dlev": (0, 63)}
 PATHS = {"even": "e", "odd": "o", "error": "x"}
 
 
-def lane_codes(path=CODES):
-    """The register codes of the lane, as the committed file sets them."""
-    table = tomllib.loads(Path(path).read_text())
-    return table, pin_codes(table)
-
-
-def pin_codes(table):
-    """Levels of the lane's code pins from register codes (boost, dlev, and h1 and trim for each path).
-
-    The table is the form of benches/lane_codes.toml, which the trained codes take as well. A missing or
-    out-of-range code fails.
-    """
-    try:
-        values = {"boost": table["boost"], "dlev": table["dlev"]}
-        for phase in PATHS:
-            values[f"h1.{phase}"] = table["h1"][phase]
-            values[f"trim.{phase}"] = table["trim"][phase]
-    except (KeyError, TypeError) as missing:
-        raise KeyError(f"the lane's codes lack {missing}") from missing
-    for name, value in values.items():
-        low, high = CODE_RANGES[name.split(".")[0]]
-        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+def checked_codes(found):
+    """The codes that rx_core found, as plain integers; a missing, out-of-range or non-integer code fails."""
+    codes = {}
+    for name, (low, high) in CODE_RANGES.items():
+        if name not in found:
+            raise KeyError(f"the trained codes lack {name}")
+        value = found[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
             raise ValueError(f"code {name} = {value!r} is not an integer from {low} to {high}")
-    codes = {"b": (table["boost"], 3), "cal": (0, 1), "dl": (table["dlev"], 6)}
-    for phase, key in PATHS.items():
-        codes[f"t{key}"] = (table["trim"][phase] & 0x3F, 6)
-        codes[f"h{key}"] = (table["h1"][phase], 5)
+        codes[name] = int(value)
     return codes
 
 
-def describe_codes(table):
-    h1, trim = table["h1"], table["trim"]
-    return (f"boost {table['boost']}, h1 {h1['even']} {h1['odd']} {h1['error']}, dLev {table['dlev']}, "
-            f"trims {trim['even']} {trim['odd']} {trim['error']}")
+def ready_codes(found, boost):
+    """The codes of a training run that ended ready on the boost code asked for; any other ending fails."""
+    if not found.get("ready"):
+        failure = "none" if found.get("failure") is None else found["failure"]
+        raise TrainingError(f"rx_core did not get ready on the model: it stopped in state {found.get('state')} "
+                            f"with failure code {failure}")
+    codes = checked_codes(found)
+    if codes["boost"] != boost:
+        raise TrainingError(f"rx_core trained at boost {codes['boost']}, not at the {boost} that its phase is for")
+    return codes
 
 
+def pin_codes(found):
+    """Levels of the lane's code pins: the trims in two's complement, the one h1 on all three taps, cal0 low."""
+    codes = checked_codes(found)
+    pins = {"b": (codes["boost"], 3), "cal": (0, 1), "dl": (codes["dlev"], 6)}
+    for path, key in PATHS.items():
+        pins[f"t{key}"] = (codes[f"trim_{path}"] & 0x3F, 6)
+        pins[f"h{key}"] = (codes["h1"], 5)
+    return pins
 
-# Front end and slicers without the demultiplexers
 
-PULSE_LEAD = 20
-PULSE_TAIL = 80
+def model_codes(found):
+    """The same codes as the bit-by-bit model takes them."""
+    codes = checked_codes(found)
+    return bitwise.Codes(boost=codes["boost"], trim_even=codes["trim_even"], trim_odd=codes["trim_odd"],
+                         trim_error=codes["trim_error"], h1_even=codes["h1"], h1_odd=codes["h1"],
+                         h1_error=codes["h1"], dlev=codes["dlev"])
 
 
-def pulse_response(corner, boost):
-    """Pulse response at the even summer output with every tap at zero: one bit of +1 in a run of zeros.
+def describe_codes(found):
+    return (f"boost {found['boost']}, trims {found['trim_even']:+d} {found['trim_odd']:+d} "
+            f"{found['trim_error']:+d}, h1 {found['h1']}, dLev {found['dlev']}")
 
-    Returns (time from the start of the pulse's bit at the driver, response to a +-1 unit pulse, common mode
-    of the front end's output).
+
+def error_threshold(blocks, code):
+    """dLev at a code, referred to the even summer output where the error latch's decision turns.
+
+    The error summer's gain is a fraction of the even summer's, so its dLev shift is divided by that fraction.
+    Calibration puts each summer's zero at its own latch's threshold, so the even latch's offset is added.
     """
-    bits = np.zeros(PULSE_LEAD + 1 + PULSE_TAIL, dtype=np.uint8)
-    bits[PULSE_LEAD] = 1
-    codes = {"b": (boost, 3), "cal": (0, 1)}
-    vectors = ["v(xslice_e.sp)", "v(xslice_e.sn)", "v(fep)", "v(fen)"]
+    model = bitwise.Model(blocks)
+    ratio = model.gain("error") / model.gain("data")
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise measure.MeasurementError("the error summer's gain is not a positive fraction of the even summer's")
+    return blocks.offset["even"] + blocks.dlev_level[code] / ratio
 
-    def build(max_step):
-        deck = "front-end pulse response\n" + header(corner, ["rx_frontend", "slicer"])
-        deck += supplies(corner) + driver(bits, corner) + clock(corner, 0.0) + code_sources(codes, corner)
-        deck += "xfe padp padn fep fen cal0 b0 b1 b2 ibc ir_boost vddl vcc 0 rx_frontend\n"
-        deck += slicer_rig(corner, ("fep", "fen"))
-        return deck + transient(len(bits) * UNIT_INTERVAL, "pulse.dat", vectors, max_step)
 
-    run_retried(build, corner, "pulse")
-    time_axis, data = spice.read_table(corner.folder / "pulse.dat", ["sp", "sn", "fep", "fen"])
-    signal = data["sp"] - data["sn"]
-    quiet = [PULSE_LEAD * UNIT_INTERVAL - 1e-9]
-    baseline = measure.sample(time_axis, signal, quiet)[0]
-    common = float(measure.sample(time_axis, (data["fep"] + data["fen"]) / 2, quiet)[0])
-    return time_axis - PULSE_LEAD * UNIT_INTERVAL, (signal - baseline) / 2, common
-
+# Sampling phase and clock insertion delay
 
 def best_phase(time_axis, response, pre=3, post=30):
     """Sampling phase that opens the eye most when h1 is cancelled: peak distortion over the other cursors."""
@@ -206,55 +217,76 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=MAX_STEPS[0]):
     return deck + transient(stop, "lane.dat", vectors, max_step)
 
 
-def run(corner, table, thresholds=None, dlev=None, stop_after=None):
-    """The lane bench at one corner on the given register codes; returns report()'s figures.
+def run(corner, stop_after=None):
+    """The lane bench at one corner: model, training, transistor lane, replay and comparison.
 
-    thresholds and dlev go to report(). stop_after ("pulse" or "insertion") ends the run after that step.
+    Returns (figures, failures); stop_after ("model" or "train") ends the run after that step.
     """
-    codes = pin_codes(table)
-
-    # write the channel
     print(f"lane: corner {corner.name}, channel loss {channel.loss_db():.2f} dB at 5 GHz (model)", flush=True)
-    (corner.folder / "channel.spice").write_text(channel.netlist())
-    print(f"lane: codes {describe_codes(table)}", flush=True)
 
-    # pick the sampling phase from the pulse response
-    time_axis, response, common = pulse_response(corner, table["boost"])
-    phase, eye, main_cursor, h1 = best_phase(time_axis, response)
-    arrival = measure.crossings(time_axis, response, main_cursor / 2, rising=True)
-    if arrival.size == 0:
-        raise measure.MeasurementError("the pulse never reaches half its main cursor")
-    print(f"lane: pulse main cursor {main_cursor * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, "
-          f"peak-distortion eye {eye * 2e3:.1f} mV at {phase * 1e12:.1f} ps, front-end common mode {common:.3f} V",
-          flush=True)
-    print(f"lane: the pulse reaches half its main cursor {arrival[0] * 1e12:.1f} ps after its bit leaves the driver "
-          f"(channel {channel.Channel().delay() * 1e12:.1f} ps of it, model)", flush=True)
+    # measure the blocks and analyse them
+    started = cpu_seconds()
+    blocks, analysis = model_bench.characterise(corner)
+    blocks.save(corner.folder / "blocks.json")
+    boost = model_bench.reset_boost()
+    chosen = analysis.codes[boost]
+    phase = chosen.best_phase
+    print(f"lane: rx_regs resets boost to {boost} and the model picks {analysis.pick}; at boost {boost} the "
+          f"peak-distortion eye is {chosen.eye_height * 1e3:.1f} mV at {phase * 1e12:.1f} ps (model)", flush=True)
     (corner.folder / "phase.txt").write_text(f"{phase:.6e}\n")
-    if stop_after == "pulse":
-        return {}
+    falling_edge = phase - blocks.insertion_delay
+    print(f"lane: clock insertion delay {blocks.insertion_delay * 1e12:.1f} ps, bench clock falls at "
+          f"{falling_edge * 1e12:.1f} ps modulo 200 ps", flush=True)
+    print(f"lane: block probes and analysis took {cpu_seconds() - started:.0f} CPU s", flush=True)
+    if stop_after == "model":
+        return {}, []
 
-    # place the clock by the insertion delay
-    insertion = insertion_delay(corner, common)
-    falling_edge = phase - insertion
-    print(f"lane: clock insertion delay {insertion * 1e12:.1f} ps, bench clock falls at {falling_edge * 1e12:.1f} ps"
-          " modulo 200 ps", flush=True)
-    if stop_after == "insertion":
-        return {}
+    # train rx_core on the bit-by-bit model
+    started = cpu_seconds()
+    found = train.train(blocks, boost, phase, blocks.code_to_q, folder=corner.folder / "train")
+    print(f"lane: training on the bit-by-bit model ended in state {found['state']} after {found['cycles']} "
+          f"cycles, failure code {'none' if found['failure'] is None else found['failure']}", flush=True)
+    codes = ready_codes(found, boost)
+    expected = bitwise.cancelling_codes(blocks, boost, phase)
+    print(f"lane: trained codes {describe_codes(codes)}; the model cancels with trims "
+          f"{expected['trim_even']:+d} {expected['trim_odd']:+d} {expected['trim_error']:+d}, h1 {expected['h1']}, "
+          f"dLev {expected['dlev']}", flush=True)
+    (corner.folder / "codes.json").write_text(json.dumps(codes) + "\n")
+    print(f"lane: training took {cpu_seconds() - started:.0f} CPU s", flush=True)
+    if stop_after == "train":
+        return {}, []
 
     # run the whole lane
+    started = cpu_seconds()
     bits = prbs(7, LANE_BITS, seed=PRBS_SEED)
     stop = LANE_BITS * UNIT_INTERVAL
-    run_retried(lambda max_step: lane_deck(corner, bits, codes, falling_edge, stop, max_step), corner, "lane",
-                minutes=28)
+    pins = pin_codes(codes)
+    run_retried(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
+                minutes=40)
+    print(f"lane: transistor lane of {LANE_BITS} bits took {cpu_seconds() - started:.0f} CPU s", flush=True)
     lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
-    figures = report(corner, lane_time, data, bits, phase, thresholds, dlev)
-    write_words(corner.folder / "words.txt", figures,
-                [f"lane bench at {corner.name}, codes {describe_codes(table)}"])
-    return figures
+    figures, failures = evaluate(corner, lane_time, data, phase, blocks, codes, corner.folder / "replay",
+                                 pda_eye=chosen.eye_height)
+    write_words(corner.folder / "words.txt", figures, [f"lane bench at {corner.name}, codes {describe_codes(codes)}"])
+    return figures, failures
+
+
+# Measurements of a lane record
+
+def eye_bits(phase, end):
+    """Bits of each phase whose sampling instant, one UI either way, lies after SETTLE and inside the record.
+
+    The eye starts at bit HISTORY_BITS, because the post-cursors of earlier bits reach back into the level that the
+    driver holds before bit 0, a run that PRBS7 never sends.
+    """
+    first = max(HISTORY_BITS, int(np.ceil((SETTLE - phase) / UNIT_INTERVAL)))
+    last = int(np.floor((end - phase) / UNIT_INTERVAL)) - 1
+    index = np.arange(first, last + 1)
+    return {"even": index[index % 2 == 0], "odd": index[index % 2 == 1]}
 
 
 def report(corner, time_axis, data, bits, phase, thresholds=None, dlev=None):
-    """Measure a lane record, print its figures and return them.
+    """Measure a lane record and print what it shows; returns its figures.
 
     thresholds holds each data latch's threshold at its summer output ("even", "odd"; V, zero if not given).
     The recorded summer output already carries the summer's offset and the trim, so this is the latch's own
@@ -277,25 +309,35 @@ def report(corner, time_axis, data, bits, phase, thresholds=None, dlev=None):
     starts = [int(start) for start in result["index"][compared][0, 0:32:4]]
     print(f"lane: streams start at bits {starts} in the first compared word, group step "
           f"{result['group_step']}, ordered {result['ordered']}", flush=True)
-    print(f"lane: compared bits {result['first_bit']} to {result['last_bit']} of the pattern sent, read "
-          f"{latency.min() * 1e9:.2f} to {latency.max() * 1e9:.2f} ns after their sampling instants", flush=True)
+    print(f"lane: compared bits {result['first_bit']} to {result['last_bit']} of the {len(bits)} sent in "
+          f"{compared.sum()} words, read {latency.min() * 1e9:.2f} to {latency.max() * 1e9:.2f} ns after their "
+          f"sampling instants", flush=True)
     figures.update(offsets=[int(start % pattern.size) for start in starts], group_step=result["group_step"],
                    latency_min_ns=float(latency.min() * 1e9), latency_max_ns=float(latency.max() * 1e9),
                    first_bit=result["first_bit"], last_bit=result["last_bit"], phase_ps=phase * 1e12,
                    first_read_ns=float(read[compared][0] * 1e9), word_period_ns=float(np.diff(read).mean() * 1e9),
                    words=[word_value(word) for word in word_array[compared]],
-                   skipped_slots=int((~result["counted"][compared][:, :32]).sum()))
+                   skipped_slots=int((~result["counted"][compared][:, :32]).sum()),
+                   compared_words=word_array[compared], compared_index=result["index"][compared],
+                   compared_counted=result["counted"][compared], sent=len(bits))
 
     # check the error path
     counted = result["counted"][:, 32:]
     instants = result["instants"][:, 32:][counted]
-    even = data["even_p"] - data["even_n"]
-    even_values = measure.sample(time_axis, even, instants)
+    even_values = measure.sample(time_axis, data["even_p"] - data["even_n"], instants)
     error_values = measure.sample(time_axis, data["error_p"] - data["error_n"], instants)
+    try:
+        fitted, gain = measure.dlev_threshold(even_values, error_values, DLEV_BAND)
+        fit = f"{fitted * 1e3:.1f} mV fitted from the error summer (gain {gain:.3f} of the even summer's)"
+    except measure.MeasurementError as failure:
+        if dlev is None:
+            raise
+        fitted, fit = None, f"no fit from the error summer ({failure})"
     if dlev is None:
-        dlev, gain = measure.dlev_threshold(even_values, error_values, DLEV_BAND)
-        print(f"lane: dLev {dlev * 1e3:.1f} mV at the even summer output, fitted from the error summer "
-              f"(gain {gain:.3f} of the even summer's)", flush=True)
+        dlev = fitted
+        print(f"lane: dLev {dlev * 1e3:.1f} mV at the even summer output, {fit}", flush=True)
+    else:
+        print(f"lane: dLev {dlev * 1e3:.1f} mV at the even summer output from the blocks, {fit}", flush=True)
     mismatches, clear = measure.error_path_mismatches(word_array[:, 32:][counted], even_values - dlev,
                                                       ERROR_GUARD)
     print(f"lane: error decisions checked on {clear} of {counted.sum()} bits clear of "
@@ -306,12 +348,9 @@ def report(corner, time_axis, data, bits, phase, thresholds=None, dlev=None):
                             for k in order])
 
     # eye at the summer outputs
-    first = max(0, int(np.ceil((SETTLE - phase) / UNIT_INTERVAL)))
-    last = int(np.floor((time_axis[-1] - phase) / UNIT_INTERVAL)) - 1
     heights, widths = {}, {}
-    for phase_name, parity in (("even", 0), ("odd", 1)):
-        index = np.arange(first, last + 1)
-        index = index[index % 2 == parity]
+    indices = eye_bits(phase, time_axis[-1])
+    for phase_name, index in indices.items():
         instants = phase + index * UNIT_INTERVAL
         signal = data[f"{phase_name}_p"] - data[f"{phase_name}_n"]
         values = measure.sample(time_axis, signal, instants)
@@ -329,21 +368,158 @@ def report(corner, time_axis, data, bits, phase, thresholds=None, dlev=None):
             figures[f"{phase_name}_eye_centre_ps"] = (span[0] + span[1]) / 2 * 1e12
     height_name, height = measure.worst(heights)
     width_name, width = measure.worst(widths)
+    print(f"lane: worst eye height on {height_name}, width on {width_name}", flush=True)
 
     # energy
     energy = measure.energy_per_bit(time_axis, [(corner.vdd, data["ivcc"]), (corner.vddl, data["ivddl"])],
                                     SETTLE, time_axis[-1], BIT_RATE)
 
     errors = result["errors"] + (0 if result["ordered"] else result["bits"])
-    print(f"lane: worst eye height on {height_name}, width on {width_name}")
-    printed = {"bits": result["bits"], "errors": errors, "eye_height_mv": round(height * 1e3, 2),
-               "eye_width_ui": round(width, 3), "energy_pj_per_bit": round(energy, 2),
-               "error_path_mismatches": mismatches, "error_path_bits": clear}
-    for name, value in printed.items():
-        print(f"{name} = {value}", flush=True)
-    figures.update(printed)
+    figures.update(heights=heights, eye_indices=indices,
+                   printed={"bits": result["bits"], "errors": errors, "eye_height_mv": round(height * 1e3, 2),
+                            "eye_width_ui": round(width, 3), "energy_pj_per_bit": round(energy, 2),
+                            "error_path_mismatches": mismatches, "error_path_bits": clear})
     return figures
 
+
+# Replay of the lane's words through rx_gearbox and rx_prbs
+
+def replay_words(figures):
+    """The compared words for the replay, an even count because rx_gearbox pairs them; the first goes if odd.
+
+    Returns (words, their slot indices, their counted slots).
+    """
+    words = figures["compared_words"]
+    skip = len(words) % 2
+    return words[skip:], figures["compared_index"][skip:], figures["compared_counted"][skip:]
+
+
+def slot_position(slot, slip):
+    """The replayed word and q bit of a record data slot (32 a word, in time order) as rx_gearbox orders it.
+
+    rx_gearbox pairs the words from the first, so slot 64p + j is data bit j of the 64-bit word built from words
+    2p and 2p + 1. Its bit 2m is the pair's even bit m, and its bit 2m + 1 the odd bit m - slip, counted from the
+    pair's first odd bit, so a slip reaches into the neighbouring pairs. Bit m of a word's group is stream m % 4,
+    slot m // 4.
+    """
+    pair, bit = divmod(int(slot), REPLAY_PAIR_SLOTS)
+    m, odd = divmod(bit, 2)
+    if odd:
+        m -= slip
+    word, within = 2 * pair + m // 16, m % 16
+    return word, 16 * odd + 4 * (within % 4) + within // 4
+
+
+def replay_comparison(replayed, words, index, counted, pattern, slip):
+    """The lane's own count over the bits that the replay compared, and the difference between the two counts.
+
+    replayed is logic.replay_run's result. Every data slot from its first_slot to its last_slot is placed in the
+    replayed words, its lane bit read from the slot index, and the lane's decision compared with the pattern sent.
+    """
+    first, last = replayed.get("first_slot"), replayed.get("last_slot")
+    if not replayed.get("bits") or first is None or last is None:
+        raise measure.MeasurementError("the replay compared no bit, so its count cannot be set against the lane's")
+    if last - first + 1 != replayed["bits"]:
+        raise measure.MeasurementError(f"the replay counted {replayed['bits']} bits on slots {first} to {last}")
+    positions = np.array([slot_position(slot, slip) for slot in range(first, last + 1)])
+    word, q = positions[:, 0], positions[:, 1]
+    if word.min() < 0 or word.max() >= len(words):
+        raise measure.MeasurementError(f"slots {first} to {last} lie outside the {len(words)} words replayed")
+    bits = np.asarray(index)[word, q]
+    wrong = np.asarray(words)[word, q] != np.asarray(pattern)[bits % len(pattern)]
+    lane_errors = int(wrong.sum())
+    return {"lane_errors": lane_errors, "mismatch": abs(int(replayed["errors"]) - lane_errors),
+            "first_bit": int(bits[0]), "last_bit": int(bits[-1]),
+            "in_order": bool(np.array_equal(bits, np.arange(bits[0], bits[0] + bits.size))),
+            "uncounted": int((~np.asarray(counted)[word, q]).sum())}
+
+
+def replay(figures, folder):
+    """Replay the compared words at rx_regs' own slip and set its count against the lane's.
+
+    Returns (printed figures, failures).
+    """
+    slip = logic.lane_slip()
+    words, index, counted = replay_words(figures)
+    replayed = logic.replay_run(words, slip, folder=folder)
+    printed = {"replay_locked": int(bool(replayed["locked"])), "replay_bits": int(replayed["bits"]),
+               "replay_errors": int(replayed["errors"])}
+    failures = []
+    try:
+        comparison = replay_comparison(replayed, words, index, counted, prbs(7, 127, seed=PRBS_SEED), slip)
+    except measure.MeasurementError as failure:
+        print(f"lane: replay of {len(words)} words at slip {slip}: locked {bool(replayed['locked'])}, "
+              f"{replayed['bits']} bits; {failure}", flush=True)
+        return printed, [str(failure)]
+    print(f"lane: replay of {len(words)} words at slip {slip}: locked {bool(replayed['locked'])} on the 64-bit "
+          f"word from record word {replayed['lock_word']}, slots {replayed['first_slot']} to "
+          f"{replayed['last_slot']} (lane bits {comparison['first_bit']} to {comparison['last_bit']}, "
+          f"{'in' if comparison['in_order'] else 'out of'} order, {comparison['uncounted']} of them outside the "
+          f"lane's own count), {replayed['errors']} errors where the lane has {comparison['lane_errors']}",
+          flush=True)
+    printed["replay_mismatch"] = comparison["mismatch"]
+    if not replayed["locked"]:
+        failures.append("the replay's checker never locked")
+    if replayed["bits"] < REPLAY_MIN_BITS:
+        failures.append(f"the replay compared {replayed['bits']} bits, fewer than {REPLAY_MIN_BITS}")
+    if comparison["mismatch"]:
+        failures.append(f"the replay counts {replayed['errors']} errors where the lane counts "
+                        f"{comparison['lane_errors']} on the same bits")
+    return printed, failures
+
+
+# Model against transistors
+
+def model_eyes(blocks, bits, phase, codes, indices):
+    """Eye heights of the bit-by-bit model's summer outputs at the given bits of each phase."""
+    samples = bitwise.summer_samples(blocks, bits, phase, codes)
+    return {name: measure.eye_height(samples[name][index // 2], bits[index]) for name, index in indices.items()}
+
+
+def compare_model(blocks, codes, bits, phase, figures, pda_eye=None):
+    """The bit-by-bit model's eyes on the lane's bits, phase and codes beside the transistors'; printed figures."""
+    heights = model_eyes(blocks, bits, phase, model_codes(codes), figures["eye_indices"])
+    worst, error, errors = measure.model_eye_error(heights, figures["heights"])
+    print(f"lane: codes {describe_codes(codes)}", flush=True)
+    if pda_eye is not None:
+        print(f"lane: peak-distortion eye at boost {codes['boost']} over every pattern, h1 cancelled: "
+              f"{pda_eye * 1e3:.1f} mV (model)", flush=True)
+    print("lane: eye height    bit-by-bit model    transistors    error", flush=True)
+    for name in ("even", "odd"):
+        print(f"lane: {name:<4}           {heights[name] * 1e3:8.1f} mV       {figures['heights'][name] * 1e3:7.1f} mV"
+              f"    {errors[name]:5.1f} %", flush=True)
+    print(f"lane: the model is furthest from the transistors on the {worst} eye", flush=True)
+    return {"model_eye_error_pct": round(error, 1)}
+
+
+def evaluate(corner, time_axis, data, phase, blocks, codes, folder, pda_eye=None):
+    """Every measurement of a lane record: returns (figures, failures). Without blocks or codes the model is left out.
+
+    The bits sent are read from the record's length, because the bench stops the transient at the last one.
+    """
+    sent = int(round(time_axis[-1] / UNIT_INTERVAL))
+    bits = prbs(7, sent, seed=PRBS_SEED)
+    thresholds = None if blocks is None else {path: blocks.offset[path] for path in ("even", "odd")}
+    dlev = None if blocks is None or codes is None else error_threshold(blocks, codes["dlev"])
+    figures = report(corner, time_axis, data, bits, phase, thresholds, dlev)
+
+    # replay the words
+    started = cpu_seconds()
+    printed, failures = replay(figures, folder)
+    figures["printed"].update(printed)
+    print(f"lane: replay took {cpu_seconds() - started:.1f} CPU s", flush=True)
+
+    # compare the model
+    if blocks is None or codes is None:
+        print("lane: the record holds no blocks.json or codes.json, so the model is not compared", flush=True)
+    else:
+        started = cpu_seconds()
+        figures["printed"].update(compare_model(blocks, codes, bits, phase, figures, pda_eye))
+        print(f"lane: model comparison took {cpu_seconds() - started:.1f} CPU s", flush=True)
+    return figures, failures
+
+
+# Words and cases
 
 def word_value(word):
     """A 48-bit word as an integer, q0 the least significant bit."""
@@ -390,45 +566,60 @@ def recorded_corner(folder):
                          "SIGNOFF_VDD": found["vdd"], "SIGNOFF_VDDL": found["vddl"], "SIGNOFF_TEMP": found["temp"]})
 
 
-def remeasure(folder, table, cases=None, source=None):
-    """Measure a finished lane run again without simulating, and write its cases to a folder if asked."""
+def remeasure(folder, cases=None, source=None):
+    """Measure a finished lane run again without simulating, and write its cases to a folder if asked.
+
+    The blocks and the trained codes are read from the run's folder where the bench saved them.
+    """
+    folder = Path(folder)
     corner = recorded_corner(folder)
     print(f"lane: measuring the record in {folder} at {corner.name}", flush=True)
-    time_axis, data = spice.read_table(Path(folder) / "lane.dat", lane_names())
-    phase = float((Path(folder) / "phase.txt").read_text())
-    figures = report(corner, time_axis, data, prbs(7, LANE_BITS, seed=PRBS_SEED), phase)
+    time_axis, data = spice.read_table(folder / "lane.dat", lane_names())
+    phase = float((folder / "phase.txt").read_text())
+    blocks = Blocks.load(folder / "blocks.json") if (folder / "blocks.json").exists() else None
+    codes = checked_codes(json.loads((folder / "codes.json").read_text())) \
+        if (folder / "codes.json").exists() else None
+    with tempfile.TemporaryDirectory(prefix="lane_replay_") as scratch:
+        figures, failures = evaluate(corner, time_axis, data, phase, blocks, codes, Path(scratch))
     if cases:
+        described = "not recorded" if codes is None else describe_codes(codes)
         header = [f"made by python3 -m benches.lane --record RUN --cases {cases}",
-                  f"RUN: {source or folder}, at {corner.name}, codes {describe_codes(table)}"]
+                  f"RUN: {source or folder}, at {corner.name}, codes {described}"]
         words = Path(cases) / f"lane_words_{corner.name}.txt"
         summers = Path(cases) / f"lane_summers_{corner.name}.txt"
         write_words(words, figures, header)
         write_summers(summers, figures, header)
         print(f"lane: wrote {len(figures['words'])} words to {words} and {len(figures['summers'])} summer samples "
               f"to {summers}", flush=True)
-    return figures
+    return figures, failures
 
 
 def main():
     parser = argparse.ArgumentParser(description="the transistor lane bench")
-    parser.add_argument("--codes", default=str(CODES))
-    parser.add_argument("--stop-after", choices=["pulse", "insertion"], help="stop after a short bench")
+    parser.add_argument("--stop-after", choices=["model", "train"], help="stop after a short step")
     parser.add_argument("--record", help="measure a finished run's folder again instead of simulating")
     parser.add_argument("--cases", help="with --record, write the run's words and summer samples to this folder")
     parser.add_argument("--source", help="with --cases, the run named in the cases' header")
     arguments = parser.parse_args()
-    table, _ = lane_codes(arguments.codes)
     started = time.time()
     if arguments.record:
-        remeasure(arguments.record, table, arguments.cases, arguments.source)
+        figures, failures = remeasure(arguments.record, arguments.cases, arguments.source)
     else:
-        run(spice.Corner(), table, stop_after=arguments.stop_after)
-    print(f"lane: wall {time.time() - started:.0f} s", flush=True)
+        figures, failures = run(spice.Corner(), stop_after=arguments.stop_after)
+    for name, value in figures.get("printed", {}).items():
+        print(f"{name} = {value}", flush=True)
+    print(f"lane: wall {time.time() - started:.0f} s, {cpu_seconds():.0f} CPU s", flush=True)
+    for failure in failures:
+        print(f"lane: failed: {failure}", file=sys.stderr, flush=True)
+    if failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, KeyError, ValueError, FileNotFoundError) as failure:
+    except (TrainingError, spice.SimulationError, measure.MeasurementError, logic.BenchError, bitwise.BitwiseError,
+            pda.AnalysisError, BlocksError, model_bench.BenchError, KeyError, ValueError,
+            FileNotFoundError) as failure:
         print(f"lane: failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -328,3 +328,22 @@ def energy_per_bit(time, supplies, start, stop, bit_rate):
     if total <= 0:
         raise MeasurementError("the supplies deliver no power")
     return total / bit_rate * 1e12
+
+
+def model_eye_error(model, transistor):
+    """Error of the model's eye heights against the transistors' in percent of the transistors', phase by phase.
+
+    Returns (the phase furthest apart, its error, every phase's error). A transistor eye that is not open gives
+    no ratio, so it fails.
+    """
+    if not transistor or sorted(model) != sorted(transistor):
+        raise MeasurementError("the model and the transistors must give the same phases")
+    errors = {}
+    for name, height in transistor.items():
+        if not (np.isfinite(height) and np.isfinite(model[name])):
+            raise MeasurementError(f"the {name} eye heights are not finite")
+        if height <= 0:
+            raise MeasurementError(f"the transistors' {name} eye is shut, so the model's error has no scale")
+        errors[name] = 100.0 * abs(model[name] - height) / height
+    name = max(errors, key=lambda key: errors[key])
+    return name, errors[name], errors

@@ -18,7 +18,8 @@ def eye_plot(folder, path, corner_name):
     names = lane.lane_names()
     time_axis, data = spice.read_table(Path(folder) / "lane.dat", names)
     phase = float((Path(folder) / "phase.txt").read_text())
-    keep = time_axis >= max(lane.SETTLE, phase)
+    first = min(index[0] for index in lane.eye_bits(phase, time_axis[-1]).values())
+    keep = time_axis >= phase + (first - 1) * lane.UNIT_INTERVAL
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=80, sharey=True)
     for axis, phase_name, parity in ((axes[0], "even", 0), (axes[1], "odd", 1)):
         signal = (data[f"{phase_name}_p"] - data[f"{phase_name}_n"])[keep] * 1e3

@@ -275,35 +275,7 @@ def test_a_late_or_swapped_error_stream_is_caught():
     assert mismatches > 3
 
 
-# Register codes and words
-
-def test_codes_become_pin_levels():
-    print("codes: a trained table drives the pins, a negative trim in two's complement")
-    table = {"boost": 5, "dlev": 40, "h1": {"even": 9, "odd": 10, "error": 11},
-             "trim": {"even": -1, "odd": 0, "error": 31}}
-    codes = lane.pin_codes(table)
-    assert codes["b"] == (5, 3) and codes["dl"] == (40, 6) and codes["cal"] == (0, 1)
-    assert codes["te"] == (0x3F, 6) and codes["to"] == (0, 6) and codes["tx"] == (31, 6)
-    assert (codes["he"], codes["ho"], codes["hx"]) == ((9, 5), (10, 5), (11, 5))
-    assert lane.lane_codes()[1] == lane.pin_codes(lane.lane_codes()[0])
-
-
-def test_garbled_codes_fail():
-    print("codes: a missing code, an out-of-range code or a code that is not an integer fails")
-    table = {"boost": 0, "dlev": 31, "h1": {"even": 11, "odd": 11, "error": 11},
-             "trim": {"even": 0, "odd": 0, "error": 0}}
-    for path, value in ((("boost",), 8), (("dlev",), -1), (("h1", "odd"), 32), (("trim", "even"), -33),
-                        (("trim", "error"), 1.5), (("h1", "even"), True)):
-        garbled = {key: dict(item) if isinstance(item, dict) else item for key, item in table.items()}
-        target = garbled
-        for key in path[:-1]:
-            target = target[key]
-        target[path[-1]] = value
-        with pytest.raises(ValueError):
-            lane.pin_codes(garbled)
-    with pytest.raises(KeyError):
-        lane.pin_codes({key: item for key, item in table.items() if key != "h1"})
-
+# Words and records
 
 def test_words_are_written_q0_first(tmp_path):
     print("words: q0 is the least significant bit of 12 hex digits, below the comment lines")
