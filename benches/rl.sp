@@ -1,62 +1,76 @@
 differential return loss at the pads, untrimmed termination
 .include cells/rx_pad.spice
 .include cells/rx_term.spice
+.include cells/ctle_stage.spice
+.include cells/boost_dac.spice
+.include cells/bias.spice
+.include blocks/rx_frontend.spice
 
 * supplies
-vvcc vcc gnd {vdd}
-vvddl vddl gnd {vddl}
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+
+* bias from the bench reference
+iref vcc iref 100u
+xb iref ibias ibc irb it0 it1 it2 ih0 ih1 ih2 idl vddl vcc 0 bias
+
+* load the other DAC references with input diodes
+xmt0 it0 it0 0 0 sg13_lv_nmos w=2u l=2u
+xmt1 it1 it1 0 0 sg13_lv_nmos w=2u l=2u
+xmt2 it2 it2 0 0 sg13_lv_nmos w=2u l=2u
+xmh0 ih0 ih0 0 0 sg13_lv_nmos w=2u l=2u
+xmh1 ih1 ih1 0 0 sg13_lv_nmos w=2u l=2u
+xmh2 ih2 ih2 0 0 sg13_lv_nmos w=2u l=2u
+xmdl idl idl 0 0 sg13_lv_nmos w=2u l=2u
+
+* set the boost code, stepped in the control block
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vcal cal 0 0
 
 * Drive both pads from 50 ohm sources in antiphase. The sources sit at vcc-0.4 V, so the pads settle at their
-* common mode of vcc-0.2 V. Their ac amplitudes of +1 and -1 make s11dd = v(pp)-v(pn)-1.
-vsp sp gnd dc {vdd-0.4} ac 1 pulse({vdd-0.8} {vdd} 100p 20p 20p 480p 1n)
-vsn sn gnd dc {vdd-0.4} ac 1 180 pulse({vdd} {vdd-0.8} 100p 20p 20p 480p 1n)
-rsp sp pp 50
-rsn sn pn 50
+* common mode of vcc-0.2 V. Their ac amplitudes of +1 and -1 make s11dd = v(padp)-v(padn)-1.
+vsp sp 0 dc {vdd-0.4} ac 1
+vsn sn 0 dc {vdd-0.4} ac 1 180
+rsp sp padp 50
+rsn sn padn 50
+xfe padp padn outp outn cal b0 b1 b2 ibc irb vddl vcc 0 rx_frontend
 
-* pads and termination
-xpadp pp vcc gnd rx_pad
-xpadn pn vcc gnd rx_pad
-xterm pp pn vcc gnd rx_term
-
-* route to the first stage
-rw_pp pp fip 2 $ estimated route, 20 um
-rw_pn pn fin 2 $ estimated route, 20 um
-cw_fip fip gnd 4f $ estimated route, 20 um
-cw_fin fin gnd 4f $ estimated route, 20 um
-
-* Stand in for the first stage's input followers until cells/ctle_stage.spice exists
-xqfp vcc fip fep gnd npn13G2 Nx=2
-xqfn vcc fin fen gnd npn13G2 Nx=2
-xqtp fep nb tep gnd npn13G2 Nx=2 m=2
-xrtp tep gnd gnd rppd w=1u l=2u m=2
-xqtn fen nb ten gnd npn13G2 Nx=2 m=2
-xrtn ten gnd gnd rppd w=1u l=2u m=2
-cg1p fep gnd 20f $ G1 base load, estimated
-cg1n fen gnd 20f $ G1 base load, estimated
-
-* tail line stand-in, one unit at 250 uA
-iref_tail vcc nref 250u
-xqref nref nb eref gnd npn13G2 Nx=1
-xrref eref gnd gnd rppd w=1u l=2u
-xqbh vcc nref nb gnd npn13G2 Nx=1
-xrbh nb gnd gnd rppd w=1u l=40u
+* load with a copy of the summer's data pair
+xqsp sop outp esp 0 npn13G2 Nx=1
+xqsn son outn esn 0 npn13G2 Nx=1
+xrse esp esn 0 rppd w=1u l=1.35u
+xqtp esp ibias etp 0 npn13G2 Nx=1 m=3
+xrtp etp 0 0 rppd w=1u l=2u m=3
+xqtn esn ibias etn 0 npn13G2 Nx=1 m=3
+xrtn etn 0 0 rppd w=1u l=2u m=3
+xrlp vcc sop 0 rppd w=1u l=4.4u m=5
+xrln vcc son 0 rppd w=1u l=4.4u m=5
 
 .control
-* sweep the return loss
-ac dec 50 100meg 5g
-let s11dd = v(pp) - v(pn) - 1
-let rl_db = -db(s11dd)
-let return_loss_min_db = vecmin(rl_db)
-print return_loss_min_db
+op
+let vl = v(vddl)
+set vlow = "$&vl"
 
-* stress the input devices with 800 mVppd at the pads
-tran 1p 3n
-let vce_fol = v(vcc) - v(fep)
-let vce_foln = v(vcc) - v(fen)
-let vbc_fol = v(fip) - v(vcc)
-let vbc_foln = v(fin) - v(vcc)
-let vce_max_v = vecmax(vce_fol + (vce_foln - vce_fol) * (vce_foln gt vce_fol))
-let vbc_fwd_max_v = vecmax(vbc_fol + (vbc_foln - vbc_fol) * (vbc_foln gt vbc_fol))
-print vce_max_v vbc_fwd_max_v
+* sweep the return loss at the bottom and top boost codes
+ac dec 50 100meg 5g
+let rl_db = -db(v(padp) - v(padn) - 1)
+let rl_min = vecmin(rl_db)
+set rl_bottom = "$&rl_min"
+alter vb0 dc = $vlow
+alter vb1 dc = $vlow
+alter vb2 dc = $vlow
+ac dec 50 100meg 5g
+let rl_db = -db(v(padp) - v(padn) - 1)
+let rl_min = vecmin(rl_db)
+echo "return loss: $rl_bottom dB at code 0, $&rl_min dB at code 7"
+
+* report the worse code
+let return_loss_min_db = rl_min
+if $rl_bottom < rl_min
+  let return_loss_min_db = $rl_bottom
+end
+print return_loss_min_db
 .endc
 .end

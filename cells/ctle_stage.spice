@@ -1,9 +1,9 @@
 * Peaking stage
 
-.subckt ctle_load outp outn vcc gnd
+.subckt ctle_load outp outn top gnd
 * load a peaking node
-xrlp vcc outp gnd rppd w=2u l=2.8u           $ 400 ohm puts the node at vcc-0.3 V
-xrln vcc outn gnd rppd w=2u l=2.8u
+xrlp top outp gnd rppd w=2u l=2.8u           $ 400 ohm puts the node 0.3 V below top
+xrln top outn gnd rppd w=2u l=2.8u
 xcl outp outn cap_cmim w=4.5u l=4.5u          $ cross capacitor sets R*C near 32 ps a node
 .ends
 
@@ -21,9 +21,11 @@ xrt et gnd gnd rppd w=1u l=2u m=6
 * follow the stage outputs down one V_BE
 xqfp vcc inp fp gnd npn13G2 Nx=1
 xqfn vcc inn fn gnd npn13G2 Nx=1
-xqtp fp ibias etp gnd npn13G2 Nx=1
+xrcp fp ctp gnd rppd w=1u l=2.2u            $ drops 0.15 V, enough for V_CE at ff and little enough for V_BC at ss
+xrcn fn ctn gnd rppd w=1u l=2.2u
+xqtp ctp ibias etp gnd npn13G2 Nx=1
 xrtp etp gnd gnd rppd w=1u l=2u
-xqtn fn ibias etn gnd npn13G2 Nx=1
+xqtn ctn ibias etn gnd npn13G2 Nx=1
 xrtn etn gnd gnd rppd w=1u l=2u
 
 * convert to current, split tails
@@ -46,9 +48,11 @@ xqon outp dn ifb gnd npn13G2 Nx=1
 * follow the inputs
 xqfp vcc inp fp gnd npn13G2 Nx=4             $ 4 emitters hold the follower offset under 2 mV sigma
 xqfn vcc inn fn gnd npn13G2 Nx=4
-xqtfp fp ibias etfp gnd npn13G2 Nx=1 m=2
+xrcfp fp ctfp gnd rppd w=2u l=3.6u           $ drops 0.25 V so the tail stays under V_CE 1.5 V at ff
+xrcfn fn ctfn gnd rppd w=2u l=3.6u
+xqtfp ctfp ibias etfp gnd npn13G2 Nx=1 m=2
 xrtfp etfp gnd gnd rppd w=1u l=2u m=2
-xqtfn fn ibias etfn gnd npn13G2 Nx=1 m=2
+xqtfn ctfn ibias etfn gnd npn13G2 Nx=1 m=2
 xrtfn etfn gnd gnd rppd w=1u l=2u m=2
 
 * amplify in G1 and its cascode
@@ -71,11 +75,14 @@ xmpd pg pg vcc vcc sg13_hv_pmos w=40u l=0.5u     $ wide so the reference npn cle
 xqrg pg ibias erg gnd npn13G2 Nx=1
 xrrg erg gnd gnd rppd w=1u l=2u
 
-* bias the cascode base at vcc-0.2 V
-xrcb1 vcc vcb gnd rppd w=1u l=15u
+* bias the cascode base 0.24 V below vcc at ff and 0.27 V at ss
+* Half of the drop comes from a tail on the ibias line, so it grows with temperature as the loop's nodes fall.
+* This holds the forward V_BC of the cascode and of G1 under 0.2 V at ff and near 0.25 V at ss.
+xrcb1 vcc vcb gnd rppd w=1u l=6.2u
 xqcb1 vcb vcb cb2 gnd npn13G2 Nx=1
-xqcb2 cb2 cb2 cb3 gnd npn13G2 Nx=1
-xrcb2 cb3 gnd gnd rppd w=1u l=46u
+xrcb2 cb2 gnd gnd rppd w=1u l=88u
+xqcb3 cb2 ibias ecb gnd npn13G2 Nx=1
+xrcb3 ecb gnd gnd rppd w=1u l=8.7u
 xccb vcb gnd cap_cmim w=8u l=8u
 
 * set the dummy bases, low in operation and above G1's bases in cal
@@ -86,9 +93,14 @@ xrcal vcc calb gnd rppd w=0.5u l=96u
 xmcal1 calb cal gnd gnd sg13_hv_nmos w=2u l=0.5u
 
 * close the peaking loop
-xl1 n1p n1n vcc gnd ctle_load
+* Common-mode resistors, which the differential signal does not see, lower the G1 node by about 0.05 V and the
+* G2 node by about 0.1 V. This keeps the forward V_BC of G2, G3 and the G1 cascode under 0.2 V at ff with the
+* output at its long-run swing, and leaves the output where the next stage and the summers expect it.
+xrm1 vcc t1 gnd rppd w=8u l=1u               $ 41 ohm
+xl1 n1p n1n t1 gnd ctle_load
 xg2 n1p n1n n2p n2n ibias gnd ctle_gain
-xl2 n2p n2n vcc gnd ctle_load
+xrm2 vcc t2 gnd rppd w=4u l=0.8u             $ 70 ohm
+xl2 n2p n2n t2 gnd ctle_load
 xg3 n2p n2n outp outn ibias gnd ctle_gain
 xl3 outp outn vcc gnd ctle_load
 xgf outp outn n1p n1n ifb ibias gn vcc gnd ctle_feedback
