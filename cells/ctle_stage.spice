@@ -58,9 +58,17 @@ xrtfn etfn gnd gnd rppd w=1u l=2u m=2
 * amplify in G1 and its cascode
 xq1p c1n fp e1p gnd npn13G2 Nx=2
 xq1n c1p fn e1n gnd npn13G2 Nx=2
-xre1 e1p e1n gnd rppd w=1u l=8.6u            $ 2.3 kohm takes G1 to -9 dB, so the stage output stays inside Gf's range
+xre1 e1p e1n gnd rppd w=1u l=9.8u            $ 2.6 kohm sets G1's gain below the step
 xqc1p n1p vcb c1p gnd npn13G2 Nx=2
 xqc1n n1n vcb c1n gnd npn13G2 Nx=2
+
+* shelve G1's low frequencies
+* The channel's skin loss leaves a long tail of small post-cursors that neither the peaking loop nor the one
+* DFE tap can cancel. Above about 1 GHz the branch returns the degeneration to 2.3 kohm, where G1 keeps the
+* stage output inside Gf's range, so the two stages lower only the band below 0.1 GHz, by 1.8 dB.
+xrz1 e1p z1p gnd rppd w=0.5u l=18.6u         $ 19 kohm in all against xre1 sets the step's depth
+xcz1 z1p z1n cap_cmim w=4.5u l=4.5u           $ 31 fF centres the step at 0.25 GHz at tt and 0.2 GHz at ss
+xrz2 z1n e1n gnd rppd w=0.5u l=18.6u
 
 * steer G1's tails into the dummy pair
 xqdp c1n dummy e1p gnd npn13G2 Nx=2
