@@ -39,6 +39,11 @@ offset:
 limits: build
 	$(PYTHON) -m benches.limits --corner $(CORNER) --out build/limits/$(CORNER)
 
+# Run once by hand before the corners close, never in CI
+.PHONY: crossed
+crossed: build
+	$(PYTHON) -m benches.crossed --out build/crossed
+
 plots:
 	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
 

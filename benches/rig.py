@@ -100,10 +100,10 @@ def without_self_heating(corner):
     ngspice's operating point and transient both fail on the lane with the npn13G2's self-heating on (its
     temperature limiter receives NaN, or the time step collapses at the first clock edge), while every block
     bench of the lane converges with it off. Every other part of the kit's model and corner is kept: the corner's
-    section of the HBT library is copied with its parameters and made to include a copy of the model file that
-    differs only in the default of selft.
+    section of the HBT library is copied with its parameters, and each model file that it includes and that sets
+    selft is copied with selft=0. Under a mismatch header that file is the kit's mismatch model, so copying the
+    plain model file instead would drop the mismatch of every npn13G2.
     """
-    target = corner.folder / "header_noheat.spice"
     lines = corner.header.read_text().splitlines()
     found = [index for index, line in enumerate(lines) if line.split()[:1] == [".lib"] and "cornerHBT" in line]
     if len(found) != 1:
@@ -111,21 +111,33 @@ def without_self_heating(corner):
     _, library, section = lines[found[0]].split()
     library = Path(library)
     text = library.read_text(encoding="latin-1")
-    start = text.lower().index(f".lib {section.lower()}\n")
+    start = text.lower().find(f".lib {section.lower()}\n")
+    if start < 0:
+        raise spice.SimulationError(f"{library.name} has no section {section}")
     end = text.lower().index(".endl", start)
-    body = text[start:end].splitlines()[1:]
-    model = library.parent / "sg13g2_hbt_mod.lib"
-    original = model.read_text(encoding="latin-1")
-    if original.count("+selft=1") < 1:
-        raise spice.SimulationError(f"{model.name} has no selft default to change")
-    copy = corner.folder / "sg13g2_hbt_noheat.lib"
-    copy.write_text(original.replace("+selft=1", "+selft=0"), encoding="latin-1")
-    body = [f".include {copy}" if line.strip().lower().startswith(".include") else line for line in body]
-    if not any(line.startswith(".include") for line in body):
-        raise spice.SimulationError(f"section {section} of {library.name} includes no model file")
+
+    # copy each included model file that sets selft, with selft=0
+    body = []
+    changed = 0
+    for line in text[start:end].splitlines()[1:]:
+        if line.strip().lower().startswith(".include"):
+            model = library.parent / line.split()[1].strip("'\"")
+            original = model.read_text(encoding="latin-1")
+            if "+selft=1" in original:
+                copy = corner.folder / f"noheat_{model.name}"
+                copy.write_text(original.replace("+selft=1", "+selft=0"), encoding="latin-1")
+                line = f".include {copy}"
+                changed += 1
+            else:
+                line = f".include {model}"
+        body.append(line)
+    if not changed:
+        raise spice.SimulationError(f"section {section} of {library.name} includes no model file that sets selft")
+
     section_file = corner.folder / "hbt_noheat.lib"
     section_file.write_text("\n".join(body) + "\n")
     lines[found[0]] = f".include {section_file}"
+    target = corner.folder / "header_noheat.spice"
     target.write_text("\n".join(lines) + "\n")
     return target
 

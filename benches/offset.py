@@ -1,0 +1,639 @@
+# Offset bench
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import rig
+from benches.rig import CLOCK_PERIOD, PAD_METAL, clock, supplies
+from model import spice
+
+TRIM_CODES = np.arange(-32, 32)
+ZERO_INDEX = int(np.flatnonzero(TRIM_CODES == 0)[0])
+
+# static staircase
+CODE_HOLD = 3e-9
+LONG_HOLD = 8e-9
+CAL_HOLD = 60e-9
+CODE_EDGE = 100e-12
+SETTLE_SHARE = 0.6
+GAIN_STEP = 10e-3
+STATIC_MAX_STEP = 500e-12
+STATIC_TOLERANCE = "reltol=3e-5 vntol=1e-8 abstol=1e-14"
+SETTLE_TOLERANCE = 20e-6
+GAIN_SETTLE_SHARE = 0.05
+REPEAT_TOLERANCE = 5e-6
+GAIN_FLOOR = 0.05
+
+# clocked ramp
+FALLING_EDGE = 50e-12
+SETTLE = 2.2e-9
+FLAT_CYCLES = 4
+RAMP_LEAD = 0.3e-9
+RAMP_CYCLES = 20
+RAW_CYCLES = 30
+ARRIVAL_MARGIN = 0.3e-9
+READ_LEAD = 10e-12
+DECISION_DELAY = 90e-12
+RAW_SPAN = 24e-3
+TRIMMED_SPAN = 4e-3
+SPAN_GROWTH = 3
+RAMP_TRIES = 3
+CLOCKED_MAX_STEP = 5e-12
+CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
+
+# search in rx_cal
+RX_CAL = spice.ROOT / "rtl" / "rx_cal.sv"
+RX_REGS = spice.ROOT / "rtl" / "rx_regs.sv"
+NOISE_RMS = 1e-3
+LAG_WORDS = 4
+DISCARD_DEFAULT = 8
+SEARCH_CYCLES = 2000
+
+SUMMER = ("v(xslice_e.sp)", "v(xslice_e.sn)")
+MASTER = ("v(me_p)", "v(me_n)")
+STAGES = (("stage 1 followers", "v(xfe.xs1.fp)", "v(xfe.xs1.fn)"), ("stage 1", "v(xfe.midp)", "v(xfe.midn)"),
+          ("stage 2 followers", "v(xfe.xs2.fp)", "v(xfe.xs2.fn)"), ("stage 2", "v(fep)", "v(fen)"),
+          ("summer", *SUMMER))
+PAIRS = (("stage 1 followers", "xfe.xs1.xqfp", "xfe.xs1.xqfn"), ("stage 1 G1", "xfe.xs1.xq1p", "xfe.xs1.xq1n"),
+         ("stage 1 substitute", "xfe.xs1.xqdp", "xfe.xs1.xqdn"),
+         ("stage 1 G2", "xfe.xs1.xg2.xqp", "xfe.xs1.xg2.xqn"), ("stage 1 G3", "xfe.xs1.xg3.xqp", "xfe.xs1.xg3.xqn"),
+         ("stage 2 followers", "xfe.xs2.xqfp", "xfe.xs2.xqfn"), ("stage 2 G1", "xfe.xs2.xq1p", "xfe.xs2.xq1n"),
+         ("stage 2 G2", "xfe.xs2.xg2.xqp", "xfe.xs2.xg2.xqn"), ("stage 2 G3", "xfe.xs2.xg3.xqp", "xfe.xs2.xg3.xqn"),
+         ("summer", "xslice_e.xsum.xqdp", "xslice_e.xsum.xqdn"),
+         ("latch", "xslice_e.xmaster.xqdp", "xslice_e.xmaster.xqdn"),
+         ("latch regeneration", "xslice_e.xmaster.xqrp", "xslice_e.xmaster.xqrn"))
+
+
+class OffsetError(RuntimeError):
+    """A figure of the offset bench that cannot be taken from what the simulation gave."""
+
+
+class CalibrationFailure(OffsetError):
+    """rx_cal ended in its failure code: the decisions kept one sign over the whole trim range."""
+
+    def __init__(self, code, cycles):
+        super().__init__(f"rx_cal reported a calibration failure at code {code} after {cycles} clocks")
+        self.code = code
+
+
+# Model header
+
+def model_header(corner):
+    """The corner's header with the npn13G2 family's self-heating off, and whether it asks for mismatch.
+
+    The operating point of this path fails with self-heating on, as the lane's does.
+    """
+    sections = [line.split()[2] for line in corner.header.read_text().splitlines()
+                if line.split()[:1] == [".lib"] and "cornerHBT" in line and len(line.split()) == 3]
+    return rig.without_self_heating(corner), any("mismatch" in section.lower() for section in sections)
+
+
+# Deck
+
+def source(value):
+    """Source value: a constant, or a list of (time, value) corners."""
+    if np.isscalar(value):
+        return f"dc {value:.6e}"
+    corners = " ".join(f"{moment:.6e} {level:.6e}" for moment, level in value)
+    return f"dc {value[0][1]:.6e} pwl({corners})"
+
+
+def held(values, holds, edge=CODE_EDGE):
+    """Corners of a level that takes each value in turn for its hold, with linear edges."""
+    ends = np.cumsum(holds)
+    corners = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            corners += [(ends[index - 1], values[index - 1]), (ends[index - 1] + edge, values[index])]
+    corners.append((ends[-1], values[-1]))
+    return corners
+
+
+def code_bits(codes, vddl, width):
+    """Bit levels of a code, or of each code in a list, lowest bit first."""
+    if np.isscalar(codes):
+        return [vddl if (int(codes) >> bit) & 1 else 0.0 for bit in range(width)]
+    return [[vddl if (int(code) >> bit) & 1 else 0.0 for code in codes] for bit in range(width)]
+
+
+def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
+    """The even path from the pads to its master latch, as in rx_lane, with the odd and error slicers beside it.
+
+    drive is the differential at the far end's sources, trim and cal are constants or lists held in turn. Every run
+    of one sample lists the same instances in the same order, so the kit's mismatch draws fall on the same devices
+    in each run. Only the sources differ between runs.
+    """
+    bits = code_bits(trim, corner.vddl, 6)
+    if not np.isscalar(trim):
+        bits = [held(levels, holds) for levels in bits]
+    cal = corner.vddl * cal if np.isscalar(cal) else held([corner.vddl * flag for flag in cal], holds)
+    half = drive / 2 if np.isscalar(drive) else [(moment, value / 2) for moment, value in drive]
+    minus = -half if np.isscalar(half) else [(moment, -value) for moment, value in half]
+    lines = [f".include {header}", f".include {corner.netlist}",
+             f".option {CLOCKED_TOLERANCE if clocked else STATIC_TOLERANCE}",
+             f".include {spice.ROOT / 'blocks' / 'rx_frontend.spice'}",
+             f".include {spice.ROOT / 'blocks' / 'slicer.spice'}", supplies(corner).rstrip()]
+
+    # drive the pads from the idle far end
+    # The far end's sources reach the pads through their own 50 ohm, without the channel. At zero input the
+    # channel adds only a few ohm of matched series resistance, while its 4 ns delay would lengthen every run.
+    lines += [f"vdrvp drv_sp drv_cm {source(half)}", f"vdrvn drv_sn drv_cm {source(minus)}",
+              "vdrvcm drv_cm vcc -0.4", "rdrvp drv_sp padp 50", "rdrvn drv_sn padn 50",
+              f"cdrvp padp 0 {PAD_METAL}", f"cdrvn padn 0 {PAD_METAL}"]
+
+    # stop the bench clock with ckp high, or run it
+    if clocked:
+        lines.append(clock(corner, FALLING_EDGE).rstrip())
+    else:
+        lines += ["vclkp clk_sp vcc dc 0", "vclkn clk_sn vcc dc -0.3", "rclkp clk_sp clkp 50",
+                  "rclkn clk_sn clkn 50"]
+
+    # set the register levels
+    lines.append(f"vcal cal0 0 {source(cal)}")
+    lines += [f"vb{bit} b{bit} 0 {source(level)}" for bit, level in enumerate(code_bits(boost, corner.vddl, 3))]
+    lines += [f"vte{bit} te{bit} 0 {source(level)}" for bit, level in enumerate(bits)]
+
+    # place the front end and the slicers
+    lines += ["xfe padp padn fep fen cal0 b0 b1 b2 ibc ir_boost vddl vcc 0 rx_frontend",
+              "cw_fep fep 0 12f", "cw_fen fen 0 12f",
+              "xbias iref ibias ibc ir_boost ir_trim0 ir_trim1 ir_trim2 ir_tap0 ir_tap1 ir_tap2 ir_dlev vddl vcc 0 "
+              "bias",
+              "xck_e clkp clkn cke_p cke_n ibias vcc 0 clk_buf",
+              "xck_o clkp clkn cko_p cko_n ibias vcc 0 clk_buf",
+              "cw_cke_p cke_p 0 6f", "cw_cke_n cke_n 0 6f", "cw_cko_p cko_p 0 6f", "cw_cko_n cko_n 0 6f",
+              "xslice_e fep fen mo_p mo_n cke_p cke_n me_p me_n qe_p qe_n itap_e itrim_ep itrim_en ibias vcc 0 "
+              "slicer",
+              "xslice_o fep fen me_p me_n cko_n cko_p mo_p mo_n qo_p qo_n itap_o itrim_op itrim_on ibias vcc 0 "
+              "slicer",
+              "xslice_x fep fen mo_p mo_n cke_p cke_n mx_p mx_n qx_p qx_n itap_x itrim_xp itrim_xn ibias vcc 0 "
+              "slicer legs=8",
+              "cw_me_p me_p 0 8f", "cw_me_n me_n 0 8f", "cw_mo_p mo_p 0 12f", "cw_mo_n mo_n 0 12f",
+              "xtrim_e te0 te1 te2 te3 te4 te5 ir_trim0 itrim_ep itrim_en vddl vcc 0 trim_dac",
+              "xtrim_o z z z z z z ir_trim1 itrim_op itrim_on vddl vcc 0 trim_dac",
+              "xtrim_x z z z z z z ir_trim2 itrim_xp itrim_xn vddl vcc 0 trim_dac",
+              "xtap_e z z z z z ir_tap0 itap_e vddl vddl vcc 0 tap_dac",
+              "xtap_o z z z z z ir_tap1 itap_o vddl vddl vcc 0 tap_dac",
+              "xtap_x z z z z z ir_tap2 itap_x vddl vddl vcc 0 tap_dac",
+              "xdlev z z z z z z ir_dlev itrim_xp itrim_xn vddl vcc 0 dlev_dac",
+              "vzero z 0 0"]
+
+    # start the regenerating latches on one side
+    # With ckp high the even slave, odd master and error slave regenerate, and the operating point can leave them
+    # on their metastable points, from which they drift during the run. The odd master's state moves the even
+    # summer output through the h1 tap's trickle, so every run starts them at full swing on the same side.
+    high, low = corner.vdd, corner.vdd - 0.24
+    lines.append(" ".join([".ic"] + [f"v({node}_p)={high} v({node}_n)={low}" for node in ("mo", "qe", "qx")]))
+    return "\n".join(lines) + "\n"
+
+
+def control(stop, max_step, table, vectors):
+    """Run the transient, print the sample's emitter areas and write the vectors."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {max_step:.6e}"]
+    for _, *devices in PAIRS:
+        for device in devices:
+            lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
+    lines += [f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_areas(log):
+    """Emitter-area ratio less one of each listed pair, from the areas that the run's log gave."""
+    areas = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "area":
+            try:
+                areas[words[1]] = float(words[2])
+            except ValueError:
+                raise OffsetError(f"unreadable area line: {line.strip()}") from None
+    missing = [device for _, *devices in PAIRS for device in devices if device not in areas]
+    if missing:
+        raise OffsetError(f"no area printed for {', '.join(missing)}")
+    return {name: areas[p] / areas[n] - 1 for name, p, n in PAIRS}
+
+
+# Static staircase
+
+def staircase_plan(cal_mode):
+    """Codes, cal, drive and hold of each step of the static run, and the index where each part begins.
+
+    The trim staircase comes first, then code 0 once more, in cal_mode 1 a settling hold at code -32 with cal
+    asserted and the staircase again, and last code 0 with the drive at plus and minus GAIN_STEP. The drive steps
+    are held longer because the front end settles slowly after a step at its input. Code -31 and the return to
+    code 0 are held longer as well. At code -32 no unit source feeds trim_dac's negative output and at code 31 only
+    the half-step source feeds its positive one, and the first units take about 3 ns to slew such a node.
+    """
+    count = TRIM_CODES.size
+    trim = list(TRIM_CODES) + [0]
+    cal = [0] * (count + 1)
+    holds = [CODE_HOLD] * (count + 1)
+    holds[1] = holds[count] = LONG_HOLD
+    if cal_mode == 1:
+        trim += [TRIM_CODES[0]] + list(TRIM_CODES)
+        cal += [1] * (count + 1)
+        holds += [CAL_HOLD] + [LONG_HOLD] * 2 + [CODE_HOLD] * (count - 2)
+    drive = [0.0] * len(trim) + [GAIN_STEP, -GAIN_STEP]
+    places = {"repeat": count, "cal": count + 2 if cal_mode == 1 else None, "gain": len(trim)}
+    trim += [0, 0]
+    cal += [0, 0]
+    holds += [LONG_HOLD] * 2
+    return trim, cal, drive, np.array(holds), places
+
+
+def hold_values(time_axis, signal, holds):
+    """The signal at the end of each hold, and how far it still moved over the last part of the hold."""
+    ends = np.cumsum(holds)
+    reads = ends - 2 * CODE_EDGE
+    middles = ends - holds + SETTLE_SHARE * holds
+    if time_axis[-1] < reads[-1]:
+        raise OffsetError(f"the record ends at {time_axis[-1] * 1e9:.1f} ns, before the last hold")
+    final = np.interp(reads, time_axis, signal)
+    return final, np.abs(final - np.interp(middles, time_axis, signal))
+
+
+def checked_levels(levels):
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != TRIM_CODES.shape or not np.all(np.isfinite(levels)):
+        raise OffsetError(f"expected {TRIM_CODES.size} finite trim levels, got {levels.size}")
+    return levels
+
+
+def trim_range(levels):
+    """Reach of the trim from code 0 in the weaker direction, from the levels of codes -32 to 31."""
+    levels = checked_levels(levels)
+    zero = levels[ZERO_INDEX]
+    return float(min(levels[-1] - zero, zero - levels[0]))
+
+
+def largest_step(levels):
+    """Largest change between neighbouring codes in either sense, and the lower code of that step."""
+    steps = np.abs(np.diff(checked_levels(levels)))
+    return float(steps.max()), int(TRIM_CODES[np.argmax(steps)])
+
+
+def track_threshold(summer, master):
+    """Summer output at which the tracking master's output crosses zero over the trim staircase, or None.
+
+    None means the master keeps one sign over the whole range, so its threshold lies beyond the staircase.
+    """
+    summer, master = checked_levels(summer), checked_levels(master)
+    changes = np.flatnonzero(np.sign(master[1:]) != np.sign(master[:-1]))
+    if changes.size == 0:
+        return None
+    index = changes[0]
+    share = master[index] / (master[index] - master[index + 1])
+    return float(summer[index] + share * (summer[index + 1] - summer[index]))
+
+
+def offset_at(levels, offset_zero, code):
+    """Offset at the latch input at a code: the staircase's change from code 0 added to the offset at code 0."""
+    levels = checked_levels(levels)
+    if code not in TRIM_CODES:
+        raise OffsetError(f"code {code} is outside -32 to 31")
+    return float(levels[ZERO_INDEX + code] - levels[ZERO_INDEX] + offset_zero)
+
+
+# Clocked ramp
+
+def ramp_plan(centre, span, cycles=RAMP_CYCLES):
+    """Drive corners and read windows of a clocked run: zero input, then a quick step, then a slow ramp.
+
+    The slow ramp crosses centre +- span at the far end's sources, moving away from the zero-input side. The step
+    takes the drive to the start of the slow ramp.
+    """
+    direction = 1.0 if centre >= 0 else -1.0
+    start, end = centre - direction * span, centre + direction * span
+    step_start = SETTLE + FLAT_CYCLES * CLOCK_PERIOD
+    step_end = step_start + RAMP_LEAD
+    ramp_end = step_end + cycles * CLOCK_PERIOD
+    return {"cycles": cycles, "corners": [(0.0, 0.0), (step_start, 0.0), (step_end, start), (ramp_end, end)],
+            "flat": (SETTLE, step_start), "ramp": (step_end + ARRIVAL_MARGIN, ramp_end),
+            "stop": ramp_end + DECISION_DELAY + CLOCK_PERIOD / 2}
+
+
+def clock_edges(start, stop):
+    """The bench clock's falling edges from start to stop, where the even master samples."""
+    first = np.ceil((start - FALLING_EDGE) / CLOCK_PERIOD)
+    last = np.floor((stop - FALLING_EDGE) / CLOCK_PERIOD)
+    return FALLING_EDGE + np.arange(first, last + 1) * CLOCK_PERIOD
+
+
+def threshold(values, decisions):
+    """Latch input at which the decisions change sign along a slow ramp, and the latch's memory of its last decision.
+
+    Each change is placed halfway between the two samples around it. The samples are grouped by the decision
+    before them, and the change within each group gives the threshold after a one and after a zero. The threshold
+    is their mean and the memory half their difference, positive when a one raises the next threshold. Where one
+    group never changes, the other group's threshold stands alone and the memory is taken as zero.
+    Returns (threshold, memory, number of changes).
+    """
+    values = np.asarray(values, dtype=float)
+    decisions = np.sign(np.asarray(decisions, dtype=float))
+    if values.size != decisions.size or values.size < 2 or not np.all(np.isfinite(values)):
+        raise OffsetError("the ramp record is empty, short or not finite")
+    if np.any(decisions == 0):
+        raise OffsetError("a decision was not resolved at the read instant")
+    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if changes.size == 0:
+        raise OffsetError(f"the decisions never change sign between {values.min() * 1e3:.2f} and "
+                          f"{values.max() * 1e3:.2f} mV")
+
+    # split the samples by the decision before them
+    after = {}
+    for previous in (1.0, -1.0):
+        members = np.flatnonzero(decisions[:-1] == previous) + 1
+        inner = np.flatnonzero(decisions[members][1:] != decisions[members][:-1])
+        if inner.size:
+            after[previous] = float(np.mean((values[members][inner] + values[members][inner + 1]) / 2))
+
+    if len(after) == 2:
+        return (after[1.0] + after[-1.0]) / 2, (after[1.0] - after[-1.0]) / 2, int(changes.size)
+    if after:
+        return next(iter(after.values())), 0.0, int(changes.size)
+    return float(np.mean((values[changes] + values[changes + 1]) / 2)), 0.0, int(changes.size)
+
+
+def clocked_offset(time_axis, data, plan):
+    """Offset at the latch input: the mean summer output at zero input less the threshold found on the ramp.
+
+    Returns (offset, threshold, memory, zero-input summer output, number of changes).
+    """
+    summer = data["sp"] - data["sn"]
+    master = data["mp"] - data["mn"]
+    flat = clock_edges(*plan["flat"])
+    ramp = clock_edges(*plan["ramp"])
+    if flat.size < FLAT_CYCLES or ramp.size < plan["cycles"] // 2:
+        raise OffsetError(f"the run gives {flat.size} flat and {ramp.size} ramp cycles")
+    if time_axis[-1] < ramp[-1] + DECISION_DELAY:
+        raise OffsetError(f"the record ends at {time_axis[-1] * 1e9:.2f} ns, before the last decision")
+
+    # read the summer just before each edge and the master late in its hold
+    # The clock edge kicks the summer output by about 1 mV within 10 ps after it, so the reading is taken while
+    # the master still tracks.
+    zero = float(np.mean(np.interp(flat - READ_LEAD, time_axis, summer)))
+    values = np.interp(ramp - READ_LEAD, time_axis, summer)
+    decisions = np.interp(ramp + DECISION_DELAY, time_axis, master)
+    level, memory, changes = threshold(values, decisions)
+    return zero - level, level, memory, zero, changes
+
+
+# Search in rx_cal
+
+TESTBENCH = """\
+`timescale 1ns/1ps
+module offset_tb;
+  logic clk = 0, rst_n = 0, start = 0, word_valid = 0, previous = 0;
+  logic [31:0] decisions;
+  logic signed [5:0] trim;
+  logic busy, done, failed;
+  integer response [0:63];
+  integer seed, noise, cycles, lag, discard, sigma, memory;
+  logic signed [5:0] applied [0:15];
+
+  rx_cal dut (.clk, .rst_n, .start, .discard(discard[7:0]), .word_valid, .decisions, .trim, .busy, .done, .failed);
+
+  always #3.2 clk = ~clk;
+
+  initial begin
+    $readmemh("response.hex", response);
+    if (!$value$plusargs("seed=%d", seed)) $fatal(1, "no seed");
+    if (!$value$plusargs("lag=%d", lag)) $fatal(1, "no lag");
+    if (!$value$plusargs("discard=%d", discard)) $fatal(1, "no discard");
+    if (!$value$plusargs("sigma=%d", sigma)) $fatal(1, "no sigma");
+    if (!$value$plusargs("memory=%d", memory)) $fatal(1, "no memory");
+    for (int i = 0; i < 16; i++) applied[i] = 0;
+    repeat (4) @(posedge clk);
+    rst_n = 1;
+    @(posedge clk);
+    start <= 1;
+    @(posedge clk);
+    start <= 0;
+    for (cycles = 0; cycles < SEARCH_CYCLES; cycles++) begin
+      @(posedge clk);
+      if (done || failed) break;
+    end
+    $display("search trim %0d done %0d failed %0d busy %0d cycles %0d", trim, done, failed, busy, cycles);
+    $finish;
+  end
+
+  // Draw each word from the code applied lag words earlier
+  always @(negedge clk) begin
+    for (int i = 15; i > 0; i--) applied[i] = applied[i - 1];
+    applied[0] = trim;
+    word_valid = rst_n;
+    for (int i = 0; i < 32; i++) begin
+      noise = $dist_normal(seed, 0, sigma);
+      decisions[i] = response[applied[lag] + 32] + noise - (previous ? memory : -memory) > 0;
+      previous = decisions[i];
+    end
+  end
+endmodule
+"""
+
+
+def register_reset(path, name, default):
+    """Reset value of a register from its localparam in rx_regs, or the default while rx_regs is not written."""
+    path = Path(path)
+    if not path.exists():
+        return default, f"{path.name} not written yet"
+    found = re.search(rf"localparam\b[^;]*?\b{name}\s*=\s*(\d*)'s?([dhb])([0-9a-fA-F_]+)\s*[;,]", path.read_text())
+    if not found:
+        raise OffsetError(f"{path.name} declares no localparam {name}")
+    return int(found.group(3).replace("_", ""), {"d": 10, "h": 16, "b": 2}[found.group(2)]), path.name
+
+
+def search(response, folder, seed, discard, memory=0.0, lag=LAG_WORDS, noise=NOISE_RMS):
+    """rx_cal's own search in Icarus on the offset at each code -32 to 31 (V); returns the code and the clocks taken.
+
+    Each decision of a word is a one where the offset at the code applied lag words before, plus seeded Gaussian
+    noise, less the latch's memory of its previous decision, is above zero.
+    """
+    response = checked_levels(response)
+    if not RX_CAL.exists():
+        raise OffsetError(f"{RX_CAL.name} is not written")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "response.hex").write_text(
+        "\n".join(f"{round(value * 1e6) & 0xFFFFFFFF:08x}" for value in response) + "\n")
+    (folder / "offset_tb.sv").write_text(TESTBENCH.replace("SEARCH_CYCLES", str(SEARCH_CYCLES)))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "offset_tb.vvp", "-s", "offset_tb", "offset_tb.sv",
+                               str(RX_CAL)], cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise OffsetError(f"iverilog failed: {compiled.stderr.strip()[:500]}")
+    ran = subprocess.run(["vvp", "-n", "offset_tb.vvp", f"+seed={seed}", f"+lag={lag}", f"+discard={discard}",
+                          f"+sigma={round(noise * 1e6)}", f"+memory={round(memory * 1e6)}"],
+                         cwd=folder, capture_output=True, text=True)
+    found = re.search(r"search trim (-?\d+) done (\d) failed (\d) busy (\d) cycles (\d+)", ran.stdout)
+    if ran.returncode != 0 or not found:
+        raise OffsetError(f"the search gave no result: {(ran.stdout + ran.stderr).strip()[-500:]}")
+    code, done, failed, _, cycles = (int(value) for value in found.groups())
+    if failed:
+        raise CalibrationFailure(code, cycles)
+    if not done:
+        raise OffsetError(f"rx_cal did not finish in {cycles} clocks")
+    return code, cycles
+
+
+# Runs
+
+def run_static(corner, header, boost, cal_mode):
+    """Trim staircase, gain and tracking threshold from one transient with the clock stopped and the codes held."""
+    trim, cal, drive, holds, places = staircase_plan(cal_mode)
+    vectors = [node for _, *nodes in STAGES for node in nodes] + list(MASTER)
+    deck = "offset bench, trim staircase with the clock stopped\n"
+    deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
+    deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors)
+    log = spice.run(deck, corner.folder, "staircase", minutes=8)
+    names = [f"{name}:{side}" for name, *_ in STAGES for side in "pn"] + ["master:p", "master:n"]
+    time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
+    differences = {name: data[f"{name}:p"] - data[f"{name}:n"] for name, *_ in STAGES}
+    levels, moved = hold_values(time_axis, differences["summer"], holds)
+
+    # check the settling and the return to code 0
+    still = np.array(drive) == 0
+    if places["cal"] is not None:
+        still[places["cal"] - 1] = False
+    if moved[still].max() > SETTLE_TOLERANCE:
+        worst = int(np.argmax(np.where(still, moved, 0)))
+        raise OffsetError(f"the summer output still moved {moved[worst] * 1e6:.1f} uV late in hold {worst} "
+                          f"(code {trim[worst]})")
+    swing = abs(levels[places["gain"]] - levels[places["gain"] + 1])
+    if moved[~still].max() > GAIN_SETTLE_SHARE * swing:
+        raise OffsetError(f"the summer output still moved {moved[~still].max() * 1e6:.1f} uV late in a drive step "
+                          f"of {swing * 1e3:.2f} mV")
+    repeat = levels[places["repeat"]] - levels[ZERO_INDEX]
+    if abs(repeat) > REPEAT_TOLERANCE:
+        raise OffsetError(f"code 0 came back {repeat * 1e6:+.1f} uV away from its first level")
+
+    count = TRIM_CODES.size
+    master = hold_values(time_axis, data["master:p"] - data["master:n"], holds)[0][:count]
+    return {"live": levels[:count],
+            "substitute": levels[places["cal"]:places["cal"] + count] if cal_mode == 1 else None,
+            "gain": (levels[places["gain"]] - levels[places["gain"] + 1]) / (2 * GAIN_STEP),
+            "stages": {name: hold_values(time_axis, signal, holds)[0][ZERO_INDEX]
+                       for name, signal in differences.items()},
+            "track": track_threshold(levels[:count], master), "areas": read_areas(log)}
+
+
+def run_clocked(corner, header, boost, code, centre, span, cycles, name):
+    """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
+    for attempt in range(RAMP_TRIES):
+        plan = ramp_plan(centre, span, cycles)
+        deck = f"offset bench, clocked latch at trim code {code}\n"
+        deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
+        deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER])
+        log = spice.run(deck, corner.folder, name, minutes=8)
+        time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["sp", "sn", "mp", "mn"])
+        try:
+            return (*clocked_offset(time_axis, data, plan), read_areas(log))
+        except OffsetError as missed:
+            if attempt == RAMP_TRIES - 1 or "never change sign" not in str(missed):
+                raise
+            print(f"offset: {name}: {missed}; widening the ramp {SPAN_GROWTH} times", flush=True)
+            span *= SPAN_GROWTH
+
+
+def report_usage(started):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"offset: {time.time() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice and Icarus",
+          flush=True)
+
+
+def same_sample(first, second, name):
+    if first.keys() != second.keys() or any(first[key] != second[key] for key in first):
+        raise OffsetError(f"the {name} run drew other mismatch than the staircase run, so it is another sample")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="offset of the even path at one corner and mismatch sample")
+    parser.add_argument("--cal-mode", type=int, choices=(0, 1), default=0,
+                        help="0: live path with the far end idle (the design's default), 1: stage 1's substitute pair")
+    arguments = parser.parse_args()
+    corner = spice.Corner()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    started = time.time()
+
+    # read the sample and the registers
+    header, sampled = model_header(corner)
+    boost, boost_source = register_reset(RX_REGS, "BoostReset", 0)
+    discard, discard_source = register_reset(RX_REGS, "DiscardReset", DISCARD_DEFAULT)
+    print(f"offset: corner {corner.name}, seed {seed or 'none (nominal)'}, cal_mode {arguments.cal_mode}, "
+          f"boost {boost} and discard {discard} ({boost_source}, {discard_source})", flush=True)
+
+    # measure the staircase with the clock stopped
+    static = run_static(corner, header, boost, arguments.cal_mode)
+    live, gain, track = static["live"], static["gain"], static["track"]
+    print("offset: emitter area ratio less one: "
+          + ", ".join(f"{name} {value * 100:+.2f} %" for name, value in static["areas"].items()), flush=True)
+    if sampled and not any(static["areas"].values()):
+        raise OffsetError("the header asks for mismatch but every listed pair is matched")
+    print("offset: differences at zero input and code 0, clock stopped: "
+          + ", ".join(f"{name} {value * 1e3:+.3f} mV" for name, value in static["stages"].items()), flush=True)
+    if not gain > GAIN_FLOOR:
+        raise OffsetError(f"the gain from the far end's sources to the latch input is {gain:.3f}")
+    reach = trim_range(live)
+    step, step_code = largest_step(live)
+    print(f"offset: gain from the far end's sources to the latch input {gain:.3f}; summer output "
+          f"{live[0] * 1e3:+.2f}, {live[ZERO_INDEX] * 1e3:+.2f} and {live[-1] * 1e3:+.2f} mV at codes -32, 0 and 31, "
+          f"largest step {step * 1e3:.3f} mV from code {step_code}; tracking master's threshold "
+          + (f"{track * 1e3:+.3f} mV" if track is not None else "beyond the trim range"), flush=True)
+
+    # find the clocked latch's threshold at code 0
+    # The ramp is centred on the tracking master's threshold where the staircase crosses it, else on zero.
+    expected = track if track is not None else 0.0
+    raw, level, memory, zero, changes, areas = run_clocked(
+        corner, header, boost, 0, (expected - live[ZERO_INDEX]) / gain, RAW_SPAN / gain, RAW_CYCLES, "raw")
+    same_sample(static["areas"], areas, "raw")
+    print(f"offset: code 0 clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
+          f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",
+          flush=True)
+
+    # search with rx_cal on the combined response
+    # The search assumes 1 mV rms of decision noise, the front end's target at the summer output, and 4 words of
+    # lag from a code change to its first decisions. The latch's memory comes from the ramp above.
+    searched = static["substitute"] if arguments.cal_mode == 1 else live
+    response = searched - live[ZERO_INDEX] + raw
+    try:
+        code, cycles = search(response, corner.folder / "search", seed, discard, memory)
+    except CalibrationFailure as failure:
+        print(f"offset: {failure}. The offset at code 0 lies outside the trim range, so this sample has no "
+              f"trimmed offset and trimmed_mv is not printed.", flush=True)
+        report_usage(started)
+        print(f"raw_mv = {abs(raw) * 1e3:.3f}")
+        print(f"trim_range_mv = {reach * 1e3:.3f}")
+        print(f"trim_step_max_mv = {step * 1e3:.3f}")
+        return
+    predicted = offset_at(live, raw, code)
+    print(f"offset: rx_cal found code {code} in {cycles} word clocks (cal_mode {arguments.cal_mode}); predicted "
+          f"offset with cal released {predicted * 1e3:+.3f} mV", flush=True)
+
+    # measure the trimmed offset with cal released
+    trimmed, level, memory, zero, changes, areas = run_clocked(
+        corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, RAMP_CYCLES, "trimmed")
+    same_sample(static["areas"], areas, "trimmed")
+    print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
+          f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
+          f"{trimmed * 1e3:+.3f} mV", flush=True)
+
+    report_usage(started)
+    print(f"trim_code = {code}")
+    print(f"raw_mv = {abs(raw) * 1e3:.3f}")
+    print(f"trimmed_mv = {abs(trimmed) * 1e3:.3f}")
+    print(f"trim_range_mv = {reach * 1e3:.3f}")
+    print(f"trim_step_max_mv = {step * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OffsetError) as failure:
+        print(f"offset: failed: {failure}", file=sys.stderr, flush=True)
+        sys.exit(1)
