@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from model.blocks import BOOST_CODES, DLEV_CODES, TAP_CODES, TRIM_CODES, Blocks, BlocksError
+from model.pda import AnalysisError, SummerCurve, summer_pole
 from model.prbs import POLYNOMIALS, prbs
 
 WORD_BITS = 32
@@ -56,20 +57,11 @@ class Codes:
 # Pulse at the summer output
 
 def one_pole(time, signal, bandwidth):
-    """A signal through one pole at the bandwidth, from rest at its first value; exact between linear points."""
-    if bandwidth <= 0 or not math.isfinite(bandwidth):
-        raise BitwiseError("the summer bandwidth must be positive")
-    tau = 1.0 / (2 * math.pi * bandwidth)
-    steps = np.diff(time)
-    decay = np.exp(-steps / tau)
-    slopes = np.diff(signal) / steps
-    output = np.empty(len(signal))
-    output[0] = state = signal[0]
-    for index in range(1, len(signal)):
-        slope = slopes[index - 1]
-        state = signal[index] - slope * tau + (state - signal[index - 1] + slope * tau) * decay[index - 1]
-        output[index] = state
-    return output
+    """A signal through one pole at the bandwidth, from rest at its first value, as the peak-distortion model takes it."""
+    try:
+        return summer_pole(time, signal, bandwidth)
+    except AnalysisError as failure:
+        raise BitwiseError(str(failure)) from failure
 
 
 class Model:
@@ -94,9 +86,12 @@ class Model:
                           "error": np.asarray(blocks.error_curve_out, dtype=float)}
         if self.curve_in[0] >= 0 or self.curve_in[-1] <= 0:
             raise BitwiseError("the summer curves must span zero input")
+        # check each curve as the peak-distortion model does, which allows a wobble at the ends of the sweep
         for name, curve in self.curve_out.items():
-            if np.any(np.diff(curve) < 0) or curve[-1] <= curve[0]:
-                raise BitwiseError(f"the {name} summer curve must rise")
+            try:
+                SummerCurve(self.curve_in, curve)
+            except AnalysisError as failure:
+                raise BitwiseError(f"the {name} summer curve: {failure}") from failure
         if blocks.noise_rms < 0 or not 0 <= blocks.h1_residual < 1:
             raise BitwiseError("noise_rms and h1_residual are out of range")
         if blocks.code_to_q < 0:
