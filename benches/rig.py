@@ -24,9 +24,9 @@ vvddl vddl 0 {corner.vddl}
 * bench bias reference, from its own source so that it stays out of the energy figure
 vbench vbench vcc 0
 iiref vbench iref 100u
-* The reference enters through a pad like the data. Without the pad's capacitance the reference node has none,
-* and ngspice stops on a time step too small at clock edges at ss.
-xpadref iref vcc 0 rx_pad
+* The reference's pad metal gives its node a capacitance. Without it ngspice stops on a time step too small at
+* clock edges at ss, and with the pad's ESD diodes as well the KLU operating point fails there.
+cpadref iref 0 {PAD_METAL}
 """
 
 
