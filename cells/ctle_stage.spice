@@ -46,7 +46,7 @@ xqon outp dn ifb gnd npn13G2 Nx=1
 
 .subckt ctle_stage inp inn outp outn cal ibias ifb vcc gnd
 * follow the inputs
-xqfp vcc inp fp gnd npn13G2 Nx=4             $ 4 emitters hold the follower offset under 2 mV sigma
+xqfp vcc inp fp gnd npn13G2 Nx=4             $ 4 emitters lower the base resistance that the pads see and its noise
 xqfn vcc inn fn gnd npn13G2 Nx=4
 xrcfp fp ctfp gnd rppd w=2u l=3.6u           $ drops 0.25 V so the tail stays under V_CE 1.5 V at ff
 xrcfn fn ctfn gnd rppd w=2u l=3.6u
