@@ -337,6 +337,7 @@ def plot_margin(analysis, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from model.plots import save_small
 
     chosen = analysis.chosen
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=90)
@@ -359,13 +360,7 @@ def plot_margin(analysis, path):
     axes.set_title(f"Eye margin against phase, {analysis.corner} (model)", fontsize=10)
     axes.legend(fontsize=7, loc="upper right")
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-    # keep the picture small
-    from PIL import Image
-    Image.open(path).convert("P", palette=Image.ADAPTIVE, colors=32).save(path, optimize=True)
+    save_small(figure, path)
 
 
 def main():

@@ -34,12 +34,17 @@ def eye_plot(folder, path, corner_name):
         axis.set_xlabel("time from the sampling instant (ps)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("outp - outn (mV)")
+    save_small(figure, path)
+
+
+def save_small(figure, path):
+    """Write a figure as a PNG of 32 colours, small enough to keep in the repository."""
+    import matplotlib.pyplot as plt
+    from PIL import Image
+
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-    # keep the picture small
-    from PIL import Image
     Image.open(path).convert("P", palette=Image.ADAPTIVE, colors=32).save(path, optimize=True)
 
 
