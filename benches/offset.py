@@ -46,7 +46,8 @@ RAW_SPAN = 24e-3
 TRIMMED_SPAN = 4e-3
 SPAN_GROWTH = 3
 RAMP_TRIES = 3
-CLOCKED_MAX_STEP = 5e-12
+# A 5 ps step stopped on a time step too small at xbias.xqbh in two of twenty mismatch samples at tt.
+CLOCKED_MAX_STEP = 4e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
 # search in rx_cal
