@@ -22,15 +22,50 @@ Equaliser and bias
   of stage output. In the lane's first transient the front end clipped to 0.6 V differential with one side at
   vcc. Gf is now a translinear current-gain cell behind followers, so the fed-back current stays linear in the
   output swing while its gain still follows the DAC current. G1 is degenerated to −9 dB and G2 and G3 to 100 Ω.
-- At ff the peaking bench reads 6.4 dB of boost at code 7 and a falling step at the top codes. No row binds
-  boost at ff, so this is open.
+- At ff the peaking bench reads 6.5 dB of boost at code 7 and a falling step (−0.003 dB) at the top codes,
+  because the stage's R·C is short there. No row binds boost at ff, and the model picks code 0 at every corner,
+  so this is open and listed.
+- At ff the stage-1 input followers' tails reached V_CE 1.60 V through the channel (1.68 V driven straight at the
+  pads), because they sit one V_BE below pads that swing ±0.2 V about vcc − 0.2 V. Gf's follower tails reached
+  1.55 V. A series rppd in each tail collector, as in clk_buf, drops 0.23 V in the input followers and 0.15 V in
+  Gf's. A first 1 kΩ in Gf's tails gave 0.23 V of forward V_BC at ss.
+- The device-limit measurement then showed G3 at 0.26 V of forward V_BC at ff, because a long run at code 0 swings
+  the stage output ±0.17 V a side, not ±0.1 V, and the G1 node falls about 0.1 V from code 0 to code 7 as ifb
+  flows in its load. Common-mode resistors that the differential signal does not see (41 Ω on the G1 loads,
+  70 Ω on the G2 loads) lower those nodes by 0.05 and 0.1 V.
+- Node levels scale with absolute temperature, because PTAT currents flow in rppd, so they sit about 26 % lower
+  at ss. That put the G1 cascode at 0.29 V of forward V_BC at ss. Half of the cascode base's drop now comes from
+  a tail on the ibias line, so the base sits 0.24 V below vcc at ff and 0.27 V at ss. A first version of that
+  tail under two diodes saturated (0.35 V forward); it now sits under one.
+- The model found the 1e-12 eye closed at every boost code at tt, ss and ff (−0.086 UI at ss). Besides the
+  noise below, the channel's skin and dielectric loss droops about 2 dB an octave up to 1 GHz and left a tail
+  of 30 to 55 mV past h4 at ss, which the peaking loop, shaping only the band edge, and the one DFE tap cannot
+  cancel. A series branch of 19 kΩ and 31 fF across a longer G1 degeneration (2.6 kΩ) lowers the gain below
+  0.1 GHz by 1.8 dB with the band edge unchanged, and brings the tail past h4 to 10 to 18 mV. The model's margin
+  at ss went to +0.287 UI at code 0, and the step adds about 2 dB to the boost at every code.
+- The front end's noise at the summer output is 4.1 to 4.6 mV rms (worst code, 1 MHz to 40 GHz), against the
+  1 mV that the plan budgeted. Half of it comes from Gf's translinear output pair and diodes, which inject at
+  the G1 node where the signal is 9 dB below the stage input. The summer and trim DAC alone give 0.86 mV, so
+  1 mV would take about 70 times the front end's noise power. A study on copies that doubled G1, its node load
+  and Gf's output pair, and ran Gf's input side at four times the current, gave 2.5 to 3.1 mV for 7 mA more, but
+  together with the low-frequency step it puts the ss code-0 boost over 3 dB, so it is not used. The margin row
+  is met with the measured noise, and the target stays open and listed.
 
 Slicer and clocks
 -----------------
 
 - The master latch was biased by its own slave: the slave's output step reached the master's outputs through the
   track pair's C_BC. An npn13G2 dummy (base tied to emitter) from each data input to the opposite output cancels
-  it. The 5 mV regeneration is still 39 ps at tt against the 25 ps budget at ss, which is open.
+  it. Those dummies had two emitters and over-compensated, so each master carried a threshold of 2.2 to 3.2 mV
+  against its own previous decision, the largest part of the latch's dynamic offset. One emitter brings that
+  memory to 0.16 mV. The latch bench now reads 13.5, 27.5 and 13.3 ps at tt, ss and ff for 5 mV to 150 mV, so
+  ss stays 2.5 ps over the 25 ps budget, which is open and listed. The model uses the latch's measured
+  sensitivity in the DFE loop instead (the smallest input whose h1 tap is still 98 % settled at the opposite
+  latch's sampling instant), 5.9, 1.8 and 0.85 mV at tt, ss and ff.
+- The h1 tap overshoots its settled value by 1.3 to 2 % at the odd latch's sampling instant at tt, which makes
+  the tt sensitivity move with small changes. A tap held for 300 ps is still a few per cent short after 3 ns,
+  because ``itap`` settles slowly, and ``tap_dac`` takes 2.1 to 3.2 ns to settle after a carry. Listed.
+- ``dlev_dac`` spans about 140 mV at the even summer output (2.2 mV a code), not the 200 mV of the plan. Listed.
 - At 275 to 300 mV of single-ended swing, the next latch's pair reached 0.31 to 0.33 V of forward V_BC at clock
   crossings. The latch loads now give 240 mV (level D).
 - clk_buf's tail collector followed the input's common mode, near 1.54 V of V_CE at tt. A series rppd in the tail
@@ -41,6 +76,9 @@ Slicer and clocks
   keeps the tail defined, which adds about 0.3 mV of h1.
 - The fixed offset sources in trim_dac and dlev_dac sat at another V_DS than the switched ones, which left a
   15 mV dLev error at code 0. Each now sits behind an always-on switch.
+- ``xbias.xqcd`` stopped ngspice with a time step too small at clock edges at ss, because the bias reference
+  node carried no capacitance at all. The bench's reference now enters through a pad (``rx_pad``), as it would
+  on the chip, and the ss insertion deck runs at the 5 ps step.
 
 Summer
 ------
@@ -67,6 +105,56 @@ Deserialiser
   their inner nodes at 0 V through the operating point (``.ic``), and the clocks set them in the first words.
   A static version with a keeper on every node converged but lost every word at ss, because a minimum
   transmission gate could not overwrite its keeper. It is not used.
+
+Offset
+------
+
+- The kit draws the npn13G2's mismatch once per instance (10 % σ of emitter area), whatever its ``Nx`` or ``m``,
+  so a pair has about 3.7 mV σ of ΔV_BE at 27 °C and only separate instances average. The comment that four
+  emitters held the input followers under 2 mV σ was wrong, and is gone.
+- The raw offset at the latch input came out near 53 mV rms at tt, against 4 to 10 mV in the plan. Every offset
+  inside a peaking stage reaches its output with a gain near one, while the stage's DC gain is 0.15 to 0.37, and
+  the translinear Gf cell turns its ΔV_BE into an input offset about 23 times larger. Gf contributes 30 to 34 mV
+  σ a stage, G2 12 to 14 mV, and the rest of the path 21 mV. Degenerating Gf's diodes and output pair alike makes
+  its current gain stop following ifb, so the ss boost at code 0 rose to 5.3 dB (150 Ω) and 6.8 dB (300 Ω).
+  Splitting Gf into four instances and G2 into two took the ss phase margin to 26.8°. Degenerating the diodes
+  alone by 100 Ω with ifb halved keeps the gain proportional to ifb and lowers Gf's offset 1.6 times, which
+  projects about 40 mV rms, still far from the 12 mV σ that the worst of 20 samples needs. This is open.
+- Operating points put the latch's threshold 5.1 mV rms (tt) and 7.9 mV rms (ss) from its clocked threshold, so
+  the offset bench takes the latch's threshold from a clocked ramp before ``rx_cal`` searches.
+- The selft=0 copy of the model header swapped the HBT section's include for the plain model file, which under a
+  mismatch header dropped every npn13G2's mismatch. The copy now keeps whichever file the section includes.
+- Under mismatch the largest trim step, at the major carry, exceeds 2 mV in 10 of 20 samples at tt (worst
+  2.56 mV) and 14 of 20 at ss, although it is 1.8 to 1.9 mV at the nominal sample. Listed.
+- Two mismatch samples stopped on a time step too small at ``xbias.xqbh`` in the offset bench's clocked run at
+  a 5 ps step. The clocked runs take 4 ps.
+
+Logic
+-----
+
+- The gearbox's shifter first sat right behind the flip-flops that capture ``q`` on the falling edge of
+  ``ck312``, which left half a word clock for it. The word pair is now registered first, so only wiring follows
+  those flip-flops. This costs one word of latency.
+- A self-synchronising checker counted each wrong bit three times. Once locked, it now runs on its own sequence.
+- The checker needed a word of history and two clean words before it counted, so the six words that a 260-bit
+  transistor lane yields locked nothing. It now locks on the first 64-bit word whose bits all follow from the
+  bits before them in the same word, and counts that word's predicted bits. The lane runs 324 bits, so its
+  replay compares 185 bits at tt.
+- Sign-sign LMS ended wherever the last step of its walk fell, up to 1.5 codes from the fixed point. It now ends
+  on the rounded mean of the codes over the last quarter of its updates.
+- The previous path's trim showed on the next path's pins for one clock at the start of each calibration state.
+  A select from ``rx_seq`` gates it.
+
+Model
+-----
+
+- The pulse was taken at the summer output, which is compressed (−283 mV against a ±200 mV linear range on the
+  long run), so its cursors could not be summed. The pulses are now taken at the front end's output from an ac
+  of pads, channel and front end at every code, and the summer is applied as its measured curve on the summed
+  worst levels. The ac pulse agrees with a transient within 1.4 to 2.1 mV at codes 4 and 7 and within 5 to
+  8 mV at code 0, where the front end runs past its linear range.
+- At code 0 the front end's largest PRBS7 excursion reached the summer's 1 dB input range at tt (279 against
+  278 mV) and passed it at ff (271 against 241 mV). The low-frequency step in G1 lowers it.
 
 Channel
 -------
@@ -98,3 +186,21 @@ Benches
   the maximum step (10 ps) apart from the output grid and ``linearize`` to 1 ps.
 - The kit's ``sg13g2_dfrbpq_1`` costs about 0.14 CPU s a time step for the 98 flip-flops of the deserialiser, which
   alone would take over 1,000 CPU s of a 40 ns lane.
+- The lane was tried once more with the npn13G2's self-heating on, at tt. The selft=0 solution after one time
+  step, written by ``wrnodev`` and loaded as ``.nodeset``, did not help the operating point: the temperature
+  limiter received NaN, and gmin stepping, source stepping and the transient operating point all failed. The same
+  solution as ``.ic`` under ``uic`` ran 5 ns in 177 CPU s, but a range warning at 20 fs (``|V_BE|`` 1.61 V on
+  ``xfe.xs2.xgf.xqdp``) voids it, because the VBIC devices' own internal nodes start at zero under ``uic``. The
+  lane keeps selft=0. Measured on short benches, self-heating changes the summer-output pulse at code 0 from
+  107.9 to 104.0 mV (main cursor) and 44.9 to 40.7 mV (h1) at tt, and from 124.7 to 122.2 mV and 51.2 to
+  52.0 mV at ss, and the latch's regeneration from 26.9 to 27.5 ps at ss. Listed.
+- The eye width counted the span where the lowest one stays above the highest zero at any threshold, so it read
+  0.74 UI at tt where the width at the latch threshold was 0.52 UI. It is now taken at the latch threshold.
+- The lane compared words from a fixed 8 ns, so a longer channel would have let slots sampled before the first
+  bit arrived into the count. Each compared slot's bit is now placed from the sampling phase (which holds the
+  channel's delay) and the latency measured in the record, and only bits that were sent count.
+- The first bits after the driver's held level (about 40 bits of one level while the channel fills, a run that
+  PRBS7 never sends) set both worst eyes and differed from the model by up to 25 mV. The eye is taken from
+  bit 30 on, the model's post-cursor count, while every compared bit still counts for errors.
+- The operating point of the stress decks with self-heating on failed at tt and ss. Each case starts from its own
+  operating point found with self-heating off, through a one-step transient because ``op`` ignores ``.ic``.

@@ -23,62 +23,67 @@ Findings on the plan
      - serious
      - A ΔV_BE/R core in ``bias`` feeds G2, G3, Gf and ``boost_dac``, so that L depends on ratios. A fixed part
        plus three bits spans L ≈ 1.5 to 3.0.
-     - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``), present: phase margin 44.2°, 37.2° and
-       45.7° at the worst code, boost 13.9 and 0.18 dB at ss. ``make budget`` and ``make sweep-temp`` are
-       pending.
+     - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``): phase margin 44.1°, 37.0° and 45.5° at
+       the worst code, boost 16.09 and 2.19 dB at ss. ``make budget`` and ``make sweep-temp`` are pending.
    * - R2
      - G1's emitter sits two V_BE below the input, so G1 has V_CE ≈ 1.7 V at rest and 2.0 V at full swing at ff.
      - serious
      - G1 gets a common-base cascode outside the loop, and the G1 node and Gf stay at vcc − 0.3 V.
-     - Every deck runs with ``warn=1``, and the lane bench fails on a range warning (present). The peaking deck
-       prints the worst V_CE at each corner. The ff run with codes 0 and 7 and an 800 mVppd long run is pending.
+     - ``make limits CORNER=ff``: stress decks with codes at zero and full scale and an 800 mVppd long run
+       through the channel, worst V_CE 1.488 V and forward V_BC 0.19 V in ``ctle_stage``, no range warning. The
+       lane bench runs at ff with no range warning.
    * - R3
      - With the summer's data pair off during calibration, the followers, G1 pairs and the summer pair are
        outside the loop, 9 to 20 mV worst case against 6 mV.
      - serious
      - ``cal`` steers stage 1's G1 tail into a matched pair on one bias, so everything after G1 runs as in
        operation. Boost is set before calibration, and a boost write recalibrates.
-     - ``offset`` bench and the logic case of a boost write: pending (offset bench, logic issue).
+     - The logic bench's case ``boost_write_recalibrates`` passes. The ``offset`` bench runs, and the rows fail:
+       see L9 and the findings below.
    * - R4
      - Subtracting offset, sensitivity and noise once from the whole eye, and timing at zero height, gives
        0.27 UI where the parabolic eye gives 0.03 UI.
      - serious
      - Each half of the eye is budgeted at the decision level, and the timing margin is the width of the 1e-12
        contour at the offset-shifted threshold, less jitter, duty error and skew.
-     - Model unit test on a synthetic eye and ``model.timing_margin_ui``: pending (model issue).
+     - ``tests/test_pda.py``: a synthetic eye with a hand-worked margin fails if any of its eight terms is taken
+       at twice or half its value. ``model.timing_margin_ui`` at every corner (0.286 UI at ss).
    * - R5
      - The h1 tap reaches only 88 % at the receiving latch's sampling instant, a residual of 14 to 28 mV.
      - serious
      - The summer is built for ≥ 14 GHz on low loads and the tap is ≥ 98 % settled at the sampling instant.
-     - ``dfe_loop`` deck (``benches/dfe_loop.sp``), present: 102.3 % settled at tt and 101.2 % at ss.
-       ``lane.eye_height_mv`` at ss is pending with the slow corner.
+     - The slicer probe of the model bench: 0.34, 0.24 and 0.61 % of h1 unsettled at tt, ss and ff, carried in
+       the model. ``lane.eye_height_mv`` at ss: 162.6 mV.
    * - R6
      - Calibration and LMS that decide on the next word after a code change see the old code, so the
        trimmed offset ends at 25 to 37 mV and h1 cycles by ±3.5 codes.
      - serious
      - The code-to-q delay is measured on transistors and put in the bit-by-bit model, and ``rx_cal`` and
        ``rx_lms`` discard a register-set number of words after each change.
-     - Pending (logic and model issues).
+     - The slicer probe measures the code-to-q delay (9.1, 9.8 and 8.6 ns at tt, ss and ff) and the bit-by-bit
+       model applies it. The logic bench runs every case at that delay and one word more, and the discard count
+       resets to 8 words. ``tests/rtl/lms_cases.py`` shows h1 wandering with too short a discard.
    * - R7
      - The model's best phase is a time at the summer output, but the bench delays the clock source, and
        ``clk_buf`` adds 12 to 20 ps before the latch.
      - serious
      - The lane bench measures the clock insertion delay (bench source to the latch's effective sampling
        instant, by a data step swept against the clock) and sets the bench clock to the model phase less it.
-     - Present: the lane bench prints the insertion delay and places its clock by it.
+     - The lane bench places its clock by the model's best phase less the measured insertion delay, and prints
+       where each eye is centred against the sampling instant (+8 to +9 ps at tt).
    * - R8
      - DAC outputs on CML nodes put sg13_lv drains at 1.67 to 2.47 V, above the kit's 1.6 V.
      - serious
      - Every DAC output that can rise above vddl is cascoded by an npn13G2.
-     - The block benches print the worst sg13_lv ``|V_DS|`` (1.37 V in the summer deck at tt). The ff run at
-       full-scale codes is pending.
+     - ``make limits CORNER=ff`` at full-scale codes: worst sg13_lv voltage 1.41 V in ``dlev_dac``, 1.40 V in
+       ``trim_dac`` and 1.27 V in ``tap_dac``, no range warning.
    * - R9
      - Tap bases at vcc forward-bias the summer's tap pair by 0.35 to 0.5 V at the linear limit and with dLev.
      - moderate
      - The tap pairs are driven through followers, dLev stops at 200 mV, and the error summer's load current
        is fixed.
-     - ``summer`` deck, present: worst forward V_BC 0.22 V at tt and 0.18 V at ss with h1 and dLev at zero and
-       full scale. ff is pending.
+     - ``make limits CORNER=ff`` and ``CORNER=ss`` with h1 and dLev at zero and full scale: worst forward V_BC
+       0.13 V in the summer at ff and 0.29 V in ``cml_latch`` at ss, no range warning.
 
 Cases from the second review
 ----------------------------
@@ -92,19 +97,157 @@ Cases from the second review
      - state
    * - 1
      - A swapped or late error stream passes every row, because only data bits are compared.
-     - Not built yet. The measurement exists (``model.measure.error_path_mismatches``, with its tests), but the
-       lane bench does not yet map each error bit to its sampling instant, so it does not count the mismatches.
-       Listed in ``signoff/pending``.
+     - Built. The lane bench maps each error bit to its even sampling instant and counts the error decisions
+       that disagree with the even summer output less dLev where they differ by more than 10 mV: 0 of 103 at tt
+       and ss, 0 of 104 at ff (row ``error_path``). On the tt record, the error streams shifted one slot late
+       give 43 of 85 mismatches.
    * - 2
      - The timing from ``cmos_deser`` to ``rx_core`` is not defined, so the flow's slack can pass on default
        input delays while the word is corrupted.
-     - Not built yet. ``rx_gearbox`` will capture ``q`` on the falling edge of ``ck312``, and the flow's input
-       delays will come from the deserialiser's measured clock-to-q. Listed in ``signoff/pending``.
+     - ``rx_gearbox`` captures ``q`` on the falling edge of ``ck312``. Its unit test fails three of four cases
+       when the capture moves to the rising edge. The flow's input delays are pending with the flow.
    * - 3
      - A sign-and-magnitude DAC under a two's-complement search leaves 15 mV of offset.
-     - The format is fixed as two's complement in ``trim_dac`` (positive code raises outp − outn). The offset
-       bench that applies ``rx_core``'s own codes is pending with the logic.
+     - The offset bench applies the code that ``rx_cal``'s own RTL finds in Icarus on each sample's transistor
+       response (two's complement, positive raises outp − outn).
    * - 4
      - Calibration trims the substitute pair, and the live G1 pair and the followers are left out.
-     - The offset bench must measure ``trimmed_mv`` with ``cal`` released and mismatch in the followers and
-       both pairs. Pending with the offset bench.
+     - The offset bench measures ``trimmed_mv`` with ``cal`` released, in a clocked run, with mismatch in every
+       device. ``rx_core`` calibrates the live path with the far end idle by default (see L9).
+
+Findings on the first lane
+--------------------------
+
+The landed lane and the plan of the work that followed were read once more. Each finding below has its failing
+case, its fix and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - At ff the stage-1 input follower's tail reaches V_CE 1.601 V through the channel, and the range warning
+       voids every ff run.
+     - serious
+     - A series rppd in each follower tail's collector (0.23 V in the input followers, 0.15 V in Gf's), common-
+       mode resistors on the G1 and G2 loads, and a cascode base that tracks temperature.
+     - ``make limits CORNER=ff``: 1.488 V and 0.19 V worst in ``ctle_stage``. The lane at ff: 246 bits, no
+       error, no range warning.
+   * - L2
+     - The return-loss deck drove a stand-in of the input followers on a bench bias whose own npn13G2 exceed
+       V_CE 1.6 V.
+     - serious
+     - ``benches/rl.sp`` runs the real ``rx_frontend`` and ``bias`` cells with a summer load, at codes 0 and 7.
+     - ``make rl``: 15.28, 14.45 and 15.40 dB at tt, ss and ff, no range warning.
+   * - L3
+     - The lane bench does not count the error path.
+     - serious
+     - As case 1 above.
+     - Row ``error_path`` in ``signoff/lane.toml``, with tests in ``tests/test_lane_timing.py``.
+   * - L4
+     - The lane runs with the npn13G2's self-heating off and the difference is not measured.
+     - moderate
+     - Two more attempts with self-heating on failed (see the design notes). The difference was measured on
+       short benches.
+     - Summer-output pulse at code 0: 104.0 against 107.9 mV main cursor at tt, 122.2 against 124.7 mV at ss.
+       Latch regeneration at ss: 27.5 against 26.9 ps. Listed as ``self_heating``.
+   * - L5
+     - ``cml_latch`` resolves 5 mV in 39 ps at tt against 25 ps at ss, and the model's 5 mV is not the latch's.
+     - moderate
+     - The latch's C_BC dummies are cut to one emitter, which removed a 2.2 to 3.2 mV decision memory. The model
+       takes the sensitivity from the DFE loop (L11).
+     - ``benches/latch.sp``: 13.5, 27.5 and 13.3 ps at tt, ss and ff. ss stays over 25 ps, listed as
+       ``latch_regeneration``; the model's margin holds with the measured sensitivity.
+   * - L6
+     - At ff the boost at code 7 is 6.4 dB and falls at the top codes.
+     - moderate
+     - The model prints its eye and margin at every code at every corner, and picks code 0 everywhere.
+     - ``model.eye_mv_code0`` to ``code7`` at tt, ss and ff. The logic applies code 0 at ff, where the model
+       gives 137.6 mV and 0.315 UI. Listed as ``boost_ff``.
+   * - L7
+     - Five block decks unroll a limit check for every device.
+     - moderate
+     - ``model/limits.py`` is one tested measurement over every device of a deck, run on the stress decks of
+       ``benches/stress/``. The peaking deck no longer unrolls its checks.
+     - ``tests/test_limits.py`` and ``make limits``. The other block decks still unroll theirs, listed as
+       ``block_decks_unrolled``.
+   * - L8
+     - The pulse is taken at the summer output, which is compressed, so its cursors cannot be summed.
+     - serious
+     - Pulses are taken at the front-end output from an ac at every code with the channel, checked against one
+       transient. The summer is applied as its measured curve to the summed worst levels.
+     - ``tests/test_pda.py`` (a compressive curve on the sum), ``model.pulse_check_mv`` (5.1 mV at ss, code 0),
+       and ``lane.model_eye_error_pct``: 6.3, 3.4 and 11.1 % at tt, ss and ff.
+   * - L9
+     - Calibration on the substitute pair leaves the followers, the live G1 pair and the dummy outside the loop.
+     - serious
+     - ``rx_core`` calibrates the live path with the far end idle (``cal_mode`` 0, ``far_idle`` asserted). The
+       substitute pair remains as ``cal_mode`` 1.
+     - Offset bench on four tt samples: trimmed 0.46, 1.09, 0.45 and 0.55 mV in ``cal_mode`` 0 against 6.2, 8.5,
+       7.7 and 14.2 mV in ``cal_mode`` 1.
+   * - L10
+     - The replay can pass with the checker never locked, and counts over other bits than the lane's.
+     - moderate
+     - The replay must lock and compare at least 80 bits, and reports which slots it compared, so that the lane
+       sets its own count over exactly those bits. The checker locks on its first self-consistent word.
+     - Rows ``replay_locked``, ``replay_bits`` and ``replay_agreement``: 185 bits, 0 errors, difference 0 at every
+       corner. The logic bench's replay of the groups swapped fails, as it must.
+   * - L11
+     - The latch's sensitivity against its half period hides the real limit set by the DFE loop.
+     - moderate
+     - The slicer probe sweeps the master's input in a DFE-loop transient and takes the smallest input whose h1
+       tap is still 98 % settled at the opposite latch's next sampling instant.
+     - 5.88, 1.76 and 0.85 mV at tt, ss and ff in the model bench's runs, in the model's budget. At tt the
+       figure is set by the tap's overshoot at the 98 % bound, so it moves with small changes (listed as
+       ``tap_settling``).
+   * - L12
+     - Operating points cannot show the latch's dynamic offset.
+     - moderate
+     - The offset bench and the slicer probe take each latch's threshold from a clocked run with a slow ramp.
+     - The clocked threshold differs from the tracking one by 5.1 mV rms at tt and 7.9 mV at ss, and the search
+       uses the clocked one.
+   * - L13
+     - The equaliser leaves a long tail that one DFE tap cannot cancel.
+     - serious
+     - A branch of 19 kΩ and 31 fF across a longer G1 degeneration lowers the gain below 0.1 GHz by 1.8 dB.
+     - ``model.timing_margin_ui`` at code 0: 0.297, 0.286 and 0.315 UI at tt, ss and ff, where every
+       code's margin was closed before (−0.086 UI at ss).
+   * - L14
+     - The eye width ignores the latch threshold, and a fixed settling time lets unsent slots into the count.
+     - serious
+     - The width is taken at the latch threshold, and only slots whose bit was sent, placed from the phase and
+       the measured latency, are compared.
+     - ``tests/test_measure.py`` (a case where the two widths differ, a closed eye) and
+       ``tests/test_lane_timing.py`` (a longer channel).
+
+Findings met while closing the corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - The raw offset at the latch input is 109.8 mV and 117.3 mV for the worst of 20 samples at tt and ss, and
+       several samples fail calibration. The kit draws npn13G2 mismatch once per instance whatever its emitter
+       count, and the Gf translinear cells pass theirs on with a gain near 23.
+     - serious
+     - Three mends were tried (see the design notes), none within the other rows. An offset cancellation loop or
+       a front-end trim needs an architecture review.
+     - Offset bench at tt and ss, listed as ``offset_raw`` and ``offset_trimmed``.
+   * - N2
+     - The front end's noise at the summer output is 4.1 to 4.6 mV rms against the 1 mV of the plan.
+     - serious
+     - None adopted: the margin row is met with the measured noise, and the quieter stage studied costs the ss
+       code-0 boost.
+     - ``model.timing_margin_ui`` with the measured noise. Listed as ``frontend_noise``.

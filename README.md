@@ -21,54 +21,92 @@ H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell'
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the command
-given. The lane bench simulates the whole transistor lane in ngspice: 260 bits of PRBS7 from the bench driver
-through the channel, and 160 of them compared at the 48-bit output after the first 8 ns. At ff the lane bench
-stops on a range warning (the first stage's follower tail at V_CE 1.601 V), so the ff rows stay open in
-`signoff/pending`. The specification binds the eye and the boost on the extracted peaking stages, which are not
-drawn yet, so those figures are the schematic's.
+The lane trains itself. At each corner the lane bench measures the blocks on transistors (the front end's pulse at
+every boost code, the summer's transfer, noise, the latches' sensitivity and offsets, the DAC levels, the clocks
+and the code-to-q delay), runs the peak-distortion model on them, trains `rx_core` on the bit-by-bit model in
+Icarus, and then runs the whole transistor lane on the codes that `rx_core` found: 324 bits of PRBS7 from the
+bench driver through the channel, compared at the 48-bit output wherever a slot holds a bit that was sent. The
+lane's words are then replayed through `rx_gearbox` and `rx_prbs` in Icarus, and the model's eye is compared with
+the transistors' on the same bits and phase.
 
-| figure | result | limit | corner | source |
-|---|---|---|---|---|
-| PRBS7 bits compared, errors | 160, 0 | at least 127, none | tt | `make lane CORNER=tt` |
-| PRBS7 bits compared, errors | 160, 0 | at least 127, none | ss | `make lane CORNER=ss` |
-| summer-output eye height at the sampling instant (worse phase) | 88.1 mV, 104.6 mV | at least 40 mV at ss | tt, ss | `make lane CORNER=...` |
-| summer-output eye width at the latch threshold | 0.74 UI, 0.80 UI | at least 0.35 UI at ss | tt, ss | `make lane CORNER=...` |
-| energy, both supplies, bench sources excluded | 21.2 pJ/bit | at most 35 pJ/bit | tt | `make lane CORNER=tt` |
-| boost at 5 GHz over DC, code 7 and code 0 | 13.9 dB, 0.18 dB | at least 12, at most 3 | ss | `make peaking CORNER=ss` |
-| smallest boost step | 1.19 dB | at least 0.1 dB | ss | `make peaking CORNER=ss` |
-| open-loop phase margin, worst code and stage | 44.2°, 37.2°, 45.7° | at least 35° | tt, ss, ff | `make peaking CORNER=...` |
-| differential return loss, 0.1 to 5 GHz | 15.7 dB, 14.8 dB, 15.8 dB | at least 10 dB | tt, ss, ff | `make rl CORNER=...` |
-| channel loss at 5 GHz, pad to pad | 16.31 dB | at least 16 dB | — | `make channel` (model) |
+Every figure below names the run that made it and says whether it comes from the model or the schematic. No
+block is drawn yet, so no figure is from an extracted layout. The specification binds the lane's errors, the eye
+and the boost on the extracted peaking stages, so those rows stand on the schematic until the stage is drawn.
 
-The lane bench picks its sampling phase from the front end's pulse response (4.100 ns after the driver's bit),
-measures the clock insertion delay to the latch's effective sampling instant (8.5 ps), and places the bench clock
-by both. The register codes come from `benches/lane_codes.toml` (boost 0, h1 11, dLev 31, trims 0), which says
-how they were chosen, until the logic trains them. Note that the lane bench runs the npn13G2 with its
-self-heating off, because ngspice's operating point and transient fail on the whole lane with it on; the block
-decks keep it. `doc/eye_tt.png` shows the summer-output eyes of that run.
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| PRBS7 bits compared, errors | 242, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, schematic |
+| summer-output eye height at the sampling instant (worse phase) | 165.6 mV | 162.6 mV | 150.4 mV | at least 40 mV at ss | lane bench, schematic |
+| summer-output eye width at the latch threshold | 0.829 UI | 0.918 UI | 0.800 UI | at least 0.35 UI at ss | lane bench, schematic |
+| energy, both supplies, bench sources excluded | 21.29 pJ/bit | 20.17 pJ/bit | 22.66 pJ/bit | at most 35 pJ/bit at tt | lane bench, schematic |
+| error decisions against the even summer less dLev (clear bits) | 0 of 103 | 0 of 103 | 0 of 104 | none | lane bench, schematic |
+| replay through rx_gearbox and rx_prbs: bits, errors, difference from the lane's count | 185, 0, 0 | 185, 0, 0 | 185, 0, 0 | at least 80, none | lane bench, schematic words |
+| model eye against the transistor eye, same bits and phase | 6.3 % | 3.4 % | 11.1 % | at most 20 % | lane bench, model and schematic |
+| codes found by rx_core: boost, trims even/odd/error, h1, dLev | 0, 0/−1/+1, 17, 39 | 0, 0/−1/+1, 20, 35 | 0, 0/−1/+1, 14, 40 | | lane bench, bit-by-bit model |
+| timing margin at an estimated 1e-12, boost 0 | 0.297 UI | 0.286 UI | 0.315 UI | at least 0.1 UI | model bench, model |
+| worst-case eye height, boost 0, best phase | 154.6 mV | 139.2 mV | 137.6 mV | | model bench, model |
+| rms jitter assumed (bench 0.5 ps and clk_buf from .noise) | 0.502 ps | 0.503 ps | 0.502 ps | at least 0.5 ps | model bench, model |
+| channel loss at 5 GHz, pad to pad | 16.31 dB | 16.31 dB | 16.31 dB | at least 16 dB | model bench, model |
+| boost at 5 GHz over DC, code 7 and code 0 | 12.51, 5.41 dB | 16.09, 2.19 dB | 8.55, 5.87 dB | at least 12 and at most 3 dB at ss | peaking deck, schematic |
+| smallest boost step | 0.28 dB | 1.21 dB | −0.003 dB | at least 0.1 dB at ss | peaking deck, schematic |
+| open-loop phase margin, worst code and stage | 44.1° | 37.0° | 45.5° | at least 35° | peaking deck, schematic |
+| differential return loss, 0.1 to 5 GHz, codes 0 and 7 | 15.28 dB | 14.45 dB | 15.40 dB | at least 10 dB | rl deck, schematic |
+| offset at the latch input before trim, worst of 20 samples | 109.8 mV | 117.3 mV | | at most 30 mV | offset bench, schematic |
+| samples of 20 that rx_cal calibrates, and their worst offset after trim | 15, 1.43 mV | 14, 2.14 mV | | 20, at most 6 mV | offset bench, schematic |
+| trim reach in the weaker direction, largest step | 55.4 mV, 1.81 mV | 58.3 mV, 1.90 mV | 52.0 mV, 1.70 mV | at least 30 mV, at most 2 mV | offset bench, schematic |
+| logic bench: cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 5, none, none | logic bench, bit-by-bit model |
+
+The lane runs come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), the model rows from
+`signoff sim signoff/lane.toml model --corner C`, the peaking and return-loss rows from `make peaking` and `make rl`,
+the offset rows from `signoff sim signoff/lane.toml offset --corner C` and the logic row from `make logic`. The
+lane takes about 24 CPU minutes at tt and 29 at ss, of which 7 to 10 go to the block probes and about 17 to the
+transistor lane.
+
+The model picks boost code 0 at every corner, because the low-frequency shelf in G1 already cancels most of the
+channel's mid-band loss and the higher codes over-equalise the 16 dB channel. Code 0 is `rx_regs`' reset value,
+so the logic applies it at ff as well, where the model gives 137.6 mV of worst-case eye and 0.315 UI of margin.
+The 1e-12 estimates assume the measured front-end noise (4.63 mV rms at the summer output at ss), the specification's
+6 mV for the trimmed offset, the latch sensitivity measured in the DFE loop, and the jitter above.
+
+The offset rows are not met. The kit draws npn13G2 mismatch once per instance whatever its emitter count, and the
+peaking stages' translinear feedback cells carry their mismatch to the latch with a gain near 23, so the raw
+offset is far above the trim DAC's reach and several samples end in rx_cal's calibration failure. This stands in
+`signoff/pending` with its analysis and the attempts made.
+
+The lane bench runs the npn13G2 with its self-heating off, because ngspice's operating point fails on the whole
+lane with it on. On short benches self-heating moves the summer-output pulse by 2 to 4 mV and the latch's
+regeneration by 0.6 ps at ss. `doc/eye_tt.png` shows the summer-output eyes of the tt lane run,
+`doc/training_tt.png` the bring-up of `rx_core` on the tt blocks, and `doc/margin_ss.png` the model's margin against
+phase at ss.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in
 `signoff/pending`, which CI prints at the end of each run.
 
 ## Use
 
-You need the machine's ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the
-project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`. The Python packages are in `requirements.txt` (numpy,
-scipy, scikit-rf, matplotlib with pillow, pytest).
+You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and the
+`signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages are in
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb).
 
 ```
-make lane CORNER=tt      # the whole transistor lane at one corner, through signoff's bench runner
+make lane CORNER=tt      # model, training and the whole transistor lane at one corner
 make test                # the unit tests, then signoff run on signoff/lane.toml
 ```
 
-`make lane` prints every row of the lane bench and exits non-zero while one of them is not measured yet (the
-model's agreement row, until the model exists). A run takes about 13 minutes of one core at tt. `make peaking`
-and `make rl` run the peaking and return-loss decks at `CORNER`, and `make plots` redraws `doc/eye_tt.png` from
-the last lane run. `make channel` redraws
-`doc/channel_loss.png`. The targets `budget`, `train`, `layout`, `datasheet` and `sweep-temp` belong to parts that
-are not built yet and stop with a message that says so.
+| target | what it runs |
+|---|---|
+| `make lane`, `make peaking`, `make rl` | one signoff bench at `CORNER` |
+| `make logic` | the logic bench: cocotb on Icarus around the bit-by-bit model, and the reset test |
+| `make train CORNER=tt` | the model bench at `CORNER`, then rx_core's bring-up on its blocks; at tt it redraws `doc/training_tt.png` |
+| `make offset CORNER=tt` | the offset bench's 20 mismatch samples |
+| `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis of rx_core (no latch), the Icarus reset test |
+| `make limits CORNER=ff` | every block's worst V_CE, forward V_BC and sg13_lv voltages on short stress decks |
+| `make crossed` | the blocks' shortest benches at the crossed corners, outside CI |
+| `make margin-plot`, `make plots`, `make channel` | `doc/margin_ss.png`, `doc/eye_tt.png`, `doc/channel_loss.png` |
+
+The targets `budget`, `layout`, `datasheet` and `sweep-temp` belong to parts that are not built yet and stop with
+a message that says so. The logic's ports, registers, states and failure codes are in `rtl/README.md`.
 
 ## Layout of the repository
 
@@ -76,8 +114,9 @@ are not built yet and stop with a message that says so.
 |---|---|
 | `cells/` | leaf blocks, one hand-written ngspice subcircuit a file |
 | `blocks/` | assemblies of the leaf blocks (front end, slicer, divider, demultiplexer, whole lane) |
-| `benches/` | ngspice decks of the block benches, and the lane's register codes |
-| `model/` | the channel model, the lane bench and its measurements (Python) |
+| `benches/` | ngspice decks, the command benches (lane, model, offset, logic), their block probes and the stress decks |
+| `model/` | the channel model, the peak-distortion and bit-by-bit models, and the measurements (Python) |
+| `rtl/` | rx_core in SystemVerilog |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the project's own measurement code |
+| `tests/` | pytest and cocotb tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
