@@ -156,6 +156,45 @@ Model
 - At code 0 the front end's largest PRBS7 excursion reached the summer's 1 dB input range at tt (279 against
   278 mV) and passed it at ff (271 against 241 mV). The low-frequency step in G1 lowers it.
 
+Crossed corners
+---------------
+
+The locked corners pair slow with hot and low supply, and fast with cold and high supply. Before the corners
+count as closed, each block's shortest bench runs once at the crossings that the supply and temperature ranges
+also allow. You run them with ``make crossed`` (about 25 CPU minutes a crossing, two at a time). CI never runs
+them. Every figure is the schematic's, except the eye and the margin, which come from the model.
+
+================  ====  ====  ====  ====  ======  =====  ======  ===============================================
+Crossing          MOS   res   cap   hbt   °C      vcc    vddl    What failed
+================  ====  ====  ====  ====  ======  =====  ======  ===============================================
+slow_cold         ss    wcs   wcs   wcs   0       2.375  1.14    cml_latch tail 0.52 V forward V_BC, clk_buf
+                                                                 0.30 V, h1 tap 2.4 % unsettled, so no model
+fast_hot_low      ff    bcs   bcs   bcs   105     2.375  1.14    phase margin 29.4° at code 7 (mended)
+fast_hot_high     ff    bcs   bcs   bcs   105     2.625  1.26    bias helper V_CE 1.61 V voids every run,
+                                                                 trim_dac and dlev_dac switches at 1.71 V
+ff_passives_wcs   ff    wcs   wcs   bcs   27      2.5    1.2     latch data pair 0.315 V forward V_BC, trim
+                                                                 step 2.06 mV, sensitivity 33.7 mV
+ss_passives_bcs   ss    bcs   bcs   wcs   27      2.5    1.2     error-path trim reach 29.95 mV
+================  ====  ====  ====  ====  ======  =====  ======  ===============================================
+
+- The loop gain at code 7 rises with temperature at ff (2.96 at 0 °C, 3.80 at 105 °C), so fast_hot_low missed
+  the 35° margin. ``boost_dac``'s code mirrors are now m = 2, 4 and 8 instead of 3, 6 and 12 (350 µA of code
+  span instead of 525 µA), which gives 37.8° there. At ss the boost is 12.93 dB at code 7 and 2.20 dB at code 0
+  with 45.5° of margin, and code 0, which the logic applies, is unchanged.
+- At ff, 105 °C and 2.625 V the bias cell's helper reaches V_CE 1.61 V with only the bleed current flowing. A
+  bleed of about 250 µA clears it in the peaking and return-loss decks, but it is not yet checked for the
+  helper's saturation under the whole lane at ss. Open.
+- The CML stack of clock follower, clock pair and tail needs about three V_BE. At 0 °C and 2.375 V this
+  forward-biases the latch tails by 0.52 V. Open.
+- CML swings are a fixed current in rppd loads, so they run about 10 % high with wcs resistors and at cold. The
+  slave latch swings 0.34 V at ff_passives_wcs against 0.29 V at tt. Open.
+- The h1 tap's step at the receiving summer overshoots about 30 % and decays within 100 ps. At slow_cold and
+  ff_passives_wcs 2.4 to 4 % is left at the sampling instant. Open.
+- The trim DACs' cascode base sits two V_BE below vcc, so their switched drains reach 1.71 V when hot at high
+  supply. Open.
+- The boost rows bind only at ss. Like tt and ff, fast_hot_low and ss_passives_bcs miss them, and so does
+  ff_passives_wcs at the bottom code.
+
 Channel
 -------
 

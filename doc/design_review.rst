@@ -23,8 +23,10 @@ Findings on the plan
      - serious
      - A ΔV_BE/R core in ``bias`` feeds G2, G3, Gf and ``boost_dac``, so that L depends on ratios. A fixed part
        plus three bits spans L ≈ 1.5 to 3.0.
-     - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``): phase margin 44.1°, 37.0° and 45.5° at
-       the worst code, boost 16.09 and 2.19 dB at ss. ``make budget`` and ``make sweep-temp`` are pending.
+     - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``): phase margin 52.9°, 45.5° and 54.6° at
+       the worst code, boost 12.93 and 2.20 dB at ss. The crossed corners found 29.4° at ff, 105 °C and low
+       supply, and the code span was cut to hold 37.8° there. ``make budget`` and ``make sweep-temp`` are
+       pending.
    * - R2
      - G1's emitter sits two V_BE below the input, so G1 has V_CE ≈ 1.7 V at rest and 2.0 V at full swing at ff.
      - serious

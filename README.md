@@ -47,9 +47,9 @@ and the boost on the extracted peaking stages, so those rows stand on the schema
 | worst-case eye height, boost 0, best phase | 154.6 mV | 139.2 mV | 137.6 mV | | model bench, model |
 | rms jitter assumed (bench 0.5 ps and clk_buf from .noise) | 0.502 ps | 0.503 ps | 0.502 ps | at least 0.5 ps | model bench, model |
 | channel loss at 5 GHz, pad to pad | 16.31 dB | 16.31 dB | 16.31 dB | at least 16 dB | model bench, model |
-| boost at 5 GHz over DC, code 7 and code 0 | 12.51, 5.41 dB | 16.09, 2.19 dB | 8.55, 5.87 dB | at least 12 and at most 3 dB at ss | peaking deck, schematic |
-| smallest boost step | 0.28 dB | 1.21 dB | −0.003 dB | at least 0.1 dB at ss | peaking deck, schematic |
-| open-loop phase margin, worst code and stage | 44.1° | 37.0° | 45.5° | at least 35° | peaking deck, schematic |
+| boost at 5 GHz over DC, code 7 and code 0 | 11.62, 5.41 dB | 12.93, 2.20 dB | 8.48, 5.87 dB | at least 12 and at most 3 dB at ss | peaking deck, schematic |
+| smallest boost step | 0.43 dB | 1.13 dB | 0.096 dB | at least 0.1 dB at ss | peaking deck, schematic |
+| open-loop phase margin, worst code and stage | 52.9° | 45.5° | 54.6° | at least 35° | peaking deck, schematic |
 | differential return loss, 0.1 to 5 GHz, codes 0 and 7 | 15.28 dB | 14.45 dB | 15.40 dB | at least 10 dB | rl deck, schematic |
 | offset at the latch input before trim, worst of 20 samples | 109.8 mV | 117.3 mV | | at most 30 mV | offset bench, schematic |
 | samples of 20 that rx_cal calibrates, and their worst offset after trim | 15, 1.43 mV | 14, 2.14 mV | | 20, at most 6 mV | offset bench, schematic |
