@@ -43,7 +43,7 @@ Equaliser and bias
   cancel. A series branch of 19 kΩ and 31 fF across a longer G1 degeneration (2.6 kΩ) lowers the gain below
   0.1 GHz by 1.8 dB with the band edge unchanged, and brings the tail past h4 to 10 to 18 mV. The model's margin
   at ss went to +0.287 UI at code 0, and the step adds about 2 dB to the boost at every code.
-- The front end's noise at the summer output is 4.1 to 4.6 mV rms (worst code, 1 MHz to 40 GHz), against the
+- The front end's noise at the summer output is 3.8 to 4.2 mV rms (worst code, 1 MHz to 40 GHz), against the
   1 mV that the plan budgeted. Half of it comes from Gf's translinear output pair and diodes, which inject at
   the G1 node where the signal is 9 dB below the stage input. The summer and trim DAC alone give 0.86 mV, so
   1 mV would take about 70 times the front end's noise power. A study on copies that doubled G1, its node load

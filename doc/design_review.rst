@@ -49,13 +49,13 @@ Findings on the plan
      - Each half of the eye is budgeted at the decision level, and the timing margin is the width of the 1e-12
        contour at the offset-shifted threshold, less jitter, duty error and skew.
      - ``tests/test_pda.py``: a synthetic eye with a hand-worked margin fails if any of its eight terms is taken
-       at twice or half its value. ``model.timing_margin_ui`` at every corner (0.286 UI at ss).
+       at twice or half its value. ``model.timing_margin_ui`` at every corner (0.314 UI at ss).
    * - R5
      - The h1 tap reaches only 88 % at the receiving latch's sampling instant, a residual of 14 to 28 mV.
      - serious
      - The summer is built for ≥ 14 GHz on low loads and the tap is ≥ 98 % settled at the sampling instant.
      - The slicer probe of the model bench: 0.34, 0.24 and 0.61 % of h1 unsettled at tt, ss and ff, carried in
-       the model. ``lane.eye_height_mv`` at ss: 162.6 mV.
+       the model. ``lane.eye_height_mv`` at ss: 162.5 mV.
    * - R6
      - Calibration and LMS that decide on the next word after a code change see the old code, so the
        trimmed offset ends at 25 to 37 mV and h1 cycles by ±3.5 codes.
@@ -170,7 +170,7 @@ case, its fix and the run or test that covers it now.
      - moderate
      - The model prints its eye and margin at every code at every corner, and picks code 0 everywhere.
      - ``model.eye_mv_code0`` to ``code7`` at tt, ss and ff. The logic applies code 0 at ff, where the model
-       gives 137.6 mV and 0.315 UI. Listed as ``boost_ff``.
+       gives 137.6 mV and 0.334 UI. Listed as ``boost_ff``.
    * - L7
      - Five block decks unroll a limit check for every device.
      - moderate
@@ -183,8 +183,8 @@ case, its fix and the run or test that covers it now.
      - serious
      - Pulses are taken at the front-end output from an ac at every code with the channel, checked against one
        transient. The summer is applied as its measured curve to the summed worst levels.
-     - ``tests/test_pda.py`` (a compressive curve on the sum), ``model.pulse_check_mv`` (5.1 mV at ss, code 0),
-       and ``lane.model_eye_error_pct``: 6.3, 3.4 and 11.1 % at tt, ss and ff.
+     - ``tests/test_pda.py`` (a compressive curve on the sum), ``model.pulse_check_mv`` (5.0 mV at ss, code 0),
+       and ``lane.model_eye_error_pct``: 7.5, 3.3 and 10.7 % at tt, ss and ff.
    * - L9
      - Calibration on the substitute pair leaves the followers, the live G1 pair and the dummy outside the loop.
      - serious
@@ -217,7 +217,7 @@ case, its fix and the run or test that covers it now.
      - The equaliser leaves a long tail that one DFE tap cannot cancel.
      - serious
      - A branch of 19 kΩ and 31 fF across a longer G1 degeneration lowers the gain below 0.1 GHz by 1.8 dB.
-     - ``model.timing_margin_ui`` at code 0: 0.297, 0.286 and 0.315 UI at tt, ss and ff, where every
+     - ``model.timing_margin_ui`` at code 0: 0.317, 0.314 and 0.334 UI at tt, ss and ff, where every
        code's margin was closed before (−0.086 UI at ss).
    * - L14
      - The eye width ignores the latch threshold, and a fixed settling time lets unsent slots into the count.
@@ -248,7 +248,7 @@ Findings met while closing the corners
        a front-end trim needs an architecture review.
      - Offset bench at tt and ss, listed as ``offset_raw`` and ``offset_trimmed``.
    * - N2
-     - The front end's noise at the summer output is 4.1 to 4.6 mV rms against the 1 mV of the plan.
+     - The front end's noise at the summer output is 3.8 to 4.2 mV rms against the 1 mV of the plan.
      - serious
      - None adopted: the margin row is met with the measured noise, and the quieter stage studied costs the ss
        code-0 boost.

@@ -35,15 +35,15 @@ and the boost on the extracted peaking stages, so those rows stand on the schema
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared, errors | 242, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, schematic |
-| summer-output eye height at the sampling instant (worse phase) | 165.6 mV | 162.6 mV | 150.4 mV | at least 40 mV at ss | lane bench, schematic |
-| summer-output eye width at the latch threshold | 0.829 UI | 0.918 UI | 0.800 UI | at least 0.35 UI at ss | lane bench, schematic |
+| PRBS7 bits compared, errors | 244, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, schematic |
+| summer-output eye height at the sampling instant (worse phase) | 172.9 mV | 162.5 mV | 151.0 mV | at least 40 mV at ss | lane bench, schematic |
+| summer-output eye width at the latch threshold | 0.845 UI | 0.919 UI | 0.805 UI | at least 0.35 UI at ss | lane bench, schematic |
 | energy, both supplies, bench sources excluded | 21.29 pJ/bit | 20.17 pJ/bit | 22.66 pJ/bit | at most 35 pJ/bit at tt | lane bench, schematic |
-| error decisions against the even summer less dLev (clear bits) | 0 of 103 | 0 of 103 | 0 of 104 | none | lane bench, schematic |
+| error decisions against the even summer less dLev (clear bits) | 0 of 102 | 0 of 103 | 0 of 104 | none | lane bench, schematic |
 | replay through rx_gearbox and rx_prbs: bits, errors, difference from the lane's count | 185, 0, 0 | 185, 0, 0 | 185, 0, 0 | at least 80, none | lane bench, schematic words |
-| model eye against the transistor eye, same bits and phase | 6.3 % | 3.4 % | 11.1 % | at most 20 % | lane bench, model and schematic |
-| codes found by rx_core: boost, trims even/odd/error, h1, dLev | 0, 0/−1/+1, 17, 39 | 0, 0/−1/+1, 20, 35 | 0, 0/−1/+1, 14, 40 | | lane bench, bit-by-bit model |
-| timing margin at an estimated 1e-12, boost 0 | 0.297 UI | 0.286 UI | 0.315 UI | at least 0.1 UI | model bench, model |
+| model eye against the transistor eye, same bits and phase | 7.5 % | 3.3 % | 10.7 % | at most 20 % | lane bench, model and schematic |
+| codes found by rx_core: boost, trims even/odd/error, h1, dLev | 0, 0/0/0, 18, 38 | 0, 0/−1/+1, 20, 35 | 0, 0/0/0, 14, 41 | | lane bench, bit-by-bit model |
+| timing margin at an estimated 1e-12, boost 0 | 0.317 UI | 0.314 UI | 0.334 UI | at least 0.1 UI | model bench, model |
 | worst-case eye height, boost 0, best phase | 154.6 mV | 139.2 mV | 137.6 mV | | model bench, model |
 | rms jitter assumed (bench 0.5 ps and clk_buf from .noise) | 0.502 ps | 0.503 ps | 0.502 ps | at least 0.5 ps | model bench, model |
 | channel loss at 5 GHz, pad to pad | 16.31 dB | 16.31 dB | 16.31 dB | at least 16 dB | model bench, model |
@@ -59,13 +59,14 @@ and the boost on the extracted peaking stages, so those rows stand on the schema
 The lane runs come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), the model rows from
 `signoff sim signoff/lane.toml model --corner C`, the peaking and return-loss rows from `make peaking` and `make rl`,
 the offset rows from `signoff sim signoff/lane.toml offset --corner C` and the logic row from `make logic`. The
-lane takes about 24 CPU minutes at tt and 29 at ss, of which 7 to 10 go to the block probes and about 17 to the
-transistor lane.
+lane takes about 25 CPU minutes a corner, of which 7.5 to 9 go to the block probes and 16 to 18 to the transistor
+lane. The figures in the table come from the CI run of commit 17e2a74 (`signoff run signoff/lane.toml`, 1844 s on
+8 cores).
 
 The model picks boost code 0 at every corner, because the low-frequency shelf in G1 already cancels most of the
 channel's mid-band loss and the higher codes over-equalise the 16 dB channel. Code 0 is `rx_regs`' reset value,
-so the logic applies it at ff as well, where the model gives 137.6 mV of worst-case eye and 0.315 UI of margin.
-The 1e-12 estimates assume the measured front-end noise (4.63 mV rms at the summer output at ss), the specification's
+so the logic applies it at ff as well, where the model gives 137.6 mV of worst-case eye and 0.334 UI of margin.
+The 1e-12 estimates assume the measured front-end noise (4.24 mV rms at the summer output at ss, worst code), the specification's
 6 mV for the trimmed offset, the latch sensitivity measured in the DFE loop, and the jitter above.
 
 The offset rows are not met. The kit draws npn13G2 mismatch once per instance whatever its emitter count, and the
