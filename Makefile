@@ -101,9 +101,17 @@ LANE_SOURCE ?= $(LANE_RUN)
 lane-cases:
 	$(PYTHON) -m benches.lane --record $(LANE_RUN) --cases tests/cases --source "$(LANE_SOURCE)"
 
-budget layout datasheet sweep-temp:
+budget datasheet sweep-temp:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/ctle_stage.py --out build/gds/ctle_stage.gds
+
+layout-plot:
+	$(PYTHON) layout/ctle_stage.py --out build/gds/ctle_stage.gds --plot doc/layout_ctle_stage.png
 
 clean:
 	rm -rf build

@@ -63,14 +63,19 @@ MASTER = ("v(me_p)", "v(me_n)")
 STAGES = (("stage 1 followers", "v(xfe.xs1.fp)", "v(xfe.xs1.fn)"), ("stage 1", "v(xfe.midp)", "v(xfe.midn)"),
           ("stage 2 followers", "v(xfe.xs2.fp)", "v(xfe.xs2.fn)"), ("stage 2", "v(fep)", "v(fen)"),
           ("summer", *SUMMER))
-PAIRS = (("stage 1 followers", "xfe.xs1.xqfp", "xfe.xs1.xqfn"), ("stage 1 G1", "xfe.xs1.xq1p", "xfe.xs1.xq1n"),
-         ("stage 1 substitute", "xfe.xs1.xqdp", "xfe.xs1.xqdn"),
-         ("stage 1 G2", "xfe.xs1.xg2.xqp", "xfe.xs1.xg2.xqn"), ("stage 1 G3", "xfe.xs1.xg3.xqp", "xfe.xs1.xg3.xqn"),
-         ("stage 2 followers", "xfe.xs2.xqfp", "xfe.xs2.xqfn"), ("stage 2 G1", "xfe.xs2.xq1p", "xfe.xs2.xq1n"),
-         ("stage 2 G2", "xfe.xs2.xg2.xqp", "xfe.xs2.xg2.xqn"), ("stage 2 G3", "xfe.xs2.xg3.xqp", "xfe.xs2.xg3.xqn"),
-         ("summer", "xslice_e.xsum.xqdp", "xslice_e.xsum.xqdn"),
-         ("latch", "xslice_e.xmaster.xqdp", "xslice_e.xmaster.xqdn"),
-         ("latch regeneration", "xslice_e.xmaster.xqrp", "xslice_e.xmaster.xqrn"))
+PAIRS = (("stage 1 followers", ("xfe.xs1.xqfpa", "xfe.xs1.xqfpb"), ("xfe.xs1.xqfna", "xfe.xs1.xqfnb")),
+         ("stage 1 G1", ("xfe.xs1.xq1pa", "xfe.xs1.xq1pb"), ("xfe.xs1.xq1na", "xfe.xs1.xq1nb")),
+         ("stage 1 substitute", ("xfe.xs1.xqdp",), ("xfe.xs1.xqdn",)),
+         ("stage 1 G2", ("xfe.xs1.xg2.xqp",), ("xfe.xs1.xg2.xqn",)),
+         ("stage 1 G3", ("xfe.xs1.xg3.xqp",), ("xfe.xs1.xg3.xqn",)),
+         ("stage 2 followers", ("xfe.xs2.xqfpa", "xfe.xs2.xqfpb"), ("xfe.xs2.xqfna", "xfe.xs2.xqfnb")),
+         ("stage 2 G1", ("xfe.xs2.xq1pa", "xfe.xs2.xq1pb"), ("xfe.xs2.xq1na", "xfe.xs2.xq1nb")),
+         ("stage 2 G2", ("xfe.xs2.xg2.xqp",), ("xfe.xs2.xg2.xqn",)),
+         ("stage 2 G3", ("xfe.xs2.xg3.xqp",), ("xfe.xs2.xg3.xqn",)),
+         ("summer", ("xslice_e.xsum.xqdp",), ("xslice_e.xsum.xqdn",)),
+         ("latch", ("xslice_e.xmaster.xqdp",), ("xslice_e.xmaster.xqdn",)),
+         ("latch regeneration", ("xslice_e.xmaster.xqrp",), ("xslice_e.xmaster.xqrn",)))
+DEVICES = tuple(device for _, positive, negative in PAIRS for device in positive + negative)
 
 
 class OffsetError(RuntimeError):
@@ -198,15 +203,14 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
 def control(stop, max_step, table, vectors):
     """Run the transient, print the sample's emitter areas and write the vectors."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {max_step:.6e}"]
-    for _, *devices in PAIRS:
-        for device in devices:
-            lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
+    for device in DEVICES:
+        lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
     lines += [f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_areas(log):
-    """Emitter-area ratio less one of each listed pair, from the areas that the run's log gave."""
+    """Emitter-area ratio less one of each listed pair, its units summed, from the areas that the run's log gave."""
     areas = {}
     for line in log.splitlines():
         words = line.split()
@@ -215,10 +219,11 @@ def read_areas(log):
                 areas[words[1]] = float(words[2])
             except ValueError:
                 raise OffsetError(f"unreadable area line: {line.strip()}") from None
-    missing = [device for _, *devices in PAIRS for device in devices if device not in areas]
+    missing = [device for device in DEVICES if device not in areas]
     if missing:
         raise OffsetError(f"no area printed for {', '.join(missing)}")
-    return {name: areas[p] / areas[n] - 1 for name, p, n in PAIRS}
+    return {name: sum(areas[unit] for unit in positive) / sum(areas[unit] for unit in negative) - 1
+            for name, positive, negative in PAIRS}
 
 
 # Static staircase

@@ -46,8 +46,11 @@ xqon outp dn ifb gnd npn13G2 Nx=1
 
 .subckt ctle_stage inp inn outp outn cal ibias ifb vcc gnd
 * follow the inputs
-xqfp vcc inp fp gnd npn13G2 Nx=4             $ 4 emitters lower the base resistance that the pads see and its noise
-xqfn vcc inn fn gnd npn13G2 Nx=4
+* Each follower and each G1 device is two units, so that the pairs sit in common centroid (ABBA).
+xqfpa vcc inp fp gnd npn13G2 Nx=2            $ 4 emitters a side lower the base resistance that the pads see and its noise
+xqfpb vcc inp fp gnd npn13G2 Nx=2
+xqfna vcc inn fn gnd npn13G2 Nx=2
+xqfnb vcc inn fn gnd npn13G2 Nx=2
 xrcfp fp ctfp gnd rppd w=2u l=3.6u           $ drops 0.25 V so the tail stays under V_CE 1.5 V at ff
 xrcfn fn ctfn gnd rppd w=2u l=3.6u
 xqtfp ctfp ibias etfp gnd npn13G2 Nx=1 m=2
@@ -56,8 +59,10 @@ xqtfn ctfn ibias etfn gnd npn13G2 Nx=1 m=2
 xrtfn etfn gnd gnd rppd w=1u l=2u m=2
 
 * amplify in G1 and its cascode
-xq1p c1n fp e1p gnd npn13G2 Nx=2
-xq1n c1p fn e1n gnd npn13G2 Nx=2
+xq1pa c1n fp e1p gnd npn13G2 Nx=1
+xq1pb c1n fp e1p gnd npn13G2 Nx=1
+xq1na c1p fn e1n gnd npn13G2 Nx=1
+xq1nb c1p fn e1n gnd npn13G2 Nx=1
 xre1 e1p e1n gnd rppd w=1u l=9.8u            $ 2.6 kohm sets G1's gain below the step
 xqc1p n1p vcb c1p gnd npn13G2 Nx=2
 xqc1n n1n vcb c1n gnd npn13G2 Nx=2

@@ -154,14 +154,17 @@ def test_tracking_threshold_interpolates_the_crossing():
 
 def test_areas_are_read_and_a_missing_one_fails():
     print("areas: ratios less one come from the log, and a missing or garbled line fails")
-    lines = [f"area {device} {1.1 if device.endswith('p') else 1.0}" for _, *devices in offset.PAIRS
-             for device in devices]
+    values = {"xfe.xs1.xq1pa": 1.2, "xfe.xs1.xq1pb": 1.0, "xfe.xs1.xq1na": 1.0, "xfe.xs1.xq1nb": 1.0}
+    lines = [f"area {device} {values.get(device, 1.1 if device.endswith('p') else 1.0)}"
+             for device in offset.DEVICES]
     areas = offset.read_areas("\n".join(lines))
     assert areas["latch"] == pytest.approx(0.1)
+    assert areas["stage 1 G1"] == pytest.approx(0.1)
+    assert areas["stage 2 G1"] == pytest.approx(0.0)
     with pytest.raises(OffsetError, match="no area"):
         offset.read_areas("\n".join(lines[1:]))
     with pytest.raises(OffsetError, match="unreadable"):
-        offset.read_areas("\n".join(lines + ["area xfe.xs1.xqfp nan-ish"]))
+        offset.read_areas("\n".join(lines + ["area xfe.xs1.xqfpa nan-ish"]))
 
 
 def test_register_reset_values(tmp_path):
