@@ -8,7 +8,7 @@ CONFIG = signoff/lane.toml
 
 all: build
 
-build: build/channel.spice
+build: build/channel.spice layout
 
 build/channel.spice: model/channel.py
 	mkdir -p build
@@ -19,8 +19,9 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, and fail if any one fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in signoff/ctle_stage.toml signoff/lane.toml; do signoff run $$config || status=1; done; exit $$status
 
 lane peaking rl: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -32,8 +33,12 @@ benches:
 	for deck in demux summer dfe_loop peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
 .PHONY: offset
-offset:
+offset: build
 	signoff sim $(CONFIG) offset --corner $(CORNER) -j 2 --out build/offset/$(CORNER)
+
+.PHONY: stage
+stage: layout
+	signoff sim signoff/ctle_stage.toml ctle_stage --corner $(CORNER) --out build/stage/$(CORNER)
 
 .PHONY: limits
 limits: build

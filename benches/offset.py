@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import rig
 from benches.rig import CLOCK_PERIOD, PAD_METAL, clock, supplies
-from model import spice
+from model import limits, spice
 
 TRIM_CODES = np.arange(-32, 32)
 ZERO_INDEX = int(np.flatnonzero(TRIM_CODES == 0)[0])
@@ -76,6 +76,7 @@ PAIRS = (("stage 1 followers", ("xfe.xs1.xqfpa", "xfe.xs1.xqfpb"), ("xfe.xs1.xqf
          ("latch", ("xslice_e.xmaster.xqdp",), ("xslice_e.xmaster.xqdn",)),
          ("latch regeneration", ("xslice_e.xmaster.xqrp",), ("xslice_e.xmaster.xqrn",)))
 DEVICES = tuple(device for _, positive, negative in PAIRS for device in positive + negative)
+STAGE_DEVICE = re.compile(r"(xfe\.xs[12]\.)(.+)")
 
 
 class OffsetError(RuntimeError):
@@ -200,16 +201,16 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, max_step, table, vectors):
+def control(stop, max_step, table, vectors, sides):
     """Run the transient, print the sample's emitter areas and write the vectors."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {max_step:.6e}"]
-    for device in DEVICES:
+    for device in dict.fromkeys(unit for units in sides.values() for unit in units):
         lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
     lines += [f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_areas(log):
+def read_areas(log, sides):
     """Emitter-area ratio less one of each listed pair, its units summed, from the areas that the run's log gave."""
     areas = {}
     for line in log.splitlines():
@@ -219,11 +220,60 @@ def read_areas(log):
                 areas[words[1]] = float(words[2])
             except ValueError:
                 raise OffsetError(f"unreadable area line: {line.strip()}") from None
-    missing = [device for device in DEVICES if device not in areas]
+    missing = [unit for units in sides.values() for unit in units if unit not in areas]
     if missing:
         raise OffsetError(f"no area printed for {', '.join(missing)}")
-    return {name: sum(areas[unit] for unit in positive) / sum(areas[unit] for unit in negative) - 1
+    return {name: sum(areas[unit] for unit in sides[positive]) / sum(areas[unit] for unit in sides[negative]) - 1
             for name, positive, negative in PAIRS}
+
+
+def stage_devices(text):
+    """Each npn13G2 of one ctle_stage in a netlist, as {name: (collector, base, emitter)} in flat net names."""
+    ports = next((card.split()[2:] for card in text.lower().replace("\n+", " ").splitlines()
+                  if card.split()[:2] == [".subckt", "ctle_stage"]), None)
+    if ports is None:
+        raise OffsetError("the netlist defines no ctle_stage")
+    deck = f"one stage\n{text}\nxs {' '.join(ports)} ctle_stage\n"
+    try:
+        found = limits.devices(deck)
+    except limits.LimitError as error:
+        raise OffsetError(f"ctle_stage can't be flattened: {error}") from None
+
+    def flat(node):
+        return node.removeprefix("xs.").replace(".", "_")
+
+    return {device.name.removeprefix("xs."): tuple(map(flat, device.nodes)) for device in found
+            if device.kind == "npn13G2"}
+
+
+def simulated_units(netlist, schematic=spice.ROOT / "cells" / "ctle_stage.spice"):
+    """The simulated npn13G2 of each side of PAIRS.
+
+    An extracted ctle_stage renames devices that share their nets, and may merge parallel units into one device,
+    so each of the stage's units is found by its collector, base and emitter nets. Other devices keep their names.
+    """
+    drawn = stage_devices(Path(schematic).read_text())
+    placed = {}
+    for name, nets in stage_devices(Path(netlist).read_text()).items():
+        placed.setdefault(nets, []).append(name)
+    sides = {}
+    for _, positive, negative in PAIRS:
+        for side in (positive, negative):
+            units = []
+            for device in side:
+                match = STAGE_DEVICE.fullmatch(device)
+                if not match:
+                    units.append(device)
+                    continue
+                prefix, inner = match.groups()
+                if inner not in drawn:
+                    raise OffsetError(f"{device} is not in the schematic of ctle_stage")
+                found = placed.get(drawn[inner])
+                if not found:
+                    raise OffsetError(f"no npn13G2 of the simulated ctle_stage sits on the nets of {device}")
+                units += [prefix + name for name in found]
+            sides[side] = tuple(dict.fromkeys(units))
+    return sides
 
 
 # Static staircase
@@ -493,10 +543,11 @@ def search(response, folder, seed, discard, memory=0.0, lag=LAG_WORDS, noise=NOI
 def run_static(corner, header, boost, cal_mode):
     """Trim staircase, gain and tracking threshold from one transient with the clock stopped and the codes held."""
     trim, cal, drive, holds, places = staircase_plan(cal_mode)
+    sides = simulated_units(corner.netlist)
     vectors = [node for _, *nodes in STAGES for node in nodes] + list(MASTER)
     deck = "offset bench, trim staircase with the clock stopped\n"
     deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
-    deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors)
+    deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors, sides)
     log = spice.run(deck, corner.folder, "staircase", minutes=8)
     names = [f"{name}:{side}" for name, *_ in STAGES for side in "pn"] + ["master:p", "master:n"]
     time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
@@ -526,20 +577,21 @@ def run_static(corner, header, boost, cal_mode):
             "gain": (levels[places["gain"]] - levels[places["gain"] + 1]) / (2 * GAIN_STEP),
             "stages": {name: hold_values(time_axis, signal, holds)[0][ZERO_INDEX]
                        for name, signal in differences.items()},
-            "track": track_threshold(levels[:count], master), "areas": read_areas(log)}
+            "track": track_threshold(levels[:count], master), "areas": read_areas(log, sides)}
 
 
 def run_clocked(corner, header, boost, code, centre, span, cycles, name):
     """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
+    sides = simulated_units(corner.netlist)
     for attempt in range(RAMP_TRIES):
         plan = ramp_plan(centre, span, cycles)
         deck = f"offset bench, clocked latch at trim code {code}\n"
         deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
-        deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER])
+        deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER], sides)
         log = spice.run(deck, corner.folder, name, minutes=8)
         time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["sp", "sn", "mp", "mn"])
         try:
-            return (*clocked_offset(time_axis, data, plan), read_areas(log))
+            return (*clocked_offset(time_axis, data, plan), read_areas(log, sides))
         except OffsetError as missed:
             if attempt == RAMP_TRIES - 1 or "never change sign" not in str(missed):
                 raise

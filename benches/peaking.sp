@@ -53,6 +53,9 @@ xrln vcc son 0 rppd w=1u l=4.4u m=5
 * 1 kH closes the loop at DC, and Gf returns into a copy of the G1 node's load (its rppd and common-mode
 * resistor, the cascode collectors and a G2 input). The loads, the common-mode resistors and the cascode base
 * copy the stage's own. A second bias and DAC keep the probes off the front end's own lines.
+* The copies stay schematic when ctle_stage is extracted, because a flat netlist has no place where its loop can
+* be opened. The margin is then that of the schematic loop without its drawn wiring, and stage 1's probe is loaded
+* by an extracted stage 2.
 xbp irefp ibiasp ibcp irbp pt0 pt1 pt2 ph0 ph1 ph2 pdl vddl vcc 0 bias
 irefp vcc irefp 100u
 xmpt pt0 pt0 0 0 sg13_lv_nmos w=2u l=2u m=7

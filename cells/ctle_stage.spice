@@ -4,7 +4,7 @@
 * load a peaking node
 xrlp top outp gnd rppd w=2u l=2.8u           $ 400 ohm puts the node 0.3 V below top
 xrln top outn gnd rppd w=2u l=2.8u
-xcl outp outn cap_cmim w=4.5u l=4.5u          $ cross capacitor sets R*C near 32 ps a node
+xcl outp outn cap_cmim w=4u l=4u              $ cross capacitor and the drawn route set R*C near 32 ps a node
 .ends
 
 .subckt ctle_gain inp inn outp outn ibias gnd

@@ -23,10 +23,12 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1":
 VIA, STUB, TRACK, SUPPLY, PITCH = 0.19, 0.2, 0.3, 0.8, 0.7
 LOOP = ("n1p", "n1n", "n2p", "n2n", "outp", "outn")
 LOOP_GAP = 0.8
+LOCAL_GAP = 1.2
 
-# Spines run beside the axis for the G1 emitters, which join three channels from near x = 0. Metal4 is free there
-# except for the MIM landings of xcz1 at x = +-0.8.
-INNER = {"e1p": -3.0, "e1n": 3.0}
+# The degenerated emitters of G1 and of Gf's input pair must stay in the channel under the emitters row, because
+# each femtofarad of wire there sets a zero that lifts the boost at the lowest code. They take the lowest pair
+# tracks in this order, which keeps G1's seven stubs short.
+LOCAL = ("xgf.eip", "xgf.ein", "e1p", "e1n")
 SUPPLIES = ("gnd", "vcc")
 
 layout = pya.Layout()
@@ -219,9 +221,12 @@ ROWS = [
                           ("xl3.xrlp", "xl3.xrln"), ("xrm1", "xrm2")]),
     ("peaking", None, [("xqc1p", "xqc1n"), ("xg2.xqp", "xg2.xqn"), ("xgf.xqop", "xgf.xqon"), ("xg3.xqp", "xg3.xqn"),
                        ("xgf.xqfp", "xgf.xqfn")]),
-    ("emitters", None, [("xq1nb", "xq1na"), ("xq1pa", "xq1pb"), ("xqdp", "xqdn"), ("xg2.xrep", "xg2.xren"), ("xgf.xqip", "xgf.xqin"),
-                          ("xg3.xrep", "xg3.xren"), ("xgf.xqdp", "xgf.xqdn"), ("xgf.xrcp", "xgf.xrcn")]),
-    ("followers", "xcz1", [("xrz1", "xrz2"), ("xre1", "xgf.xrx"), ("xqfnb", "xqfna"), ("xqfpa", "xqfpb"), ("xrcfp", "xrcfn"), ("xccb", None)]),
+    ("emitters", "xgf.xrx", [("xq1nb", "xq1na"), ("xq1pa", "xq1pb"), ("xqdp", "xqdn"), ("xgf.xqip", "xgf.xqin"),
+                             ("xg2.xrep", "xg2.xren"), ("xg3.xrep", "xg3.xren"), ("xgf.xqdp", "xgf.xqdn"),
+                             ("xgf.xrcp", "xgf.xrcn")]),
+    ("followers", "xcz1", [("xrz1", "xrz2"), ("xre1", None), ("xmt1p#0", "xmt1n#0"), ("xmt1p#1", "xmt1n#1"),
+                           ("xgf.xmip", "xgf.xmin"), ("xqfnb", "xqfna"), ("xqfpa", "xqfpb"), ("xrcfp", "xrcfn"),
+                           ("xccb", None)]),
     ("tails", None, [("xg2.xqt#0", "xg2.xqt#1"), ("xg3.xqt#0", "xg3.xqt#1"), ("xg2.xqt#2", "xg2.xqt#3"),
                      ("xg3.xqt#2", "xg3.xqt#3"), ("xg2.xqt#4", "xg2.xqt#5"), ("xg3.xqt#4", "xg3.xqt#5")]),
     ("tail resistors", None, [("xg2.xrt#0", "xg2.xrt#1"), ("xg3.xrt#0", "xg3.xrt#1"), ("xg2.xrt#2", "xg2.xrt#3"),
@@ -230,8 +235,7 @@ ROWS = [
                               ("xrrg", "xrcb3")]),
     ("bias", None, [("xqtfp#0", "xqtfn#0"), ("xqtfp#1", "xqtfn#1"), ("xgf.xqtp", "xgf.xqtn"), ("xqrg", "xqcb3"),
                     ("xqcb1", "xrcb1")]),
-    ("mirror", None, [("xmt1p#0", "xmt1n#0"), ("xmt1p#1", "xmt1n#1"), ("xgf.xmip", "xgf.xmin"), ("xmg", "xmcal1"),
-                      ("xmpd", "xmpm"), ("xrcb2", "xmcal2")]),
+    ("mirror", None, [("xmg", "xmcal1"), ("xmpd", "xmpm"), ("xrcb2", "xmcal2")]),
     ("calibration", None, [("xrd1", "xrcal"), ("xrd2", None)]),
 ]
 
@@ -239,14 +243,14 @@ ROWS = [
 UP = {
     "loads": {"t1", "t2", "vcc"},
     "peaking": {"n1p", "n1n", "n2p", "n2n", "outp", "outn", "vcc"},
-    "emitters": {"c1p", "c1n", "xg2.ep", "xg2.en", "xg3.ep", "xg3.en", "xgf.dp", "xgf.dn", "vcc", "e1p", "e1n",
-                 "dummy", "xgf.fp", "xgf.fn"},
-    "followers": {"e1p", "e1n", "fp", "fn", "inp", "inn", "vcc", "xgf.eip", "xgf.ein", "vcb"},
+    "emitters": {"c1p", "c1n", "xg2.ep", "xg2.en", "xg3.ep", "xg3.en", "xgf.dp", "xgf.dn", "vcc", "dummy", "xgf.fp",
+                 "xgf.fn", "xgf.ctp", "xgf.ctn"},
+    "followers": {"e1p", "e1n", "fp", "fn", "xgf.eip", "xgf.ein"},
     "tails": {"xg2.tail", "xg3.tail"},
     "tail resistors": {"xg2.et", "xg3.et", "etfp", "etfn", "xgf.etp", "xgf.etn", "erg", "ecb"},
     "bias": {"ctfp", "ctfn", "xgf.ctp", "xgf.ctn", "pg", "cb2", "vcb", "etfp", "etfn", "xgf.etp", "xgf.etn", "erg", "ecb",
              "vcc"},
-    "mirror": {"e1p", "e1n", "xgf.eip", "xgf.ein", "gn", "pg", "vcc", "cb2", "dummy", "calb", "cal"},
+    "mirror": {"gn", "pg", "vcc", "cb2", "dummy", "calb", "cal"},
     "calibration": {"vcc", "dummy", "calb"},
 }
 
@@ -297,6 +301,7 @@ def channel_nets():
         for rank in ranks:
             nets = sorted(net for net in group if sorted(group[net]) == rank)
             pairs = [net for net in nets if net.endswith("p") and partner(net) in group]
+            pairs.sort(key=lambda net: LOCAL.index(net) if net in LOCAL else -1)
             for net in pairs:
                 if sorted(group[net] | group[partner(net)]) != rank:
                     raise SystemExit(f"ctle_stage: {net} and {partner(net)} reach the channel from different sides")
@@ -318,11 +323,13 @@ def channel_nets():
 
 
 def gap(upper, lower):
-    """Space two neighbouring tracks, twice as far on either side of a peaking loop node.
+    """Space two neighbouring tracks, twice as far on either side of a peaking loop node, three times beside an emitter.
 
     The wider gap takes about a fifth off each loop node's wiring, which sets the loop's R*C together with the
-    load MIMs.
+    load MIMs. At the emitters it also cuts the coupling between the two halves, which counts twice differentially.
     """
+    if upper in LOCAL or lower in LOCAL:
+        return LOCAL_GAP
     return LOOP_GAP if upper in LOOP or lower in LOOP else PITCH - TRACK
 
 
@@ -424,10 +431,9 @@ def check_stubs(stubs):
     return clashes
 
 
-def inner_landings(heights, spines):
-    """List the Metal3 landings of the inner spines, which sit among the stubs."""
-    return [(x, y - 0.2, y + 0.2, net, "spine", 0.2) for net in INNER for tracks in heights if net in tracks
-            for y in [tracks[net]] for x in spines[net]]
+def spread_locals(users):
+    """List the nets that must stay in one channel but reach more than one."""
+    return [f"{net} in channels {users[net]}" for net in LOCAL if len(users.get(net, [])) > 1]
 
 
 def spine_sides(users, spans):
@@ -449,9 +455,8 @@ def spine_sides(users, spans):
         xs = [x for c in users[net] for x in spans.get((c, net), [])]
         return sum(xs) / len(xs) if xs else 0.0
 
-    # supplies on both sides, inner spines where the table places them
+    # supplies on both sides
     spines = {net: [take("left", 1.6), take("right", 1.6)] for net in SUPPLIES}
-    spines.update({net: [x] for net, x in INNER.items()})
 
     # pairs in mirrored slots
     spread = [net for net in sorted(users) if net not in spines and len(users[net]) > 1]
@@ -492,6 +497,8 @@ def draw_tracks(heights, spans):
         for net in tracks:
             if spans.get((channel, net)) or net == "gnd":
                 users[net].append(channel)
+    for problem in spread_locals(users):
+        raise SystemExit(f"ctle_stage: {problem}, which would need a spine")
     spines = spine_sides(users, spans)
 
     # signal and supply tracks
@@ -558,7 +565,7 @@ def main():
     # run stubs and tracks
     spans, stubs = draw_stubs(heights)
     spines = draw_tracks(heights, spans)
-    clashes = check_stubs(stubs + inner_landings(heights, spines))
+    clashes = check_stubs(stubs)
     for clash in clashes:
         print("ctle_stage: stub clash", clash)
     draw_taps(heights)

@@ -91,16 +91,16 @@ def test_pair_tracks_cover_mirrored_spans(stage, drawn):
                 assert other == pytest.approx((-high, -low)), f"channel {index}: {track} {(low, high)} {other}"
                 checked += 1
     print(f"layout: {checked} pairs of tracks cover mirrored spans")
-    low, high = stage.track_span(2, "e1p", heights[2], spans, spines)
-    outer = max(abs(x) for x in spans[(2, "e1n")])
+    low, high = stage.track_span(3, "e1p", heights[3], spans, spines)
+    outer = max(abs(x) for x in spans[(3, "e1n")])
     assert low == pytest.approx(-outer) and high >= 12
 
 
 def test_pair_spines_are_mirrored(stage, drawn):
     spines = drawn[4]
-    print("layout: e1p and e1n run beside the axis, fp and fn need no spine")
-    assert spines["e1p"] == [-spines["e1n"][0]] and abs(spines["e1p"][0]) < 5
-    assert "fp" not in spines and "fn" not in spines
+    print("layout: the emitter nets, fp and fn need no spine")
+    for net in stage.LOCAL + ("fp", "fn"):
+        assert net not in spines, net
     for net, xs in spines.items():
         if net.endswith("p") and stage.partner(net) in spines:
             assert xs == pytest.approx([-x for x in spines[stage.partner(net)]]), net
@@ -108,7 +108,7 @@ def test_pair_spines_are_mirrored(stage, drawn):
 
 def test_drawn_stubs_keep_the_metal3_space(stage, drawn):
     channels, heights, spans, stubs, spines = drawn
-    clashes = stage.check_stubs(stubs + stage.inner_landings(heights, spines))
+    clashes = stage.check_stubs(stubs)
     print(f"layout: {len(stubs)} stubs, {len(clashes)} clashes")
     assert clashes == []
 
@@ -125,3 +125,24 @@ def test_stub_check_finds_a_clash_at_either_order(stage):
     assert len(stage.check_stubs([near[0], landing])) == 1
     assert stage.check_stubs([near[0], (0.45, 5.5, 5.9, "b", "spine", 0.2)]) == []
     assert stage.check_stubs([near[0], (0.55, 2.0, 2.4, "b", "spine", 0.2)]) == []
+
+
+def test_emitter_nets_stay_in_the_channel_under_the_emitters_row(stage, drawn):
+    channels, heights, spans, stubs, spines = drawn
+    emitters = next(k for k, row in enumerate(stage.ROWS) if row[0] == "emitters")
+    for net in stage.LOCAL:
+        used = sorted(channel for channel, name in spans if name == net)
+        print(f"layout: {net} in channels {used}")
+        assert used == [emitters + 1], net
+    below = heights[emitters + 1]
+    assert below["e1n"] - below["e1p"] == pytest.approx(stage.TRACK + stage.LOCAL_GAP)
+    assert min(y for track, y in below.items() if stage.net_of(track) != "gnd") == below["e1p"]
+
+
+def test_spread_locals_names_a_net_in_two_channels(stage):
+    print("layout: a local net in two channels is reported in either order, one channel or none is not")
+    assert stage.spread_locals({"e1p": [3], "e1n": [3], "xgf.eip": [3, 7]}) == ["xgf.eip in channels [3, 7]"]
+    assert stage.spread_locals({"e1n": [7, 3]}) == ["e1n in channels [7, 3]"]
+    assert stage.spread_locals({"e1p": [3], "xgf.ein": [3]}) == []
+    assert stage.spread_locals({}) == []
+    assert stage.spread_locals({"xg2.tail": [3, 4]}) == []

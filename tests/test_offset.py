@@ -154,17 +154,77 @@ def test_tracking_threshold_interpolates_the_crossing():
 
 def test_areas_are_read_and_a_missing_one_fails():
     print("areas: ratios less one come from the log, and a missing or garbled line fails")
+    sides = {side: side for _, positive, negative in offset.PAIRS for side in (positive, negative)}
     values = {"xfe.xs1.xq1pa": 1.2, "xfe.xs1.xq1pb": 1.0, "xfe.xs1.xq1na": 1.0, "xfe.xs1.xq1nb": 1.0}
     lines = [f"area {device} {values.get(device, 1.1 if device.endswith('p') else 1.0)}"
              for device in offset.DEVICES]
-    areas = offset.read_areas("\n".join(lines))
+    areas = offset.read_areas("\n".join(lines), sides)
     assert areas["latch"] == pytest.approx(0.1)
     assert areas["stage 1 G1"] == pytest.approx(0.1)
     assert areas["stage 2 G1"] == pytest.approx(0.0)
     with pytest.raises(OffsetError, match="no area"):
-        offset.read_areas("\n".join(lines[1:]))
+        offset.read_areas("\n".join(lines[1:]), sides)
     with pytest.raises(OffsetError, match="unreadable"):
-        offset.read_areas("\n".join(lines + ["area xfe.xs1.xqfpa nan-ish"]))
+        offset.read_areas("\n".join(lines + ["area xfe.xs1.xqfpa nan-ish"]), sides)
+
+
+def test_areas_of_merged_units_are_read_in_both_orders():
+    print("areas: stage 1 G1 as one merged device a side reads +0.2 with 1.2 against 1.0, and -1/6 the other way")
+    sides = {side: side for _, positive, negative in offset.PAIRS for side in (positive, negative)}
+    sides[("xfe.xs1.xq1pa", "xfe.xs1.xq1pb")] = ("xfe.xs1.x158",)
+    sides[("xfe.xs1.xq1na", "xfe.xs1.xq1nb")] = ("xfe.xs1.x141",)
+    merged = ("xfe.xs1.x158", "xfe.xs1.x141")
+    base = [f"area {unit} 1.0" for units in sides.values() for unit in units if unit not in merged]
+    areas = offset.read_areas("\n".join(base + ["area xfe.xs1.x158 1.2", "area xfe.xs1.x141 1.0"]), sides)
+    assert areas["stage 1 G1"] == pytest.approx(0.2)
+    areas = offset.read_areas("\n".join(base + ["area xfe.xs1.x158 1.0", "area xfe.xs1.x141 1.2"]), sides)
+    assert areas["stage 1 G1"] == pytest.approx(1 / 1.2 - 1)
+
+
+FLAT_STAGE = """* ctle_stage, extracted
+.subckt ctle_stage inp inn outp outn cal ibias ifb vcc gnd
+X7 vcc inp fp gnd npn13g2 nx=2
+X8 vcc inp fp gnd npn13g2 nx=2
+X9 vcc inn fn gnd npn13g2 nx=2
+X10 vcc inn fn gnd npn13g2 nx=2
+X11 c1n fp e1p gnd npn13g2 nx=2
+X12 c1p fn e1n gnd npn13g2 nx=2
+Xqdp c1n dummy e1p gnd npn13g2 nx=2
+Xqdn c1p dummy e1n gnd npn13g2 nx=2
+Xg2_xqp n2n n1p xg2_ep gnd npn13g2 nx=2
+Xg2_xqn n2p n1n xg2_en gnd npn13g2 nx=2
+Xg3_xqp outn n2p xg3_ep gnd npn13g2 nx=2
+Xg3_xqn outp n2n xg3_en gnd npn13g2 nx=2
+Cw0 fp gnd 1f
+.ends ctle_stage
+"""
+
+
+def test_units_are_found_by_their_nets_in_an_extracted_stage(tmp_path):
+    print("units: the schematic names itself; a flat stage gives renumbered and merged units by their nets")
+    schematic = offset.simulated_units(offset.spice.ROOT / "cells" / "ctle_stage.spice")
+    assert schematic[("xfe.xs2.xq1na", "xfe.xs2.xq1nb")] == ("xfe.xs2.xq1na", "xfe.xs2.xq1nb")
+    assert schematic[("xfe.xs1.xg2.xqp",)] == ("xfe.xs1.xg2.xqp",)
+    flat = tmp_path / "cells.spice"
+    flat.write_text(FLAT_STAGE)
+    extracted = offset.simulated_units(flat)
+    assert extracted[("xfe.xs1.xqfpa", "xfe.xs1.xqfpb")] == ("xfe.xs1.x7", "xfe.xs1.x8")
+    assert extracted[("xfe.xs2.xq1pa", "xfe.xs2.xq1pb")] == ("xfe.xs2.x11",)
+    assert extracted[("xfe.xs2.xq1na", "xfe.xs2.xq1nb")] == ("xfe.xs2.x12",)
+    assert extracted[("xfe.xs1.xg2.xqp",)] == ("xfe.xs1.xg2_xqp",)
+    assert extracted[("xfe.xs1.xg3.xqn",)] == ("xfe.xs1.xg3_xqn",)
+    assert extracted[("xslice_e.xsum.xqdp",)] == ("xslice_e.xsum.xqdp",)
+
+
+def test_a_stage_without_a_unit_or_a_stage_fails(tmp_path):
+    print("units: a flat stage with G1's positive side missing fails, and so does a netlist with no ctle_stage")
+    flat = tmp_path / "cells.spice"
+    flat.write_text(FLAT_STAGE.replace("X11 c1n fp e1p gnd npn13g2 nx=2\n", ""))
+    with pytest.raises(OffsetError, match="xq1pa"):
+        offset.simulated_units(flat)
+    flat.write_text(FLAT_STAGE.replace("ctle_stage", "other_stage"))
+    with pytest.raises(OffsetError, match="no ctle_stage"):
+        offset.simulated_units(flat)
 
 
 def test_register_reset_values(tmp_path):
