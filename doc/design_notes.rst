@@ -51,6 +51,46 @@ Equaliser and bias
   together with the low-frequency step it puts the ss code-0 boost over 3 dB, so it is not used. The margin row
   is met with the measured noise, and the target stays open and listed.
 
+Peaking stage layout
+--------------------
+
+``layout/ctle_stage.py`` (``make layout``) draws ctle_stage with the kit's PCells in nine rows mirrored about
+the stage's axis. Each pin leaves its row on a Metal3 stub to the channel beside it. Each net takes one Metal2
+track a channel, and each differential pair runs on two adjacent tracks between gnd shields, with equal lengths
+on both halves. Nets that reach more than one channel run on Metal4 spines, mirrored at the two edges. The
+followers and G1 are two units a side, placed ABBA about the axis. The script places and wires by its own fixed
+rules and tables. It never searches for a route, and it stops if two stubs of different nets would clash.
+``signoff run signoff/ctle_stage.toml`` checks DRC, LVS and the stage's own row (one stage's boost at code 7 at
+ss, ``benches/ctle_stage.sp``). The drawn stage is 138.0 × 189.2 µm (26,117 µm²).
+
+- The first drawing failed DRC on duplicate top cells (each PCell made twice), shapes off the 5 nm grid, implant
+  and block slivers between rppd segments (pSD.b, EXTB.b and Sal.b at a segment pitch of w + 0.5 µm), Via2 widths
+  where two stubs landed on one track, TGO.e between thick-oxide devices 0.6 µm apart, and LU.a, NBL.b and NW.e1
+  at the sg13_hv PMOS. Each PCell is now made once, every coordinate is snapped, the segment pitch is w + 0.18 µm,
+  near stubs share one landing, thick-oxide devices sit 1 µm apart, and one NWell and one ThickGateOx box cover
+  each PMOS with its 1 µm ntap1.
+- The first wiring put 16 to 20 fF on each loop node, 3.5 fF more on outn than on outp, 12 fF more on e1n than on
+  e1p, and 4.4 to 5.2 fF between nodes in anti-phase across a gain cell (n1p to n2n, n2p to outn), where the Miller
+  effect multiplies them about four times. Shielded pairs of equal length with 0.8 µm gaps beside the loop nodes
+  brought every pair within 0.7 fF and every anti-phase coupling under 0.4 fF.
+- With the extracted stage in both places, the front end gave 3.98 dB of boost at code 0 at ss against the 3 dB
+  limit (2.20 dB on the schematic). G1's emitters and Gf's input emitters ran on spines down to their NMOS tails
+  four rows below and carried 34 to 35 fF on half-circuits of 1.3 and 1.15 kΩ, a zero near 3.6 to 4 GHz. The
+  tails now sit in the followers row, next to the emitters they sink, and the four nets stay in one channel at
+  16.7 and 8.0 fF.
+- That exposed the loop nodes' own wiring, 13 to 16 fF each (about 7 fF to gnd and 2.8 fF between the halves),
+  which lengthened R·C by about a fifth and left 7.15 dB at code 7 at ss. The load capacitors are now 4.0 µm on a
+  side in place of 4.5 µm, sized with the drawn wiring. A sweep on the extracted netlist gave 11.84, 12.78 and
+  13.44 dB at code 7 and 0.53, 1.42 and 2.11 dB at code 0 for 4.2/4.05, 4.1/4.0 and 4.0/4.0 µm (loop/output
+  loads), and 3.9 µm gave 3.12 dB at code 0. The schematic alone now runs with R·C about a fifth short, so its
+  boost is not the stage's: judge boost on the extracted stage.
+- Magic writes each rppd body as a node of its own that only capacitors reach (106 nodes, 137 fF), and signoff
+  ties each with 1e15 Ω. The operating point then took about 20 times longer (10 minutes for the peaking deck at
+  ss). A 1e12 Ω shunt on every node (``rshunt`` in both configurations) gives the same figures within 0.01 dB in
+  27 s.
+- The extraction merges the two parallel units of each G1 side into one device, so each side gets one mismatch
+  draw in simulation although it is drawn as two. The followers keep their two units.
+
 Slicer and clocks
 -----------------
 
