@@ -28,6 +28,7 @@ CURVE_SPAN = 0.5
 CURVE_STEP = 5e-3
 PULSE_LEAD = 20
 PULSE_TAIL = 80
+PULSE_STEPS = (4e-12, 3e-12)
 LANE_PATTERN = (7, 0x41)
 CLOCK_PERIODS = 6
 CLOCK_SETTLE = 2
@@ -435,8 +436,9 @@ def transient_pulse(corner, code, heating=False):
         deck += slicer_rig(corner, ("fep", "fen"))
         return deck + transient(len(bits) * UNIT_INTERVAL, f"{name}.dat", vectors, max_step)
 
+    # Start at 4 ps: at ss the extracted stages stop the 5 ps run near its end with a time step too small.
     clear(corner.folder, [f"{name}.dat"])
-    run_retried(build, corner, name)
+    run_retried(build, corner, name, steps=PULSE_STEPS)
     time_axis, data = read_table(corner.folder / f"{name}.dat", vectors)
 
     # subtract the all -1 level before the bit arrives

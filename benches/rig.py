@@ -75,7 +75,7 @@ def header(corner, names, channel_file=True):
     return "\n".join(lines) + "\n"
 
 
-def run_retried(build, corner, name, minutes=30):
+def run_retried(build, corner, name, minutes=30, steps=MAX_STEPS):
     """Run a deck built by build(max_step) with each maximum step in turn until one runs; the count is fixed.
 
     ngspice stops now and then with a time step too small at a clock or data edge on these decks, at a place
@@ -83,7 +83,7 @@ def run_retried(build, corner, name, minutes=30):
     property of the circuit, not of the step, so it ends the retries.
     """
     failures = []
-    for max_step in MAX_STEPS:
+    for max_step in steps:
         try:
             return spice.run(build(max_step), corner.folder, name, minutes=minutes)
         except spice.SimulationError as failure:

@@ -43,7 +43,7 @@ Equaliser and bias
   cancel. A series branch of 19 kΩ and 31 fF across a longer G1 degeneration (2.6 kΩ) lowers the gain below
   0.1 GHz by 1.8 dB with the band edge unchanged, and brings the tail past h4 to 10 to 18 mV. The model's margin
   at ss went to +0.287 UI at code 0, and the step adds about 2 dB to the boost at every code.
-- The front end's noise at the summer output is 3.8 to 4.2 mV rms (worst code, 1 MHz to 40 GHz), against the
+- The front end's noise at the summer output is 3.9 to 4.5 mV rms (worst code, 1 MHz to 40 GHz, extracted stage), against the
   1 mV that the plan budgeted. Half of it comes from Gf's translinear output pair and diodes, which inject at
   the G1 node where the signal is 9 dB below the stage input. The summer and trim DAC alone give 0.86 mV, so
   1 mV would take about 70 times the front end's noise power. A study on copies that doubled G1, its node load
@@ -84,6 +84,12 @@ ss, ``benches/ctle_stage.sp``). The drawn stage is 138.0 × 189.2 µm (26,117 µ
   13.44 dB at code 7 and 0.53, 1.42 and 2.11 dB at code 0 for 4.2/4.05, 4.1/4.0 and 4.0/4.0 µm (loop/output
   loads), and 3.9 µm gave 3.12 dB at code 0. The schematic alone now runs with R·C about a fifth short, so its
   boost is not the stage's: judge boost on the extracted stage.
+- On the extracted stage the lane's eye at ss is 10 % lower (146.8 against 162.5 mV) and the model's margin 24 %
+  lower (0.238 against 0.314 UI) than on the schematic before drawing. The trained h1 rises from tap code 20 to
+  26, because the front end's pulse at code 0 now carries a first post-cursor of 110.8 mV against its 132.8 mV
+  main cursor, and the budget's noise rises from 4.24 to 4.49 mV rms. The wiring outside the loop (27.8 fF on
+  each follower output, 19.8 fF on each input, 15 fF on each G1 cascode node) narrows the band ahead of the
+  peaking loop, which is the likely cause. No run has separated it from the loop's own change.
 - Magic writes each rppd body as a node of its own that only capacitors reach (106 nodes, 137 fF), and signoff
   ties each with 1e15 Ω. The operating point then took about 20 times longer (10 minutes for the peaking deck at
   ss). A 1e12 Ω shunt on every node (``rshunt`` in both configurations) gives the same figures within 0.01 dB in

@@ -248,7 +248,7 @@ Findings met while closing the corners
        a front-end trim needs an architecture review.
      - Offset bench at tt and ss, listed as ``offset_raw`` and ``offset_trimmed``.
    * - N2
-     - The front end's noise at the summer output is 3.8 to 4.2 mV rms against the 1 mV of the plan.
+     - The front end's noise at the summer output is 3.9 to 4.5 mV rms against the 1 mV of the plan.
      - serious
      - None adopted: the margin row is met with the measured noise, and the quieter stage studied costs the ss
        code-0 boost.

@@ -29,44 +29,75 @@ bench driver through the channel, compared at the 48-bit output wherever a slot 
 lane's words are then replayed through `rx_gearbox` and `rx_prbs` in Icarus, and the model's eye is compared with
 the transistors' on the same bits and phase.
 
-Every figure below names the run that made it and says whether it comes from the model or the schematic. No
-block is drawn yet, so no figure is from an extracted layout. The specification binds the lane's errors, the eye
-and the boost on the extracted peaking stages, so those rows stand on the schematic until the stage is drawn.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or an
+extracted layout. Both peaking stages are drawn (`layout/ctle_stage.py`, below), and every bench that uses them
+simulates their extraction, so "extracted" in the table means the lane with the extracted ctle_stage and every
+other block on its schematic. No other block is drawn.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared, errors | 244, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, schematic |
-| summer-output eye height at the sampling instant (worse phase) | 172.9 mV | 162.5 mV | 151.0 mV | at least 40 mV at ss | lane bench, schematic |
-| summer-output eye width at the latch threshold | 0.845 UI | 0.919 UI | 0.805 UI | at least 0.35 UI at ss | lane bench, schematic |
-| energy, both supplies, bench sources excluded | 21.29 pJ/bit | 20.17 pJ/bit | 22.66 pJ/bit | at most 35 pJ/bit at tt | lane bench, schematic |
-| error decisions against the even summer less dLev (clear bits) | 0 of 102 | 0 of 103 | 0 of 104 | none | lane bench, schematic |
-| replay through rx_gearbox and rx_prbs: bits, errors, difference from the lane's count | 185, 0, 0 | 185, 0, 0 | 185, 0, 0 | at least 80, none | lane bench, schematic words |
-| model eye against the transistor eye, same bits and phase | 7.5 % | 3.3 % | 10.7 % | at most 20 % | lane bench, model and schematic |
-| codes found by rx_core: boost, trims even/odd/error, h1, dLev | 0, 0/0/0, 18, 38 | 0, 0/−1/+1, 20, 35 | 0, 0/0/0, 14, 41 | | lane bench, bit-by-bit model |
-| timing margin at an estimated 1e-12, boost 0 | 0.317 UI | 0.314 UI | 0.334 UI | at least 0.1 UI | model bench, model |
-| worst-case eye height, boost 0, best phase | 154.6 mV | 139.2 mV | 137.6 mV | | model bench, model |
+| PRBS7 bits compared, errors | 242, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, extracted |
+| summer-output eye height at the sampling instant (worse phase) | 196.4 mV | 146.8 mV | 174.5 mV | at least 40 mV at ss | lane bench, extracted |
+| summer-output eye width at the latch threshold | 0.852 UI | 0.924 UI | 0.816 UI | at least 0.35 UI at ss | lane bench, extracted |
+| energy, both supplies, bench sources excluded | 21.27 pJ/bit | 20.20 pJ/bit | 22.65 pJ/bit | at most 35 pJ/bit at tt | lane bench, extracted |
+| error decisions against the even summer less dLev (clear bits) | 0 of 101 | 0 of 102 | 0 of 102 | none | lane bench, extracted |
+| replay through rx_gearbox and rx_prbs: bits, errors, difference from the lane's count | 185, 0, 0 | 185, 0, 0 | 185, 0, 0 | at least 80, none | lane bench, extracted |
+| model eye against the transistor eye, same bits and phase | 4.7 % | 2.5 % | 9.9 % | at most 20 % | lane bench, model and extracted |
+| codes found by rx_core: boost, trims even/odd/error, h1, dLev | 0, 0/−1/0, 15, 42 | 0, 0/−1/+1, 26, 33 | 0, 0/−1/0, 14, 42 | | lane bench, bit-by-bit model |
+| timing margin at an estimated 1e-12, boost 0 | 0.376 UI | 0.238 UI | 0.413 UI | at least 0.1 UI | model bench, model on extracted probes |
+| worst-case eye height, boost 0, best phase | 180.1 mV | 129.5 mV | 170.3 mV | | model bench, model on extracted probes |
 | rms jitter assumed (bench 0.5 ps and clk_buf from .noise) | 0.502 ps | 0.503 ps | 0.502 ps | at least 0.5 ps | model bench, model |
 | channel loss at 5 GHz, pad to pad | 16.31 dB | 16.31 dB | 16.31 dB | at least 16 dB | model bench, model |
-| boost at 5 GHz over DC, code 7 and code 0 | 11.62, 5.41 dB | 12.93, 2.20 dB | 8.48, 5.87 dB | at least 12 and at most 3 dB at ss | peaking deck, schematic |
-| smallest boost step | 0.43 dB | 1.13 dB | 0.096 dB | at least 0.1 dB at ss | peaking deck, schematic |
-| open-loop phase margin, worst code and stage | 52.9° | 45.5° | 54.6° | at least 35° | peaking deck, schematic |
-| differential return loss, 0.1 to 5 GHz, codes 0 and 7 | 15.28 dB | 14.45 dB | 15.40 dB | at least 10 dB | rl deck, schematic |
-| offset at the latch input before trim, worst of 20 samples | 109.8 mV | 117.3 mV | | at most 30 mV | offset bench, schematic |
-| samples of 20 that rx_cal calibrates, and their worst offset after trim | 15, 1.43 mV | 14, 2.14 mV | | 20, at most 6 mV | offset bench, schematic |
-| trim reach in the weaker direction, largest step | 55.4 mV, 1.81 mV | 58.3 mV, 1.90 mV | 52.0 mV, 1.70 mV | at least 30 mV, at most 2 mV | offset bench, schematic |
+| boost at 5 GHz over DC, code 7 and code 0 | 14.33, 5.92 dB | 13.46, 2.12 dB | 11.71, 7.19 dB | at least 12 and at most 3 dB at ss | peaking deck, extracted |
+| smallest boost step | 0.76 dB | 1.30 dB | 0.27 dB | at least 0.1 dB at ss | peaking deck, extracted |
+| open-loop phase margin, worst code and stage | 53.1° | 45.4° | 54.9° | at least 35° | peaking deck, schematic loop copies |
+| differential return loss, 0.1 to 5 GHz, codes 0 and 7 | 14.30 dB | 13.52 dB | 14.50 dB | at least 10 dB | rl deck, extracted |
+| offset at the latch input before trim, worst of 20 samples | 140.6 mV | 153.7 mV | | at most 30 mV | offset bench, extracted |
+| samples of 20 that rx_cal calibrates, and their worst offset after trim | 13, 1.28 mV | 13, 1.62 mV | | 20, at most 6 mV | offset bench, extracted |
+| trim reach in the weaker direction, largest step | 55.4 mV, 1.81 mV | 58.3 mV, 1.90 mV | 52.0 mV, 1.70 mV | at least 30 mV, at most 2 mV | offset bench, extracted |
+| one stage's boost at code 7 (drawn stage alone) | 7.22 dB | 6.04 dB | 6.18 dB | at least 6 dB at ss | stage deck, extracted |
 | logic bench: cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 5, none, none | logic bench, bit-by-bit model |
 
 The lane runs come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), the model rows from
 `signoff sim signoff/lane.toml model --corner C`, the peaking and return-loss rows from `make peaking` and `make rl`,
-the offset rows from `signoff sim signoff/lane.toml offset --corner C` and the logic row from `make logic`. The
-lane takes about 25 CPU minutes a corner, of which 7.5 to 9 go to the block probes and 16 to 18 to the transistor
-lane. The figures in the table come from the CI run of commit 17e2a74 (`signoff run signoff/lane.toml`, 1844 s on
-8 cores).
+the offset rows from `signoff sim signoff/lane.toml offset --corner C`, the stage row from `make stage` and the
+logic row from `make logic`. The figures come from the CI runs of this change (`signoff run` on both
+configurations). The lane takes 26 to 39 CPU minutes a corner with the extracted stages, of which 7 to 13 go to the
+block probes and 19 to 25 to the transistor lane.
+
+### The drawn peaking stage
+
+`layout/ctle_stage.py` draws ctle_stage with the kit's PCells: 138.0 × 189.2 µm (26,117 µm²), 1,170 fF of
+extracted wiring in all (shields and rppd bodies included). The halves are mirror images about the stage's axis,
+the followers and G1 are two units a side in common centroid (ABBA), and each differential pair runs on adjacent
+tracks of equal length between gnd shields. Each loop node carries 12.4 to 16.3 fF of wiring, the halves of
+each pair within 0.3 fF. `doc/layout_ctle_stage.png` shows it. Its own configuration, `signoff/ctle_stage.toml`,
+checks DRC, LVS and one row on the stage alone, and plants a forgotten well tie as its layout fault.
+
+The load capacitors are sized with the drawn wiring (4.0 µm in place of the 4.5 µm that the schematic needed
+alone), so the schematic without its wiring no longer gives the stage's boost. The table compares the
+schematic before the stage was drawn (4.5 µm loads, the CI run of 17e2a74), the schematic as it stands, and the
+extraction.
+
+| figure at ss | schematic before drawing | schematic now | extracted |
+|---|---|---|---|
+| boost at code 7, code 0 | 12.94, 2.20 dB | 12.99, 6.06 dB | 13.46, 2.12 dB |
+| smallest boost step | 1.13 dB | 0.50 dB | 1.30 dB |
+| return loss | 14.45 dB | 14.45 dB | 13.52 dB |
+| PRBS7 bits, errors | 244, 0 | | 244, 0 |
+| eye height, width | 162.5 mV, 0.919 UI | | 146.8 mV, 0.924 UI |
+| timing margin at 1e-12 (model) | 0.314 UI | | 0.238 UI |
+| one stage's boost at code 7 | | 6.62 dB | 6.04 dB |
+
+The eye height at ss falls by 10 % and the model's margin by 24 % on the extracted stage. The extracted front
+end's pulse at code 0 carries a first post-cursor of 110.8 mV against a 132.8 mV main cursor at its output, which
+the trained DFE tap cancels at code 26 of 31 (20 on the schematic), and the noise in the budget rises from 4.24 to
+4.49 mV rms. `doc/design_notes.rst` gives the cause as far as it was traced.
 
 The model picks boost code 0 at every corner, because the low-frequency shelf in G1 already cancels most of the
 channel's mid-band loss and the higher codes over-equalise the 16 dB channel. Code 0 is `rx_regs`' reset value,
-so the logic applies it at ff as well, where the model gives 137.6 mV of worst-case eye and 0.334 UI of margin.
-The 1e-12 estimates assume the measured front-end noise (4.24 mV rms at the summer output at ss, worst code), the specification's
+so the logic applies it at ff as well, where the model gives 170.3 mV of worst-case eye and 0.413 UI of margin.
+The 1e-12 estimates assume the measured front-end noise (4.49 mV rms at the summer output at ss, worst code), the specification's
 6 mV for the trimmed offset, the latch sensitivity measured in the DFE loop, and the jitter above.
 
 The offset rows are not met. The kit draws npn13G2 mismatch once per instance whatever its emitter count, and the
@@ -88,16 +119,18 @@ The rows that are not met yet, and every part of the specification that is not b
 You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and the
 `signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages are in
-`requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb).
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb, klayout).
 
 ```
 make lane CORNER=tt      # model, training and the whole transistor lane at one corner
-make test                # the unit tests, then signoff run on signoff/lane.toml
+make test                # the layout and unit tests, then signoff run on every configuration
 ```
 
 | target | what it runs |
 |---|---|
 | `make lane`, `make peaking`, `make rl` | one signoff bench at `CORNER` |
+| `make layout`, `make layout-plot` | draws ctle_stage into `build/gds/ctle_stage.gds`, and redraws `doc/layout_ctle_stage.png` |
+| `make stage CORNER=ss` | the one-stage deck of the drawn stage's own configuration |
 | `make logic` | the logic bench: cocotb on Icarus around the bit-by-bit model, and the reset test |
 | `make train CORNER=tt` | the model bench at `CORNER`, then rx_core's bring-up on its blocks; at tt it redraws `doc/training_tt.png` |
 | `make offset CORNER=tt` | the offset bench's 20 mismatch samples |
@@ -106,7 +139,7 @@ make test                # the unit tests, then signoff run on signoff/lane.toml
 | `make crossed` | the blocks' shortest benches at the crossed corners, outside CI |
 | `make margin-plot`, `make plots`, `make channel` | `doc/margin_ss.png`, `doc/eye_tt.png`, `doc/channel_loss.png` |
 
-The targets `budget`, `layout`, `datasheet` and `sweep-temp` belong to parts that are not built yet and stop with
+The targets `budget`, `datasheet` and `sweep-temp` belong to parts that are not built yet and stop with
 a message that says so. The logic's ports, registers, states and failure codes are in `rtl/README.md`.
 
 ## Layout of the repository
@@ -118,6 +151,7 @@ a message that says so. The logic's ports, registers, states and failure codes a
 | `benches/` | ngspice decks, the command benches (lane, model, offset, logic), their block probes and the stress decks |
 | `model/` | the channel model, the peak-distortion and bit-by-bit models, and the measurements (Python) |
 | `rtl/` | rx_core in SystemVerilog |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the klayout.db script that draws ctle_stage |
+| `signoff/` | the configurations (the lane, and the drawn stage alone), the locked limits and the pending list |
 | `tests/` | pytest and cocotb tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
