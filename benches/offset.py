@@ -75,7 +75,6 @@ PAIRS = (("stage 1 followers", ("xfe.xs1.xqfpa", "xfe.xs1.xqfpb"), ("xfe.xs1.xqf
          ("summer", ("xslice_e.xsum.xqdp",), ("xslice_e.xsum.xqdn",)),
          ("latch", ("xslice_e.xmaster.xqdp",), ("xslice_e.xmaster.xqdn",)),
          ("latch regeneration", ("xslice_e.xmaster.xqrp",), ("xslice_e.xmaster.xqrn",)))
-DEVICES = tuple(device for _, positive, negative in PAIRS for device in positive + negative)
 STAGE_DEVICE = re.compile(r"(xfe\.xs[12]\.)(.+)")
 
 
@@ -540,10 +539,9 @@ def search(response, folder, seed, discard, memory=0.0, lag=LAG_WORDS, noise=NOI
 
 # Runs
 
-def run_static(corner, header, boost, cal_mode):
+def run_static(corner, header, boost, cal_mode, sides):
     """Trim staircase, gain and tracking threshold from one transient with the clock stopped and the codes held."""
     trim, cal, drive, holds, places = staircase_plan(cal_mode)
-    sides = simulated_units(corner.netlist)
     vectors = [node for _, *nodes in STAGES for node in nodes] + list(MASTER)
     deck = "offset bench, trim staircase with the clock stopped\n"
     deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
@@ -580,9 +578,8 @@ def run_static(corner, header, boost, cal_mode):
             "track": track_threshold(levels[:count], master), "areas": read_areas(log, sides)}
 
 
-def run_clocked(corner, header, boost, code, centre, span, cycles, name):
+def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides):
     """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
-    sides = simulated_units(corner.netlist)
     for attempt in range(RAMP_TRIES):
         plan = ramp_plan(centre, span, cycles)
         deck = f"offset bench, clocked latch at trim code {code}\n"
@@ -621,13 +618,14 @@ def main():
 
     # read the sample and the registers
     header, sampled = model_header(corner)
+    sides = simulated_units(corner.netlist)
     boost, boost_source = register_reset(RX_REGS, "BoostReset", 0)
     discard, discard_source = register_reset(RX_REGS, "DiscardReset", DISCARD_DEFAULT)
     print(f"offset: corner {corner.name}, seed {seed or 'none (nominal)'}, cal_mode {arguments.cal_mode}, "
           f"boost {boost} and discard {discard} ({boost_source}, {discard_source})", flush=True)
 
     # measure the staircase with the clock stopped
-    static = run_static(corner, header, boost, arguments.cal_mode)
+    static = run_static(corner, header, boost, arguments.cal_mode, sides)
     live, gain, track = static["live"], static["gain"], static["track"]
     print("offset: emitter area ratio less one: "
           + ", ".join(f"{name} {value * 100:+.2f} %" for name, value in static["areas"].items()), flush=True)
@@ -648,7 +646,7 @@ def main():
     # The ramp is centred on the tracking master's threshold where the staircase crosses it, else on zero.
     expected = track if track is not None else 0.0
     raw, level, memory, zero, changes, areas = run_clocked(
-        corner, header, boost, 0, (expected - live[ZERO_INDEX]) / gain, RAW_SPAN / gain, RAW_CYCLES, "raw")
+        corner, header, boost, 0, (expected - live[ZERO_INDEX]) / gain, RAW_SPAN / gain, RAW_CYCLES, "raw", sides)
     same_sample(static["areas"], areas, "raw")
     print(f"offset: code 0 clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",
@@ -675,7 +673,7 @@ def main():
 
     # measure the trimmed offset with cal released
     trimmed, level, memory, zero, changes, areas = run_clocked(
-        corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, RAMP_CYCLES, "trimmed")
+        corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, RAMP_CYCLES, "trimmed", sides)
     same_sample(static["areas"], areas, "trimmed")
     print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "

@@ -158,7 +158,7 @@ def terminals(model):
 
 def goes_up(device, net):
     """Tell whether a pin leaves its row upwards: by its row's rule, unless FLIP names the pin."""
-    row = next(name for name, center, pairs in ROWS if device in row_devices(center, pairs))
+    row = ROWS[row_index(device)][0]
     return (net in UP[row]) != (f"{device.split('#')[0]}:{net}" in FLIP)
 
 
@@ -387,6 +387,11 @@ def stack(x, y, layer_from, layer_to):
             square(upper, x, y, 0.4)
 
 
+def extent():
+    """Left and right edges of the placed devices."""
+    return min(b.left for _, _, b in placed.values()), max(b.right for _, _, b in placed.values())
+
+
 def row_index(device):
     return next(k for k, (name, center, pairs) in enumerate(ROWS) if device in row_devices(center, pairs))
 
@@ -442,8 +447,8 @@ def spine_sides(users, spans):
     A differential pair takes the same slot on both sides, the half whose pins lie further left on the left.
     Single nets go outside the pairs, one slot further out, so that every pair spine has mirrored neighbours.
     """
-    left = min(b.left for _, _, b in placed.values()) - 1.5
-    right = max(b.right for _, _, b in placed.values()) + 1.5
+    left, right = extent()
+    left, right = left - 1.5, right + 1.5
     slots = {"left": 0.0, "right": 0.0}
 
     def take(side, step):
@@ -523,8 +528,7 @@ def draw_tracks(heights, spans):
 
 def draw_taps(heights):
     """Tap the substrate under the ground track of every channel."""
-    left = min(b.left for _, _, b in placed.values())
-    right = max(b.right for _, _, b in placed.values())
+    left, right = extent()
     for tracks in heights:
         y = tracks["gnd"]
         cell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{snap(right - left):.3f}u", "l": "0.6u"})

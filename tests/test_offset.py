@@ -152,12 +152,17 @@ def test_tracking_threshold_interpolates_the_crossing():
     assert offset.track_threshold(summer, 4 * (summer - 80 * MV)) is None
 
 
+def named_sides():
+    """Each side of the listed pairs simulated under its own schematic names."""
+    return {side: side for _, positive, negative in offset.PAIRS for side in (positive, negative)}
+
+
 def test_areas_are_read_and_a_missing_one_fails():
     print("areas: ratios less one come from the log, and a missing or garbled line fails")
-    sides = {side: side for _, positive, negative in offset.PAIRS for side in (positive, negative)}
+    sides = named_sides()
     values = {"xfe.xs1.xq1pa": 1.2, "xfe.xs1.xq1pb": 1.0, "xfe.xs1.xq1na": 1.0, "xfe.xs1.xq1nb": 1.0}
     lines = [f"area {device} {values.get(device, 1.1 if device.endswith('p') else 1.0)}"
-             for device in offset.DEVICES]
+             for units in sides.values() for device in units]
     areas = offset.read_areas("\n".join(lines), sides)
     assert areas["latch"] == pytest.approx(0.1)
     assert areas["stage 1 G1"] == pytest.approx(0.1)
@@ -170,7 +175,7 @@ def test_areas_are_read_and_a_missing_one_fails():
 
 def test_areas_of_merged_units_are_read_in_both_orders():
     print("areas: stage 1 G1 as one merged device a side reads +0.2 with 1.2 against 1.0, and -1/6 the other way")
-    sides = {side: side for _, positive, negative in offset.PAIRS for side in (positive, negative)}
+    sides = named_sides()
     sides[("xfe.xs1.xq1pa", "xfe.xs1.xq1pb")] = ("xfe.xs1.x158",)
     sides[("xfe.xs1.xq1na", "xfe.xs1.xq1nb")] = ("xfe.xs1.x141",)
     merged = ("xfe.xs1.x158", "xfe.xs1.x141")
