@@ -30,7 +30,7 @@ channel:
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 
 benches:
-	for deck in demux summer dfe_loop peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
+	for deck in demux summer peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
 .PHONY: offset
 offset: build
@@ -43,6 +43,13 @@ stage: layout
 .PHONY: limits
 limits: build
 	$(PYTHON) -m benches.limits --corner $(CORNER) --out build/limits/$(CORNER)
+
+.PHONY: decks
+
+DECKS ?= frontend_tran summer clock latch dfe_loop demux deser
+
+decks: build
+	$(PYTHON) -m benches.decks $(DECKS) --corner $(CORNER) --out build/decks/$(CORNER)
 
 # Run once by hand before the corners close, never in CI
 .PHONY: crossed
@@ -106,9 +113,40 @@ LANE_SOURCE ?= $(LANE_RUN)
 lane-cases:
 	$(PYTHON) -m benches.lane --record $(LANE_RUN) --cases tests/cases --source "$(LANE_SOURCE)"
 
-budget datasheet sweep-temp:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+.PHONY: budget
+
+BUDGET_RUN ?= build/signoff/lane
+BUDGET_SOURCE ?= $(BUDGET_RUN)
+
+# Print loop gain, margins and the model's budgets of a signoff run, and write doc/budget.rst
+budget:
+	$(PYTHON) -m benches.budget --run $(BUDGET_RUN) --source "$(BUDGET_SOURCE)" --doc doc/budget.rst
+
+.PHONY: sweep-temp sweep-temp-report
+
+SWEEP_FOLDER = build/sweep-temp
+
+# Run the peaking deck and the model bench from 0 to 105 C, two ngspice processes at a time
+sweep-temp: build
+	rm -f $(SWEEP_FOLDER)/runs.txt
+	$(PYTHON) -m benches.sweep_temp --out $(SWEEP_FOLDER) --doc doc/sweep_temp.rst
+
+sweep-temp-report:
+	$(PYTHON) -m benches.sweep_temp --out $(SWEEP_FOLDER) --report --doc doc/sweep_temp.rst
+
+.PHONY: datasheet
+
+DATASHEET_RUN ?= build/signoff/lane
+
+# Meter the tt lane deck first when build/datasheet/power holds no run of DATASHEET_RUN
+datasheet:
+	$(PYTHON) -m model.datasheet --signoff $(DATASHEET_RUN) --power build/datasheet/power --out doc
+
+.PHONY: flow
+
+# Run the stock OpenROAD flow on rx_core and print its slack, derate and routing violations
+flow:
+	$(PYTHON) -m benches.flow build/flow/main
 
 .PHONY: layout layout-plot
 

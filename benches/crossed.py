@@ -477,8 +477,8 @@ WORKING = (
     ("tap_dac", "slicer", "tap_dnl_lsb", "lowest DNL, data summer", "min", -0.5, "LSB", "monotonic DAC"),
     ("tap_dac", "slicer", "error_tap_dnl_lsb", "lowest DNL, error summer", "min", -0.5, "LSB", "monotonic DAC"),
     ("dlev_dac", "slicer", "dlev_dnl_lsb", "lowest DNL", "min", -0.5, "LSB", "monotonic DAC"),
-    # rx_regs discards 8 words after a code change, which covers a delay of (8 - 3) words of 6.4 ns.
-    ("slicers", "slicer", "code_to_q_ns", "code change to q", "max", 32.0, "ns", "discard reset value"),
+    # rx_regs discards 8 words after a code change, which covers a delay of (8 - 4) words of 6.4 ns.
+    ("slicers", "slicer", "code_to_q_ns", "code change to q", "max", 25.6, "ns", "discard reset value"),
     ("model", "model", "eye_height_mv", "eye height at the pick", "min", 40.0, "mV", "eye floor"),
 )
 

@@ -193,20 +193,22 @@ cq45 q45 gnd 5f
 cq46 q46 gnd 5f
 cq47 q47 gnd 5f
 
-.save v(vcc_conv) v(vddl_conv) v(vddl_des) v(ck) v(ck312) v(ckp) v(ckn) i(vcconv) i(vconv) i(vdiv)
-+ i(vdes) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
-+ v(d11) v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9) v(dp10)
-+ v(dp11) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10)
-+ v(dn11) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
-+ v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22)
-+ v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34)
-+ v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46)
-+ v(q47) v(xck.ep) v(xck.en) v(xck.xp) v(xck.xn) v(xck.cs) v(xck.dp) v(xck.do) v(xck.o1) v(xc0.ep) v(xc0.en) v(xc0.xp)
-+ v(xc0.xn) v(xc0.cs) v(xc0.dp) v(xc0.do) v(xc0.o1)
+* start both counters from zero
+* Without this ngspice's operating point fails at tt and ss (gmin and source stepping, then the transient op).
+.ic v(xdiv.f1_m)=0 v(xdiv.f1_s)=0 v(xdiv.f2_m)=0 v(xdiv.f2_s)=0 v(xdes.fa_m)=0 v(xdes.fa_s)=0 v(xdes.fb_m)=0 v(xdes.fb_s)=0
+
+* keep the vectors that the figures read
+.save v(ck) v(ck312) v(ckp) v(ckn) v(dp0) v(dn0) v(vddl_conv) i(vcconv) i(vconv) i(vdiv) i(vdes)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
+.save v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23)
+.save v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35)
+.save v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47)
 
 .tran 2p 18.4n 0 10p
 .control
 run
+write limits.raw
 linearize
 let dt = time[1] - time[0]
 let npts = length(time)
@@ -456,66 +458,7 @@ let cml2cmos_vddl_ma = 1e3*mean(iconv[i0,i1])
 let cmos_div_ma = 1e3*mean(idiv[i0,i1])
 let cmos_deser_ma = 1e3*mean(ides[i0,i1])
 
-* find the worst device values over the run
-define larger(first_value, second_value) (first_value + second_value + abs(first_value - second_value))/2
-let vce = 0
-let vbc = -1
-let vds = 0
-let vgs = 0
-let ep = v(xck.ep)
-let en = v(xck.en)
-let xp = v(xck.xp)
-let xn = v(xck.xn)
-let cs = v(xck.cs)
-let dp = v(xck.dp)
-let vdo = v(xck.do)
-let o1 = v(xck.o1)
-let vl = v(vddl_conv)
-let vce = larger(larger(vecmax(vce), vecmax(v(vcc_conv) - ep)), vecmax(v(vcc_conv) - en))
-let vds = larger(larger(larger(vecmax(vds), vecmax(abs(dp - cs))), vecmax(abs(vdo - cs))), vecmax(abs(vl - dp)))
-let vds = larger(larger(larger(vds, vecmax(abs(vl - vdo))), vecmax(abs(o1))), vecmax(abs(vl - o1)))
-let vgs = larger(larger(larger(vecmax(vgs), vecmax(abs(xp - cs))), vecmax(abs(xn - cs))), vecmax(abs(xp - dp)))
-let vgs = larger(larger(larger(larger(vgs, vecmax(abs(xn - vdo))), vecmax(abs(vdo))), vecmax(abs(vl - vdo))), vecmax(abs(vl - o1)))
-let ep = v(xc0.ep)
-let en = v(xc0.en)
-let xp = v(xc0.xp)
-let xn = v(xc0.xn)
-let cs = v(xc0.cs)
-let dp = v(xc0.dp)
-let vdo = v(xc0.do)
-let o1 = v(xc0.o1)
-let vl = v(vddl_conv)
-let vce = larger(larger(vecmax(vce), vecmax(v(vcc_conv) - ep)), vecmax(v(vcc_conv) - en))
-let vds = larger(larger(larger(vecmax(vds), vecmax(abs(dp - cs))), vecmax(abs(vdo - cs))), vecmax(abs(vl - dp)))
-let vds = larger(larger(larger(vds, vecmax(abs(vl - vdo))), vecmax(abs(o1))), vecmax(abs(vl - o1)))
-let vgs = larger(larger(larger(vecmax(vgs), vecmax(abs(xp - cs))), vecmax(abs(xn - cs))), vecmax(abs(xp - dp)))
-let vgs = larger(larger(larger(larger(vgs, vecmax(abs(xn - vdo))), vecmax(abs(vdo))), vecmax(abs(vl - vdo))), vecmax(abs(vl - o1)))
-foreach n ckp ckn dp0 dn0
-  let vbc = larger(vecmax(vbc), vecmax(v($n) - v(vcc_conv)))
-end
-foreach n ck d0 ck312 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
-  let vds = larger(larger(vds, vecmax(abs(v($n)))), vecmax(abs(v(vddl_des) - v($n))))
-end
-* fail the limits if no device value was found
-if vce eq 0
-  let vce = 99
-end
-if vds eq 0
-  let vds = 99
-end
-if vgs eq 0
-  let vgs = 99
-end
-if vbc eq -1
-  let vbc = 99
-end
-let npn_vce_max_v = vce
-let npn_vbc_max_v = vbc
-let lv_vds_max_v = vds
-let lv_vgs_max_v = vgs
-
 print deser_errors deser_bits cml2cmos_delay_ps cml2cmos_duty_pct setup_margin_ps hold_margin_ps word_lag_ps latency_ps
 print cml2cmos_vcc_ma cml2cmos_vddl_ma cmos_div_ma cmos_deser_ma
-print npn_vce_max_v npn_vbc_max_v lv_vds_max_v lv_vgs_max_v
 .endc
 .end

@@ -1,19 +1,20 @@
 latch pair behind clk_buf at 5 GHz
 .include cells/clk_buf.spice
 .include cells/cml_latch.spice
+.include cells/bias.spice
 
 .param tck=200p
 .param tedge=20p
 
-* supply
+* supplies
+* The bias has its own supply, so that latch_icc_ma counts the latches and the buffer alone.
 vcc vcc gnd dc {vdd}
+vbias vcc_bias gnd dc {vdd}
+vddl vddl gnd dc {vddl}
 
-* tail line stand-in, one unit at 250 uA
-iref_tail vcc nref 250u
-xqref nref nb eref gnd npn13G2 Nx=1
-xrref eref gnd gnd rppd w=1u l=2u
-xqbh vcc nref nb gnd npn13G2 Nx=1
-xrbh nb gnd gnd rppd w=1u l=40u
+* bias the tails from 100 uA, as the lane does
+iref_bias vcc_bias iref 100u
+xbias iref nb ibc irb irt0 irt1 irt2 irh0 irh1 irh2 ird vddl vcc_bias gnd bias
 
 * drive the clock, 50 ohm a side
 vckp ckp_src gnd pulse({vdd-0.3} {vdd} 50p {tedge} {tedge} {tck/2-tedge} {tck})
@@ -58,139 +59,17 @@ xsb qmb qmbb ckb ck qsb qsbb nb vcc gnd cml_latch units=6
 xla qsa qsab ckb ck la lab nb vcc gnd cml_latch units=6
 xlb qsb qsbb ckb ck lb lbb nb vcc gnd cml_latch units=6
 
+* keep the vectors that the figures read
+.save i(vcc) v(ck) v(ckb) v(dpa) v(dna) v(dpb) v(dnb) v(qmb) v(qmbb) v(qsa) v(qsab)
+
 .tran 0.25p 2.4n
 .control
 run
+write limits.raw
 echo "latch bench: transient done, measuring"
 
 * sum the supply current
 let latch_icc_ma = -1e3*mean(i(vcc))
-
-* find the device limits over the run
-let latch_vce_max = 0
-let latch_vbc_max = -9
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmab)-v(xma.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dpa)-v(qmab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qma)-v(xma.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dna)-v(qma)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qma)-v(dpa)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dpa)-v(qma)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmab)-v(dna)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dna)-v(qmab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmab)-v(xma.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qma)-v(qmab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qma)-v(xma.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmab)-v(qma)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xma.ed)-v(xma.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xma.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xma.er)-v(xma.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xma.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xma.ct)-v(xma.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xma.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsab)-v(xsa.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qma)-v(qsab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsa)-v(xsa.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmab)-v(qsa)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsa)-v(qma)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qma)-v(qsa)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsab)-v(qmab)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmab)-v(qsab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsab)-v(xsa.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsa)-v(qsab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsa)-v(xsa.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsab)-v(qsa)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsa.ed)-v(xsa.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xsa.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsa.er)-v(xsa.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xsa.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsa.ct)-v(xsa.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xsa.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmbb)-v(xmb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dpb)-v(qmbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmb)-v(xmb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dnb)-v(qmb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmb)-v(dpb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dpb)-v(qmb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmbb)-v(dnb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(dnb)-v(qmbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmbb)-v(xmb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmb)-v(qmbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qmb)-v(xmb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmbb)-v(qmb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xmb.ed)-v(xmb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xmb.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xmb.er)-v(xmb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xmb.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xmb.ct)-v(xmb.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xmb.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsbb)-v(xsb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmb)-v(qsbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsb)-v(xsb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmbb)-v(qsb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsb)-v(qmb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmb)-v(qsb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsbb)-v(qmbb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qmbb)-v(qsbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsbb)-v(xsb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsb)-v(qsbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(qsb)-v(xsb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsbb)-v(qsb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsb.ed)-v(xsb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xsb.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsb.er)-v(xsb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xsb.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xsb.ct)-v(xsb.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xsb.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lab)-v(xla.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsa)-v(lab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(la)-v(xla.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsab)-v(la)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(la)-v(qsa)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsa)-v(la)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lab)-v(qsab)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsab)-v(lab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lab)-v(xla.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(la)-v(lab)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(la)-v(xla.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(lab)-v(la)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xla.ed)-v(xla.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xla.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xla.er)-v(xla.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xla.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xla.ct)-v(xla.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xla.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lbb)-v(xlb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsb)-v(lbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lb)-v(xlb.ed)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsbb)-v(lb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lb)-v(qsb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsb)-v(lb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lbb)-v(qsbb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(qsbb)-v(lbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lbb)-v(xlb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(lb)-v(lbb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(lb)-v(xlb.er)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(lbb)-v(lb)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xlb.ed)-v(xlb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckb)-v(xlb.ed)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xlb.er)-v(xlb.ct)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ck)-v(xlb.er)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xlb.ct)-v(xlb.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xlb.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xbuf.cn)-v(xbuf.e)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckp_in)-v(xbuf.cn)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xbuf.cp)-v(xbuf.e)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(ckn_in)-v(xbuf.cp)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xbuf.ct)-v(xbuf.et)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xbuf.ct)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(vcc)-v(ck)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(xbuf.cp)-v(vcc)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(vcc)-v(ckb)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(xbuf.cn)-v(vcc)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xbuf.ctp)-v(xbuf.etp)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xbuf.ctp)))
-let latch_vce_max = max(latch_vce_max, vecmax(v(xbuf.ctn)-v(xbuf.etn)))
-let latch_vbc_max = max(latch_vbc_max, vecmax(v(nb)-v(xbuf.ctn)))
 
 * step through each sampling edge
 let vck = v(ck)-v(ckb)
@@ -263,6 +142,6 @@ echo "latch bench: $&edges sampling edges checked"
 let latch_regen_ps = 1e12*regen
 let latch_clk_q_ps = 1e12*clkq
 let latch_decision_errors = errors
-print latch_regen_ps latch_clk_q_ps latch_decision_errors latch_icc_ma latch_vce_max latch_vbc_max
+print latch_regen_ps latch_clk_q_ps latch_decision_errors latch_icc_ma
 .endc
 .end

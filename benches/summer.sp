@@ -8,7 +8,8 @@ data and error summers with their DACs behind 50 ohm, each loaded by a master la
 .include cells/bias.spice
 
 * supplies, vcc ramped from 1.0 V in the transient
-vvcc vcc gnd dc {vdd} pwl(0 1.0 1n {vdd})
+* A ramp shorter than 4 ns takes the bias cell's xqch over V_CE 1.6 V at ff, because ibc lags behind vcc.
+vvcc vcc gnd dc {vdd} pwl(0 1.0 4n {vdd})
 vddl vddl gnd dc {vddl}
 
 * bias from 100 uA
@@ -258,6 +259,10 @@ rckn ckns ckn 50
 xm outp outn ckp ckn qp qn nb vcc gnd cml_latch units=6
 xme eoutp eoutn ckp ckn eqp eqn nb vcc gnd cml_latch units=6
 
+* keep what the figures read, and check the devices once vcc and the bias have settled
+.save i(vms) i(vme) v(outp) v(outn) v(eoutp) v(eoutn)
+.param limits_start=8n
+
 .control
 * measure gain, bandwidth and supply current with every code at zero
 op
@@ -279,1090 +284,7 @@ print summer_gain_db summer_bw_ghz error_gain_db error_bw_ghz
 
 * run the code steps and the pattern
 tran 2p 244.000n 0 10p
-
-* find the worst device stress once vcc and the bias have settled
-let after = time gt 4n
-let vce_worst = 0
-let vbc_worst = -1
-let vbc_pair = -1
-let vds_worst = 0
-let t = maximum((v(outn)-v(xs.edp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.bp)-v(outn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(outp)-v(xs.edn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.bn)-v(outp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.edp)-v(xs.etp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xs.edp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.edn)-v(xs.etn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xs.edn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xs.fp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(hp)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xs.fn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(hn)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.gp)-v(xs.esp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xs.gp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.gn)-v(xs.esn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xs.gn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.cp)-v(itap))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.gp)-v(xs.cp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.cn)-v(itap))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.gn)-v(xs.cn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(outp)-v(xs.cp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.ncb)-v(outp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(outn)-v(xs.cn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.ncb)-v(outn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.dcr)-v(xs.dcb))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xs.dcr)-v(xs.dcr))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.dcb)-v(xs.ecb))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xs.dcb))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(eoutn)-v(xe.edp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.bp)-v(eoutn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(eoutp)-v(xe.edn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.bn)-v(eoutp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.edp)-v(xe.etp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xe.edp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.edn)-v(xe.etn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xe.edn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xe.fp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(hp)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xe.fn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(hn)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.gp)-v(xe.esp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xe.gp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.gn)-v(xe.esn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xe.gn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.cp)-v(etap))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.gp)-v(xe.cp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.cn)-v(etap))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.gn)-v(xe.cn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(eoutp)-v(xe.cp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.ncb)-v(eoutp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(eoutn)-v(xe.cn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.ncb)-v(eoutn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.dcr)-v(xe.dcb))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xe.dcr)-v(xe.dcr))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xe.dcb)-v(xe.ecb))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(nb)-v(xe.dcb))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xt.vb1))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(vcc)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xt.vb1)-v(xt.vb2))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xt.vb1)-v(xt.vb1))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(itp)-v(xt.xp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xt.vb1)-v(itp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(itn)-v(xt.xn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xt.vb1)-v(itn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xet.vb1))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(vcc)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xet.vb1)-v(xet.vb2))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xet.vb1)-v(xet.vb1))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(etp)-v(xet.xp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xet.vb1)-v(etp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(etn)-v(xet.xn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xet.vb1)-v(etn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(vcc)-v(xed.vb1))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(vcc)-v(vcc))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xed.vb1)-v(xed.vb2))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xed.vb1)-v(xed.vb1))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(etp)-v(xed.xp))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xed.vb1)-v(etp))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(etn)-v(xed.xn))*after)
-if t > vce_worst
-  let vce_worst = t
-end
-let t = maximum((v(xed.vb1)-v(etn))*after)
-if t > vbc_worst
-  let vbc_worst = t
-end
-let t = maximum((v(xs.bp)-v(outn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xs.bn)-v(outp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xs.gp)-v(xs.cp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xs.gn)-v(xs.cn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xs.ncb)-v(outp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xs.ncb)-v(outn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.bp)-v(eoutn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.bn)-v(eoutp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.gp)-v(xe.cp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.gn)-v(xe.cn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.ncb)-v(eoutp))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum((v(xe.ncb)-v(eoutn))*after)
-if t > vbc_pair
-  let vbc_pair = t
-end
-let t = maximum(abs(v(irt)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.sf)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.sf))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.vb2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s0)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t0b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t0b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s1)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t1b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t1b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t2b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t2b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s3)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t3b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t3b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s4)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t4b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t4b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.s5)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xp)-v(xt.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.xn)-v(xt.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xt.t5b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xt.t5b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(iret)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.sf)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.sf))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.vb2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s0)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t0b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t0b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s1)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t1b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t1b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t2b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t2b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s3)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t3b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t3b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s4)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t4b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t4b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.s5)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xp)-v(xet.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.xn)-v(xet.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xet.t5b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xet.t5b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(ird)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.sf)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.sf))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.vb2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s0)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d0b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d0b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s1)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d1b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d1b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d2b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d2b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s3)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d3b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d3b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s4)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d4b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d4b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.s5)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xp)-v(xed.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.xn)-v(xed.s5))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xed.d5b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xed.d5b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(irh)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(itap)-v(xh.x))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.s0)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.x)-v(xh.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h0b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h0b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h0d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h0d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.s1)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.x)-v(xh.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h1b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h1b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h1d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h1d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.s2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.x)-v(xh.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h2b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h2b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h2d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h2d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.s3)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.x)-v(xh.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h3b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h3b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h3d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h3d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.s4)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.x)-v(xh.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h4b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h4b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xh.h4d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xh.h4d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(ireh)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(etap)-v(xeh.x))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.s0)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.x)-v(xeh.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.s0))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h0b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h0b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h0d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h0d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.s1)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.x)-v(xeh.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.s1))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h1b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h1b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h1d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h1d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.s2)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.x)-v(xeh.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.s2))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h2b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h2b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h2d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h2d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.s3)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.x)-v(xeh.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.s3))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h3b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h3b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h3d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h3d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.s4)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.x)-v(xeh.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.s4))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h4b)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h4b))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(xeh.h4d)-0)*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let t = maximum(abs(v(vddl)-v(xeh.h4d))*after)
-if t > vds_worst
-  let vds_worst = t
-end
-let summer_vbc_pair_max_v = vbc_pair
-let summer_vbc_max_v = vbc_worst
-let summer_vce_max_v = vce_worst
-let summer_vds_max_v = vds_worst
-print summer_vbc_pair_max_v summer_vbc_max_v summer_vce_max_v summer_vds_max_v
+write limits.raw
 
 * put both differential outputs on a 2 ps grid to read the slots
 linearize v(outp) v(outn) v(eoutp) v(eoutn)

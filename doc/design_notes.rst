@@ -104,10 +104,17 @@ Slicer and clocks
   track pair's C_BC. An npn13G2 dummy (base tied to emitter) from each data input to the opposite output cancels
   it. Those dummies had two emitters and over-compensated, so each master carried a threshold of 2.2 to 3.2 mV
   against its own previous decision, the largest part of the latch's dynamic offset. One emitter brings that
-  memory to 0.16 mV. The latch bench now reads 13.5, 27.5 and 13.3 ps at tt, ss and ff for 5 mV to 150 mV, so
-  ss stays 2.5 ps over the 25 ps budget, which is open and listed. The model uses the latch's measured
-  sensitivity in the DFE loop instead (the smallest input whose h1 tap is still 98 % settled at the opposite
-  latch's sampling instant), 5.9, 1.8 and 0.85 mV at tt, ss and ff.
+  memory to 0.16 mV. The model uses the latch's measured sensitivity in the DFE loop (the smallest input whose
+  h1 tap is still 98 % settled at the opposite latch's sampling instant), 5.9, 1.8 and 0.85 mV at tt, ss and ff.
+- The latch bench's own bias put two V_BE on its reference's collector, past V_CE 1.6 V at tt and ff, and ran the
+  tails 8 to 10 % above the lane's 250 µA, which pushed forward V_BC to 0.31 V at ss. With the lane's ``bias``
+  cell the bench reads 18.6 and 13.9 ps at tt and ff for 5 mV to 150 mV, where the stand-in gave 13.5 and 13.3 ps.
+- At ss, with the lane's bias and self-heating on, the latch does not resolve ±5 mV: master b tracks −5 to
+  −8.3 mV at the sampling edge and then regenerates to the decision it held at the operating point, 5 of 10 edges
+  wrong. The regeneration pair keeps a thermal memory of the held decision (npn13G2 at Nx=1, about 4.9 ns), and a
+  static slave gives the same errors, so the kickback is not the cause. ±10 mV resolves in 23.4 ps, and with
+  selft=0 5 mV resolves in 29.9 ps. The bench starts from a decision held since the operating point, which is
+  longer than any run of PRBS7. Open and listed.
 - The h1 tap overshoots its settled value by 1.3 to 2 % at the odd latch's sampling instant at tt, which makes
   the tt sensitivity move with small changes. A tap held for 300 ps is still a few per cent short after 3 ns,
   because ``itap`` settles slowly, and ``tap_dac`` takes 2.1 to 3.2 ns to settle after a carry. Listed.
@@ -191,6 +198,34 @@ Logic
 - The previous path's trim showed on the next path's pins for one clock at the start of each calibration state.
   A select from ``rx_seq`` gates it.
 
+Logic flow
+----------
+
+- The floorplan's repair first stalled at −4.6 ns on the recovery of ``rst_n`` at ``rx_gearbox``'s 96 falling-edge
+  flip-flops: ``rst_n`` is released just after a rising edge of ``clk``, and the next falling edge of ``ck312``
+  comes 1.6 ns later across a reset net of about 1,100 sinks. Those words are discarded until ``data_valid``
+  rises, so the SDC gives the release two ``ck312`` cycles. The recovery slack is now 2.58 ns at the slow corner.
+- Setup at the kit's slow Liberty first missed by 4.48 ns after routing, because ``rx_prbs``'s error count (a
+  popcount of 64 bits and a 33-bit saturating add), ``rx_lms``'s updates and ``rx_cal``'s search were 42 to 49
+  cells deep, about 10.5 ns in one 6.4 ns cycle. Neither a tighter synthesis target (the kit's ABC script ignores
+  it) nor 30 % utilisation with more repair moved it by more than 0.1 ns. rx_cal and
+  rx_lms now register each word's counts and decide one cycle later on the same words, because they drop the word
+  that arrives with ``start``. rx_prbs registers the next word's prediction, the mismatches of each quarter and the
+  counts of the judged word, and rx_seq registers the trim select. Setup at the slow corner now passes by 0.25 ns
+  after routing, and the worst path is the register write from ``reg_addr``.
+- With that extra cycle, each decision first fell on the next word, and retraining on the CI run's blocks moved
+  ``trim_odd`` from −1 to +1 at every corner. Dropping the word that arrives with ``start``, and ending rx_cal's
+  search inside its check of the highest code, brings back exactly the codes that the lane ran with.
+- After the clock tree the trim outputs missed their 2 ns output budget by 0.59 ns, because the trim select was
+  decoded from the state and a 16-bit timer compare behind about 1 ns of clock insertion delay. rx_seq now
+  registers ``trim_select`` and ``entry`` from the next state.
+- The combinational register read missed by 0.31 ns at the slow corner with 2 ns outside on each side. The read is now
+  registered, so ``reg_rdata`` follows ``reg_addr`` by one ``clk`` edge.
+- Detailed routing takes about 30 of the flow's 36 minutes on two cores, most of it on Metal2 shorts and spacing in
+  the first three passes (3,233 markers after the first, none after the fifth).
+- The kit's slow Liberty (1.08 V, 125 °C) is harsher than the lane's ss corner (1.14 V, 105 °C), and the kit has no
+  Liberty at the lane's own corners, so the flow's slow figures are pessimistic for the lane.
+
 Model
 -----
 
@@ -201,6 +236,23 @@ Model
   8 mV at code 0, where the front end runs past its linear range.
 - At code 0 the front end's largest PRBS7 excursion reached the summer's 1 dB input range at tt (279 against
   278 mV) and passed it at ff (271 against 241 mV). The low-frequency step in G1 lowers it.
+
+Temperature sweep
+-----------------
+
+- The DFE-loop probe needs the h1 tap settled within 2 %, and the tap overshoots more as the temperature falls: at
+  ss the overshoot at full swing is 0.26 % at 105 °C, 1.9 to 2.8 % at 27 °C and 2.4 % at 0 °C. The sensitivity at
+  ss is then 1.76 mV at 105 °C, 6.61 mV at 80 °C and 25.6 mV at 55 °C, where the model's margin is −0.019 UI, and
+  undefined at 27 and 0 °C. At tt it is 29.2 mV at 0 °C. The fix belongs in the summer's tap path. Open.
+- At ff and 105 °C the bias helper ``xqbh`` reaches V_CE 1.618 V, because the ibias line falls with V_BE when hot
+  and the 180 µA floor leaves the 1 kΩ drop too small at vcc 2.625 V. The bleed of about 250 µA found at the
+  crossed corners is the likely fix. Open.
+- The peaking deck's operating point fails at ss, 55 °C, code 6 (a singular matrix, then NaN, with self-heating on),
+  and converges at 54 and 56 °C and with selft=0. Seeding each code from the previous code's solution is the
+  likely fix. Open.
+- The model bench's insertion and pipeline probes fail their first attempt at ff, 55 and 80 °C (time step too small
+  at ``xbias.xqcd`` and ``xqref``) and pass on the retry, but the bench's output repeats ngspice's error text, so
+  signoff voids the run. The probes should report a retried attempt without that text. Open.
 
 Crossed corners
 ---------------
@@ -251,6 +303,13 @@ Channel
   1 to 4 dB above 5 GHz. Twelve sections hold 0.12 dB to 15 GHz.
 - A constant loss tangent is not causal, so the ladder could not follow the reference's phase. The reference uses a
   wideband Debye dielectric, and the two agree within 1°.
+- Each constant-resistance bridged T holds its shunt branch (``rss`` and the R-C branches) to ground, as a
+  resistive attenuator does, so the channel also carries the trace's loss at DC to ground. Metered by cell on the
+  tt lane deck (``make datasheet``, extracted ctle_stage), about 5.3 mA of the termination's 10.4 mA leaves
+  through the two conductors' shunts. The lane's energy figure carries about 1.3 pJ/bit of it, and the pads sit
+  about 0.26 V below vcc where 0.2 V is meant. Returning both conductors' shunt branches to one shared node keeps
+  the differential response and removes the DC path, but moves every lane operating point, so it waits for a run
+  at every corner. Open.
 
 Benches
 -------
@@ -289,3 +348,43 @@ Benches
   bit 30 on, the model's post-cursor count, while every compared bit still counts for errors.
 - The operating point of the stress decks with self-heating on failed at tt and ss. Each case starts from its own
   operating point found with self-heating off, through a one-step transient because ``op`` ignores ``.ic``.
+- The offset bench stops, instead of printing a figure, when the trim DAC's step between codes −1 and 0 is large:
+  code 0 is held 3 ns after code −1, and a 16 mV step leaves about 20 µV of settling against the 5 µV check of the
+  return to code 0. Met with a trim fault that gave bit 4 twice its weight, which therefore could not serve as a
+  planted fault. Holding code 0 for the long hold in the first staircase would cost 5 ns a run. Open.
+- The DFE-loop probe of the model bench fails, instead of reporting a margin, when tap_dac's step at the probe's
+  h1 code falls below about half, because the tap's overshoot then exceeds 2 % of the smaller step. A fault that
+  halves the tap range shows as a probe that was not measured, not as a missed row.
+- The DFE-loop deck ramped vcc from 1.0 V over 1 ns. The ramp put ``xbias.xqch`` past V_CE 1.6 V at tt and stopped
+  the transient at ff, and at ss it measured before thermal equilibrium (52.8 ps against 47.9 ps). The deck now
+  starts at the corner's vcc, whose operating point converges at all three corners.
+- The deserialiser deck's operating point failed at tt and ss (NaN in the temperature limiter, then gmin and source
+  stepping). An ``.ic`` of 0 V on the eight master and slave nodes of the two counters lets it converge; holding
+  the divider's nodes alone did not.
+- The demultiplexer deck's word loop measured past the last ck4 edge, which left an out-of-interval measure error in
+  every log. It now counts the edges first.
+- The block decks unrolled a limit check for every device, about 1,000 to 2,000 lines a deck. Each deck now saves
+  the nodes that the check needs as ``limits*.raw``, and ``make decks`` reads them against every device of the
+  deck's netlist with ``model/limits.py``. The old checks had missed the demultiplexer's clk_buf tails, which sit
+  at other nodes than the deck named.
+- The block decks' own checks covered only |V_DS| of the sg13_lv devices, and the front end's pointed at nodes
+  that the cells no longer have, which ngspice skipped as invalid.
+- The front-end transient deck tied its load summers' trim ports to ground. Those ports are short rsil routes to
+  the summer outputs, so the outputs were shorted and the data pairs saturated, the bias helper ``xb.xqbh`` reached
+  0.64 V of forward V_BC at ss, and the eye read −38 to +7 mV. The summers are now wired as in ``rx_lane``, with
+  their DACs at code zero and the 12 fF route.
+- The same deck ramped vcc from 1.0 V in 1 ns. The channel model's dielectric branches settle its common mode over
+  several ns, so the pads fell up to 0.7 V below vcc, stage 1's input followers passed V_CE 1.6 V near vcc = 1.9 V,
+  and the swing was still falling through the measurement window. vcc now starts at 2.0 V, where the operating
+  point with self-heating still converges at ss, and rises over 4 ns.
+- The front-end deck never printed its eye figures, because vectors made in a transient's plot are lost when the
+  loop returns to the first plot. They are now made in the constants plot first.
+- The summer deck's 1 ns supply ramp took the bias cell's ``xqch`` to V_CE 1.655 V at ff. vcc now ramps over 4 ns,
+  and the limits are read from 8 ns.
+- The clock deck's own tail stand-in reached V_CE 1.632 V at tt and 1.678 V at ff, so those runs were void. The
+  deck now biases from the ``bias`` cell, as the lane does.
+- A trim code step that flips every bit kicks trim_dac's cascode base ``vb1``, which sits on about 4 µA, up by
+  0.13 V. The off side's drain reaches 1.728 V for about 80 ps at ff, and both summer outputs dip 0.1 V for 20 ps.
+  It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
+  Open and listed.
+

@@ -25,8 +25,11 @@ Findings on the plan
        plus three bits spans L ≈ 1.5 to 3.0.
      - ``peaking`` bench at tt, ss and ff (``make peaking CORNER=...``): phase margin 52.9°, 45.5° and 54.6° at
        the worst code, boost 12.93 and 2.20 dB at ss. The crossed corners found 29.4° at ff, 105 °C and low
-       supply, and the code span was cut to hold 37.8° there. ``make budget`` and ``make sweep-temp`` are
-       pending.
+       supply, and the code span was cut to hold 37.8° there. ``make budget`` gives L 1.45 to 2.81 and stage 1's
+       margin within 1.5° of the ideal three-pole margin at every code and corner. ``make sweep-temp`` gives 39.7°
+       at ff, 105 °C (a run voided by a range warning) and 42.7° at tt, 105 °C. The fault ``boost_reference``
+       (boost reference doubled in ``bias``) fails ``timing_margin`` at tt and ss, 0.093 and −0.086 UI (model
+       bench).
    * - R2
      - G1's emitter sits two V_BE below the input, so G1 has V_CE ≈ 1.7 V at rest and 2.0 V at full swing at ff.
      - serious
@@ -41,7 +44,9 @@ Findings on the plan
      - ``cal`` steers stage 1's G1 tail into a matched pair on one bias, so everything after G1 runs as in
        operation. Boost is set before calibration, and a boost write recalibrates.
      - The logic bench's case ``boost_write_recalibrates`` passes. The ``offset`` bench runs, and the rows fail:
-       see L9 and the findings below.
+       see L9 and the findings below. The planted fault ``trim_lsb`` (trim DAC bit 0 at twice its weight) moves
+       the largest trim step to 3.36 to 3.77 mV, so ``trim_step`` fails at every corner (offset bench, nominal
+       sample).
    * - R4
      - Subtracting offset, sensitivity and noise once from the whole eye, and timing at zero height, gives
        0.27 UI where the parabolic eye gives 0.03 UI.
@@ -107,7 +112,10 @@ Cases from the second review
      - The timing from ``cmos_deser`` to ``rx_core`` is not defined, so the flow's slack can pass on default
        input delays while the word is corrupted.
      - ``rx_gearbox`` captures ``q`` on the falling edge of ``ck312``. Its unit test fails three of four cases
-       when the capture moves to the rising edge. The flow's input delays are pending with the flow.
+       when the capture moves to the rising edge. ``flow/rx_core.sdc`` times ``q`` against ``ck312`` with the
+       deserialiser's clock-to-q measured on its schematic (608.4 ps at ss, 522.1 ps at ff), and the routed
+       ``rx_core`` captures it with 1.06 ns of setup slack at slow and 1.89 ns of hold slack at fast (OpenSTA on the
+       routed layout and its SPEF from ``make flow``, one corner's Liberty at a time).
    * - 3
      - A sign-and-magnitude DAC under a two's-complement search leaves 15 mV of offset.
      - The offset bench applies the code that ``rx_cal``'s own RTL finds in Icarus on each sample's transistor
@@ -163,8 +171,9 @@ case, its fix and the run or test that covers it now.
      - moderate
      - The latch's C_BC dummies are cut to one emitter, which removed a 2.2 to 3.2 mV decision memory. The model
        takes the sensitivity from the DFE loop (L11).
-     - ``benches/latch.sp``: 13.5, 27.5 and 13.3 ps at tt, ss and ff. ss stays over 25 ps, listed as
-       ``latch_regeneration``; the model's margin holds with the measured sensitivity.
+     - ``benches/latch.sp`` on the lane's ``bias`` cell: 18.6 ps at tt and 13.9 ps at ff; at ss, with
+       self-heating on, ±5 mV is not resolved, listed as ``latch_regeneration``. The model's margin holds with the
+       sensitivity measured in the DFE loop.
    * - L6
      - At ff the boost at code 7 is 6.4 dB and falls at the top codes.
      - moderate
@@ -174,10 +183,14 @@ case, its fix and the run or test that covers it now.
    * - L7
      - Five block decks unroll a limit check for every device.
      - moderate
-     - ``model/limits.py`` is one tested measurement over every device of a deck, run on the stress decks of
-       ``benches/stress/``. The peaking deck no longer unrolls its checks.
-     - ``tests/test_limits.py`` and ``make limits``. The other block decks still unroll theirs, listed as
-       ``block_decks_unrolled``.
+     - ``model/limits.py`` is one tested measurement over every device of a deck. ``benches/decks.py`` runs each
+       block deck and reads the voltages that the deck writes to ``limits*.raw``, so the decks hold the stimulus,
+       the load and the figures (89 to 464 lines, from up to 1,980). The stress decks of ``benches/stress/`` use
+       the same measurement.
+     - ``tests/test_limits.py``, ``tests/test_decks.py`` and ``make decks`` (schematic): every deck's devices
+       stay within their limits at ss, and all but the summer deck's at tt and ff, where trim_dac's code-step
+       glitch is listed as ``trim_dac_code_glitch``. Removing the checks left each deck's own figures unchanged;
+       the bench repairs that followed are in the design notes.
    * - L8
      - The pulse is taken at the summer output, which is compressed, so its cursors cannot be summed.
      - serious

@@ -158,6 +158,25 @@ def read_deck(path, search=(), title=True):
     return "\n".join(parts)
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def number(word):
+    """A SPICE number with its scale suffix (4n, 1.5meg), and any unit letters after it."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.strip().lower())
+    if not match:
+        raise LimitError(f"{word} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def start_time(text):
+    """The time from which a deck's record is checked (.param limits_start), or None for the whole record."""
+    found = re.findall(r"^\s*\.param\s+limits_start\s*=\s*(\S+)", text, re.I | re.M)
+    if len(found) > 1:
+        raise LimitError("limits_start is set more than once")
+    return number(found[0]) if found else None
+
+
 def devices(text, libraries=(), title=True):
     """Every npn13G2 and sg13_lv device of a deck, named and connected as ngspice flattens them.
 

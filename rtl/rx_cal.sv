@@ -25,8 +25,7 @@ module rx_cal #(
     Idle,
     Search,
     CheckLow,
-    CheckHigh,
-    Finish
+    CheckHigh
   } phase_t;
 
   phase_t               phase;
@@ -35,18 +34,39 @@ module rx_cal #(
   logic [7:0]           skip;
   logic                 bad;
 
-  logic [CountBits-1:0]   ones;
+  logic [CountBits-1:0]   ones, ones_first, ones_second;
+  logic                   counted;
   logic                   above;
   logic signed [Bits:0]   next_low, next_high, next_code;
   logic signed [Bits+1:0] span;
+  logic [CountBits-1:0]   ones_top;
   logic [CountBits:0]     balance;
 
   // Count the ones of the word
-  always_comb begin
-    ones = '0;
+  function automatic logic [CountBits-1:0] ones_of(input logic [Width-1:0] bits);
+    logic [CountBits-1:0] total;
+    total = '0;
     for (int i = 0; i < Width; i++)
-      ones = ones + CountBits'(decisions[i]);
+      total = total + CountBits'(bits[i]);
+    return total;
+  endfunction
+
+  // Register the counts of both halves
+  // The search decides one cycle after each word, on the same words as without the register, because the word
+  // that arrives with start is dropped here.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ones_first  <= '0;
+      ones_second <= '0;
+      counted     <= 1'b0;
+    end else begin
+      ones_first  <= ones_of(Width'(decisions[Width/2-1:0]));
+      ones_second <= ones_of(Width'(decisions[Width-1:Width/2]));
+      counted     <= word_valid && !start;
+    end
   end
+
+  assign ones = ones_first + ones_second;
 
   // Call the path high on a strict majority of ones
   assign above = ones > Half;
@@ -57,7 +77,9 @@ module rx_cal #(
   assign span      = {next_low[Bits], next_low} + {next_high[Bits], next_high};
   assign next_code = (Bits + 1)'(span >>> 1);
 
-  assign balance = {1'b0, ones_low} + {1'b0, ones_high};
+  // Weigh the neighbours with the word at the highest code when that is one of them
+  assign ones_top = high == Highest ? ones : ones_high;
+  assign balance  = {1'b0, ones_low} + {1'b0, ones_top};
 
   assign trim = code[Bits-1:0];
   assign busy = phase != Idle;
@@ -86,13 +108,7 @@ module rx_cal #(
       bad       <= 1'b0;
       done      <= 1'b0;
       failed    <= 1'b0;
-    end else if (phase == Finish) begin
-      // Keep the neighbour of the crossing whose word is nearer to balance
-      code   <= balance > (CountBits + 1)'(Width) ? low : high;
-      phase  <= Idle;
-      done   <= !bad;
-      failed <= bad;
-    end else if (phase != Idle && word_valid) begin
+    end else if (phase != Idle && counted) begin
       if (skip != 0) begin
         skip <= skip - 8'd1;
       end else begin
@@ -120,12 +136,13 @@ module rx_cal #(
             code  <= Highest;
           end
 
-          // Expect ones at the highest code
+          // Expect ones at the highest code, then keep the neighbour of the crossing whose word is nearer to balance
           CheckHigh: begin
-            bad <= bad | !above;
-            if (high == Highest)
-              ones_high <= ones;
-            phase <= Finish;
+            ones_high <= ones_top;
+            code      <= balance > (CountBits + 1)'(Width) ? low : high;
+            phase     <= Idle;
+            done      <= !bad && above;
+            failed    <= bad || !above;
           end
 
           default: ;

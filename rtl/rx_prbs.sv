@@ -15,17 +15,20 @@ module rx_prbs #(
   output logic [31:0] bits_checked
 );
 
-  logic [30:0] history;
-  logic [63:0] expected;
-  logic [63:0] predicted;
-  logic [63:0] mismatch;
-  logic [6:0]  errors;
-  logic [6:0]  compared;
-  logic        consistent;
   logic        mode;
-  logic [32:0] error_sum, bits_sum;
+  logic [63:0] prediction;
+  logic        judged, counting, consistent_judged;
+  logic [4:0]  quarter_errors[4];
+  logic        pending;
+  logic [6:0]  pending_errors, pending_compared;
 
-  // Extend a bit sequence by the polynomial, 64 bits past the history
+  logic [63:0] own_prediction, predicted, mismatch;
+  logic        consistent;
+  logic [6:0]  errors;
+  logic        locked_now;
+  logic [63:0] locked_next, search_next;
+
+  // Extend a bit sequence by the polynomial, 64 bits past its first 31 bits
   function automatic logic [63:0] extend(input logic [94:0] bits, input logic long_pattern, input logic free);
     logic [94:0] sequence_bits;
     sequence_bits = bits;
@@ -39,59 +42,97 @@ module rx_prbs #(
     return sequence_bits[94:31];
   endfunction
 
-  // Run free from the history once locked, else predict from the received bits
-  assign expected = extend({data, history}, mode, locked);
+  // Add a word's count with saturation
+  // The upper 24 bits are incremented beside the 8-bit sum, to keep a 32-bit carry chain out of the cycle.
+  function automatic logic [31:0] saturating_add(input logic [31:0] count, input logic [6:0] addend);
+    logic [8:0]  low;
+    logic [23:0] high_next;
+    low       = {1'b0, count[7:0]} + 9'(addend);
+    high_next = count[31:8] + 24'd1;
+    if (!low[8])
+      return {count[31:8], low[7:0]};
+    else if (count[31:8] == '1)
+      return '1;
+    else
+      return {high_next, low[7:0]};
+  endfunction
 
-  // Compare all 64 bits once locked, else only those predicted from the same word
-  assign predicted = locked ? '1 : mode ? {{33{1'b1}}, 31'd0} : {{57{1'b1}}, 7'd0};
-  assign compared  = locked ? 7'd64 : mode ? 7'd33 : 7'd57;
-  assign mismatch  = (expected ^ data) & predicted;
-
-  // Count the mismatches of the word
-  always_comb begin
-    errors = '0;
-    for (int t = 0; t < 64; t++)
-      errors = errors + 7'(mismatch[t]);
-  end
+  // Count the ones of 16 bits with a balanced tree
+  function automatic logic [4:0] ones_of(input logic [15:0] bits);
+    logic [1:0] pairs[8];
+    logic [2:0] fours[4];
+    logic [3:0] halves[2];
+    for (int i = 0; i < 8; i++)
+      pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++)
+      fours[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++)
+      halves[i] = {1'b0, fours[2 * i]} + {1'b0, fours[2 * i + 1]};
+    return {1'b0, halves[0]} + {1'b0, halves[1]};
+  endfunction
 
   // Lock on a word that follows the polynomial from its own first bits, and is not all zeros
-  assign consistent = errors == 0 && data != '0;
+  assign own_prediction = extend({data, 31'd0}, mode, 1'b0);
+  assign predicted      = mode ? {{33{1'b1}}, 31'd0} : {{57{1'b1}}, 7'd0};
+  assign mismatch       = (own_prediction ^ data) & predicted;
+  assign consistent     = mismatch == '0 && data != '0;
 
-  assign error_sum = {1'b0, error_count} + 33'(errors);
-  assign bits_sum  = {1'b0, bits_checked} + 33'(compared);
+  // Judge the previous word from its registered error counts
+  assign errors     = 7'(quarter_errors[0]) + 7'(quarter_errors[1]) + 7'(quarter_errors[2]) + 7'(quarter_errors[3]);
+  assign locked_now = !judged ? locked : locked ? errors < 7'(LossErrors) : consistent_judged;
 
+  // Extend both candidates for the next word's prediction, and pick one once the lock decision is known
+  assign locked_next = extend({64'd0, prediction[63:33]}, mode, 1'b1);
+  assign search_next = extend({64'd0, data[63:33]}, mode, 1'b1);
+
+  // The lock decision on a word is taken in the next cycle, and its counts are added in the cycle after that,
+  // because the comparison, the count of 64 bits and the 32-bit sums do not fit one clk cycle together.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history      <= '0;
-      locked       <= 1'b0;
-      mode         <= 1'b0;
-      error_count  <= '0;
-      bits_checked <= '0;
+      mode              <= 1'b0;
+      prediction        <= '0;
+      locked            <= 1'b0;
+      judged            <= 1'b0;
+      counting          <= 1'b0;
+      consistent_judged <= 1'b0;
+      for (int i = 0; i < 4; i++)
+        quarter_errors[i] <= '0;
+      pending           <= 1'b0;
+      pending_errors    <= '0;
+      pending_compared  <= '0;
+      error_count       <= '0;
+      bits_checked      <= '0;
     end else if (resync || prbs31 != mode) begin
-      // Drop lock and both counts on a resync or a change of pattern
-      locked       <= 1'b0;
+      // Drop lock, the words in flight and both counts on a resync or a change of pattern
       mode         <= prbs31;
+      locked       <= 1'b0;
+      judged       <= 1'b0;
+      pending      <= 1'b0;
       error_count  <= '0;
       bits_checked <= '0;
     end else begin
+      // Compare the word with its prediction, a quarter at a time
+      judged            <= valid;
+      counting          <= !clear;
+      consistent_judged <= consistent;
+      for (int i = 0; i < 4; i++)
+        quarter_errors[i] <= ones_of(prediction[16 * i +: 16] ^ data[16 * i +: 16]);
+      if (valid)
+        prediction <= locked_now ? locked_next : search_next;
+
+      // Search again after a word with LossErrors or more errors
+      locked <= locked_now;
+
       // Count every locked word, and the predicted bits of the word that gives lock
+      pending          <= judged && counting && (locked || consistent_judged) && !clear;
+      pending_errors   <= locked ? errors : 7'd0;
+      pending_compared <= locked ? 7'd64 : mode ? 7'd33 : 7'd57;
       if (clear) begin
         error_count  <= '0;
         bits_checked <= '0;
-      end else if (valid && (locked || consistent)) begin
-        error_count  <= error_sum[32] ? '1 : error_sum[31:0];
-        bits_checked <= bits_sum[32] ? '1 : bits_sum[31:0];
-      end
-
-      if (valid) begin
-        history <= locked ? expected[63:33] : data[63:33];
-        if (locked) begin
-          // Search again after a word with LossErrors or more errors
-          if (errors >= 7'(LossErrors))
-            locked <= 1'b0;
-        end else if (consistent) begin
-          locked <= 1'b1;
-        end
+      end else if (pending) begin
+        error_count  <= saturating_add(error_count, pending_errors);
+        bits_checked <= saturating_add(bits_checked, pending_compared);
       end
     end
   end

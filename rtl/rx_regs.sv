@@ -117,24 +117,29 @@ module rx_regs (
     end
   end
 
-  always_comb begin
-    case (reg_addr)
-      Control:     reg_rdata = {28'd0, adapt_off, cal_mode, prbs31, 1'b0};
-      Boost:       reg_rdata = {29'd0, boost};
-      H1:          reg_rdata = {27'd0, h1};
-      Dlev:        reg_rdata = {26'd0, dlev};
-      TrimEven:    reg_rdata = {26'd0, trim_even};
-      TrimOdd:     reg_rdata = {26'd0, trim_odd};
-      TrimError:   reg_rdata = {26'd0, trim_error};
-      Discard:     reg_rdata = {24'd0, discard};
-      Status:      reg_rdata = {21'd0, fail, locked, ready, failure, state};
-      ErrorCount:  reg_rdata = error_count;
-      BitsChecked: reg_rdata = bits_checked;
-      Timeout:     reg_rdata = {16'd0, timeout};
-      Lms:         reg_rdata = {16'd0, length, 4'd0, dwell};
-      Slip:        reg_rdata = {27'd0, slip};
-      default:     reg_rdata = '0;
-    endcase
+  // Register the read, because reg_addr and reg_rdata each leave 2 ns of the cycle outside
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (reg_addr)
+        Control:     reg_rdata <= {28'd0, adapt_off, cal_mode, prbs31, 1'b0};
+        Boost:       reg_rdata <= {29'd0, boost};
+        H1:          reg_rdata <= {27'd0, h1};
+        Dlev:        reg_rdata <= {26'd0, dlev};
+        TrimEven:    reg_rdata <= {26'd0, trim_even};
+        TrimOdd:     reg_rdata <= {26'd0, trim_odd};
+        TrimError:   reg_rdata <= {26'd0, trim_error};
+        Discard:     reg_rdata <= {24'd0, discard};
+        Status:      reg_rdata <= {21'd0, fail, locked, ready, failure, state};
+        ErrorCount:  reg_rdata <= error_count;
+        BitsChecked: reg_rdata <= bits_checked;
+        Timeout:     reg_rdata <= {16'd0, timeout};
+        Lms:         reg_rdata <= {16'd0, length, 4'd0, dwell};
+        Slip:        reg_rdata <= {27'd0, slip};
+        default:     reg_rdata <= '0;
+      endcase
+    end
   end
 
 endmodule

@@ -46,8 +46,7 @@ module rx_seq #(
   logic        entry;
   logic [3:0]  next_state;
   logic [3:0]  next_failure;
-
-  assign entry       = timer == 16'd0;
+  logic        renew;
   assign calibrating = state == CalEven || state == CalOdd || state == CalError;
   assign cal_path    = state == CalOdd ? 2'd1 : state == CalError ? 2'd2 : 2'd0;
 
@@ -96,6 +95,19 @@ module rx_seq #(
     end
   end
 
+  assign renew = next_state != state || boost_write || restart;
+
+  // Register the entry flag and the trim select, because the trims leave the block with 2 ns outside
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      entry       <= 1'b1;
+      trim_select <= '0;
+    end else begin
+      entry       <= renew;
+      trim_select <= {3{!renew}} & {next_state == CalError, next_state == CalOdd, next_state == CalEven};
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= Reset;
@@ -107,7 +119,7 @@ module rx_seq #(
       failure <= next_failure;
 
       // Restart the timer and the word count in every new state
-      if (next_state != state || boost_write || restart) begin
+      if (renew) begin
         timer <= '0;
         words <= '0;
       end else begin
@@ -124,7 +136,6 @@ module rx_seq #(
   assign cal_start   = calibrating && entry;
   assign lms_start   = adapting && entry;
   assign prbs_resync = state == Lock && entry;
-  assign trim_select = {3{!entry}} & {state == CalError, state == CalOdd, state == CalEven};
   assign trim_store  = {3{!cal_busy && cal_done}} & trim_select;
   assign adapting    = state == Adapt;
   assign cal         = calibrating && cal_mode;

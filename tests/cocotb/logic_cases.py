@@ -132,7 +132,9 @@ class Rig:
         dut.reg_write.value = 0
 
     async def read(self, address):
+        # Wait for the clk edge that registers the read
         self.dut.reg_addr.value = address
+        await RisingEdge(self.dut.clk)
         await Timer(0.1, unit="ns")
         return int(self.dut.reg_rdata.value)
 

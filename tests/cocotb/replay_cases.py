@@ -9,6 +9,10 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 LEAD_WORDS = 9
 TAIL_WORDS = 8
+
+# clk cycles from a word on data to its lock decision on locked, and to its counts
+LOCK_DELAY = 1
+COUNT_DELAY = 2
 RECORDED = 1 << 15
 SLOTS = 32
 
@@ -60,7 +64,7 @@ async def replay(dut):
 
     # watch each word the checker takes, and the counts it leaves after it
     seen = []
-    for _ in range(len(stream) // 2 + 6):
+    for _ in range(len(stream) // 2 + 6 + COUNT_DELAY):
         await FallingEdge(dut.clk)
         error = int(dut.error.value)
         first, last = error & 0xFFFF, error >> 16
@@ -72,16 +76,18 @@ async def replay(dut):
     errors = bits = words = 0
     locked = False
     lock_word = first_slot = last_slot = None
-    for index in range(len(seen) - 1):
-        valid, own, first, was_locked, error_count, bits_checked = seen[index]
+    for index in range(len(seen) - 1 - COUNT_DELAY):
+        valid, own, first = seen[index][:3]
         neighbour = seen[index - 1][1] if slip > 0 else seen[index + 1][1] if slip < 0 else True
         if not (valid and own and neighbour):
             continue
         words += 1
-        counted = seen[index + 1][5] - bits_checked
-        errors += seen[index + 1][4] - error_count
+        before, after = seen[index + COUNT_DELAY], seen[index + COUNT_DELAY + 1]
+        counted = after[5] - before[5]
+        errors += after[4] - before[4]
         bits += counted
-        locked = bool(seen[index + 1][3])
+        was_locked = seen[index + LOCK_DELAY][3]
+        locked = bool(seen[index + LOCK_DELAY + 1][3])
         if lock_word is None and not was_locked and locked:
             lock_word = first
         if counted:

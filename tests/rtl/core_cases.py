@@ -107,7 +107,9 @@ async def write(dut, address, value):
 
 
 async def read(dut, address):
+    # Wait for the clk edge that registers the read
     dut.reg_addr.value = address
+    await RisingEdge(dut.clk)
     await Timer(0.1, unit="ns")
     return dut.reg_rdata.value.to_unsigned()
 
@@ -121,6 +123,10 @@ async def wait_for_end(dut, limit):
         if not path or path[-1] != state:
             path.append(state)
         if int(dut.ready.value) or int(dut.fail.value):
+            # Read the final state too, since the read trails the pins by one edge
+            state = await read(dut, STATUS) & 0xF
+            if path[-1] != state:
+                path.append(state)
             return cycle + 1, path
     return limit, path
 
@@ -248,12 +254,12 @@ async def brings_up_on_prbs31(dut):
 
 
 @cocotb.test()
-async def discard_covers_the_delay_plus_three_words(dut):
+async def discard_covers_the_delay_plus_four_words(dut):
     offsets = {"even": 0.0173, "odd": -0.0226, "error": 0.0091}
     await start(dut, offsets, code_to_q=12.8)
     await write(dut, 0, 0b1000)
     results = {}
-    for discard in (5, 4):
+    for discard in (6, 5):
         await write(dut, 7, discard)
         await write(dut, 0, 0b1001)
         cycles, path = await wait_for_end(dut, 6000)
@@ -261,4 +267,4 @@ async def discard_covers_the_delay_plus_three_words(dut):
         results[discard] = int(dut.ready.value) and all(
             abs(trims[name] + offsets[name] / TRIM_STEP) <= 1 for name in offsets)
         dut._log.info("code_to_q 12.8 ns, discard %d: %s, trims %s", discard, describe(path), trims)
-    assert results == {5: True, 4: False}
+    assert results == {6: True, 5: False}

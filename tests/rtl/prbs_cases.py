@@ -46,6 +46,10 @@ async def pause(dut):
     await FallingEdge(dut.clk)
     dut.valid.value = 0
 
+    # Let the last word's lock decision and counts land, two cycles after the word
+    for _ in range(2):
+        await FallingEdge(dut.clk)
+
 
 async def pulse(dut, signal):
     await FallingEdge(dut.clk)

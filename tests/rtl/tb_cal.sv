@@ -103,16 +103,16 @@ module tb_cal;
     run(32600, Fail);
     run(-31600, Fail);
 
-    // Discard exactly the delay
-    $display("discard equal to the delay");
+    // Discard the delay and the word that rx_cal's count register adds
+    $display("discard one above the delay");
     gaps = 0;
-    discard = 8'(Delay);
+    discard = 8'(Delay + 1);
     run(-17500, Pass);
     run(9100, Pass);
 
     // Miss with one word too few discarded
-    $display("discard one below the delay");
-    discard = 8'(Delay - 1);
+    $display("discard equal to the delay");
+    discard = 8'(Delay);
     run(-17500, Miss);
     run(9100, Miss);
 

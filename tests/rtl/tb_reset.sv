@@ -23,6 +23,8 @@ module tb_reset;
 
   int unknowns = 0;
   int checks = 0;
+  int released_cycles = 0;
+  int marks[7] = '{40, 80, 120, 160, 400, 1000, 3000};
   int seed = 7;
 
   rx_core dut (.*);
@@ -35,12 +37,19 @@ module tb_reset;
   always @(posedge ck312)
     q <= 48'({$random(seed), $random(seed)});
 
+  // Count clk cycles from the release of reset
+  always @(posedge clk)
+    if (rst_n === 1'b1)
+      released_cycles++;
+
   task automatic check(input string label);
     int found;
     logic [142:0] outputs;
     found = unknowns;
+    // Step through the addresses, because a read returns one clk edge later
     for (int address = 0; address < 32; address++) begin
       reg_addr = 5'(address);
+      @(posedge clk);
       #0.1;
       outputs = {reg_rdata, boost, cal, far_idle, trim_even, trim_odd, trim_error, h1_even, h1_odd,
                  h1_error, dlev, data, data_valid, ready, fail};
@@ -69,11 +78,10 @@ module tb_reset;
     #0.2 rst_n = 1'b1;
     @(negedge clk);
     check("released");
-    for (int cycles = 1; cycles <= 3000; cycles++) begin
-      @(negedge clk);
-      if (cycles == 1 || cycles == 2 || cycles == 4 || cycles == 8 || cycles == 100 || cycles == 1000 ||
-          cycles == 3000)
-        check($sformatf("%0d cycles after release", cycles));
+    foreach (marks[i]) begin
+      while (released_cycles < marks[i])
+        @(negedge clk);
+      check($sformatf("%0d cycles after release", released_cycles));
     end
 
     $display("reset_checks = %0d", checks);

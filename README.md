@@ -21,6 +21,11 @@ H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell'
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, is written for you as the designer who integrates the lane: supplies, ports,
+bias and clocks, bring-up, boost against code, eye and margin against channel loss, the bathtub and power by cell.
+`make datasheet` generates it from the output of `signoff run signoff/lane.toml`, and it names the run of each
+figure. `doc/budget.rst` and `doc/sweep_temp.rst` hold the loop and margin budgets and the temperature sweep.
+
 The lane trains itself. At each corner the lane bench measures the blocks on transistors (the front end's pulse at
 every boost code, the summer's transfer, noise, the latches' sensitivity and offsets, the DAC levels, the clocks
 and the code-to-q delay), runs the peak-distortion model on them, trains `rx_core` on the bit-by-bit model in
@@ -57,11 +62,13 @@ other block on its schematic. No other block is drawn.
 | trim reach in the weaker direction, largest step | 55.4 mV, 1.81 mV | 58.3 mV, 1.90 mV | 52.0 mV, 1.70 mV | at least 30 mV, at most 2 mV | offset bench, extracted |
 | one stage's boost at code 7 (drawn stage alone) | 7.22 dB | 6.04 dB | 6.18 dB | at least 6 dB at ss | stage deck, extracted |
 | logic bench: cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 5, none, none | logic bench, bit-by-bit model |
-
+| logic through the stock flow: setup and hold slack at the kit's slow and fast Liberty, 5 % derate; routing violations | slow 0.25, 0.32 ns; fast 0.97, 0.10 ns; derate 5 %; 0 violations | | | at least 0 ns, at least 5 %, none | flow bench, routed rx_core (8,189 cells) |
 The lane runs come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), the model rows from
 `signoff sim signoff/lane.toml model --corner C`, the peaking and return-loss rows from `make peaking` and `make rl`,
-the offset rows from `signoff sim signoff/lane.toml offset --corner C`, the stage row from `make stage` and the
-logic row from `make logic`. The figures come from the CI runs of this change (`signoff run` on both
+the offset rows from `signoff sim signoff/lane.toml offset --corner C`, the stage row from `make stage`, the
+logic row from `make logic` and the flow row from `make flow` (OpenROAD-flow-scripts on rx_core, two cores, about
+22 minutes). The flow times `q` against `ck312` with the deserialiser's clock-to-q measured on its schematic,
+608.4 ps at ss and 522.1 ps at ff (`python3 -m flow.deser_lag --corner ss`, then `ff`). The figures come from the CI runs of this change (`signoff run` on both
 configurations). The lane takes 26 to 39 CPU minutes a corner with the extracted stages, of which 7 to 13 go to the
 block probes and 19 to 25 to the transistor lane.
 
@@ -73,6 +80,14 @@ the followers and G1 are two units a side in common centroid (ABBA), and each di
 tracks of equal length between gnd shields. Each loop node carries 12.4 to 16.3 fF of wiring, the halves of
 each pair within 0.3 fF. `doc/layout_ctle_stage.png` shows it. Its own configuration, `signoff/ctle_stage.toml`,
 checks DRC, LVS and one row on the stage alone, and plants a forgotten well tie as its layout fault.
+
+Four planted faults in `tests/faults/` come with the parts that they test, and each must fail its row under
+`signoff run`. `boost_reference` doubles the boost DAC's reference in `bias`, so that code 0 peaks like code 7,
+and the model's timing margin falls from 0.376, 0.238 and 0.413 UI to 0.093, −0.086 and 0.155 UI at tt, ss and ff
+(model bench on a patched copy, model on extracted probes). `trim_lsb` gives the trim DAC's bit 0 the weight of
+bit 1, and the largest trim step at the nominal sample rises from 1.81, 1.90 and 1.70 mV to 3.58, 3.77 and
+3.36 mV (offset bench, extracted). `lms_sign` flips the h1 vote in `rx_lms`, and `ctle_layout` removes a well tie
+from the drawn stage.
 
 The load capacitors are sized with the drawn wiring (4.0 µm in place of the 4.5 µm that the schematic needed
 alone), so the schematic without its wiring no longer gives the stage's boost. The table compares the
@@ -106,19 +121,19 @@ offset is far above the trim DAC's reach and several samples end in rx_cal's cal
 `signoff/pending` with its analysis and the attempts made.
 
 The lane bench runs the npn13G2 with its self-heating off, because ngspice's operating point fails on the whole
-lane with it on. On short benches self-heating moves the summer-output pulse by 2 to 4 mV and the latch's
-regeneration by 0.6 ps at ss. `doc/eye_tt.png` shows the summer-output eyes of the tt lane run,
-`doc/training_tt.png` the bring-up of `rx_core` on the tt blocks, and `doc/margin_ss.png` the model's margin against
-phase at ss.
+lane with it on. On short benches self-heating moves the summer-output pulse by 2 to 4 mV, and with it on the latch
+deck on the lane's bias does not resolve ±5 mV at ss (`benches/latch.sp`, schematic), which is listed.
+`doc/eye_tt.png` shows the summer-output eyes of the tt lane run, `doc/training_tt.png` the bring-up of `rx_core` on
+the tt blocks of the CI run of bb26c82 (model), and `doc/margin_ss.png` the model's margin against phase at ss.
 
 The rows that are not met yet, and every part of the specification that is not built yet, stand in
 `signoff/pending`, which CI prints at the end of each run.
 
 ## Use
 
-You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and the
-`signoff` command, which is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages are in
+You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's
+sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages are in
 `requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb, klayout).
 
 ```
@@ -136,11 +151,14 @@ make test                # the layout and unit tests, then signoff run on every 
 | `make offset CORNER=tt` | the offset bench's 20 mismatch samples |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis of rx_core (no latch), the Icarus reset test |
 | `make limits CORNER=ff` | every block's worst V_CE, forward V_BC and sg13_lv voltages on short stress decks |
+| `make decks CORNER=ss` | the block decks (front end on its channel, summers with their DACs, clock buffer, latch, DFE loop, demultiplexer, deserialiser) with the worst V_CE, forward V_BC and sg13_lv voltages of every device, read from the raw files that each deck writes; `DECKS="latch deser"` picks decks |
+| `make flow` | the kit's stock OpenROAD flow on rx_core at its slow and fast Liberty, and the six flow figures |
+| `make datasheet` | writes `doc/datasheet.rst` and `doc/datasheet_*.png` from a signoff run's output (`DATASHEET_RUN`, by default `build/signoff/lane`), metering the tt lane deck by cell first (one ngspice run, about 20 CPU minutes) when `build/datasheet/power` holds no metered run of it |
+| `make budget`, `make sweep-temp` | loop gain, ideal margin and the model's voltage and timing budgets of a signoff run into `doc/budget.rst` (`BUDGET_RUN=folder`); the peaking deck and the model bench at 0, 27, 55, 80 and 105 °C into `doc/sweep_temp.rst` (about 130 minutes; `make sweep-temp-report` rebuilds the page) |
 | `make crossed` | the blocks' shortest benches at the crossed corners, outside CI |
 | `make margin-plot`, `make plots`, `make channel` | `doc/margin_ss.png`, `doc/eye_tt.png`, `doc/channel_loss.png` |
 
-The targets `budget`, `datasheet` and `sweep-temp` belong to parts that are not built yet and stop with
-a message that says so. The logic's ports, registers, states and failure codes are in `rtl/README.md`.
+The logic's ports, registers, states and failure codes are in `rtl/README.md`.
 
 ## Layout of the repository
 
@@ -148,10 +166,11 @@ a message that says so. The logic's ports, registers, states and failure codes a
 |---|---|
 | `cells/` | leaf blocks, one hand-written ngspice subcircuit a file |
 | `blocks/` | assemblies of the leaf blocks (front end, slicer, divider, demultiplexer, whole lane) |
-| `benches/` | ngspice decks, the command benches (lane, model, offset, logic), their block probes and the stress decks |
+| `benches/` | ngspice decks, the command benches (lane, model, offset, logic, flow), their block probes, the stress decks and the deck, budget and temperature runners |
 | `model/` | the channel model, the peak-distortion and bit-by-bit models, and the measurements (Python) |
 | `rtl/` | rx_core in SystemVerilog |
 | `layout/` | the klayout.db script that draws ctle_stage |
+| `flow/` | the OpenROAD-flow-scripts configuration, SDC and script for rx_core, and the deserialiser delay that its SDC uses |
 | `signoff/` | the configurations (the lane, and the drawn stage alone), the locked limits and the pending list |
 | `tests/` | pytest and cocotb tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, budgets, temperature sweep, design review, design notes and plots |

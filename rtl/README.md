@@ -21,7 +21,7 @@ q runs on clk, and every register of the design is reset asynchronously by rst_n
 | ck312, clk, rst_n | in | 1 | word clocks (every rising edge of clk falls on a rising edge of ck312) and reset, asserted asynchronously and released just after a rising edge of clk |
 | q | in | 48 | deserialiser word, stream k's slot s in q[4k+s], s = 0 the earliest; streams 0 to 3 even data, 4 to 7 odd data, 8 to 11 error |
 | reg_write, reg_addr, reg_wdata | in | 1, 5, 32 | register write, taken at the rising edge of clk where reg_write is high |
-| reg_rdata | out | 32 | the register at reg_addr, combinational |
+| reg_rdata | out | 32 | the register at reg_addr, registered at the rising edge of clk (one cycle of read latency) |
 | boost | out | 3 | boost code, straight from its register |
 | cal | out | 1 | stage 1's substitute pair, asserted in the three calibration states when cal_mode is 1 |
 | far_idle | out | 1 | asks the far end for zero differential output, asserted in the three calibration states when cal_mode is 0 |
@@ -34,7 +34,9 @@ q runs on clk, and every register of the design is reset asynchronously by rst_n
 
 ## Registers
 
-All registers are 32 bits wide. Bits not listed read as 0 and are ignored on a write.
+All registers are 32 bits wide. Bits not listed read as 0 and are ignored on a write. A read is registered, so
+reg_rdata shows the register that reg_addr selected at the last rising edge of clk, with the contents it had
+just before that edge. Hold reg_addr for one rising edge and take reg_rdata after it.
 
 | addr | name | fields | reset |
 |---|---|---|---|
@@ -91,7 +93,7 @@ Through states 3 to 5, far_idle is asserted when cal_mode is 0 and cal when cal_
 With the default registers, a lane that delivers words from the first cycle is ready about 1,500 clk cycles
 after reset is released: 64 in bias wait, about 230 in boost and the three searches, about 1,200 in adapt and a few in
 PRBS lock. The run that made this figure is `brings_up_and_checks` in tests/rtl/core_cases.py (behavioural
-lane, 3 mV h1 steps on a 40 mV first post-cursor, 1,503 cycles). adapt dominates, so set a shorter adaptation
+lane, 3 mV h1 steps on a 40 mV first post-cursor, 1,505 cycles). adapt dominates, so set a shorter adaptation
 length in register 12 when you need a faster bring-up.
 
 ## Bit order
@@ -109,7 +111,9 @@ rx_cal starts at code −1, the middle of the range, and halves the interval aro
 decision changes sign. A strict majority of ones in a word (17 of 32) calls the path high and a lower code.
 After six steps it checks that code −32 reads low and code 31 reads high, and a path that fails either check
 ends with failed. Of the two codes on either side of the crossing it keeps the one whose word is nearer to 16
-ones. A search takes eight decisions of discard + 1 words each.
+ones. A search takes eight decisions of discard + 1 words each. rx_cal registers the count of ones of each
+word, so it decides one clk cycle after the word arrives. It drops the word that arrives with start, so the
+words that it decides on are the same as with a count in the same cycle, and only the code changes later.
 
 You can drive rx_cal alone. start is a one-cycle pulse, and trim is valid when busy has fallen with done high.
 
@@ -136,14 +140,16 @@ than one code away. rx_lms therefore sums the codes that the updates of the tail
 rounded to the nearest code. The tail holds the last 2^k updates, where 2^k is the largest power of two not above
 a quarter of the adaptation length (32 updates at the reset length of 128, the last update alone below a length
 of 8). No discard follows the move to the mean, so the PRBS lock state can take a word decided with the walk's
-last codes, which lie within two codes of the mean.
+last codes, which lie within two codes of the mean. The counts of each word are registered before they are
+used, and the mean is written one clk cycle after the last vote, when done rises.
 
 ## Discard count and the pipeline delay
 
-A code change reaches rx_cal and rx_lms through the lane's code-to-q delay and the gearbox. The word that a
-decision uses is clean when discard ≥ ceil(code_to_q / 6.4 ns) + 3. The reset value of 8 therefore covers a
-code-to-q delay of up to 32 ns. The case `discard_covers_the_delay_plus_three_words` in tests/rtl/core_cases.py
-holds this rule at a delay of 12.8 ns (discard 5 calibrates, 4 does not).
+A code change reaches rx_cal and rx_lms through the lane's code-to-q delay, the gearbox and the count
+register of each block. The word that a decision uses is clean when discard ≥ ceil(code_to_q / 6.4 ns) + 4.
+The reset value of 8 therefore covers a code-to-q delay of up to 25.6 ns. The case
+`discard_covers_the_delay_plus_four_words` in tests/rtl/core_cases.py holds this rule at a delay of 12.8 ns
+(discard 6 calibrates, 5 does not).
 
 ## PRBS checker
 
@@ -152,19 +158,38 @@ them for PRBS7 (b[t−7] ⊕ b[t−6]), and bits 31 to 63 for PRBS31 (b[t−31] 
 word whose predicted bits all agree and which is not all zeros gives lock, and its predicted bits (57 for PRBS7,
 33 for PRBS31) count as compared. From then on the checker runs on its own sequence, seeded by the last 31 bits of
 that word, so every wrong bit counts exactly once. A word with 16 or more errors drops lock and the checker
-searches again, keeping both counts. Both counts saturate at 2^32 − 1. A change of pattern, the entry to the PRBS
-lock state and a write to error_count clear both counts.
+searches again, keeping both counts. Both counts saturate at 2^32 − 1. The lock decision on a word shows on
+locked one clk cycle after the word leaves data, and its counts one cycle after that. A change of pattern, the
+entry to the PRBS lock state and a write to error_count clear both counts.
 
 A word of random data passes the lock test with a probability of (2^k − 1)/2^64 for PRBS order k, which is
 below 2^−33 a word for PRBS31 and below 2^−57 for PRBS7. After a false lock the checker meets about 32 errors in
 the next word and drops lock again, but the lock word's bits and those errors stay in the counts.
+
+## Pipeline
+
+Every path of clk must fit 6.4 ns at the kit's slow Liberty with the flow's 5 % derate, so no count of a
+whole word meets an accumulator or a decision in the same cycle. The registers below hold the counts between
+the two. rx_cal and rx_lms decide on the same words as a count in the same cycle would, one cycle later, so
+their codes change one cycle later. The discard rule above includes that cycle.
+
+| register | module | holds | delay it adds |
+|---|---|---|---|
+| ones_first, ones_second | rx_cal | ones of each half of the word | one cycle to every decision |
+| used_count, dlev_lead, h1_lead | rx_lms | bits used, and each vote's lead over half of them | one cycle to every vote |
+| needed | rx_lms | samples still missing from the dwell | none |
+| quarter_errors, consistent_judged | rx_prbs | mismatches of each quarter against the prediction, and the lock test | one cycle to locked |
+| prediction | rx_prbs | the next word's free-running sequence | none |
+| pending_errors, pending_compared | rx_prbs | counts of the judged word | two cycles to both counts |
+| reg_rdata | rx_regs | the register at reg_addr | one cycle to every read |
+| entry, trim_select | rx_seq | the first cycle of a state, and which trim shows the search code | none |
 
 ## Checks
 
 | command | what it checks | result |
 |---|---|---|
 | `make lint` | Verilator 5.046, `--lint-only -Wall` on rx_core | no warning |
-| `make synth` | Yosys 0.69 with read_slang, generic `synth -top rx_core`, fails on any latch | 0 latches, 5,431 generic cells |
+| `make synth` | Yosys 0.69 with read_slang, generic `synth -top rx_core`, fails on any latch | 0 latches, 5,945 generic cells |
 | `make reset-test` | tests/rtl/tb_reset.sv in Icarus 13: every output and every register read at 10 points during and after reset | reset_unknowns = 0 |
 | `python3 -m pytest tests/rtl` | the three targets above, a latch case and a no-reset case that must fail, and the unit benches of rx_cal (tb_cal.sv), rx_prbs, rx_gearbox, rx_lms and rx_core (cocotb) | 10 passed |
 
