@@ -275,7 +275,8 @@ def frontend(code_lines):
 def frontend_deck(corner):
     count = int(round(FREQUENCY_TOP / FREQUENCY_STEP))
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-             "let common = (v(fep) + v(fen)) / 2", "wrdata frontend_common.dat common"]
+             "let common = (v(fep) + v(fen)) / 2", "let pads = (v(padp) + v(padn)) / 2",
+             "wrdata frontend_common.dat common pads"]
     for code in range(BOOST_CODES):
         lines += [f"alter vb{bit} dc = {corner.vddl if (code >> bit) & 1 else 0}" for bit in range(3)]
         lines += [f"ac lin {count + 1} 0 {FREQUENCY_STEP * count:g}",
@@ -307,7 +308,9 @@ def probe_frontend(corner):
     spice.run(frontend_deck(corner), folder, "probe_frontend")
 
     # read every code's sweep
-    _, common = read_table(folder / "frontend_common.dat", ["common"], rows=1)
+    _, common = read_table(folder / "frontend_common.dat", ["common", "pads"], rows=1)
+    report(f"pads' common mode {common['pads'][0]:.4f} V, {corner.vdd - common['pads'][0]:.4f} V below vcc, "
+           f"front-end output common mode {common['common'][0]:.4f} V")
     rows = int(round(FREQUENCY_TOP / FREQUENCY_STEP)) + 1
     transfers, noises = {}, {}
     for code in range(BOOST_CODES):

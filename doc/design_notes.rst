@@ -307,9 +307,8 @@ Channel
   resistive attenuator does, so the channel also carries the trace's loss at DC to ground. Metered by cell on the
   tt lane deck (``make datasheet``, extracted ctle_stage), about 5.3 mA of the termination's 10.4 mA leaves
   through the two conductors' shunts. The lane's energy figure carries about 1.3 pJ/bit of it, and the pads sit
-  about 0.26 V below vcc where 0.2 V is meant. Returning both conductors' shunt branches to one shared node keeps
-  the differential response and removes the DC path, but moves every lane operating point, so it waits for a run
-  at every corner. Open.
+  about 0.26 V below vcc where 0.2 V is meant. Both conductors' shunt branches now return to one node in each
+  section (Channel DC path, below).
 
 Benches
 -------
@@ -388,3 +387,23 @@ Benches
   It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
   Open and listed.
 
+Channel DC path
+---------------
+
+- Each loss section of the channel now holds one node of its own, ``ret``, to which the shunt branches (``rss``
+  and the R-C branches) of both conductors return. A differential signal holds ``ret`` at zero by symmetry, so
+  Sdd21 is still each bridged T's S21. The common mode sees no shunt in the loss sections, so the pair carries DC
+  only through its series resistance. A blocking capacitor in each ``rss`` was the other choice, but it breaks the
+  constant-resistance match below its corner and leaves a common-mode time constant of microseconds.
+- With the driver at vcc − 0.4 V through 50 Ω a side and 50 Ω to vcc at the far end, the channel's operating
+  point sends 1e-17 A to ground (the test's limit is 1 µA), and the pads sit 193.8 mV below vcc, which is what the
+  3.18 Ω of common-mode series resistance a conductor gives. The old netlist sent 5.30 mA to ground in the same
+  deck and held the pads 260.1 mV below vcc (``tests/test_channel.py``).
+- ngspice ties every node named ``gnd`` to ground, also inside a subcircuit. The channel's reference port was named
+  ``gnd``, so it was ground whatever its instance line connected, and a meter in series with it read nothing. The
+  port is now named ``planes``.
+- The ladder fit weighed each frequency by 1/|za| and missed the RLGC reference by 0.12 dB near 5 GHz. A section's
+  S21 is Z_REF/(Z_REF + za), so the fit now weighs by 1/|Z_REF + za|. The same seven R-L blocks then hold 0.07 dB
+  to 15 GHz, and the written netlist in ngspice holds 0.04 dB and 1.1° to 10 GHz.
+- The termination's current no longer leaves through the channel, so the lane's energy figure, the datasheet's
+  split by cell and every operating point behind the channel move. The lane must be rerun at every corner.

@@ -312,3 +312,26 @@ Findings on the drawn peaking stage
      - minor
      - A 1e12 Ω shunt on every node in both configurations.
      - The peaking deck at ss gives the same figures within 0.01 dB with and without it.
+
+Findings on the drawn lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D6
+     - The channel model's bridged-T sections returned their shunt branches to ground, so 5.3 mA of the
+       termination's 10.4 mA left through the channel at tt, and the pads sat 0.26 V below vcc.
+     - moderate
+     - The shunt branches of both conductors return to one node in each loss section, which carries no DC to
+       ground. The channel's reference port is no longer named ``gnd``, which ngspice ties to ground.
+     - ``tests/test_channel.py``: the operating point between the driver and the termination sends under 1 µA to
+       ground with the pads 193.8 mV below vcc (5.30 mA and 260.1 mV before), and Sdd21 stays within 0.1 dB of the
+       RLGC reference to 10 GHz. Model bench at tt: pads 0.194 V below vcc. The lane at every corner is still to
+       run.

@@ -164,7 +164,9 @@ def ladder_parts(channel):
     target = Z_REF * (np.exp(loss_exponent(channel, F_FIT) / count) - 1)
     basis = np.hstack([np.ones((len(s), 1)), (s[:, None] / (2 * np.pi * BRIDGE_CORNERS))
                        / (1 + s[:, None] / (2 * np.pi * BRIDGE_CORNERS))])
-    weight = 1 / np.abs(target)[:, None]
+    # Weigh each point by 1/|Z_REF + za|, because a section's S21 is Z_REF/(Z_REF + za) and so moves by that
+    # much for an error in za. A weight of 1/|za| missed the reference by 0.12 dB near 5 GHz.
+    weight = 1 / np.abs(Z_REF + target)[:, None]
     a = np.vstack([(basis * weight).real, (basis * weight).imag])
     b = np.concatenate([(target * weight[:, 0]).real, (target * weight[:, 0]).imag])
     resistance, _ = nnls(a, b)
@@ -195,7 +197,7 @@ def abcd_bridge(za):
 
 
 def abcd_ladder(channel, f):
-    """ABCD of the written netlist, to check the synthesis before ngspice sees it."""
+    """ABCD of one conductor of the written netlist under a differential signal, to check the synthesis."""
     parts = ladder_parts(channel)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     theta = s * parts["td"]
@@ -213,58 +215,62 @@ def ladder_s21(channel, f):
 def netlist(channel=Channel()):
     check(channel)
     parts = ladder_parts(channel)
-    c = channel.connector
-    lines = [
-        "* Board channel, written by model.channel",
-        "",
-        ".subckt channel_conductor a b gnd",
-        "* launch connector",
-        f"cva a gnd {c.via_capacitance:.6g}",
-        f"rpa a pa {c.pin_resistance:.6g}",
-        f"lpa pa s0 {c.pin_inductance:.6g}",
-        f"cvs s0 gnd {c.via_capacitance:.6g}",
-    ]
+    if parts["series"] <= 0:
+        raise ValueError("the ladder fit left no series resistance, so the sections' return nodes would float")
     count = parts["count"]
+    lines = ["* Board channel, written by model.channel", ""]
+
+    # one loss section of the pair
+    lines += [".subckt channel_section ap an bp bn",
+              "* The shunt branches of both conductors return to the section's own node ret, never to ground.",
+              "* A differential signal holds ret at zero by symmetry, so Sdd21 is each bridged T's S21, and",
+              "* the common mode sees no shunt here, so the pair carries DC only through its series resistance."]
+    for side in ("p", "n"):
+        lines.append(f"* {side} conductor")
+        lines += bridge(side, f"a{side}", f"b{side}", "ret", parts)
+    lines += [".ends", ""]
+
+    # the pair between its connectors
+    # The reference port is not named gnd, because ngspice ties every node of that name to ground.
+    lines += [".subckt channel ap an bp bn planes"]
+    for side in ("p", "n"):
+        lines.append(f"* {side} launch connector")
+        lines += connector(channel.connector, f"{side}a", f"a{side}", f"s{side}0")
     for k in range(count):
-        lines.append(f"* loss section {k + 1}")
-        lines += bridge(k, f"s{k}", f"s{k + 1}", parts)
-    lines += [
-        "* delay, lossless",
-        f"tdelay s{count} gnd sl gnd z0={Z_REF:g} td={parts['td']:.6g} rel=10",
-        "* receive connector",
-        f"cve sl gnd {c.via_capacitance:.6g}",
-        f"lpb sl pb {c.pin_inductance:.6g}",
-        f"rpb pb b {c.pin_resistance:.6g}",
-        f"cvb b gnd {c.via_capacitance:.6g}",
-        ".ends",
-        "",
-        "* Two uncoupled 50 ohm conductors make the 100 ohm pair, so Sdd21 equals each conductor's S21.",
-        ".subckt channel ap an bp bn gnd",
-        "xp ap bp gnd channel_conductor",
-        "xn an bn gnd channel_conductor",
-        ".ends",
-        "",
-    ]
+        lines.append(f"xs{k + 1} sp{k} sn{k} sp{k + 1} sn{k + 1} channel_section")
+    for side in ("p", "n"):
+        lines += [f"* {side} delay, lossless",
+                  f"tdelay{side} s{side}{count} planes l{side} planes z0={Z_REF:g} td={parts['td']:.6g} rel=10",
+                  f"* {side} receive connector"]
+        lines += connector(channel.connector, f"{side}b", f"b{side}", f"l{side}")
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
-def bridge(k, start, end, parts):
+def connector(part, name, pad, line):
+    """Pin between two via capacitances to the planes; the vias carry no DC."""
+    return [f"cv{name}o {pad} planes {part.via_capacitance:.6g}",
+            f"rp{name} {pad} p{name} {part.pin_resistance:.6g}",
+            f"lp{name} p{name} {line} {part.pin_inductance:.6g}",
+            f"cv{name}i {line} planes {part.via_capacitance:.6g}"]
+
+
+def bridge(side, start, end, ret, parts):
     """Constant-resistance bridged T: Z_REF arms, bridge za as R||L blocks, shunt Z_REF^2/za as R-C branches."""
     z2 = Z_REF ** 2
-    out = [f"rma{k} {start} m{k} {Z_REF:g}", f"rmb{k} m{k} {end} {Z_REF:g}"]
-    node = start
+    middle = f"m{side}"
+    out = [f"rma{side} {start} {middle} {Z_REF:g}", f"rmb{side} {middle} {end} {Z_REF:g}"]
     blocks = list(zip(parts["block_r"], parts["block_l"]))
-    if parts["series"] > 0:
-        after = f"k{k}_0" if blocks else end
-        out.append(f"rbs{k} {node} {after} {parts['series']:.6g}")
-        out.append(f"rss{k} m{k} gnd {z2 / parts['series']:.6g}")
-        node = after
+    after = f"k{side}0" if blocks else end
+    out.append(f"rbs{side} {start} {after} {parts['series']:.6g}")
+    out.append(f"rss{side} {middle} {ret} {z2 / parts['series']:.6g}")
+    node = after
     for j, (r, l) in enumerate(blocks):
-        after = end if j + 1 == len(blocks) else f"k{k}_{j + 1}"
-        out.append(f"rb{k}_{j} {node} {after} {r:.6g}")
-        out.append(f"lb{k}_{j} {node} {after} {l:.6g}")
-        out.append(f"rsh{k}_{j} m{k} h{k}_{j} {z2 / r:.6g}")
-        out.append(f"csh{k}_{j} h{k}_{j} gnd {l / z2:.6g}")
+        after = end if j + 1 == len(blocks) else f"k{side}{j + 1}"
+        out.append(f"rb{side}{j} {node} {after} {r:.6g}")
+        out.append(f"lb{side}{j} {node} {after} {l:.6g}")
+        out.append(f"rsh{side}{j} {middle} h{side}{j} {z2 / r:.6g}")
+        out.append(f"csh{side}{j} h{side}{j} {ret} {l / z2:.6g}")
         node = after
     return out
 

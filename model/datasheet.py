@@ -780,12 +780,9 @@ def document(data, source, power_command):
         f"{supply['vddl'] * 1e3:.2f} mA at vddl ({supply_power * 1e3:.1f} mW, "
         f"{supply_power / BIT_RATE * 1e12:.2f} pJ/bit). The cells account for all of it except "
         f"{(supply['vcc'] - total['vcc']) * 1e3:.2f} mA at vcc and {(supply['vddl'] - total['vddl']) * 1e3:.2f} mA "
-        "at vddl. The difference at vcc is "
-        "the bench's 100 µA into iref and the part of the termination current that leaves through the channel "
-        "model, whose bridged-T sections hold a resistor to ground in every section, so the lane's energy figure "
-        "carries that part too. The termination's whole current "
-        f"({termination['vcc'] * 1e3:.2f} mA) is left out of the table, because it flows on to the far-end "
-        "driver and the channel rather than into the lane's circuits.",
+        "at vddl. The difference at vcc is the bench's 100 µA into iref. The termination's whole current "
+        f"({termination['vcc'] * 1e3:.2f} mA) is left out of the table, because it flows on through the channel "
+        "to the far-end driver, which returns it to vcc, rather than into the lane's circuits.",
         "",
         figure("datasheet_power.png",
                "Power by cell at tt (extracted, the metered lane run of ``make datasheet``)."),
