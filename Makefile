@@ -3,33 +3,40 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/lane.toml
+PACKAGES = build/requirements.stamp
 
 .PHONY: all build test pytest signoff lane peaking rl channel plots benches budget train layout datasheet sweep-temp clean
 
 all: build
 
+# Install the Python packages again only when requirements.txt is newer than the stamp
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
+
 build: build/channel.spice layout
 
-build/channel.spice: model/channel.py
+build/channel.spice: model/channel.py | $(PACKAGES)
 	mkdir -p build
 	$(PYTHON) -m model.channel --out $@
 
 test: build pytest signoff
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration, and fail if any one fails
-signoff:
+signoff: $(PACKAGES)
 	status=0; for config in signoff/ctle_stage.toml signoff/lane.toml; do signoff run $$config || status=1; done; exit $$status
 
 lane peaking rl: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-channel:
+channel: $(PACKAGES)
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 
-benches:
+benches: $(PACKAGES)
 	for deck in demux summer peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
 .PHONY: offset
@@ -56,17 +63,17 @@ decks: build
 crossed: build
 	$(PYTHON) -m benches.crossed --out build/crossed
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
 
 .PHONY: margin-plot
 
 MARGIN_BLOCKS = build/model/ss/spec/model/ss/blocks.json
 
-margin-plot: $(MARGIN_BLOCKS)
+margin-plot: $(MARGIN_BLOCKS) $(PACKAGES)
 	$(PYTHON) -m model.pda $(MARGIN_BLOCKS) --plot doc/margin_ss.png
 
-$(MARGIN_BLOCKS):
+$(MARGIN_BLOCKS): | $(PACKAGES)
 	signoff sim $(CONFIG) model --corner ss --out build/model/ss
 
 .PHONY: lint synth reset-test
@@ -93,7 +100,7 @@ reset-test:
 
 .PHONY: logic
 
-logic:
+logic: $(PACKAGES)
 	$(PYTHON) -m benches.logic
 
 .PHONY: train
@@ -101,7 +108,7 @@ logic:
 TRAIN_FOLDER = build/train/$(CORNER)
 TRAIN_BLOCKS = $(TRAIN_FOLDER)/spec/model/$(CORNER)/blocks.json
 
-train:
+train: $(PACKAGES)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(TRAIN_FOLDER)
 	$(PYTHON) -m benches.train --blocks $(TRAIN_BLOCKS) --out $(TRAIN_FOLDER) $(if $(filter tt,$(CORNER)),--plot doc/training_tt.png)
 
@@ -110,7 +117,7 @@ train:
 LANE_RUN ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 LANE_SOURCE ?= $(LANE_RUN)
 
-lane-cases:
+lane-cases: $(PACKAGES)
 	$(PYTHON) -m benches.lane --record $(LANE_RUN) --cases tests/cases --source "$(LANE_SOURCE)"
 
 .PHONY: budget
@@ -119,7 +126,7 @@ BUDGET_RUN ?= build/signoff/lane
 BUDGET_SOURCE ?= $(BUDGET_RUN)
 
 # Print loop gain, margins and the model's budgets of a signoff run, and write doc/budget.rst
-budget:
+budget: $(PACKAGES)
 	$(PYTHON) -m benches.budget --run $(BUDGET_RUN) --source "$(BUDGET_SOURCE)" --doc doc/budget.rst
 
 .PHONY: sweep-temp sweep-temp-report
@@ -131,7 +138,7 @@ sweep-temp: build
 	rm -f $(SWEEP_FOLDER)/runs.txt
 	$(PYTHON) -m benches.sweep_temp --out $(SWEEP_FOLDER) --doc doc/sweep_temp.rst
 
-sweep-temp-report:
+sweep-temp-report: $(PACKAGES)
 	$(PYTHON) -m benches.sweep_temp --out $(SWEEP_FOLDER) --report --doc doc/sweep_temp.rst
 
 .PHONY: datasheet
@@ -139,21 +146,21 @@ sweep-temp-report:
 DATASHEET_RUN ?= build/signoff/lane
 
 # Meter the tt lane deck first when build/datasheet/power holds no run of DATASHEET_RUN
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) -m model.datasheet --signoff $(DATASHEET_RUN) --power build/datasheet/power --out doc
 
 .PHONY: flow
 
 # Run the stock OpenROAD flow on rx_core and print its slack, derate and routing violations
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m benches.flow build/flow/main
 
 .PHONY: layout layout-plot
 
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/ctle_stage.py --out build/gds/ctle_stage.gds
 
-layout-plot:
+layout-plot: $(PACKAGES)
 	$(PYTHON) layout/ctle_stage.py --out build/gds/ctle_stage.gds --plot doc/layout_ctle_stage.png
 
 clean:

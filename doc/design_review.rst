@@ -335,3 +335,10 @@ Findings on the drawn lane
        ground with the pads 193.8 mV below vcc (5.30 mA and 260.1 mV before), and Sdd21 stays within 0.1 dB of the
        RLGC reference to 10 GHz. Model bench at tt: pads 0.194 V below vcc. The lane at every corner is still to
        run.
+   * - D12
+     - ``make lane`` and ``make test`` needed Python packages that only ``.ci/run`` installed.
+     - moderate
+     - Every make target that runs Python depends on ``build/requirements.stamp``, which runs pip on
+       ``requirements.txt`` when the file is newer. ``.ci/run`` calls ``make test`` without a pip line of its own.
+     - ``make build`` with the Python of an empty venv (``PYTHON=...``) installs the packages and builds, and
+       ``make -n test`` shows pip only while the stamp is missing or older than ``requirements.txt``.

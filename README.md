@@ -134,7 +134,9 @@ The rows that are not met yet, and every part of the specification that is not b
 You need the machine's ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which is the project's
 sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The Python packages are in
-`requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb, klayout).
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib with pillow, pytest, cocotb, klayout, and psutil, which the
+kit's layout cells import). Every make target that runs Python installs them with pip on its first run and again
+whenever `requirements.txt` changes, so the two commands below also set up a fresh machine.
 
 ```
 make lane CORNER=tt      # model, training and the whole transistor lane at one corner
