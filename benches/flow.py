@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import cpu
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("ihp-sg13g2") / "rx_core" / "base"
@@ -148,7 +150,11 @@ def final_cells(work):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "flow"))
-    work = folder.resolve() / "orfs"
+    with cpu.step("flow", "the whole bench"):
+        return run(folder.resolve() / "orfs")
+
+
+def run(work):
     print(f"flow: running {SCRIPT.relative_to(ROOT)} into {work}", flush=True)
 
     # run the flow, passing its progress lines through

@@ -3,13 +3,13 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches import cpu
 from model import bitwise, pda
 from model.blocks import Blocks
 from model.spice import ROOT
@@ -146,21 +146,25 @@ def main():
     outcomes = []
 
     # read the blocks and place the sampling phase
-    blocks = Blocks.load(BLOCKS)
-    phase = pda.analyse(blocks).codes[0].best_phase
+    with cpu.step("logic", "blocks and sampling phase"):
+        blocks = Blocks.load(BLOCKS)
+        phase = pda.analyse(blocks).codes[0].best_phase
     delays = [blocks.code_to_q, blocks.code_to_q + bitwise.WORD_PERIOD]
     print(f"logic: blocks {BLOCKS.relative_to(ROOT)} ({blocks.notes.get('generator', 'no generator named')}), "
           f"phase {phase * 1e12:.1f} ps at boost 0, code-to-q {delays[0] * 1e9:.1f} ns", flush=True)
 
     # run rx_core on the bit-by-bit model at both delays
-    runner, build = runner_for("rx_core", RTL, folder)
+    with cpu.step("logic", "Icarus build of rx_core"):
+        runner, build = runner_for("rx_core", RTL, folder)
     for delay in delays:
         options = {"blocks": str(BLOCKS), "delay": delay, "phase": phase}
         for case in CORE_CASES:
             tag = f"_{delay * 1e12:.0f}ps"
-            result = run_case(runner, build, "rx_core", "logic_cases", case, options, folder, tag)
-            outcomes.append((f"{case} at {delay * 1e9:.1f} ns", result["passed"]))
-            print(f"logic: {case} at {delay * 1e9:.1f} ns: {'pass' if result['passed'] else 'FAIL'}: "
+            name = f"{case} at {delay * 1e9:.1f} ns"
+            with cpu.step("logic", name):
+                result = run_case(runner, build, "rx_core", "logic_cases", case, options, folder, tag)
+            outcomes.append((name, result["passed"]))
+            print(f"logic: {name}: {'pass' if result['passed'] else 'FAIL'}: "
                   f"{result['summary']}", flush=True)
 
     # replay words through the gearbox and the checker at rx_regs' own slip
@@ -179,7 +183,8 @@ def main():
         print(f"logic: {LANE_WORDS.relative_to(ROOT)} is not there yet, so the replay uses the model's words only",
               flush=True)
     for name, words, should_lock in replays:
-        result = replay_run(words, slip, folder=folder / "replay")
+        with cpu.step("logic", name):
+            result = replay_run(words, slip, folder=folder / "replay")
         locked, bits, errors = result["locked"], result["bits"], result["errors"]
         good = locked and bits >= REPLAY_MIN_BITS and errors == 0
         passed = good if should_lock else not good
@@ -191,14 +196,12 @@ def main():
               f"{bits} bits compared, {errors} errors{span} ({rule})", flush=True)
 
     # run the reset test
-    unknowns = reset_unknowns()
+    with cpu.step("logic", "reset test"):
+        unknowns = reset_unknowns()
 
     failed = [name for name, passed in outcomes if not passed]
     for name in failed:
         print(f"logic: failed case: {name}", flush=True)
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"logic: {used:.0f} CPU s", flush=True)
     print(f"cases = {len(outcomes)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknowns = {unknowns}")
@@ -217,7 +220,8 @@ def reset_unknowns():
 
 if __name__ == "__main__":
     try:
-        main()
+        with cpu.step("logic", "the whole bench"):
+            main()
     except (BenchError, bitwise.BitwiseError, pda.AnalysisError, OSError, ValueError) as failure:
         print(f"logic: could not run: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -19,11 +19,21 @@ mkdir -p "$out"
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/flow.log"
 echo "flow: rx_core, ihp-sg13g2, results in $out"
 
-# run each stage on its own, to show progress
+# Run each stage on its own, to show progress. Bash's time keyword writes the user and system time of make
+# and all its children to the group's stderr, which is kept apart from the flow's log.
+TIMEFORMAT="%3U %3S"
 for stage in synth floorplan place cts route finish; do
   start=$(date +%s)
   echo "flow: $stage"
-  make -C "$flow_home" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
-    NUM_CORES=2 "$stage" >>"$out/flow.log" 2>&1 || { echo "flow: $stage failed, see $out/flow.log" >&2; exit 1; }
-  echo "flow: $stage done in $(( $(date +%s) - start )) s"
+  status=0
+  { time make -C "$flow_home" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
+    NUM_CORES=2 "$stage" >>"$out/flow.log" 2>&1 || status=$?; } 2>"$out/stage_cpu.txt"
+  cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' "$out/stage_cpu.txt")
+  test -n "$cpu" || { echo "flow: $stage left no CPU time" >&2; exit 1; }
+  if [ "$status" -ne 0 ]; then
+    echo "flow: $stage took $cpu CPU s, failed"
+    echo "flow: $stage failed, see $out/flow.log" >&2
+    exit 1
+  fi
+  echo "flow: $stage done in $(( $(date +%s) - start )) s, $cpu CPU s"
 done

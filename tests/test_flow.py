@@ -1,6 +1,9 @@
 # Flow bench report reading on cut-down flow reports
 
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -137,3 +140,84 @@ def test_deserialiser_figures_are_read_by_name():
                                       "deser_bits": 192.0}
     with pytest.raises(deser_lag.spice.SimulationError):
         deser_lag.figures(log.replace("word_lag_ps", "word_lag"))
+
+
+# CPU lines
+
+BURN = 0.3
+
+
+def fake_flow(folder, monkeypatch, burn, fail=None):
+    """A flow home whose stages do nothing, except one that spends BURN CPU s and one that may fail."""
+    folder.mkdir()
+    (folder / "burn.py").write_text(f"import time\nwhile time.process_time() < {BURN}:\n    pass\n")
+    (folder / "Makefile").write_text(
+        "synth floorplan place cts route finish:\n"
+        f"\t@if [ \"$@\" = \"{burn}\" ]; then {sys.executable} {folder / 'burn.py'}; fi\n"
+        f"\t@if [ \"$@\" = \"{fail}\" ]; then exit 3; fi\n")
+    monkeypatch.setenv("FLOW_HOME", str(folder))
+
+
+def stage_cpu(output):
+    """CPU seconds of each stage line of the flow script."""
+    found = {}
+    for stage, seconds in re.findall(r"^flow: (\w+) (?:done in \d+ s, |took )([\d.]+) CPU s", output, re.M):
+        assert stage not in found, f"{stage} is given twice"
+        found[stage] = float(seconds)
+    return found
+
+
+def bench_cpu(output):
+    found = re.findall(r"^flow: the whole bench took ([\d.]+) CPU s", output, re.M)
+    assert len(found) == 1, "no single CPU line of the whole bench"
+    return float(found[0])
+
+
+@pytest.mark.parametrize("burn", ["synth", "route"])
+def test_each_stage_prints_its_own_cpu_time(tmp_path, monkeypatch, capfd, burn):
+    print(f"cpu: {BURN} CPU s spent in {burn} lands on {burn}'s line and in the bench's total")
+    fake_flow(tmp_path / "flow_home", monkeypatch, burn)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert flow.main() == 1
+    output = capfd.readouterr().out
+    assert "flow: FAIL missing" in output
+    spent = stage_cpu(output)
+    assert list(spent) == ["synth", "floorplan", "place", "cts", "route", "finish"]
+    assert BURN <= spent[burn] < 2 * BURN
+    assert all(seconds < BURN / 2 for stage, seconds in spent.items() if stage != burn)
+    assert BURN <= bench_cpu(output) < 2 * BURN + 1
+
+
+def test_failed_stage_prints_its_cpu_time(tmp_path, monkeypatch, capfd):
+    print(f"cpu: a place stage that spends {BURN} CPU s and fails prints both, and the bench its total")
+    fake_flow(tmp_path / "flow_home", monkeypatch, "place", fail="place")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert flow.main() == 1
+    output = capfd.readouterr().out
+    assert re.search(r"^flow: place took [\d.]+ CPU s, failed$", output, re.M)
+    assert "flow: FAIL the flow script stopped" in output
+    spent = stage_cpu(output)
+    assert list(spent) == ["synth", "floorplan", "place"]
+    assert BURN <= spent["place"] < 2 * BURN
+    assert BURN <= bench_cpu(output) < 2 * BURN + 1
+
+
+def test_step_prints_its_cpu_time_also_when_it_raises(capsys):
+    from benches import cpu
+
+    print("cpu: a step that raises still prints its CPU line, marked failed")
+    with pytest.raises(RuntimeError):
+        with cpu.step("bench", "broken step"):
+            raise RuntimeError("stop")
+    assert re.search(r"^bench: broken step took [\d.]+ CPU s, failed$", capsys.readouterr().out, re.M)
+
+
+def test_step_counts_the_cpu_time_of_children(capsys):
+    from benches import cpu
+
+    print(f"cpu: a child that spends {BURN} CPU s is counted once")
+    with cpu.step("bench", "child"):
+        subprocess.run([sys.executable, "-c", f"import time\nwhile time.process_time() < {BURN}:\n    pass\n"],
+                       check=True)
+    seconds = float(re.search(r"^bench: child took ([\d.]+) CPU s$", capsys.readouterr().out, re.M).group(1))
+    assert BURN <= seconds < 2 * BURN
