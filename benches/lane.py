@@ -2,10 +2,12 @@
 
 import argparse
 import json
+import math
 import resource
 import sys
 import tempfile
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +20,6 @@ from model import bitwise, channel, measure, pda, spice
 from model.blocks import Blocks, BlocksError
 from model.prbs import prbs, pwl_card
 
-LANE_BITS = 324
 PRBS_SEED = 0x41
 ALIGN_WORDS = 4
 ERROR_GUARD = 0.010
@@ -33,6 +34,18 @@ HISTORY_BITS = bitwise.POST_CURSORS
 SETTLE = 4e-9
 
 
+# The lane.bits row asks for 127 compared bits and the replay_bits row for 80, and the bench sends enough for 10 %
+# more of each in every word frame. The replay pairs the compared words from the first (the first goes if their
+# count is odd), and rx_prbs locks on the first pair that holds sent bits alone: 57 bits on that pair, 64 on each
+# after it. READ_LATENCY bounds the time from a word's newest slot to its read at ck312 falling (1.77 ns at tt).
+COMPARED_FLOOR = 127
+FLOOR_MARGIN = 1.1
+WORD_SLOTS = 32
+LOCK_BITS = 57
+PAIR_BITS = 64
+READ_LATENCY = 3.2e-9
+
+
 class TrainingError(RuntimeError):
     """Training of rx_core on the model that did not end ready on the code asked for."""
 
@@ -41,6 +54,46 @@ def cpu_seconds():
     """CPU time of this process and of the simulators that it has run."""
     return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+@contextmanager
+def metered(step, places=0):
+    """Print the CPU time that a step took, also when it fails."""
+    started = cpu_seconds()
+    try:
+        yield
+    finally:
+        print(f"lane: {step} took {cpu_seconds() - started:.{places}f} CPU s", flush=True)
+
+
+# Bits simulated
+
+def replayed_bits(words, early):
+    """Bits that the replay compares on a count of compared words whose first holds early slots not compared."""
+    pairs = words // 2
+    if words % 2 == 0 and early:
+        pairs -= 1
+    return 0 if pairs < 1 else LOCK_BITS + PAIR_BITS * (pairs - 1)
+
+
+def last_needed_bit():
+    """The latest lane bit, counted from the first compared one, that the record must hold in any word frame."""
+    compared_floor = math.ceil(COMPARED_FLOOR * FLOOR_MARGIN)
+    replay_floor = math.ceil(REPLAY_MIN_BITS * FLOOR_MARGIN)
+    latest = 0
+    for early in range(WORD_SLOTS):
+        words = 1
+        while words * WORD_SLOTS - early < compared_floor or replayed_bits(words, early) < replay_floor:
+            words += 1
+        latest = max(latest, words * WORD_SLOTS - early - 1)
+    return latest
+
+
+def lane_bits(phase):
+    """Bits to send so that the word holding the last needed bit is read before the transient stops."""
+    first = max(0, math.ceil((SETTLE - phase) / UNIT_INTERVAL - 1e-9))
+    stop = phase + (first + last_needed_bit()) * UNIT_INTERVAL + READ_LATENCY
+    return math.ceil(stop / UNIT_INTERVAL - 1e-9)
 
 
 # Register codes
@@ -194,6 +247,7 @@ def vernier(time_axis, summer, master, edges, offsets, hold=90e-12):
 
 # Lane deck
 
+LANE_STEPS = MAX_STEPS
 SUMMERS = {"even": "xlane.xslice_e", "odd": "xlane.xslice_o", "error": "xlane.xslice_x"}
 
 
@@ -203,12 +257,14 @@ def lane_names():
     return names + [f"{phase}_{side}" for phase in SUMMERS for side in "pn"]
 
 
-def lane_deck(corner, bits, codes, falling_edge, stop, max_step=MAX_STEPS[0]):
+def lane_deck(corner, bits, codes, falling_edge, stop, max_step=LANE_STEPS[0]):
     vectors = [f"v(q{bit})" for bit in range(48)] + ["v(ck312)", "i(vvcc)", "i(vvddl)"]
     for summer in SUMMERS.values():
         vectors += [f"v({summer}.sp)", f"v({summer}.sn)"]
     deck = "transistor lane, PRBS7 through the channel\n"
     deck += header(corner, ["rx_frontend", "slicer", "cml_div", "cml_demux4", "rx_lane"])
+    deck += ("* KLU factors the lane's 14,000 equations in a tenth of Sparse's time, and the transient runs about\n"
+             "* twice as fast with it.\n.option klu\n")
     deck += supplies(corner) + driver(bits, corner) + clock(corner, falling_edge)
     deck += code_sources(codes, corner)
     deck += f"xlane {LANE_PORTS[:-len('gnd')]}0 rx_lane\n"
@@ -225,45 +281,45 @@ def run(corner, stop_after=None):
     print(f"lane: corner {corner.name}, channel loss {channel.loss_db():.2f} dB at 5 GHz (model)", flush=True)
 
     # measure the blocks and analyse them
-    started = cpu_seconds()
-    blocks, analysis = model_bench.characterise(corner)
-    blocks.save(corner.folder / "blocks.json")
-    boost = model_bench.reset_boost()
-    chosen = analysis.codes[boost]
-    phase = chosen.best_phase
-    print(f"lane: rx_regs resets boost to {boost} and the model picks {analysis.pick}; at boost {boost} the "
-          f"peak-distortion eye is {chosen.eye_height * 1e3:.1f} mV at {phase * 1e12:.1f} ps (model)", flush=True)
-    (corner.folder / "phase.txt").write_text(f"{phase:.6e}\n")
-    falling_edge = phase - blocks.insertion_delay
-    print(f"lane: clock insertion delay {blocks.insertion_delay * 1e12:.1f} ps, bench clock falls at "
-          f"{falling_edge * 1e12:.1f} ps modulo 200 ps", flush=True)
-    print(f"lane: block probes and analysis took {cpu_seconds() - started:.0f} CPU s", flush=True)
+    with metered("block probes and analysis"):
+        blocks, analysis = model_bench.characterise(corner)
+        blocks.save(corner.folder / "blocks.json")
+        boost = model_bench.reset_boost()
+        chosen = analysis.codes[boost]
+        phase = chosen.best_phase
+        print(f"lane: rx_regs resets boost to {boost} and the model picks {analysis.pick}; at boost {boost} the "
+              f"peak-distortion eye is {chosen.eye_height * 1e3:.1f} mV at {phase * 1e12:.1f} ps (model)", flush=True)
+        (corner.folder / "phase.txt").write_text(f"{phase:.6e}\n")
+        falling_edge = phase - blocks.insertion_delay
+        print(f"lane: clock insertion delay {blocks.insertion_delay * 1e12:.1f} ps, bench clock falls at "
+              f"{falling_edge * 1e12:.1f} ps modulo 200 ps", flush=True)
     if stop_after == "model":
         return {}, []
 
     # train rx_core on the bit-by-bit model
-    started = cpu_seconds()
-    found = train.train(blocks, boost, phase, blocks.code_to_q, folder=corner.folder / "train")
-    print(f"lane: training on the bit-by-bit model ended in state {found['state']} after {found['cycles']} "
-          f"cycles, failure code {'none' if found['failure'] is None else found['failure']}", flush=True)
-    codes = ready_codes(found, boost)
-    expected = bitwise.cancelling_codes(blocks, boost, phase)
-    print(f"lane: trained codes {describe_codes(codes)}; the model cancels with trims "
-          f"{expected['trim_even']:+d} {expected['trim_odd']:+d} {expected['trim_error']:+d}, h1 {expected['h1']}, "
-          f"dLev {expected['dlev']}", flush=True)
-    (corner.folder / "codes.json").write_text(json.dumps(codes) + "\n")
-    print(f"lane: training took {cpu_seconds() - started:.0f} CPU s", flush=True)
+    with metered("training"):
+        found = train.train(blocks, boost, phase, blocks.code_to_q, folder=corner.folder / "train")
+        print(f"lane: training on the bit-by-bit model ended in state {found['state']} after {found['cycles']} "
+              f"cycles, failure code {'none' if found['failure'] is None else found['failure']}", flush=True)
+        codes = ready_codes(found, boost)
+        expected = bitwise.cancelling_codes(blocks, boost, phase)
+        print(f"lane: trained codes {describe_codes(codes)}; the model cancels with trims "
+              f"{expected['trim_even']:+d} {expected['trim_odd']:+d} {expected['trim_error']:+d}, "
+              f"h1 {expected['h1']}, dLev {expected['dlev']}", flush=True)
+        (corner.folder / "codes.json").write_text(json.dumps(codes) + "\n")
     if stop_after == "train":
         return {}, []
 
     # run the whole lane
-    started = cpu_seconds()
-    bits = prbs(7, LANE_BITS, seed=PRBS_SEED)
-    stop = LANE_BITS * UNIT_INTERVAL
+    count = lane_bits(phase)
+    bits = prbs(7, count, seed=PRBS_SEED)
+    stop = count * UNIT_INTERVAL
     pins = pin_codes(codes)
-    run_retried(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
-                minutes=40)
-    print(f"lane: transistor lane of {LANE_BITS} bits took {cpu_seconds() - started:.0f} CPU s", flush=True)
+    print(f"lane: {count} bits sent, so that {math.ceil(COMPARED_FLOOR * FLOOR_MARGIN)} are compared and "
+          f"{math.ceil(REPLAY_MIN_BITS * FLOOR_MARGIN)} replayed in any word frame", flush=True)
+    with metered(f"transistor lane of {count} bits"):
+        run_retried(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
+                    steps=LANE_STEPS)
     lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
     figures, failures = evaluate(corner, lane_time, data, phase, blocks, codes, corner.folder / "replay",
                                  pda_eye=chosen.eye_height)
@@ -504,18 +560,16 @@ def evaluate(corner, time_axis, data, phase, blocks, codes, folder, pda_eye=None
     figures = report(corner, time_axis, data, bits, phase, thresholds, dlev)
 
     # replay the words
-    started = cpu_seconds()
-    printed, failures = replay(figures, folder)
-    figures["printed"].update(printed)
-    print(f"lane: replay took {cpu_seconds() - started:.1f} CPU s", flush=True)
+    with metered("replay", places=1):
+        printed, failures = replay(figures, folder)
+        figures["printed"].update(printed)
 
     # compare the model
     if blocks is None or codes is None:
         print("lane: the record holds no blocks.json or codes.json, so the model is not compared", flush=True)
     else:
-        started = cpu_seconds()
-        figures["printed"].update(compare_model(blocks, codes, bits, phase, figures, pda_eye))
-        print(f"lane: model comparison took {cpu_seconds() - started:.1f} CPU s", flush=True)
+        with metered("model comparison", places=1):
+            figures["printed"].update(compare_model(blocks, codes, bits, phase, figures, pda_eye))
     return figures, failures
 
 
@@ -594,32 +648,33 @@ def remeasure(folder, cases=None, source=None):
     return figures, failures
 
 
-def main():
+def main(arguments=None):
+    """Run the bench or measure a record again; returns the exit code. The CPU time is printed however it ends."""
     parser = argparse.ArgumentParser(description="the transistor lane bench")
     parser.add_argument("--stop-after", choices=["model", "train"], help="stop after a short step")
     parser.add_argument("--record", help="measure a finished run's folder again instead of simulating")
     parser.add_argument("--cases", help="with --record, write the run's words and summer samples to this folder")
     parser.add_argument("--source", help="with --cases, the run named in the cases' header")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(arguments)
+    expected = (TrainingError, spice.SimulationError, measure.MeasurementError, logic.BenchError,
+                bitwise.BitwiseError, pda.AnalysisError, BlocksError, model_bench.BenchError, KeyError, ValueError,
+                FileNotFoundError)
     started = time.time()
-    if arguments.record:
-        figures, failures = remeasure(arguments.record, arguments.cases, arguments.source)
-    else:
-        figures, failures = run(spice.Corner(), stop_after=arguments.stop_after)
-    for name, value in figures.get("printed", {}).items():
-        print(f"{name} = {value}", flush=True)
-    print(f"lane: wall {time.time() - started:.0f} s, {cpu_seconds():.0f} CPU s", flush=True)
+    try:
+        if arguments.record:
+            figures, failures = remeasure(arguments.record, arguments.cases, arguments.source)
+        else:
+            figures, failures = run(spice.Corner(), stop_after=arguments.stop_after)
+        for name, value in figures.get("printed", {}).items():
+            print(f"{name} = {value}", flush=True)
+    except expected as failure:
+        failures = [str(failure)]
+    finally:
+        print(f"lane: wall {time.time() - started:.0f} s, {cpu_seconds():.0f} CPU s", flush=True)
     for failure in failures:
         print(f"lane: failed: {failure}", file=sys.stderr, flush=True)
-    if failures:
-        sys.exit(1)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TrainingError, spice.SimulationError, measure.MeasurementError, logic.BenchError, bitwise.BitwiseError,
-            pda.AnalysisError, BlocksError, model_bench.BenchError, KeyError, ValueError,
-            FileNotFoundError) as failure:
-        print(f"lane: failed: {failure}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(main())

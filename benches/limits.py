@@ -20,7 +20,6 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 STANDARD_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 LABELS = {"vce": "V_CE", "vbc": "forward V_BC", "vds": "|V_DS|", "vgs": "|V_GS|", "vgd": "|V_GD|", "vdb": "|V_DB|"}
-MINUTES = 30
 
 # The deserialiser's and divider's latches store on transmission gates, so their inner nodes float in DC and the
 # operating point fails. They are held at 0 V through it and take their state from the clocks, as in the lane.
@@ -141,13 +140,10 @@ def control(changes, lines):
 
 
 def ngspice(folder, name):
-    """Run one deck in batch mode; return its exit code and log."""
+    """Run one deck in batch mode with no wall-clock limit; return its exit code and log."""
     with open(folder / f"{name}.log", "w") as handle:
-        try:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60).returncode
-        except subprocess.TimeoutExpired:
-            code = f"over {MINUTES} minutes"
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
     return code, (folder / f"{name}.log").read_text(errors="replace")
 
 

@@ -75,7 +75,7 @@ def header(corner, names, channel_file=True):
     return "\n".join(lines) + "\n"
 
 
-def run_retried(build, corner, name, minutes=30, steps=MAX_STEPS):
+def run_retried(build, corner, name, steps=MAX_STEPS):
     """Run a deck built by build(max_step) with each maximum step in turn until one runs; the count is fixed.
 
     ngspice stops now and then with a time step too small at a clock or data edge on these decks, at a place
@@ -85,7 +85,7 @@ def run_retried(build, corner, name, minutes=30, steps=MAX_STEPS):
     failures = []
     for max_step in steps:
         try:
-            return spice.run(build(max_step), corner.folder, name, minutes=minutes)
+            return spice.run(build(max_step), corner.folder, name)
         except spice.SimulationError as failure:
             print(f"lane: {name} with a {max_step * 1e12:g} ps maximum step failed: {str(failure)[:300]}", flush=True)
             failures.append(f"{max_step * 1e12:g} ps: {failure}")

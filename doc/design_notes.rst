@@ -191,8 +191,8 @@ Logic
 - A self-synchronising checker counted each wrong bit three times. Once locked, it now runs on its own sequence.
 - The checker needed a word of history and two clean words before it counted, so the six words that a 260-bit
   transistor lane yields locked nothing. It now locks on the first 64-bit word whose bits all follow from the
-  bits before them in the same word, and counts that word's predicted bits. The lane runs 324 bits, so its
-  replay compares 185 bits at tt.
+  bits before them in the same word, and counts that word's predicted bits. The lane sends 244 bits at tt, so
+  its replay compares 121 bits.
 - Sign-sign LMS ended wherever the last step of its walk fell, up to 1.5 codes from the fixed point. It now ends
   on the rounded mean of the codes over the last quarter of its updates.
 - The previous path's trim showed on the next path's pins for one clock at the start of each calibration state.
@@ -388,3 +388,27 @@ Benches
   It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
   Open and listed.
 
+
+Lane bench run time
+-------------------
+
+- The lane sent 324 bits where its rows ask for 127 compared and 80 replayed. It now sends what gives 10 % more of
+  each in the worst word frame: a first word with 21 slots before bit 0 needs six words read, so the record must
+  hold lane bit 170 and its read, 3.2 ns after its sampling instant at most. That is 244 bits at tt, which compare
+  178 bits and replay 121.
+- ngspice factored the lane's 14,244 equations with Sparse. The lane deck now asks for KLU, whose factoring takes
+  about a tenth of each transient iteration, and the transient at tt runs at 1.2 to 1.5 CPU s a bit, where the
+  whole Sparse deck took 969 CPU s for 324 bits.
+- A 10 ps maximum step stops the lane deck with a time step too small at 101 ps, on the bias cell's ``xqcd`` at
+  the first clock edge (tt, KLU), so the step stays at 5 ps.
+- The transient's operating point takes about 5,900 Newton iterations (dynamic gmin stepping fails after most of
+  them, and true gmin stepping converges), and each iteration costs six times a transient one. ngspice zeroes the
+  matrix row of each node held by ``.ic`` with a search over every node, on every iteration. Holding fewer of the
+  deserialiser's and divider's 196 inner nodes does not converge: the 108 stored levels alone (transmission gates
+  and clocked inverters) and the counters' 24 alone both end in failed true gmin stepping, and ``.nodeset`` in
+  place of ``.ic`` fails every method. Spice3 gmin stepping, source stepping and ``gshunt=1e-12`` fail as well.
+  The operating point is about half of the lane deck's time and is open.
+- Every ngspice run had a wall-clock time-out, so a loaded machine could fail a run that was only slow. Runs now
+  end by ngspice's own counts alone.
+- The lane bench printed its CPU time only when it passed. Each step now prints its CPU time as it ends, failed or
+  not, and the bench prints its total however it ends.

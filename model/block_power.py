@@ -280,7 +280,7 @@ def run(lane_folder, out):
         deck, paths = metered_deck(deck_text, out, stop, max_step)
         print(f"block_power: {len(paths)} meters, maximum step {max_step * 1e12:g} ps", flush=True)
         try:
-            spice.run(deck, out, "power", minutes=60)
+            spice.run(deck, out, "power")
             ran = True
             break
         except spice.SimulationError as failure:

@@ -41,8 +41,12 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one ngspice deck in batch mode in its own folder; raise on any failure."""
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode in its own folder; raise on any failure.
+
+    No wall-clock limit is set, because a loaded machine only slows a run. ngspice ends a transient that cannot
+    go on by its own counts (minimum step, iterations a time point), and that failure is in its log.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -50,11 +54,7 @@ def run(deck, folder, name, minutes=30):
     log = folder / f"{name}.log"
     print(f"lane: ngspice {path.name}", flush=True)
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=minutes * 60)
-        except subprocess.TimeoutExpired as expired:
-            raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from expired
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = log_errors(text)
     if result.returncode != 0 or errors:

@@ -18,7 +18,7 @@ def run_ngspice(folder, body):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "channel.spice").write_text(model.netlist())
     (folder / "deck.sp").write_text("channel test\n.include channel.spice\n" + body + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return np.loadtxt(folder / "out.txt")
 

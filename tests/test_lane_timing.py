@@ -109,7 +109,7 @@ c1 s gnd 1f $ estimated route
 # Bits compared by the lane
 
 PATTERN = prbs(7, 127, seed=lane.PRBS_SEED)
-SENT = prbs(7, lane.LANE_BITS, seed=lane.PRBS_SEED)
+SENT = prbs(7, 324, seed=lane.PRBS_SEED)
 POSITIONS = (0, 2, 4, 6, 1, 3, 5, 7)
 
 

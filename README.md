@@ -29,7 +29,7 @@ figure. `doc/budget.rst` and `doc/sweep_temp.rst` hold the loop and margin budge
 The lane trains itself. At each corner the lane bench measures the blocks on transistors (the front end's pulse at
 every boost code, the summer's transfer, noise, the latches' sensitivity and offsets, the DAC levels, the clocks
 and the code-to-q delay), runs the peak-distortion model on them, trains `rx_core` on the bit-by-bit model in
-Icarus, and then runs the whole transistor lane on the codes that `rx_core` found: 324 bits of PRBS7 from the
+Icarus, and then runs the whole transistor lane on the codes that `rx_core` found: about 244 bits of PRBS7 from the
 bench driver through the channel, compared at the 48-bit output wherever a slot holds a bit that was sent. The
 lane's words are then replayed through `rx_gearbox` and `rx_prbs` in Icarus, and the model's eye is compared with
 the transistors' on the same bits and phase.
