@@ -247,6 +247,7 @@ def vernier(time_axis, summer, master, edges, offsets, hold=90e-12):
 
 # Lane deck
 
+# A 10 ps maximum step stops the lane with a time step too small at the first clock edge.
 LANE_STEPS = MAX_STEPS
 SUMMERS = {"even": "xlane.xslice_e", "odd": "xlane.xslice_o", "error": "xlane.xslice_x"}
 
@@ -263,8 +264,7 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=LANE_STEPS[0]):
         vectors += [f"v({summer}.sp)", f"v({summer}.sn)"]
     deck = "transistor lane, PRBS7 through the channel\n"
     deck += header(corner, ["rx_frontend", "slicer", "cml_div", "cml_demux4", "rx_lane"])
-    deck += ("* KLU factors the lane's 14,000 equations in a tenth of Sparse's time, and the transient runs about\n"
-             "* twice as fast with it.\n.option klu\n")
+    deck += "* KLU factors the lane's 14,244 equations faster than Sparse\n.option klu\n"
     deck += supplies(corner) + driver(bits, corner) + clock(corner, falling_edge)
     deck += code_sources(codes, corner)
     deck += f"xlane {LANE_PORTS[:-len('gnd')]}0 rx_lane\n"
