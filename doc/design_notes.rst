@@ -407,7 +407,9 @@ Lane bench run time
   deserialiser's and divider's 196 inner nodes does not converge: the 108 stored levels alone (transmission gates
   and clocked inverters) and the counters' 24 alone both end in failed true gmin stepping, and ``.nodeset`` in
   place of ``.ic`` fails every method. Spice3 gmin stepping, source stepping and ``gshunt=1e-12`` fail as well.
-  The operating point is about half of the lane deck's time and is open.
+  With ``gminfactor=100`` dynamic gmin stepping fails in half the iterations and true gmin stepping still
+  converges, so the operating point at tt takes 3,200 iterations and 215 CPU s. It is still over a third of the
+  lane deck's time and is open.
 - Every ngspice run had a wall-clock time-out, so a loaded machine could fail a run that was only slow. Runs now
   end by ngspice's own counts alone.
 - The lane bench printed its CPU time only when it passed. Each step now prints its CPU time as it ends, failed or

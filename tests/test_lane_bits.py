@@ -144,7 +144,7 @@ def test_ngspice_runs_have_no_wall_clock_limit(monkeypatch, tmp_path):
 # Numerics of the lane deck
 
 def test_lane_deck_runs_klu_at_the_lane_step(monkeypatch):
-    print("deck: the lane deck asks for KLU and runs at the first of the lane's maximum steps")
+    print("deck: the lane deck asks for KLU and gmin steps of 100, and runs at the first of the lane's maximum steps")
     monkeypatch.setattr(lane, "header", lambda corner, names: "")
     monkeypatch.setattr(lane, "dynamic_state", lambda corner: ".ic v(xlane.xdes.a)=0\n")
     monkeypatch.setattr(lane, "supplies", lambda corner: "")
@@ -154,6 +154,6 @@ def test_lane_deck_runs_klu_at_the_lane_step(monkeypatch):
     deck = lane.lane_deck(None, bits, lane.pin_codes({"boost": 0, "trim_even": 0, "trim_odd": 0, "trim_error": 0,
                                                       "h1": 9, "dlev": 29}), 0.0, 244 * UI)
     lines = deck.splitlines()
-    assert ".option klu" in lines
+    assert ".option klu" in lines and ".option gminfactor=100" in lines
     assert f"tran {rig.SAMPLE_STEP} {244 * UI} 0 {lane.LANE_STEPS[0]}" in lines
     assert lane.LANE_STEPS[0] >= lane.LANE_STEPS[-1]
