@@ -25,6 +25,7 @@ xmnfasb fa_s ck fas_n gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnfasa fas_n fa_m gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnfao ab fa_s gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpfao ab fa_s vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xcfa fa_s gnd cap_cmim w=1.2u l=1.2u          $ halves the clock's kick, which took the held node 0.26 V past vddl at ff
 xmna a ab gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpa a ab vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xmpfbma fbm_p a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
@@ -37,6 +38,7 @@ xmnfbsb fb_s ck fbs_n gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnfbsa fbs_n fb_m gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnfbo bb fb_s gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpfbo bb fb_s vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xcfb fb_s gnd cap_cmim w=1.2u l=1.2u
 xmnb b bb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpb b bb vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 
@@ -72,10 +74,10 @@ xmpp2a p2_1 ck vddl vddl sg13_lv_pmos w=0.60u l=0.13u
 xmpp2b p2 sel2 p2_1 vddl sg13_lv_pmos w=0.60u l=0.13u
 xmnpb2 pb2 p2 gnd gnd sg13_lv_nmos w=0.30u l=0.13u
 xmppb2 pb2 p2 vddl vddl sg13_lv_pmos w=0.60u l=0.13u
-xmns3a sel3 ab s3_1 gnd sg13_lv_nmos w=0.15u l=0.13u
-xmns3b s3_1 bb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
-xmps3a sel3 ab vddl vddl sg13_lv_pmos w=0.15u l=0.13u
-xmps3b sel3 bb vddl vddl sg13_lv_pmos w=0.15u l=0.13u
+xmns3a sel3 ab s3_1 gnd sg13_lv_nmos w=0.45u l=0.13u
+xmns3b s3_1 bb gnd gnd sg13_lv_nmos w=0.45u l=0.13u
+xmps3a sel3 ab vddl vddl sg13_lv_pmos w=0.45u l=0.13u    $ three times the other decodes, so p3's edges do not kick sel3 0.28 V below gnd
+xmps3b sel3 bb vddl vddl sg13_lv_pmos w=0.45u l=0.13u
 xmnp3a p3 ck gnd gnd sg13_lv_nmos w=0.90u l=0.13u    $ loads all 48 outputs
 xmnp3b p3 sel3 gnd gnd sg13_lv_nmos w=0.90u l=0.13u
 xmpp3a p3_1 ck vddl vddl sg13_lv_pmos w=1.80u l=0.13u

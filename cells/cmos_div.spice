@@ -21,6 +21,7 @@ xmnf1sb f1_s ck f1s_n gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnf1sa f1s_n f1_m gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnf1o a f1_s gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpf1o a f1_s vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xcf1 f1_s gnd cap_cmim w=1.2u l=1.2u          $ halves the clock's kick, which took the held node 0.26 V past vddl at ff
 xmpf2ma f2m_p a vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 xmpf2mb f2_m ck f2m_p vddl sg13_lv_pmos w=0.3u l=0.13u
 xmnf2mb f2_m ckb f2m_n gnd sg13_lv_nmos w=0.15u l=0.13u
@@ -31,6 +32,7 @@ xmnf2sb f2_s ck f2s_n gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnf2sa f2s_n f2_m gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmnf2o r f2_s gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmpf2o r f2_s vddl vddl sg13_lv_pmos w=0.3u l=0.13u
+xcf2 f2_s gnd cap_cmim w=1.2u l=1.2u
 xmnrb rb r gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xmprb rb r vddl vddl sg13_lv_pmos w=0.3u l=0.13u
 
