@@ -35,17 +35,15 @@ xrdr drr cdr gnd rppd w=1u l=8u
 xqdr cdr ibias edr gnd npn13G2 Nx=1
 xrdr2 edr gnd gnd rppd w=1u l=2.5u
 
-* source every DAC reference
-* The trim and dLev references run 13 and 20 % above the tap's 25 uA. Their sources' drains now sit at the
-* mirror's own V_DS, where npn13G2 cascodes held them near 1.2 V and channel-length modulation added as much.
+* source 25 uA into every DAC reference
 xmdd drr drr vcc vcc sg13_hv_pmos w=10u l=1u m=8
-xmt0 ir_trim0 drr vcc vcc sg13_hv_pmos w=11.3u l=1u m=1
-xmt1 ir_trim1 drr vcc vcc sg13_hv_pmos w=11.3u l=1u m=1
-xmt2 ir_trim2 drr vcc vcc sg13_hv_pmos w=11.3u l=1u m=1
+xmt0 ir_trim0 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
+xmt1 ir_trim1 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
+xmt2 ir_trim2 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
 xmh0 ir_tap0 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
 xmh1 ir_tap1 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
 xmh2 ir_tap2 drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
-xmdl ir_dlev drr vcc vcc sg13_hv_pmos w=12u l=1u m=1
+xmdl ir_dlev drr vcc vcc sg13_hv_pmos w=10u l=1u m=1
 
 * run the delta-V_BE core
 xq1 nb1 nb1 gnd gnd npn13G2 Nx=1

@@ -1,13 +1,8 @@
 * Error threshold DAC
 
 .subckt dlev_dac d0 d1 d2 d3 d4 d5 iref ip in vddl vcc gnd
-* vcc is not used since the cascodes became sg13_hv NMOS, and stays unconnected.
-
 * mirror the reference
-* iref enters through xmh, a diode like the cascodes, so the cascode gate costs no current of its own.
-xmh iref iref ng gnd sg13_hv_nmos w=0.5u l=0.5u          $ at 25 uA, as dense as a cascode at 0.8 mA, so the drains stay above 0.3 V at full code
-xmr ng ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=13        $ 9.2 uA a unit from 30 uA, 2.2 mV a step on the error summer's 133 ohm
-xcg iref gnd cap_cmim w=10u l=10u                        $ holds the cascode gate through code steps
+xmr iref iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=13    $ 7.7 uA a unit, 2.2 mV a step on the error summer's 133 ohm
 
 * invert the code bits
 xip0 d0b d0 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
@@ -24,16 +19,16 @@ xip5 d5b d5 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
 xin5 d5b d5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * weight the sources
-xm0 s0 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=4
-xm1 s1 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=8
-xm2 s2 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=16
-xm3 s3 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=32
-xm4 s4 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=64
-xm5 s5 ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=128
+xm0 s0 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=4
+xm1 s1 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=8
+xm2 s2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=16
+xm3 s3 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=32
+xm4 s4 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=64
+xm5 s5 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=128
 
 * offset outp by half the range
 * The fixed source sits behind an always-on switch so that its drain matches the switched sources.
-xmf sf ng gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=252    $ 63 units hold ip = in at code 0
+xmf sf iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=252    $ 63 units hold ip = in at code 0
 xsf xp vddl sf gnd sg13_lv_nmos w=1u l=0.13u m=63
 
 * steer each bit, a set bit pulls outp down
@@ -50,9 +45,12 @@ xsn4 xn d4b s4 gnd sg13_lv_nmos w=1u l=0.13u m=16
 xsp5 xp d5 s5 gnd sg13_lv_nmos w=1u l=0.13u m=32
 xsn5 xn d5b s5 gnd sg13_lv_nmos w=1u l=0.13u m=32
 
+* bias the cascodes two V_BE below vcc
+xqb1 vcc vcc vb1 gnd npn13G2 Nx=1
+xqb2 vb1 vb1 vb2 gnd npn13G2 Nx=1
+xmb vb2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u m=1
+
 * cascode the outputs
-* The sg13_hv NMOS cascodes take the error summer outputs' 2.6 V and hold the switched drains below 1 V at every
-* corner, where npn13G2 cascodes based two V_BE below vcc put them at 1.71 V when hot.
-xmcp ip iref xp gnd sg13_hv_nmos w=16u l=0.5u               $ 1.0 mA at full code
-xmcn in iref xn gnd sg13_hv_nmos w=16u l=0.5u
+xqcp ip vb1 xp gnd npn13G2 Nx=2                     $ 2 emitters for 1.0 mA at full code
+xqcn in vb1 xn gnd npn13G2 Nx=2
 .ends

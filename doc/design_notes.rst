@@ -397,37 +397,32 @@ Fast, hot end and swings
   so the swings followed the rppd corner: 147 mV at slow_cold and 116 mV at fast_hot against 133 mV at tt, and
   cml_latch reached 0.315 V of forward V_BC at ff with wcs passives. The reference transistor's emitter resistor
   now carries a PTAT current from a Widlar pair on iref, plus V_BE over a resistor from the tail line, and the
-  two cancel in temperature while both scale as 1/R. The tails' emitter voltage is 130 to 131 mV at all five
-  corners (frontend stress deck, operating point, schematic). Only the logarithm of the Widlar pair still sees
-  the rppd corner, about 2 % of the swing.
+  two cancel in temperature while both scale as 1/R. The tails' emitter voltage is 128.6 to 131.2 mV at all
+  five corners (frontend stress deck, operating point, schematic). Only the logarithm of the Widlar pair still
+  sees the rppd corner, about 2 % of the swing.
 - The DAC references come from the same line, so the trim, h1 and dLev steps now hold their millivolts over the
-  rppd corner as the swings do.
+  rppd corner as the swings do. The offset bench at tt still reads a trim range of 55.3 mV and a largest step of
+  1.80 mV.
 - The bias helper ``xqbh`` sat under a fixed 1 kΩ with a resistive bleed, whose current falls with the line when
   hot, so at fast_hot it reached V_CE 1.618 V. A bigger bleed resistor would have saturated it under the whole
   lane's base current at slow_cold. The bleed is now a replica of two unit tails, and ``xrbh`` drops 0.32 V at
-  every corner. The ctle line's helper ``xqch`` (V_CE 1.552 V at ff) got a replica of one PTAT tail, whose drop
-  grows as V_BE falls when hot.
-- trim_dac and dlev_dac cascoded their switch drains with npn13G2 based two V_BE below vcc. The drains then sat
-  at 1.71 V when hot and the cascodes at V_CE 1.53 V when cold, and no single base level fits both ends with
-  margin. The cascodes are now sg13_hv NMOS whose gate is a diode of the same kind stacked on the mirror's input
-  diode, so the drains sit at 0.3 to 0.5 V at every corner and the hv devices take the summer outputs' voltage.
-- With the drains that low, the sources no longer gain current by channel-length modulation. That had added
-  about 13 % to the trim and 20 % to dLev, so the bias cell now gives those references 13 and 20 % more current,
-  which brings the summer deck back to its old figures at tt (trim step 1.84 mV, trim range 55.5 mV, error
-  trim range 34.5 mV, dLev 142 mV).
-- A trim step that flips every bit switched each source's off side before its on side, because the true bit
-  drove one switch directly and the other through an inverter. Each source node fell to 0 V and recharged from
-  the summer outputs, which dipped 0.1 V and took the master latch's clock pair to 0.309 V of forward V_BC at
-  tt. Each switch gate now has its own inverter with a strong pull-up and a weak pull-down, so the switch that
-  turns on leads the one that turns off. The master latch's clock pair stays at 0.257 V at tt (summer deck).
-- dlev_dac's total current now moves about 1 % with the code, because its short-channel sources see drains that
-  differ between the sides, so the error summer's common mode shifts by 6 mV from dLev 0 to 63 (summer deck at
-  tt, 0.05 mV before).
+  every corner, which leaves the helper at V_CE 1.40 V at fast_hot and 0.15 V of reverse V_BC at slow_cold. The
+  ctle line's helper ``xqch`` (V_CE 1.552 V at ff) got a replica of one PTAT tail, whose drop grows as V_BE
+  falls when hot.
 - The C2MOS slaves of cmos_div and cmos_deser float while held, and the clocked PMOS's edge took them 0.26 V
   past vddl at ff (|V_GS| 1.525 V). A 1.2 µm cap_cmim on each held node halves that kick. The deserialiser's
   load decode ``sel3`` drives three times the gate width of the others, and p3's edges pushed it 0.28 V below
-  gnd, so its NAND is three times wider.
-- The new tail-line reference made the frontend stress deck's operating point at slow_cold fragile: with the
-  trim DAC's cascode diode at w = 0.6 µm, gmin stepping, source stepping and the transient operating point all
-  failed, and at 0.8 µm it converges. A check of every operating point at all five corners stays needed after
-  any change in the bias cell.
+  gnd, so its NAND is three times wider. At fast_hot the worst sg13_lv figure of both cells is 1.430 V.
+- trim_dac and dlev_dac cascode their switch drains with npn13G2 based two V_BE below vcc, so the drains reach
+  1.71 V when hot and the cascodes V_CE 1.53 V when cold, and no single base level fits both ends with margin.
+  sg13_hv NMOS cascodes on a diode stacked over the mirror's input held the drains at 0.3 to 0.5 V at every
+  corner, and with each switch gate on its own inverter (strong pull-up, weak pull-down, so the switch that
+  turns on leads) the all-bit trim step no longer dipped the summer outputs: the master latch's clock pair stayed
+  at 0.257 V at tt. The DACs then settled too slowly, because their drains moved about 0.1 V with the code
+  against the large gate node of the mirror. The offset bench stopped on 53.5 µV of late movement at code 31 and
+  the model bench on −154 µV at dLev 63, and the insertion probe's first attempt stopped on a time step too
+  small at ``itrim_ep`` at fast_hot. The DACs are back on their npn13G2 cascodes. Open.
+- The new tail-line reference made the frontend stress deck's operating point fragile at slow_cold: with the
+  sg13_hv DACs in place it failed once (gmin stepping, source stepping and the transient operating point) and
+  converged after a change of one diode's width. Check every operating point at all five corners after any change
+  in the bias cell.
