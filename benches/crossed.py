@@ -1,10 +1,12 @@
 # Crossed corners
 
 import argparse
+import hashlib
 import json
 import math
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -26,6 +28,7 @@ KIT_NAME = stress.KIT.name
 SPECIFICATION = ROOT / "signoff" / "lane.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "lane.toml"
 OUT = ROOT / "build" / "crossed"
+EXTRACTED = "extracted"
 PARALLEL = 2
 STEPS = ("peaking", "rl", "limits", "frontend", "slicer", "model")
 VCC_RANGE = (2.375, 2.625)
@@ -50,16 +53,15 @@ class Crossing:
     reason: str
 
 
+# Slow and cold at low supply and fast and hot at high supply are the locked corners slow_cold and fast_hot,
+# which signoff runs with every bench, so they are not repeated here.
 CROSSINGS = (
-    Crossing("slow_cold", "ss", "wcs", "wcs", "wcs", 0, 2.375, 1.14,
-             "the cold npn13G2's highest V_BE and the slow MOS's highest threshold on low supplies leave the stacks "
-             "the least headroom, where ss itself is hot"),
     Crossing("fast_hot_low", "ff", "bcs", "bcs", "bcs", 105, 2.375, 1.14,
              "the hot ΔV_BE/R core's largest drops and the shortest R·C on low supplies press forward V_BC and "
-             "loop gain together, where ff itself is cold at high supply"),
-    Crossing("fast_hot_high", "ff", "bcs", "bcs", "bcs", 105, 2.625, 1.26,
-             "the hot npn13G2's lowest V_BE on high supplies leaves the most V_CE on devices whose drops follow "
-             "V_BE, which no locked corner combines"),
+             "loop gain together, where fast_hot is at high supply"),
+    Crossing("fast_hot_split", "ff", "bcs", "bcs", "bcs", 105, 2.625, 1.14,
+             "vcc high against vddl low puts the CML nodes that sg13_lv drains and cml2cmos hold at their highest "
+             "while the CMOS levels sit at their lowest, where every locked corner moves both supplies together"),
     Crossing("ff_passives_wcs", "ff", "wcs", "wcs", "bcs", 27, 2.5, 1.2,
              "fast transistors on high-valued rppd and MIM give the largest drops of fixed currents and the "
              "longest R·C, a pairing that ff's bcs passives never meet"),
@@ -74,6 +76,25 @@ def crossing_named(name):
     if not found:
         raise CrossedError(f"no crossing {name} ({', '.join(crossing.name for crossing in CROSSINGS)})")
     return found[0]
+
+
+def locked_corner(crossing, path=SPECIFICATION):
+    """The locked corner that a crossing repeats, or None where no corner of the limits file covers it."""
+    for corner in tomllib.loads(Path(path).read_text())["corner"]:
+        passive = "typ" if corner["process"] == "tt" else None
+        settings = (corner["process"], corner.get("res", passive), corner.get("cap", passive),
+                    corner.get("hbt", passive), float(corner["temp"]), float(corner["vdd"]),
+                    float(corner.get("params", {}).get("vddl", math.nan)))
+        if settings == (crossing.mos, crossing.res, crossing.cap, crossing.hbt, float(crossing.temp),
+                        float(crossing.vcc), float(crossing.vddl)):
+            return corner["name"]
+    return None
+
+
+def check_not_locked(crossing, path=SPECIFICATION):
+    corner = locked_corner(crossing, path)
+    if corner:
+        raise CrossedError(f"{crossing.name} is the locked corner {corner}, which signoff already runs")
 
 
 # Model header
@@ -122,29 +143,164 @@ def header(crossing, kit=KIT_NAME):
         if not path.exists():
             raise CrossedError(f"kit {kit} has no {path.name}")
         lines.append(f".include {path}")
-    lines += [".option seed=1 warn=1", f".temp {crossing.temp:g}", f".param vdd={crossing.vcc:g}",
-              f".param vddl={crossing.vddl:g}"]
+    lines += [".option seed=1 warn=1"]
+    options = spice_options()
+    if options:
+        lines.append(f".option {options}")
+    lines += [f".temp {crossing.temp:g}", f".param vdd={crossing.vcc:g}", f".param vddl={crossing.vddl:g}"]
     return "\n".join(lines) + "\n"
 
 
-def cells_text():
-    """The cells of [library] in the lane's configuration, concatenated as signoff writes its cells.spice."""
-    library = tomllib.loads(CONFIGURATION.read_text())["library"]
+def spice_options():
+    """The [spice] options that signoff adds to every header of the lane's configuration."""
+    return tomllib.loads(CONFIGURATION.read_text()).get("spice", {}).get("options", "")
+
+
+# Cells, with the drawn ones extracted
+
+def lane_library():
+    return tomllib.loads(CONFIGURATION.read_text())["library"]
+
+
+def schematic_path(cell):
+    return ROOT / lane_library()["schematic"].format(cell=cell)
+
+
+def drawn_cells():
+    """The cells of the lane's configuration that have a layout, as {cell: layout path}."""
+    found = {}
+    for cell in tomllib.loads(CONFIGURATION.read_text()).get("cell", []):
+        if cell.get("layout"):
+            found[cell["name"]] = ROOT / cell["layout"]
+    return found
+
+
+def subckt_ports(text, cell):
+    """The ports of one .subckt in a netlist; a cell defined twice or not at all fails."""
+    found = [line.split()[2:] for line in text.splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == cell]
+    if len(found) != 1:
+        raise CrossedError(f"the netlist defines {cell} {len(found)} times")
+    return [word for word in found[0] if "=" not in word]
+
+
+def extract(folder, cells=None):
+    """Ask signoff for the extracted netlist of every drawn cell, the one that its benches simulate."""
+    cells = sorted(drawn_cells()) if cells is None else cells
+    if not cells:
+        return
+    if shutil.which("signoff") is None:
+        raise CrossedError("signoff is not installed, so the drawn cells cannot be extracted")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Remove the earlier netlists first, so that a failed extraction cannot leave one behind.
+    for cell in cells:
+        (folder / f"{cell}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", str(CONFIGURATION.relative_to(ROOT)), *cells, "--out", str(folder / "run"),
+               "--to", str(folder)]
+    print(f"crossed: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "extract.log").write_text(result.stdout)
+    if result.returncode != 0:
+        last = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "no output"
+        raise CrossedError(f"signoff extract exited with {result.returncode}: {last}")
+
+
+def extraction(folder, drawn=None):
+    """The extracted netlist of every drawn cell, as {cell: text}.
+
+    A netlist that is missing, older than its layout or schematic, or whose ports differ from the schematic's
+    fails, because the crossings must simulate what the signoff benches simulate.
+    """
+    drawn = drawn_cells() if drawn is None else drawn
+    found = {}
+    for cell, layout in drawn.items():
+        path = Path(folder) / f"{cell}.spice"
+        schematic = schematic_path(cell)
+        for needed in (layout, schematic):
+            if not needed.exists():
+                raise CrossedError(f"{cell}: {needed} does not exist (make build)")
+        if not path.exists():
+            raise CrossedError(f"{cell} is drawn, and its extraction {path} does not exist (make crossed writes it)")
+        newer = [source.name for source in (layout, schematic) if source.stat().st_mtime > path.stat().st_mtime]
+        if newer:
+            raise CrossedError(f"the extraction {path} is older than {' and '.join(newer)}")
+        text = path.read_text()
+        ports = subckt_ports(text, cell)
+        if ports != subckt_ports(schematic.read_text(), cell):
+            raise CrossedError(f"{path} gives {cell} the ports {' '.join(ports)}, which differ from its schematic's")
+        found[cell] = text
+    return found
+
+
+def fingerprint(extracted):
+    """A short digest of each extracted netlist, which ties a crossing's results to one extraction."""
+    return {cell: hashlib.sha256(text.encode()).hexdigest()[:16] for cell, text in sorted(extracted.items())}
+
+
+def cells_text(extracted):
+    """The cells of [library], each drawn one as extracted and the others as schematics, as signoff gives them."""
     parts = ["* The cells of the crossed corners"]
-    for cell in library["cells"]:
-        path = ROOT / library["schematic"].format(cell=cell)
+    for cell in lane_library()["cells"]:
+        if cell in extracted:
+            parts.append(extracted[cell])
+            continue
+        path = schematic_path(cell)
         if not path.exists():
             raise CrossedError(f"cell {cell} has no schematic {path.relative_to(ROOT)}")
         parts.append(path.read_text())
+    missing = sorted(set(drawn_cells()) - set(extracted))
+    if missing:
+        raise CrossedError(f"{', '.join(missing)} is drawn, and no extraction of it was given")
     return "\n".join(parts)
 
 
-def prepare(crossing, folder):
+def without_subckts(text, names):
+    """A netlist's text less the .subckt blocks of the given names."""
+    kept, skipping = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if skipping is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] in names:
+            skipping = words[1]
+        elif skipping is not None and words[:1] and words[0].lower() == ".ends":
+            skipping = None
+        elif skipping is None:
+            kept.append(line)
+    if skipping is not None:
+        raise CrossedError(f".subckt {skipping} has no .ends")
+    return "\n".join(kept)
+
+
+def deck_body(path, cells_path):
+    """A deck's lines after its title, with the crossing's cells in place of its own copies of them.
+
+    As signoff does, an include of a listed cell's file keeps only the subcircuits that the cells do not define
+    (the peaking deck's loop copies use ctle_stage's schematic parts), and other includes are made absolute.
+    """
+    listed = set(lane_library()["cells"])
+    lines = Path(path).read_text().splitlines()
+    body = [f".include {cells_path}"]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            included = ROOT / words[1]
+            if not included.exists():
+                raise CrossedError(f"{Path(path).name} includes {words[1]}, which does not exist")
+            if included.parent == ROOT / "cells" and included.stem in listed:
+                body.append(without_subckts(included.read_text(), listed))
+                continue
+            line = f".include {included}"
+        body.append(line)
+    return lines[0], body
+
+
+def prepare(crossing, folder, extracted):
     """The crossing's run folder with its header, cells and start-up file, as a model.spice.Corner."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(f"* {crossing.name}\n" + header(crossing))
-    (folder / "cells.spice").write_text(cells_text())
+    (folder / "cells.spice").write_text(cells_text(extracted))
     osdi = [f"osdi {stress.KIT / 'libs.tech' / 'ngspice' / 'osdi' / name}.osdi" for name in stress.OSDI]
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                                                   "set numdgt=10"] + osdi) + "\n")
@@ -160,19 +316,10 @@ def prepare(crossing, folder):
 
 # Deck benches
 
-def deck_text(path, header_path):
-    """A bench deck behind a header, with its project includes made absolute."""
-    lines = Path(path).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-            included = ROOT / words[1]
-            if not included.exists():
-                raise CrossedError(f"{Path(path).name} includes {words[1]}, which does not exist")
-            line = f".include {included}"
-        body.append(line)
-    return "\n".join([lines[0], f".include {header_path}"] + body) + "\n"
+def deck_text(path, header_path, cells_path):
+    """A bench deck behind a header, on the crossing's cells."""
+    title, body = deck_body(path, cells_path)
+    return "\n".join([title, f".include {header_path}"] + body) + "\n"
 
 
 def printed_figures(log, names):
@@ -204,7 +351,7 @@ DECK_FIGURES = {
 
 def deck_bench(corner, name):
     folder = corner.folder / name
-    log = spice.run(deck_text(ROOT / "benches" / f"{name}.sp", corner.header), folder, name)
+    log = spice.run(deck_text(ROOT / "benches" / f"{name}.sp", corner.header, corner.netlist), folder, name)
     for line in log.splitlines():
         if line.startswith(("code ", "return loss:")):
             print(f"crossed: {name}: {line.strip()}", flush=True)
@@ -231,13 +378,19 @@ def device_stress(corner):
     unheated = corner.folder / "header_noheat.spice"
     headers = (f".include {corner.header}", f".include {unheated}")
     cells = {path.stem for path in (ROOT / "cells").glob("*.spice")}
-    library = stress.STANDARD_CELLS.read_text(errors="replace")
+    standard_cells = stress.STANDARD_CELLS.read_text(errors="replace")
     tables, figures, failures = [], {}, []
     for deck in stress.DECKS:
-        devices = stress.flatten(deck, library)
+        # write the deck on the crossing's cells, so that its devices are the extraction's
+        source = corner.folder / "limits" / f"{deck}.sp"
+        source.parent.mkdir(parents=True, exist_ok=True)
+        title, body = deck_body(stress.deck_path(deck), corner.netlist)
+        source.write_text("\n".join([title] + body) + "\n")
+        devices = stress.flatten(deck, standard_cells, source=source)
         warnings = 0
-        for case in stress.cases(deck):
-            found, errors = stress.simulate(deck, case, headers, devices, corner.folder / "limits" / deck / case[0])
+        for case in stress.cases(deck, source=source):
+            found, errors = stress.simulate(deck, case, headers, devices, corner.folder / "limits" / deck / case[0],
+                                            source=source)
             warnings += len(found)
             failures += [f"{deck}: {line}" for line in errors]
             for line in found[:5]:
@@ -355,10 +508,14 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_crossing(crossing, folder, steps=STEPS):
+def run_crossing(crossing, folder, extracted_folder, steps=STEPS):
     """Run the chosen steps at one crossing, one ngspice at a time, and write results.json after each."""
-    corner = prepare(crossing, folder)
-    print(f"crossed: {crossing.name} in {corner.folder}", flush=True)
+    check_not_locked(crossing)
+    extracted = extraction(extracted_folder)
+    corner = prepare(crossing, folder, extracted)
+    digests = fingerprint(extracted)
+    print(f"crossed: {crossing.name} in {corner.folder}, "
+          f"{', '.join(sorted(extracted)) or 'no cell'} extracted ({Path(extracted_folder).resolve()})", flush=True)
 
     # Point every ngspice run, in any subfolder, at the crossing's start-up file.
     os.environ["SPICE_USERINIT_DIR"] = str(corner.folder)
@@ -367,10 +524,13 @@ def run_crossing(crossing, folder, steps=STEPS):
     kept = {}
 
     # keep the steps that this run does not repeat
-    results = {"crossing": crossing.name, "steps": {}}
+    results = {"crossing": crossing.name, "extraction": digests, "steps": {}}
     if path.exists():
         try:
-            results = load_results(path)
+            earlier = load_results(path)
+            if earlier["extraction"] != digests:
+                raise CrossedError("they were made on another extraction")
+            results = earlier
         except CrossedError as error:
             print(f"crossed: {crossing.name}: the earlier results are dropped: {error}", flush=True)
 
@@ -523,6 +683,9 @@ def load_results(path):
     if not isinstance(results, dict) or not isinstance(results.get("crossing"), str) \
             or not isinstance(results.get("steps"), dict):
         raise CrossedError(f"{path}: no crossing name or steps")
+    digests = results.get("extraction")
+    if not isinstance(digests, dict) or not all(isinstance(value, str) and value for value in digests.values()):
+        raise CrossedError(f"{path}: no record of the extraction that the crossing simulated")
     for name, entry in results["steps"].items():
         if name not in STEPS or not isinstance(entry, dict) or not isinstance(entry.get("error"), str) \
                 or not isinstance(entry.get("figures"), dict) or not isinstance(entry.get("cpu_s"), (int, float)):
@@ -639,15 +802,21 @@ def run_all(crossings, out, steps):
 
 def report(crossings, out):
     """Judge the results of every crossing; return the count of failing verdicts."""
+    current = fingerprint(extraction(Path(out) / EXTRACTED))
     loaded, failures = [], 0
     for crossing in crossings:
         try:
-            loaded.append(load_results(Path(out) / crossing.name / "results.json"))
+            results = load_results(Path(out) / crossing.name / "results.json")
+            if results["extraction"] != current:
+                raise CrossedError(f"its results were made on another extraction than {Path(out) / EXTRACTED}")
+            loaded.append(results)
         except CrossedError as error:
             print(f"crossed: FAIL {crossing.name}: {error}", flush=True)
             failures += 1
     if not loaded:
         return failures
+    print(f"\ncrossed: {', '.join(sorted(current)) or 'no cell'} extracted, the other cells schematic; the eye "
+          f"height and timing margin come from the model", flush=True)
     names = [results["crossing"] for results in loaded]
     rows = table(loaded)
     print_long(rows)
@@ -679,7 +848,7 @@ def main():
 
     # run one crossing in this process
     if arguments.one:
-        run_crossing(crossing_named(arguments.one), out / arguments.one, arguments.steps)
+        run_crossing(crossing_named(arguments.one), out / arguments.one, out / EXTRACTED, arguments.steps)
         return 0
 
     # list the crossings
@@ -689,8 +858,11 @@ def main():
               f"hbt {crossing.hbt}, {crossing.temp:g} °C, vcc {crossing.vcc:g} V, vddl {crossing.vddl:g} V "
               f"({crossing.reason})", flush=True)
 
-    # run them two at a time, then judge
+    # extract the drawn cells, run the crossings two at a time, then judge
+    for crossing in crossings:
+        check_not_locked(crossing)
     if not arguments.report:
+        extract(out / EXTRACTED)
         run_all(crossings, out, arguments.steps)
     return 1 if report(crossings, out) else 0
 

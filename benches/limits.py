@@ -90,9 +90,14 @@ def saved_nodes(devices):
                      for index in range(0, len(nodes), 8))
 
 
-def build(deck, header, devices, block, extra=""):
+def deck_path(deck, source=None):
+    """A stress deck's file: benches/stress/DECK.sp, or a rewritten copy of it that a caller names."""
+    return Path(source) if source is not None else ROOT / "benches" / "stress" / f"{deck}.sp"
+
+
+def build(deck, header, devices, block, extra="", source=None):
     """The deck behind the corner's header, with its includes made absolute and its control block replaced."""
-    lines = (ROOT / "benches" / "stress" / f"{deck}.sp").read_text().splitlines()
+    lines = deck_path(deck, source).read_text().splitlines()
     body = []
     for line in lines[1:]:
         words = line.split()
@@ -105,17 +110,17 @@ def build(deck, header, devices, block, extra=""):
     return text[:text.index(".control")] + block
 
 
-def flatten(deck, library):
-    text = limits.read_deck(ROOT / "benches" / "stress" / f"{deck}.sp", search=[ROOT])
+def flatten(deck, library, source=None):
+    text = limits.read_deck(deck_path(deck, source), search=[ROOT])
     return limits.devices(text, libraries=[library])
 
 
-def cases(deck, text=None):
+def cases(deck, text=None, source=None):
     """Each case of a deck's control block: its name, the parameter changes that lead to it and its analysis.
 
     A case ends at each `write NAME.raw`, and its parameters are every alterparam before that line.
     """
-    text = text if text is not None else (ROOT / "benches" / "stress" / f"{deck}.sp").read_text()
+    text = text if text is not None else deck_path(deck, source).read_text()
     block = text[text.index(".control") + len(".control"):text.index(".endc")]
     found, changes, analysis = [], [], None
     for line in block.splitlines():
@@ -151,7 +156,7 @@ def ngspice(folder, name):
     return code, (folder / f"{name}.log").read_text(errors="replace")
 
 
-def simulate(deck, case, headers, devices, folder):
+def simulate(deck, case, headers, devices, folder, source=None):
     name, changes, analysis = case
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("*.raw")) + list(folder.glob("*.ns")):
@@ -165,7 +170,8 @@ def simulate(deck, case, headers, devices, folder):
     # ngspice's operating point of the front end with the slicers fails at tt and ss (its temperature limiter
     # gets NaN), and a start state found for one code does not carry the others.
     say(f"limits: {deck} {name}: start state without self-heating in {folder}")
-    (folder / "start.sp").write_text(build(deck, unheated, devices, control(changes, [START, "wrnodev start.ns"])))
+    (folder / "start.sp").write_text(build(deck, unheated, devices, control(changes, [START, "wrnodev start.ns"]),
+                                           source=source))
     code, log = ngspice(folder, "start")
     if code != 0 or not (folder / "start.ns").exists():
         return [], [f"{name}: start state without self-heating failed (exit {code})"] + spice.log_errors(log)[:5]
@@ -175,7 +181,7 @@ def simulate(deck, case, headers, devices, folder):
 
     # run the case with the kit's model
     (folder / "run.sp").write_text(build(deck, heated, devices, control(changes, [analysis, f"write {name}.raw"]),
-                                         extra=f".include {folder / 'nodeset.ns'}"))
+                                         extra=f".include {folder / 'nodeset.ns'}", source=source))
     say(f"limits: {deck} {name}: ngspice in {folder}")
     code, log = ngspice(folder, "run")
     warnings = limits.range_warnings(log)

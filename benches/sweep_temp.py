@@ -63,8 +63,9 @@ class Row:
 # Commands
 
 def command(bench, temp, folder):
+    # At one swept temperature slow_cold repeats ss and fast_hot repeats ff, so only these three corners run.
     return ["signoff", "sim", CONFIGURATION, bench, "--at", f"temp={temp:g}", "-j", str(PARALLEL),
-            "--out", str(folder)]
+            "--corner", ",".join(CORNERS), "--out", str(folder)]
 
 
 def run_folder(out, bench, temp):
@@ -132,21 +133,47 @@ def read_output(text, bench):
     return runs, rows
 
 
+def own_corners(entry, corners=None):
+    """The swept corners at which a row binds: each of its corners stands for the swept corner of the same
+    process and supplies, because the sweep sets one temperature for all. A row without corners binds at all."""
+    if not entry.get("corners"):
+        return list(CORNERS)
+    corners = corners if corners is not None else {item["name"]: item for item in
+                                                   tomllib.loads((ROOT / SPECIFICATION).read_text())["corner"]}
+
+    def settings(name):
+        if name not in corners:
+            raise SweepError(f"row {entry.get('name', '?')} names the corner {name}, which the limits do not hold")
+        item = corners[name]
+        return (item["process"], item.get("res"), item.get("cap"), item.get("hbt"), item["vdd"],
+                tuple(sorted(item.get("params", {}).items())))
+
+    wanted = {settings(name) for name in entry["corners"]}
+    return [corner for corner in CORNERS if settings(corner) in wanted]
+
+
+def restricted(entry):
+    """Whether a row binds at fewer swept corners than the sweep runs. signoff's --corner takes the place of a
+    row's own corners, so its verdict on such a row also covers corners where the row does not bind."""
+    return "figure" in entry and own_corners(entry) != list(CORNERS)
+
+
 def hidden_misses(rows, points, entries):
     """Printed values outside their row's limit where signoff's verdict on the whole row was not a miss.
 
     signoff reports a row that one corner leaves unmeasured as not measured, and keeps no value of it, which would
     hide a miss at another corner of the same temperature. The figures that each finished run printed are
-    therefore compared with the row's bound here, for the record.
+    therefore compared with the row's bound here, for the record, at the row's own corners. A row that binds at
+    fewer corners than the sweep runs is read so whatever signoff's verdict, which covers the other corners too.
     """
     found = []
     for name, row in rows.items():
         entry = entries.get(name, {})
-        if row.stretch or row.status.startswith("missed") or "figure" not in entry:
+        if row.stretch or "figure" not in entry or (row.status.startswith("missed") and not restricted(entry)):
             continue
         figure_name = entry["figure"].split(".", 1)[1]
         for corner, point in sorted(points.items()):
-            if point.fault or figure_name not in point.figures or corner not in entry.get("corners", [corner]):
+            if point.fault or figure_name not in point.figures or corner not in own_corners(entry):
                 continue
             for number in (float(word) for word in str(point.figures[figure_name]).split("..")):
                 if number < entry.get("min", -math.inf) or number > entry.get("max", math.inf):
@@ -255,13 +282,16 @@ def read_temperature(out, bench, temp, stretch):
 
 # Report
 
-def failures_of(results):
+def failures_of(results, records=None):
+    """Every failure of the sweep's runs, as lines. A corner that signoff did not report is one, and so is a run
+    that exited non-zero with nothing else listed against it."""
     entries = limit_rows()
     found = []
     for (bench, temp), item in results.items():
         if isinstance(item, str):
             found.append(f"{bench} at {temp:g} °C: {item}")
             continue
+        before = len(found)
         points, rows = item
         for point in points.values():
             if point.fault:
@@ -275,13 +305,29 @@ def failures_of(results):
                 if not point.fault:
                     found.append(f"{bench} at {point.corner}, {temp:g} °C: {note}")
         for row in rows.values():
-            if row.failed and row.status.startswith("not measured"):
+            entry = entries.get(row.name, {})
+            if row.stretch:
+                continue
+            if restricted(entry):
+                figure_name = entry["figure"].split(".", 1)[1]
+                for corner in own_corners(entry):
+                    point = points.get(corner)
+                    if point is None or point.fault or figure_name not in point.figures:
+                        found.append(f"{bench} at {temp:g} °C: row {row.name} not measured at {corner}")
+            elif row.failed and row.status.startswith("not measured"):
                 found.append(f"{bench} at {temp:g} °C: row {row.name} {verdict_cell(row)}")
             elif row.failed:
                 found.append(f"{bench} at {temp:g} °C: row {row.name} {row.status}: {row.text}")
         for name, corner, number in hidden_misses(rows, points, entries):
             found.append(f"{bench} at {corner}, {temp:g} °C: row {name} reads {number:.4g}, outside "
                          f"{limit_text(entries[name])}, where signoff's verdict on the row was {rows[name].status}")
+        for corner in CORNERS:
+            if corner not in points:
+                found.append(f"{bench} at {corner}, {temp:g} °C: signoff reported no run")
+        exit_status = (records or {}).get((bench, int(temp)), (0, 0))[0]
+        if exit_status != 0 and len(found) == before:
+            found.append(f"{bench} at {temp:g} °C: signoff sim exited with {exit_status}, and its output shows no "
+                         f"failure")
     return found
 
 
@@ -356,6 +402,19 @@ def limit_text(entry):
     return " and ".join(bounds) + corners + (" (stretch)" if entry.get("stretch") else "")
 
 
+def own_cell(entry, points):
+    """The printed values of a row at its own corners, where signoff's verdict also covers other corners."""
+    figure_name = entry["figure"].split(".", 1)[1]
+    parts = []
+    for corner in own_corners(entry):
+        point = points.get(corner)
+        if point is None or point.fault or figure_name not in point.figures:
+            parts.append(f"not measured at {corner}")
+        else:
+            parts.append(f"{float(str(point.figures[figure_name]).split('..')[0]):.4g} at {corner}")
+    return ", ".join(parts)
+
+
 def verdict_table(results, benches, temperatures):
     entries = limit_rows()
     lines = []
@@ -367,6 +426,8 @@ def verdict_table(results, benches, temperatures):
                 item = results.get((bench, temp))
                 row = item[1].get(name) if isinstance(item, tuple) else None
                 cell = verdict_cell(row) if row else "not run"
+                if row and restricted(entries[name]):
+                    cell = own_cell(entries[name], item[0])
                 for _, corner, number in hidden_misses({name: row} if row else {}, item[0] if row else {}, entries):
                     cell += f", {number:.4g} at {corner} outside"
                 cells.append(cell)
@@ -386,7 +447,7 @@ def run_rows(records, benches, temperatures, out):
 
 
 def document(results, records, benches, temperatures, out):
-    failures = failures_of(results)
+    failures = failures_of(results, records)
     parts = [GENERATED, "", "Temperature sweep", "=================", "",
              "The lane must work from 0 to 105 °C, and each locked corner sits at one temperature (tt at 27 °C, "
              "ss at 105 °C, ff at 0 °C). The sweep moves every corner's process and supplies through "
@@ -400,6 +461,8 @@ def document(results, records, benches, temperatures, out):
              "figures.", "",
              "Rows at each temperature", "------------------------", "",
              "signoff's verdict on each row that the two benches feed, with the worst value and its corner. "
+             "signoff runs tt, ss and ff alone and judges every row there, so a row that binds at fewer corners "
+             "(the boost rows at the slow corners) shows its printed values at its own corners instead. "
              "A run whose log holds a range warning is void in this project even where signoff judged its "
              "figures, and the failures below list every such run.", "",
              budget.rst_table(["row", "limit", *(f"{temp:g} °C" for temp in temperatures)],

@@ -199,3 +199,79 @@ def test_stretch_row_hides_nothing():
     points = {"ss": finished("ss", timing_margin_ui=0.15)}
     entries = {"timing_margin_stretch": {"figure": "model.timing_margin_ui", "min": 0.2}}
     assert sweep_temp.hidden_misses(rows, points, entries) == []
+
+
+def test_corner_without_a_run_is_a_failure():
+    print("sweep: signoff printed tt and ff but no ss run at 55 C, so ss is listed")
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("peaking ss"))
+    points, rows = sweep_temp.read_output(text, "peaking")
+    failures = sweep_temp.failures_of({("peaking", 55): (points, rows)})
+    assert "peaking at ss, 55 °C: signoff reported no run" in failures
+    assert not any(line.startswith(("peaking at tt", "peaking at ff")) for line in failures)
+
+
+def test_nonzero_exit_with_nothing_read_is_a_failure():
+    print("sweep: a run that exited 1 with every corner ran and every row met is still listed")
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith(("peaking ss", "row ")))
+    text += "\npeaking ss temp=55.0: boost_top_db=13.1, boost_bottom_db=2.4, phase_margin_min_deg=45.0\n"
+    points, rows = sweep_temp.read_output(text, "peaking")
+    assert sweep_temp.failures_of({("peaking", 55): (points, rows)}, {("peaking", 55): (0, 80)}) == []
+    failures = sweep_temp.failures_of({("peaking", 55): (points, rows)}, {("peaking", 55): (1, 80)})
+    assert failures == ["peaking at 55 °C: signoff sim exited with 1, and its output shows no failure"]
+
+
+def test_sweep_runs_the_three_process_corners():
+    print("sweep: every signoff sim names tt, ss and ff, which slow_cold and fast_hot repeat at a swept temperature")
+    words = sweep_temp.command("peaking", 55, "out")
+    assert words[words.index("--corner") + 1] == "tt,ss,ff"
+
+
+# Rows that bind at fewer corners than the sweep runs
+
+def test_own_corners_map_the_locked_corners_onto_the_swept_ones():
+    print("sweep: ss and slow_cold are one swept corner, ss; tt alone is tt; no corners is all three")
+    assert sweep_temp.own_corners({"corners": ["ss", "slow_cold"]}) == ["ss"]
+    assert sweep_temp.own_corners({"corners": ["fast_hot"]}) == ["ff"]
+    assert sweep_temp.own_corners({"corners": ["tt"]}) == ["tt"]
+    assert sweep_temp.own_corners({}) == ["tt", "ss", "ff"]
+    with pytest.raises(SweepError, match="nocorner"):
+        sweep_temp.own_corners({"name": "x", "corners": ["nocorner"]})
+
+
+RESTRICTED = """\
+peaking tt temp=27.0: boost_top_db=14.3, boost_bottom_db=5.9, boost_step_min_db=0.76, phase_margin_min_deg=53.1
+peaking ss temp=27.0: boost_top_db=SS_TOP, boost_bottom_db=2.45, boost_step_min_db=1.22, phase_margin_min_deg=55.1
+peaking ff temp=27.0: boost_top_db=FF_TOP, boost_bottom_db=7.25, boost_step_min_db=0.28, phase_margin_min_deg=50.5
+row boost_bottom, missed on the extracted layout: 7.25 dB (at most 3) at ff temp=27.0; 3 values from 2.45 to 7.25
+row boost_top, STATUS on the extracted layout: LOW dB (at least 12) at CORNER temp=27.0
+"""
+
+
+@pytest.mark.parametrize("ss_top, ff_top, status, low, corner, missed", [
+    ("13.3", "11.88", "missed", "11.88", "ff", False),
+    ("11.88", "13.3", "missed", "11.88", "ss", True),
+])
+def test_rows_of_the_slow_corners_are_read_at_ss_alone(ss_top, ff_top, status, low, corner, missed):
+    print(f"sweep: boost_top {ss_top} dB at ss and {ff_top} dB at ff; a miss counts only at ss")
+    text = (RESTRICTED.replace("SS_TOP", ss_top).replace("FF_TOP", ff_top).replace("STATUS", status)
+            .replace("LOW", low).replace("CORNER", corner))
+    points, rows = sweep_temp.read_output(text, "peaking")
+    failures = sweep_temp.failures_of({("peaking", 27): (points, rows)})
+    assert not any("boost_bottom" in line for line in failures)
+    assert any("row boost_top reads 11.88" in line and "at ss" in line for line in failures) == missed
+    assert len(failures) == int(missed)
+    entries = sweep_temp.limit_rows()
+    assert sweep_temp.own_cell(entries["boost_bottom"], points) == "2.45 at ss"
+    assert sweep_temp.own_cell(entries["boost_top"], points) == f"{float(ss_top):.4g} at ss"
+
+
+def test_row_of_the_slow_corners_unmeasured_at_ss_is_a_failure():
+    print("sweep: ss stopped, so boost_top is not measured at ss, whatever signoff judged at tt and ff")
+    text = RESTRICTED.replace("SS_TOP", "1").replace("FF_TOP", "13").replace("STATUS", "met").replace(
+        "LOW", "13").replace("CORNER", "ff")
+    text = "\n".join("peaking ss temp=27.0: ngspice: Error: singular matrix; see x/run.log"
+                     if line.startswith("peaking ss") else line for line in text.splitlines())
+    points, rows = sweep_temp.read_output(text, "peaking")
+    failures = sweep_temp.failures_of({("peaking", 27): (points, rows)})
+    assert "peaking at 27 °C: row boost_top not measured at ss" in failures
+    assert "peaking at 27 °C: row boost_bottom not measured at ss" in failures
