@@ -407,3 +407,31 @@ Channel DC path
   to 15 GHz, and the written netlist in ngspice holds 0.04 dB and 1.1° to 10 GHz.
 - The termination's current no longer leaves through the channel, so the lane's energy figure, the datasheet's
   split by cell and every operating point behind the channel move. The lane must be rerun at every corner.
+
+Crossed corners on the extraction
+---------------------------------
+
+- ``make crossed`` simulated the schematic of every cell, while every signoff bench simulates the extracted
+  ctle_stage. It now runs ``signoff extract`` once for the drawn cells and gives each crossing the same cells
+  that signoff gives its benches (the extracted netlist with its 1e15 Ω ties and the ``rshunt=1e12`` option, and
+  the other cells' schematics). The decks' own includes of a listed cell give way to these cells, as under
+  signoff, and the stress decks of ``benches/limits.py`` take their device list from the same netlist. A
+  netlist that is missing, older than its GDS or schematic, or whose ports differ from the schematic's stops the
+  run, and each crossing's ``results.json`` records a digest of the netlist it ran on, so that the report fails
+  results made on another extraction. The figures in the table of the section Crossed corners above are the
+  schematic's.
+- slow_cold and fast_hot are now locked corners, so the crossings are fast_hot_low, fast_hot_split (vcc 2.625 V
+  against vddl 1.14 V at ff and 105 °C), ff_passives_wcs and ss_passives_bcs.
+- At one swept temperature slow_cold is the same point as ss and fast_hot the same as ff, so ``make sweep-temp``
+  names ``--corner tt,ss,ff``. That option takes the place of every row's own corners, so signoff then judges
+  the boost rows at tt and ff too. The sweep reads those rows from the figures printed at ss instead.
+- The model bench's code-to-q probe (``pipeline.sp``) fails two of its three attempts at ff, 55 °C, with vcc
+  2.625 V. With KLU at a 5 ps maximum step, dynamic gmin stepping, true gmin stepping, source stepping and the
+  transient operating point all fail (singular matrix at the internal node of ``xc2c_e0.xrtn``, then NaN). With
+  the sparse solver at 5 ps the transient stops at 2.40583 ns with a time step of 6.25e-24 s at ``xbias.xqcd``,
+  22.5 ps into a 33 ps bench clock edge. The 3 ps attempt runs to the end. The bench prints the failed attempts'
+  ngspice errors, so signoff voids a run that finished (margin 0.400 UI at code 0, model). The earlier sweep's
+  insertion failures at ff, 55 and 80 °C fell at the same point of a clock edge on the same device. The
+  reference node ``iref`` holds only the diode ``xqcd``, the helper's base and 200 fF, which is the likely reason
+  that a clock edge's load step on the ibias line upsets it (not tested). Decoupling ``iref`` in the bias cell, or
+  dropping the KLU attempt and starting the probe at 3 ps, is the likely fix. Open.
