@@ -841,7 +841,7 @@ def main():
     parser.add_argument("--crossings", nargs="*", default=[crossing.name for crossing in CROSSINGS])
     parser.add_argument("--steps", nargs="*", default=list(STEPS), choices=STEPS,
                         help="steps to run; the results of the others are kept")
-    parser.add_argument("--report", action="store_true", help="judge the results already in --out")
+    parser.add_argument("--report", action="store_true", help="judge the results already in --out, on a new extraction")
     parser.add_argument("--one", help=argparse.SUPPRESS)
     arguments = parser.parse_args()
     out = Path(arguments.out).resolve()
@@ -858,11 +858,13 @@ def main():
               f"hbt {crossing.hbt}, {crossing.temp:g} °C, vcc {crossing.vcc:g} V, vddl {crossing.vddl:g} V "
               f"({crossing.reason})", flush=True)
 
-    # extract the drawn cells, run the crossings two at a time, then judge
+    # Extract the drawn cells also before a report alone, so that results made on another layout fail.
     for crossing in crossings:
         check_not_locked(crossing)
+    extract(out / EXTRACTED)
+
+    # run the crossings two at a time, then judge
     if not arguments.report:
-        extract(out / EXTRACTED)
         run_all(crossings, out, arguments.steps)
     return 1 if report(crossings, out) else 0
 
