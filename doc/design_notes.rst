@@ -431,7 +431,13 @@ Crossed corners on the extraction
   the sparse solver at 5 ps the transient stops at 2.40583 ns with a time step of 6.25e-24 s at ``xbias.xqcd``,
   22.5 ps into a 33 ps bench clock edge. The 3 ps attempt runs to the end. The bench prints the failed attempts'
   ngspice errors, so signoff voids a run that finished (margin 0.400 UI at code 0, model). The earlier sweep's
-  insertion failures at ff, 55 and 80 °C fell at the same point of a clock edge on the same device. The
+  insertion failures at ff, 55 and 80 °C fell at the same point of a clock edge on the same device, and so did the
+  insertion probe's 5 ps attempt at fast_hot_low (7.10583 ns). The
   reference node ``iref`` holds only the diode ``xqcd``, the helper's base and 200 fF, which is the likely reason
   that a clock edge's load step on the ibias line upsets it (not tested). Decoupling ``iref`` in the bias cell, or
   dropping the KLU attempt and starting the probe at 3 ps, is the likely fix. Open.
+- fast_hot_low on the extraction (``python3 -m benches.crossed --crossings fast_hot_low``, 2,590 CPU s) meets
+  every criterion but three. Stage 1's G1 device ``x150`` (``xq1na`` and ``xq1nb`` merged by the extraction)
+  reaches 0.305 V of forward V_BC at full input swing, the front end's output common mode sits 0.406 V below vcc
+  against the level table's 0.4 V, and the boost at code 0 is 7.98 dB, where the boost rows bind at the slow
+  corners alone. Open.
