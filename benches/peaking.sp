@@ -49,13 +49,21 @@ xrtn etn 0 0 rppd w=1u l=2u m=3
 xrlp vcc sop 0 rppd w=1u l=4.4u m=5
 xrln vcc son 0 rppd w=1u l=4.4u m=5
 
+* Probe each drawn stage's loop without a break. G1, outside the loop, drives the G1 node with a current set
+* by the stage's input alone. 1 F across the Gf output pair's bases (dp to dn) then opens the loop at the same
+* operating point, and the G1 node's response over the stage input, opened over closed, is one plus the loop
+* gain (Blackman's formula). The margin so carries the drawn wiring of every loop node. The extraction names
+* Gf's inner nets xgf_dp and xgf_dn, so this probe needs the drawn stage.
+cw1 xfe.xs1.xgf_dp xfe.xs1.xgf_dn 1e-21
+cw2 xfe.xs2.xgf_dp xfe.xs2.xgf_dn 1e-21
+
 * Open each stage's loop at the G1 node with the same cells: the AC source drives G2 through 1 F while
 * 1 kH closes the loop at DC, and Gf returns into a copy of the G1 node's load (its rppd and common-mode
-* resistor, the cascode collectors and a G2 input). The loads, the common-mode resistors and the cascode base
-* copy the stage's own. A second bias and DAC keep the probes off the front end's own lines.
-* The copies stay schematic when ctle_stage is extracted, because a flat netlist has no place where its loop can
-* be opened. The margin is then that of the schematic loop without its drawn wiring, and stage 1's probe is loaded
-* by an extracted stage 2.
+* resistor, the cascode collectors and a G2 input). The loads, the common-mode resistors, the cascode base and
+* the mirror that sinks the G1 and Gf input tails copy the stage's own. A second bias and DAC keep the probes off
+* the front end's own lines.
+* The copies stay schematic when ctle_stage is extracted, so their margin is that of the loop without its drawn
+* wiring, printed beside the drawn one. Stage 1's copy is loaded by an extracted stage 2.
 xbp irefp ibiasp ibcp irbp pt0 pt1 pt2 ph0 ph1 ph2 pdl vddl vcc 0 bias
 irefp vcc irefp 100u
 xmpt pt0 pt0 0 0 sg13_lv_nmos w=2u l=2u m=7
@@ -72,8 +80,11 @@ xrcbp2 cbp2 0 0 rppd w=1u l=88u
 xqcbp3 cbp2 ibcp ecbp 0 npn13G2 Nx=1
 xrcbp3 ecbp 0 0 rppd w=1u l=8.7u
 xccbp vcbp 0 cap_cmim w=8u l=8u
-ipgn vcc pgn 250u
 xmpgn pgn pgn 0 0 sg13_lv_nmos w=8u l=0.5u
+xmppm pgn ppg vcc vcc sg13_hv_pmos w=40u l=0.5u
+xmppd ppg ppg vcc vcc sg13_hv_pmos w=40u l=0.5u
+xqprg ppg ibcp eprg 0 npn13G2 Nx=1
+xrprg eprg 0 0 rppd w=1u l=2u
 
 * probe stage 1, loaded by a copy of stage 2
 vac1 ac1 0 dc 0 ac 1
@@ -94,8 +105,8 @@ xrm11 vcc t11 0 rppd w=8u l=1u
 xl11 q1p q1n t11 0 ctle_load
 xqc1p q1p vcbp c1p 0 npn13G2 Nx=2
 xqc1n q1n vcbp c1n 0 npn13G2 Nx=2
-ic1p c1p 0 500u
-ic1n c1n 0 500u
+xmc1p c1p pgn 0 0 sg13_lv_nmos w=7u l=0.5u m=2
+xmc1n c1n pgn 0 0 sg13_lv_nmos w=7u l=0.5u m=2
 xg2d1 q1p q1n d1p d1n ibcp 0 ctle_gain
 xrmd1 vcc td1 0 rppd w=4u l=0.8u
 xl2d1 d1p d1n td1 0 ctle_load
@@ -126,8 +137,8 @@ xrm12 vcc t12 0 rppd w=8u l=1u
 xl12 q2p q2n t12 0 ctle_load
 xqc2p q2p vcbp c2p 0 npn13G2 Nx=2
 xqc2n q2n vcbp c2n 0 npn13G2 Nx=2
-ic2p c2p 0 500u
-ic2n c2n 0 500u
+xmc2p c2p pgn 0 0 sg13_lv_nmos w=7u l=0.5u m=2
+xmc2n c2n pgn 0 0 sg13_lv_nmos w=7u l=0.5u m=2
 xg2d2 q2p q2n d2p d2n ibcp 0 ctle_gain
 xrmd2 vcc td2 0 rppd w=4u l=0.8u
 xl2d2 d2p d2n td2 0 ctle_load
@@ -137,6 +148,9 @@ set units=degrees
 op
 let vl = v(vddl)
 set vlow = "$&vl"
+set step_min = 100
+set margin_min = 1000
+set copy_min = 1000
 
 foreach code 0 1 2 3 4 5 6 7
   * apply the code
@@ -150,16 +164,40 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb1 dc = $&lv1
   alter vb2 dc = $&lv2
 
-  * measure the boost
+  * measure the boost, the closed drawn loops and the copies
   ac dec 50 10meg 40g
   let gout = db(v(outp)-v(outn))
   meas ac g_dc find gout at=10meg
   meas ac g_5g find gout at=5g
   let boost = g_5g - g_dc
+  let closed1 = (v(xfe.xs1.n1p)-v(xfe.xs1.n1n))/(v(xfe.inp)-v(xfe.inn))
+  let closed2 = (v(xfe.xs2.n1p)-v(xfe.xs2.n1n))/(v(xfe.midp)-v(xfe.midn))
+  set closed = "$curplot"
+  let c1 = -(v(q1p)-v(q1n))/(v(a1p)-v(a1n))
+  let c2 = -(v(q2p)-v(q2n))/(v(a2p)-v(a2n))
+  let mc1 = mag(c1)
+  let mc2 = mag(c2)
+  let pc1 = 180 + cph(c1)
+  let pc2 = 180 + cph(c2)
+  meas ac cm1 find pc1 when mc1=1 fall=1
+  meas ac cm2 find pc2 when mc2=1 fall=1
+  meas ac cl1 find mc1 at=10meg
+  meas ac cl2 find mc2 at=10meg
+  let copy = cm1
+  if cm2 < cm1
+    let copy = cm2
+  end
+  set boost = "$&boost"
+  set g_dc = "$&g_dc"
+  set copy = "$&copy"
+  set copies = "loop gain $&cl1 $&cl2, margin $&cm1 $&cm2 deg"
 
-  * measure each stage's open-loop margin
-  let t1 = -(v(q1p)-v(q1n))/(v(a1p)-v(a1n))
-  let t2 = -(v(q2p)-v(q2n))/(v(a2p)-v(a2n))
+  * open both drawn loops and take each loop gain
+  alter cw1 = 1
+  alter cw2 = 1
+  ac dec 50 10meg 40g
+  let t1 = (v(xfe.xs1.n1p)-v(xfe.xs1.n1n))/(v(xfe.inp)-v(xfe.inn))/{$closed}.closed1 - 1
+  let t2 = (v(xfe.xs2.n1p)-v(xfe.xs2.n1n))/(v(xfe.midp)-v(xfe.midn))/{$closed}.closed2 - 1
   let m1 = mag(t1)
   let m2 = mag(t2)
   let p1 = 180 + cph(t1)
@@ -169,76 +207,45 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac loop1 find m1 at=10meg
   meas ac loop2 find m2 at=10meg
   let ideal = 180 - 3*atan(sqrt(loop1^(2/3) - 1))
-  echo "code $code boost $&boost dB, dc gain $&g_dc dB, L $&loop1 $&loop2, margin $&pm1 $&pm2 deg, ideal $&ideal deg"
-  set boost_$code = "$&boost"
-  set gain_$code = "$&g_dc"
-  set loop_$code = "$&loop1"
-  let pm = pm1
-  if pm2 < pm1
-    let pm = pm2
+  echo "code $code boost $boost dB, dc gain $g_dc dB, L $&loop1 $&loop2, margin $&pm1 $&pm2 deg, ideal $&ideal deg"
+  echo "copies at code $code: $copies"
+  alter cw1 = 1e-21
+  alter cw2 = 1e-21
+
+  * keep the smallest step and margins
+  if $code > 0
+    let step = $boost - $previous
+    if step < $step_min
+      set step_min = "$&step"
+    end
   end
-  set margin_$code = "$&pm"
+  set previous = "$boost"
+  set boost_$code = "$boost"
+  set gain_$code = "$g_dc"
+  set loop_$code = "$&loop1"
+  let margin = pm1
+  if pm2 < pm1
+    let margin = pm2
+  end
+  if margin < $margin_min
+    set margin_min = "$&margin"
+  end
+  if $copy < $copy_min
+    set copy_min = "$copy"
+  end
 end
 
 * report the figures
 let boost_top_db = $boost_7
 let boost_bottom_db = $boost_0
-let dc_gain_top_db = $gain_7
-let dc_gain_bottom_db = $gain_0
+let boost_step_min_db = $step_min
+let phase_margin_min_deg = $margin_min
+let phase_margin_copy_min_deg = $copy_min
 let loop_gain_top = $loop_7
 let loop_gain_bottom = $loop_0
-let boost_step_min_db = 100
-let phase_margin_min_deg = $margin_0
-let step = $boost_1 - $boost_0
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_1 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_1
-end
-let step = $boost_2 - $boost_1
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_2 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_2
-end
-let step = $boost_3 - $boost_2
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_3 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_3
-end
-let step = $boost_4 - $boost_3
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_4 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_4
-end
-let step = $boost_5 - $boost_4
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_5 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_5
-end
-let step = $boost_6 - $boost_5
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_6 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_6
-end
-let step = $boost_7 - $boost_6
-if step < boost_step_min_db
-  let boost_step_min_db = step
-end
-if $margin_7 < phase_margin_min_deg
-  let phase_margin_min_deg = $margin_7
-end
-print boost_top_db boost_bottom_db boost_step_min_db phase_margin_min_deg
+let dc_gain_top_db = $gain_7
+let dc_gain_bottom_db = $gain_0
+print boost_top_db boost_bottom_db boost_step_min_db phase_margin_min_deg phase_margin_copy_min_deg
 print loop_gain_top loop_gain_bottom dc_gain_top_db dc_gain_bottom_db
 .endc
 .end

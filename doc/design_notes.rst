@@ -388,3 +388,66 @@ Benches
   It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
   Open and listed.
 
+
+Boost over corners and the drawn loop's margin
+----------------------------------------------
+
+The peaking deck measures each stage's loop on the drawn stage itself. G1 sits outside the loop and drives
+the G1 node with a current that the stage's input alone sets. One run takes the G1 node's response over the
+stage input with the loop closed, a second takes it with 1 F across the Gf output pair's bases (``xgf_dp`` to
+``xgf_dn``), which opens the loop at the same operating point. By Blackman's formula the ratio of the two,
+opened over closed, is one plus the loop gain, so the margin carries every femtofarad of the drawn wiring. The
+schematic copies of each loop stay in the deck as the project's own figure ``phase_margin_copy_min_deg``. A
+differential current injected into the G1 node in place of G1's drive gives margins within 0.3° of it at tt,
+at twice the cost.
+
+- The copies' Gf input tails and G1 cascode currents ran on fixed ideal sources (250 µA and 500 µA), where the
+  stage's own come from its mirror on the tail line and follow the ΔV_BE/R core. The copies' loop gain at code
+  7 therefore rose from 2.28 at slow_cold to 3.15 at fast_hot, and their 39.7° at fast_hot was the copies'
+  artefact: the drawn stage's loop gain at code 7 stays between 2.34 (ff) and 2.57 (ss) at all five corners,
+  with 51.2° at ss as the worst margin. The copies now sink those currents through a copy of the stage's mirror,
+  and read 0.4 to 1.7° below the drawn stage.
+- The drawn wiring costs 0.35, 0.95, 0.0, 0.64 and 0.25° of margin at tt, ss, ff, slow_cold and fast_hot,
+  measured by the same probe on the schematic stage and on its extraction. On the schematic stage the copies
+  read about 1.1° below the probe, which is the difference between breaking the loop at the G1 node with a
+  copied load and opening it at Gf's output pair.
+- The probe's first form substituted the stage number into ``@iw$stage[acmag]``, which ngspice reads as an
+  index into a variable, so the injection source took a DC value and the operating point failed. The deck now
+  writes each stage's lines out.
+
+The boost at code 0 moves with the stage's R·C and not with its loop gain. With the extracted stage at tt
+(5.92 dB at code 0, 14.33 dB at code 7), each part of the kit's corners was moved alone:
+
+==============  ===============  ===============
+Part moved      code 0 (dB)      code 7 (dB)
+==============  ===============  ===============
+rppd wcs        4.76             14.89
+rppd bcs        6.62             13.12
+MIM wcs         4.64             14.08
+MIM bcs         6.98             14.16
+HBT wcs         5.15             13.97
+HBT bcs         6.50             14.18
+MOS ss, ff      5.92, 5.91       14.37, 14.28
+105 °C, 0 °C    5.84, 5.91       14.90, 14.12
+vcc −5 %, +5 %  6.31, 5.63       14.77, 13.98
+==============  ===============  ===============
+
+Resistor sheet, MIM capacitance and the HBT corner together move the bottom code by 3.2 dB down (wcs) and
+2.4 dB up (bcs). The stage's three poles roll off at 5 GHz at code 0, where each 10 % of R·C moves two stages' boost
+by about 1.2 dB, while the top code sits near the peak and moves less. The rppd temperature coefficient
+(170 ppm/K) moves R·C by under 2 % over 0 to 105 °C, and temperature leaves the bottom code within 0.1 dB.
+The loop gain holds: the tails and Gf's current both follow the ΔV_BE/R core against rppd loads, so the drawn
+stage's loop gain at code 0 stays between 1.38 (ff) and 1.52 (ss). The G1 shelf's depth is a ratio of rppd, and its step near 0.2 GHz lies well
+between the 10 MHz and 5 GHz points of the boost, so the corners move its position and not its share.
+
+Holding the boost would take a loop gain that follows R·C, and no static reference follows it. The MIM
+capacitance and each resistor's sheet are independent in the kit's statistical model, so a reference built on
+another resistor (rhigh or rsil beside rppd) would follow the kit's corners only because they move every
+resistor together. The external iref can carry rppd's sheet: a boost reference that follows rppd's sheet in
+proportion, scaled to hold ss, gave 4.63 dB at code 0 at tt and 5.36 dB at ff (13.26 and 10.83 dB at code 7),
+with ss and slow_cold still meeting their rows (2.12 and 2.26 dB at code 0, 13.46 and 12.89 dB at code 7, steps
+of at least 1.19 dB). Its operating point did not converge at fast_hot. To
+reach 3 dB at ff the reference would have to fall to 0.64 of its ss value, which gave 3.45 dB at code 0 and
+9.54 dB at code 7 there. The bottom code therefore stays near 3 dB only at the slow corners, and the rest of
+the spread is left to the boost search at bring-up. These runs fed the front end's boost reference from an
+ideal current-controlled source and are not in the design. Open and listed.
