@@ -406,14 +406,15 @@ at twice the cost.
   7 therefore rose from 2.28 at slow_cold to 3.15 at fast_hot, and their 39.7° at fast_hot was the copies'
   artefact: the drawn stage's loop gain at code 7 stays between 2.34 (ff) and 2.57 (ss) at all five corners,
   with 51.2° at ss as the worst margin. The copies now sink those currents through a copy of the stage's mirror,
-  and read 0.4 to 1.7° below the drawn stage.
+  and their worst code reads 0.4 to 1.5° below the drawn stage's.
 - The drawn wiring costs 0.35, 0.95, 0.0, 0.64 and 0.25° of margin at tt, ss, ff, slow_cold and fast_hot,
-  measured by the same probe on the schematic stage and on its extraction. On the schematic stage the copies
+  measured by the same probe on the schematic stage (``--schematic``, with the schematic's net names
+  ``xgf.dp`` and ``xgf.dn``) and on its extraction. On the schematic stage the copies
   read about 1.1° below the probe, which is the difference between breaking the loop at the G1 node with a
   copied load and opening it at Gf's output pair.
 - The probe's first form substituted the stage number into ``@iw$stage[acmag]``, which ngspice reads as an
-  index into a variable, so the injection source took a DC value and the operating point failed. The deck now
-  writes each stage's lines out.
+  index into a variable, so the injection source took a DC value and the operating point failed. The probe now
+  takes G1's own drive and needs no injection source.
 
 The boost at code 0 moves with the stage's R·C and not with its loop gain. With the extracted stage at tt
 (5.92 dB at code 0, 14.33 dB at code 7), each part of the kit's corners was moved alone:
