@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -34,18 +35,21 @@ GAIN_FLOOR = 0.05
 
 # clocked ramp
 FALLING_EDGE = 50e-12
-SETTLE = 2.2e-9
-FLAT_CYCLES = 4
+SETTLE = 2e-9
+FLAT_CYCLES = 3
+FLAT_TOLERANCE = 0.1e-3
 RAMP_LEAD = 0.3e-9
-RAMP_CYCLES = 20
-RAW_CYCLES = 30
-ARRIVAL_MARGIN = 0.3e-9
+ARRIVAL_MARGIN = 0.4e-9
+RAW_CYCLES = 10
+TRIMMED_CYCLES = 10
 READ_LEAD = 10e-12
 DECISION_DELAY = 90e-12
-RAW_SPAN = 24e-3
-TRIMMED_SPAN = 4e-3
+RAW_SPAN = 5e-3
+TRIMMED_SPAN = 3e-3
+WIDE_SPAN = 24e-3
 SPAN_GROWTH = 3
 RAMP_TRIES = 3
+LINEAR_SHARE = 0.5
 # A 5 ps step stopped on a time step too small at xbias.xqbh in two of twenty mismatch samples at tt.
 CLOCKED_MAX_STEP = 4e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
@@ -60,6 +64,7 @@ SEARCH_CYCLES = 2000
 
 SUMMER = ("v(xslice_e.sp)", "v(xslice_e.sn)")
 MASTER = ("v(me_p)", "v(me_n)")
+LATCHES = ("mo", "qe", "qx")
 STAGES = (("stage 1 followers", "v(xfe.xs1.fp)", "v(xfe.xs1.fn)"), ("stage 1", "v(xfe.midp)", "v(xfe.midn)"),
           ("stage 2 followers", "v(xfe.xs2.fp)", "v(xfe.xs2.fn)"), ("stage 2", "v(fep)", "v(fen)"),
           ("summer", *SUMMER))
@@ -196,7 +201,7 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     # on their metastable points, from which they drift during the run. The odd master's state moves the even
     # summer output through the h1 tap's trickle, so every run starts them at full swing on the same side.
     high, low = corner.vdd, corner.vdd - 0.24
-    lines.append(" ".join([".ic"] + [f"v({node}_p)={high} v({node}_n)={low}" for node in ("mo", "qe", "qx")]))
+    lines.append(" ".join([".ic"] + [f"v({node}_p)={high} v({node}_n)={low}" for node in LATCHES]))
     return "\n".join(lines) + "\n"
 
 
@@ -284,13 +289,14 @@ def staircase_plan(cal_mode):
     asserted and the staircase again, and last code 0 with the drive at plus and minus GAIN_STEP. The drive steps
     are held longer because the front end settles slowly after a step at its input. Code -31 and the return to
     code 0 are held longer as well. At code -32 no unit source feeds trim_dac's negative output and at code 31 only
-    the half-step source feeds its positive one, and the first units take about 3 ns to slew such a node.
+    the half-step source feeds its positive one, and the first units take about 3 ns to slew such a node. Code 0
+    after code -1, where every bit flips, is held longer because the largest step of a faulty DAC settles there.
     """
     count = TRIM_CODES.size
     trim = list(TRIM_CODES) + [0]
     cal = [0] * (count + 1)
     holds = [CODE_HOLD] * (count + 1)
-    holds[1] = holds[count] = LONG_HOLD
+    holds[1] = holds[ZERO_INDEX] = holds[count] = LONG_HOLD
     if cal_mode == 1:
         trim += [TRIM_CODES[0]] + list(TRIM_CODES)
         cal += [1] * (count + 1)
@@ -348,6 +354,24 @@ def track_threshold(summer, master):
     return float(summer[index] + share * (summer[index + 1] - summer[index]))
 
 
+def extrapolated_threshold(summer, master, codes=8):
+    """Tracking master's threshold beyond the staircase, from the slope over the codes at the nearer end, or None.
+
+    At that end the master must stay below LINEAR_SHARE of its largest output over the staircase and keep at least
+    LINEAR_SHARE of its steepest slope, so that it is still linear there; otherwise it has saturated and the
+    threshold is too far out to place.
+    """
+    summer, master = checked_levels(summer), checked_levels(master)
+    slopes = np.diff(master) / np.diff(summer)
+    nearest = -1 if abs(master[-1]) < abs(master[0]) else 0
+    end = slice(-codes, None) if nearest == -1 else slice(None, codes)
+    slope = np.polyfit(summer[end], master[end], 1)[0]
+    if (not np.all(np.isfinite(slopes)) or abs(master[nearest]) > LINEAR_SHARE * np.abs(master).max()
+            or slope < LINEAR_SHARE * slopes.max()):
+        return None
+    return float(summer[nearest] - master[nearest] / slope)
+
+
 def offset_at(levels, offset_zero, code):
     """Offset at the latch input at a code: the staircase's change from code 0 added to the offset at code 0."""
     levels = checked_levels(levels)
@@ -358,20 +382,24 @@ def offset_at(levels, offset_zero, code):
 
 # Clocked ramp
 
-def ramp_plan(centre, span, cycles=RAMP_CYCLES):
+def ramp_plan(centre, span, cycles=TRIMMED_CYCLES):
     """Drive corners and read windows of a clocked run: zero input, then a quick step, then a slow ramp.
 
-    The slow ramp crosses centre +- span at the far end's sources, moving away from the zero-input side. The step
-    takes the drive to the start of the slow ramp.
+    The ramp crosses centre +- span at the far end's sources over the cycles of its read window, moving away from
+    the zero-input side. The step takes the drive to where the ramp is at the step's end, ARRIVAL_MARGIN before
+    the read window opens.
     """
     direction = 1.0 if centre >= 0 else -1.0
-    start, end = centre - direction * span, centre + direction * span
+    rate = 2 * span / (cycles * CLOCK_PERIOD)
     step_start = SETTLE + FLAT_CYCLES * CLOCK_PERIOD
     step_end = step_start + RAMP_LEAD
-    ramp_end = step_end + cycles * CLOCK_PERIOD
-    return {"cycles": cycles, "corners": [(0.0, 0.0), (step_start, 0.0), (step_end, start), (ramp_end, end)],
-            "flat": (SETTLE, step_start), "ramp": (step_end + ARRIVAL_MARGIN, ramp_end),
-            "stop": ramp_end + DECISION_DELAY + CLOCK_PERIOD / 2}
+    read_start = step_end + ARRIVAL_MARGIN
+    read_end = read_start + cycles * CLOCK_PERIOD
+    start = centre - direction * (span + rate * ARRIVAL_MARGIN)
+    return {"cycles": cycles,
+            "corners": [(0.0, 0.0), (step_start, 0.0), (step_end, start), (read_end, centre + direction * span)],
+            "flat": (SETTLE, step_start), "ramp": (read_start, read_end),
+            "stop": read_end + DECISION_DELAY + 2 * READ_LEAD}
 
 
 def clock_edges(start, stop):
@@ -433,7 +461,11 @@ def clocked_offset(time_axis, data, plan):
     # read the summer just before each edge and the master late in its hold
     # The clock edge kicks the summer output by about 1 mV within 10 ps after it, so the reading is taken while
     # the master still tracks.
-    zero = float(np.mean(np.interp(flat - READ_LEAD, time_axis, summer)))
+    readings = np.interp(flat - READ_LEAD, time_axis, summer)
+    if np.ptp(readings) > FLAT_TOLERANCE:
+        raise OffsetError(f"the summer output at zero input still moved {np.ptp(readings) * 1e6:.1f} uV over the "
+                          f"{flat.size} flat cycles from {flat[0] * 1e9:.2f} ns")
+    zero = float(np.mean(readings))
     values = np.interp(ramp - READ_LEAD, time_axis, summer)
     decisions = np.interp(ramp + DECISION_DELAY, time_axis, master)
     level, memory, changes = threshold(values, decisions)
@@ -546,8 +578,8 @@ def run_static(corner, header, boost, cal_mode, sides):
     deck = "offset bench, trim staircase with the clock stopped\n"
     deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
     deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors, sides)
-    log = spice.run(deck, corner.folder, "staircase", minutes=8)
-    names = [f"{name}:{side}" for name, *_ in STAGES for side in "pn"] + ["master:p", "master:n"]
+    log = spice.run(deck, corner.folder, "staircase")
+    names = [f"{name}:{side}" for name in [name for name, *_ in STAGES] + ["master"] for side in "pn"]
     time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
     differences = {name: data[f"{name}:p"] - data[f"{name}:n"] for name, *_ in STAGES}
     levels, moved = hold_values(time_axis, differences["summer"], holds)
@@ -569,13 +601,14 @@ def run_static(corner, header, boost, cal_mode, sides):
         raise OffsetError(f"code 0 came back {repeat * 1e6:+.1f} uV away from its first level")
 
     count = TRIM_CODES.size
-    master = hold_values(time_axis, data["master:p"] - data["master:n"], holds)[0][:count]
+    master = hold_values(time_axis, data["master:p"] - data["master:n"], holds)[0]
     return {"live": levels[:count],
             "substitute": levels[places["cal"]:places["cal"] + count] if cal_mode == 1 else None,
             "gain": (levels[places["gain"]] - levels[places["gain"] + 1]) / (2 * GAIN_STEP),
             "stages": {name: hold_values(time_axis, signal, holds)[0][ZERO_INDEX]
                        for name, signal in differences.items()},
-            "track": track_threshold(levels[:count], master), "areas": read_areas(log, sides)}
+            "track": track_threshold(levels[:count], master[:count]),
+            "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides)}
 
 
 def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides):
@@ -585,7 +618,7 @@ def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides):
         deck = f"offset bench, clocked latch at trim code {code}\n"
         deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
         deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER], sides)
-        log = spice.run(deck, corner.folder, name, minutes=8)
+        log = spice.run(deck, corner.folder, name)
         time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["sp", "sn", "mp", "mn"])
         try:
             return (*clocked_offset(time_axis, data, plan), read_areas(log, sides))
@@ -596,10 +629,20 @@ def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides):
             span *= SPAN_GROWTH
 
 
-def report_usage(started):
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"offset: {time.time() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice and Icarus",
-          flush=True)
+def cpu_seconds():
+    """User and system CPU time of this process and of the tools that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def cpu_step(name):
+    """Print the CPU time that a step took, whether it ends or fails."""
+    begun = cpu_seconds()
+    try:
+        yield
+    finally:
+        print(f"offset: {name} took {cpu_seconds() - begun:.1f} CPU s", flush=True)
 
 
 def same_sample(first, second, name):
@@ -607,15 +650,8 @@ def same_sample(first, second, name):
         raise OffsetError(f"the {name} run drew other mismatch than the staircase run, so it is another sample")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="offset of the even path at one corner and mismatch sample")
-    parser.add_argument("--cal-mode", type=int, choices=(0, 1), default=0,
-                        help="0: live path with the far end idle (the design's default), 1: stage 1's substitute pair")
-    arguments = parser.parse_args()
-    corner = spice.Corner()
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    started = time.time()
-
+def measure(arguments, corner, seed):
+    """Run the sample's steps; returns the code found, or None where rx_cal fails, and the figures in V."""
     # read the sample and the registers
     header, sampled = model_header(corner)
     sides = simulated_units(corner.netlist)
@@ -625,8 +661,9 @@ def main():
           f"boost {boost} and discard {discard} ({boost_source}, {discard_source})", flush=True)
 
     # measure the staircase with the clock stopped
-    static = run_static(corner, header, boost, arguments.cal_mode, sides)
-    live, gain, track = static["live"], static["gain"], static["track"]
+    with cpu_step("staircase"):
+        static = run_static(corner, header, boost, arguments.cal_mode, sides)
+    live, gain, track, beyond = static["live"], static["gain"], static["track"], static["beyond"]
     print("offset: emitter area ratio less one: "
           + ", ".join(f"{name} {value * 100:+.2f} %" for name, value in static["areas"].items()), flush=True)
     if sampled and not any(static["areas"].values()):
@@ -637,20 +674,32 @@ def main():
         raise OffsetError(f"the gain from the far end's sources to the latch input is {gain:.3f}")
     reach = trim_range(live)
     step, step_code = largest_step(live)
+    if track is not None:
+        placed = f"{track * 1e3:+.3f} mV"
+    elif beyond is not None:
+        placed = f"beyond the trim range, {beyond * 1e3:+.3f} mV from the slope at its end"
+    else:
+        placed = "beyond the trim range, where the master has saturated"
     print(f"offset: gain from the far end's sources to the latch input {gain:.3f}; summer output "
           f"{live[0] * 1e3:+.2f}, {live[ZERO_INDEX] * 1e3:+.2f} and {live[-1] * 1e3:+.2f} mV at codes -32, 0 and 31, "
-          f"largest step {step * 1e3:.3f} mV from code {step_code}; tracking master's threshold "
-          + (f"{track * 1e3:+.3f} mV" if track is not None else "beyond the trim range"), flush=True)
+          f"largest step {step * 1e3:.3f} mV from code {step_code}; tracking master's threshold {placed}", flush=True)
+    figures = {"raw_mv": None, "trim_range_mv": reach, "trim_step_max_mv": step}
 
     # find the clocked latch's threshold at code 0
-    # The ramp is centred on the tracking master's threshold where the staircase crosses it, else on zero.
-    expected = track if track is not None else 0.0
-    raw, level, memory, zero, changes, areas = run_clocked(
-        corner, header, boost, 0, (expected - live[ZERO_INDEX]) / gain, RAW_SPAN / gain, RAW_CYCLES, "raw", sides)
-    same_sample(static["areas"], areas, "raw")
+    # The ramp is centred on the tracking master's threshold, found on the staircase or from the slope at its end,
+    # and crosses the clocked latch's own offset against it. A threshold too far out to place gets a wide ramp
+    # centred on a zero summer output.
+    expected = track if track is not None else beyond
+    span = RAW_SPAN if expected is not None else WIDE_SPAN
+    with cpu_step("raw clocked run"):
+        raw, level, memory, zero, changes, areas = run_clocked(
+            corner, header, boost, 0, ((expected or 0.0) - live[ZERO_INDEX]) / gain, span / gain, RAW_CYCLES, "raw",
+            sides)
+        same_sample(static["areas"], areas, "raw")
     print(f"offset: code 0 clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",
           flush=True)
+    figures["raw_mv"] = abs(raw)
 
     # search with rx_cal on the combined response
     # The search assumes 1 mV rms of decision noise, the front end's target at the summer output, and 4 words of
@@ -658,33 +707,47 @@ def main():
     searched = static["substitute"] if arguments.cal_mode == 1 else live
     response = searched - live[ZERO_INDEX] + raw
     try:
-        code, cycles = search(response, corner.folder / "search", seed, discard, memory)
+        with cpu_step("search in rx_cal"):
+            code, cycles = search(response, corner.folder / "search", seed, discard, memory)
     except CalibrationFailure as failure:
         print(f"offset: {failure}. The offset at code 0 lies outside the trim range, so this sample has no "
               f"trimmed offset and trimmed_mv is not printed.", flush=True)
-        report_usage(started)
-        print(f"raw_mv = {abs(raw) * 1e3:.3f}")
-        print(f"trim_range_mv = {reach * 1e3:.3f}")
-        print(f"trim_step_max_mv = {step * 1e3:.3f}")
-        return
+        return None, figures
     predicted = offset_at(live, raw, code)
     print(f"offset: rx_cal found code {code} in {cycles} word clocks (cal_mode {arguments.cal_mode}); predicted "
           f"offset with cal released {predicted * 1e3:+.3f} mV", flush=True)
 
     # measure the trimmed offset with cal released
-    trimmed, level, memory, zero, changes, areas = run_clocked(
-        corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, RAMP_CYCLES, "trimmed", sides)
-    same_sample(static["areas"], areas, "trimmed")
+    with cpu_step("trimmed clocked run"):
+        trimmed, level, memory, zero, changes, areas = run_clocked(
+            corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, "trimmed", sides)
+        same_sample(static["areas"], areas, "trimmed")
     print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
           f"{trimmed * 1e3:+.3f} mV", flush=True)
+    return code, {**figures, "trimmed_mv": abs(trimmed)}
 
-    report_usage(started)
-    print(f"trim_code = {code}")
-    print(f"raw_mv = {abs(raw) * 1e3:.3f}")
-    print(f"trimmed_mv = {abs(trimmed) * 1e3:.3f}")
-    print(f"trim_range_mv = {reach * 1e3:.3f}")
-    print(f"trim_step_max_mv = {step * 1e3:.3f}")
+
+def main():
+    parser = argparse.ArgumentParser(description="offset of the even path at one corner and mismatch sample")
+    parser.add_argument("--cal-mode", type=int, choices=(0, 1), default=0,
+                        help="0: live path with the far end idle (the design's default), 1: stage 1's substitute pair")
+    arguments = parser.parse_args()
+    corner = spice.Corner()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    started = time.time()
+    try:
+        code, figures = measure(arguments, corner, seed)
+    finally:
+        print(f"offset: the whole run took {cpu_seconds():.1f} CPU s, {time.time() - started:.0f} s of wall time",
+              flush=True)
+
+    # print the figures
+    if code is not None:
+        print(f"trim_code = {code}")
+    for name in ("raw_mv", "trimmed_mv", "trim_range_mv", "trim_step_max_mv"):
+        if name in figures:
+            print(f"{name} = {figures[name] * 1e3:.3f}")
 
 
 if __name__ == "__main__":

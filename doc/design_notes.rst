@@ -388,3 +388,31 @@ Benches
   It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
   Open and listed.
 
+
+Offset bench cost
+-----------------
+
+- The offset bench cost 104 CPU s for the nominal sample at tt and up to 6.5 CPU minutes for a mismatch sample
+  in CI, most of it in clocked transients of 7.5 and 9.5 ns at a 4 ps step. The raw ramp crossed 48 mV in
+  30 cycles wherever it was centred, and it was widened three times whenever the tracking master's threshold lay
+  beyond the staircase (seeds 1 and 2 at tt, about 20 mV past code 31). The ramps now cross ±5 mV (raw) and
+  ±3 mV (trimmed) in 10 cycles each, centred on the tracking master's threshold, which is extrapolated from the
+  slope at the staircase's end where the staircase does not reach it. The settling before the flat cycles is
+  2.0 ns, and the flat readings must agree within 0.1 mV.
+- A DC sweep in place of the staircase transient failed. A code step that flips several bits, even in eight
+  smaller steps, stops ngspice's continuation, and each stop restarts gmin stepping (about 1,000 iterations).
+  The restart can leave the regenerating latches on their metastable points, after which every later step fails:
+  one sweep took 446 CPU s. The staircase stays a transient.
+- Turning the bench clock over in DC steps leaves the nominal sample's latches at their metastable points,
+  because the circuit is exactly symmetric there, so a DC sweep cannot give the latches their decisions.
+- Starting a clocked run's latches on the side of their inputs at zero input (a .nodeset from the staircase)
+  settled seed 1 at tt within 0.05 mV by 1 ns, but it gave the nominal sample a 1.6 mV kick at the first edges
+  and 0.13 mV of drift over the flat cycles, and its operating point fell to true gmin stepping. The runs keep
+  the .ic that starts every latch high.
+- Holds of 2 ns with a 1 ns maximum step failed the 20 µV settling check in each of three mismatch samples at tt
+  (24.5, 20.7 and 22.6 µV late in a hold), so every code is still held 3 ns at a 500 ps maximum step.
+- With reltol 1e-4 the staircase took 28 % fewer iterations, but its levels moved by up to 25 µV and code 0 came
+  back 32 µV away, against the 5 µV check, so reltol stays 3e-5.
+- Code 0 after code -1 was held 3 ns, so a trim DAC with a 16 mV step there stopped the bench on the 5 µV return
+  check (20.5 µV of settling). Every bit flips at that step, so code 0 is now held 8 ns, as code -31 and the
+  return to code 0 are.

@@ -97,10 +97,86 @@ def test_clocked_offset_reads_the_summer_at_each_edge():
         data = {"sp": summer / 2, "sn": -summer / 2, "mp": master / 2, "mn": -master / 2}
         found, threshold, memory, flat, changes = offset.clocked_offset(time_axis, data, plan)
         assert changes >= 1 and memory == 0.0
-        assert edges.size > offset.FLAT_CYCLES + offset.RAMP_CYCLES
+        assert edges.size > offset.FLAT_CYCLES + offset.TRIMMED_CYCLES
         assert flat == pytest.approx(zero, abs=1e-6)
         assert threshold == pytest.approx(level, abs=0.25 * MV)
         assert found == pytest.approx(zero - level, abs=0.25 * MV)
+
+
+def test_ramp_read_window_spans_the_centre_both_ways():
+    print("ramp: the read edges run from centre - span to centre + span, away from zero input, either sign")
+    for centre in (0.2, -0.2):
+        plan = offset.ramp_plan(centre, 0.01, cycles=10)
+        edges = offset.clock_edges(*plan["ramp"])
+        drive = np.interp(edges, *zip(*plan["corners"]))
+        step = 0.02 / 10
+        assert edges.size == 10
+        assert abs(drive[0] - (centre - np.sign(centre) * 0.01)) <= step
+        assert abs(drive[-1] - (centre + np.sign(centre) * 0.01)) <= step
+        assert np.all(np.sign(np.diff(drive)) == np.sign(centre))
+        assert np.interp(offset.clock_edges(*plan["flat"]), *zip(*plan["corners"])) == pytest.approx(0.0, abs=1e-12)
+
+
+def clocked_record(zero, level, drift=0.0):
+    """A clocked run whose summer output drifts linearly until the ramp, with a latch at level."""
+    plan = offset.ramp_plan((level - zero) / 0.5, 4 * MV / 0.5)
+    time_axis = np.arange(0, plan["stop"] + 1e-12, 1e-12)
+    drive = np.interp(time_axis, *zip(*plan["corners"]))
+    summer = zero + 0.5 * drive + drift * np.minimum(time_axis, plan["flat"][1]) / plan["flat"][1]
+    held_input = np.interp(np.floor((time_axis - offset.FALLING_EDGE) / offset.CLOCK_PERIOD)
+                           * offset.CLOCK_PERIOD + offset.FALLING_EDGE - offset.READ_LEAD, time_axis, summer)
+    master = np.where(held_input > level, 0.2, -0.2)
+    return time_axis, {"sp": summer / 2, "sn": -summer / 2, "mp": master / 2, "mn": -master / 2}, plan
+
+
+def test_flat_cycles_must_have_settled():
+    print("clocked run: 20 uV of drift over the flat cycles passes, 0.8 mV fails, rising or falling")
+    time_axis, data, plan = clocked_record(3 * MV, 1 * MV, drift=0.05 * MV)
+    assert offset.clocked_offset(time_axis, data, plan)[0] == pytest.approx(2 * MV, abs=0.3 * MV)
+    for drift in (0.8 * MV, -0.8 * MV):
+        time_axis, data, plan = clocked_record(3 * MV, 1 * MV, drift=drift)
+        with pytest.raises(OffsetError, match="still moved"):
+            offset.clocked_offset(time_axis, data, plan)
+
+
+def test_threshold_beyond_the_staircase_comes_from_the_end_slope():
+    print("tracking master: 2.1 times (summer + 19 mV) over -143 to -30 mV gives -19 mV; above the range +70 mV")
+    summer = staircase(1.8 * MV, 1.8 * MV, zero=-86 * MV)
+    assert offset.track_threshold(summer, 2.1 * (summer + 19 * MV)) is None
+    assert offset.extrapolated_threshold(summer, 2.1 * (summer + 19 * MV)) == pytest.approx(-19 * MV, abs=1e-6)
+    summer = staircase(1.8 * MV, 1.8 * MV, zero=10 * MV)
+    assert offset.extrapolated_threshold(summer, 2.1 * (summer - 70 * MV)) == pytest.approx(70 * MV, abs=1e-6)
+
+
+def test_saturated_master_places_no_threshold():
+    print("tracking master: a master clipped at -0.22 V near the staircase's end gives no threshold")
+    summer = staircase(1.8 * MV, 1.8 * MV, zero=-86 * MV)
+    master = np.clip(2.1 * (summer - 120 * MV), -0.22, 0.22)
+    master[-8:] = -0.22 + 1e-4 * np.arange(8)
+    assert offset.extrapolated_threshold(summer, master) is None
+    with pytest.raises(OffsetError):
+        offset.extrapolated_threshold(summer[:40], master[:40])
+
+
+def test_cpu_time_is_printed_when_a_step_fails(capsys):
+    print("cpu: a step prints its CPU time when it ends and when it raises")
+    with offset.cpu_step("quiet step"):
+        sum(range(1000))
+    with pytest.raises(OffsetError):
+        with offset.cpu_step("failing step"):
+            raise OffsetError("stopped")
+    printed = capsys.readouterr().out
+    assert "offset: quiet step took" in printed and "offset: failing step took" in printed
+    assert offset.cpu_seconds() > 0
+
+
+def test_code_zero_after_the_major_carry_is_held_long():
+    print("staircase: code 0 after code -1, code -31 and the return to code 0 are held long, the rest short")
+    trim, cal, drive, holds, places = offset.staircase_plan(0)
+    long = [index for index, hold in enumerate(holds) if hold == offset.LONG_HOLD]
+    assert trim[offset.ZERO_INDEX] == 0 and trim[offset.ZERO_INDEX - 1] == -1
+    assert {offset.ZERO_INDEX, 1, places["repeat"]} <= set(long)
+    assert holds[2] == offset.CODE_HOLD < offset.LONG_HOLD
 
 
 def test_unreadable_ramps_fail():
