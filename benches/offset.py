@@ -47,6 +47,8 @@ DECISION_DELAY = 90e-12
 RAW_SPAN = 5e-3
 TRIMMED_SPAN = 3e-3
 WIDE_SPAN = 24e-3
+WIDE_CYCLES = 14
+TAIL_SHARE = 0.15
 SPAN_GROWTH = 3
 RAMP_TRIES = 3
 LINEAR_SHARE = 0.5
@@ -382,20 +384,20 @@ def offset_at(levels, offset_zero, code):
 
 # Clocked ramp
 
-def ramp_plan(centre, span, cycles=TRIMMED_CYCLES):
+def ramp_plan(centre, span, cycles=TRIMMED_CYCLES, back=0.0):
     """Drive corners and read windows of a clocked run: zero input, then a quick step, then a slow ramp.
 
-    The ramp crosses centre +- span at the far end's sources over the cycles of its read window, moving away from
-    the zero-input side. The step takes the drive to where the ramp is at the step's end, ARRIVAL_MARGIN before
-    the read window opens.
+    The ramp crosses centre - span - back to centre + span at the far end's sources over the cycles of its read
+    window, moving away from the zero-input side. The step takes the drive to where the ramp is at the step's end,
+    ARRIVAL_MARGIN before the read window opens.
     """
     direction = 1.0 if centre >= 0 else -1.0
-    rate = 2 * span / (cycles * CLOCK_PERIOD)
+    rate = (2 * span + back) / (cycles * CLOCK_PERIOD)
     step_start = SETTLE + FLAT_CYCLES * CLOCK_PERIOD
     step_end = step_start + RAMP_LEAD
     read_start = step_end + ARRIVAL_MARGIN
     read_end = read_start + cycles * CLOCK_PERIOD
-    start = centre - direction * (span + rate * ARRIVAL_MARGIN)
+    start = centre - direction * (span + back + rate * ARRIVAL_MARGIN)
     return {"cycles": cycles,
             "corners": [(0.0, 0.0), (step_start, 0.0), (step_end, start), (read_end, centre + direction * span)],
             "flat": (SETTLE, step_start), "ramp": (read_start, read_end),
@@ -611,10 +613,10 @@ def run_static(corner, header, boost, cal_mode, sides):
             "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides)}
 
 
-def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides):
+def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, back=0.0):
     """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
     for attempt in range(RAMP_TRIES):
-        plan = ramp_plan(centre, span, cycles)
+        plan = ramp_plan(centre, span, cycles, back)
         deck = f"offset bench, clocked latch at trim code {code}\n"
         deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
         deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER], sides)
@@ -686,15 +688,16 @@ def measure(arguments, corner, seed):
     figures = {"raw_mv": None, "trim_range_mv": reach, "trim_step_max_mv": step}
 
     # find the clocked latch's threshold at code 0
-    # The ramp is centred on the tracking master's threshold, found on the staircase or from the slope at its end,
-    # and crosses the clocked latch's own offset against it. A threshold too far out to place gets a wide ramp
-    # centred on a zero summer output.
+    # The ramp is centred on the tracking master's threshold and crosses the clocked latch's own offset against
+    # it. A threshold from the slope at the staircase's end, or one too far out to place, gets a wide ramp, on a
+    # zero summer output in the second case. The peaking stages carry a step beyond their DC gain for
+    # nanoseconds, so the ramp starts further back by a share of the step.
     expected = track if track is not None else beyond
-    span = RAW_SPAN if expected is not None else WIDE_SPAN
+    span, cycles = (RAW_SPAN, RAW_CYCLES) if track is not None else (WIDE_SPAN, WIDE_CYCLES)
+    centre = ((expected or 0.0) - live[ZERO_INDEX]) / gain
     with cpu_step("raw clocked run"):
         raw, level, memory, zero, changes, areas = run_clocked(
-            corner, header, boost, 0, ((expected or 0.0) - live[ZERO_INDEX]) / gain, span / gain, RAW_CYCLES, "raw",
-            sides)
+            corner, header, boost, 0, centre, span / gain, cycles, "raw", sides, TAIL_SHARE * abs(centre))
         same_sample(static["areas"], areas, "raw")
     print(f"offset: code 0 clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",

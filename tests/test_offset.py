@@ -117,6 +117,17 @@ def test_ramp_read_window_spans_the_centre_both_ways():
         assert np.interp(offset.clock_edges(*plan["flat"]), *zip(*plan["corners"])) == pytest.approx(0.0, abs=1e-12)
 
 
+def test_ramp_starts_further_back_by_the_tail():
+    print("ramp: 6 mV more back reaches centre - span - back at the first read edge, on both sides of zero")
+    for centre in (0.2, -0.2):
+        plan = offset.ramp_plan(centre, 0.01, cycles=10, back=0.006)
+        edges = offset.clock_edges(*plan["ramp"])
+        drive = np.interp(edges, *zip(*plan["corners"]))
+        step = 0.026 / 10
+        assert abs(drive[0] - (centre - np.sign(centre) * 0.016)) <= step
+        assert abs(drive[-1] - (centre + np.sign(centre) * 0.01)) <= step
+
+
 def clocked_record(zero, level, drift=0.0):
     """A clocked run whose summer output drifts linearly until the ramp, with a latch at level."""
     plan = offset.ramp_plan((level - zero) / 0.5, 4 * MV / 0.5)
