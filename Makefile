@@ -57,7 +57,7 @@ crossed: build
 	$(PYTHON) -m benches.crossed --out build/crossed
 
 plots:
-	$(PYTHON) -m model.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
+	$(PYTHON) -m benches.plots --lane build/signoff/lane.sim.lane/spec/lane/$(CORNER) --out doc/eye_$(CORNER).png
 
 .PHONY: margin-plot
 

@@ -16,7 +16,7 @@ import numpy as np
 
 from benches import limits as stress
 from benches import model as model_bench
-from benches import lane, offset, probe_frontend, probe_slicer, rig
+from benches import offset, probe_frontend, probe_slicer, rig, sampling
 from benches.rig import without_self_heating
 from model import channel, pda, spice
 from model import limits as device_limits
@@ -294,7 +294,7 @@ def slicer_probe(corner, common_mode):
         print(f"crossed: slicer: {name} took {cpu_seconds() - started:.0f} CPU s", flush=True)
 
     # run each part
-    part("insertion", lambda: lane.insertion_delay(corner, common_mode))
+    part("insertion", lambda: sampling.insertion_delay(corner, common_mode))
     part("levels", lambda: probe_slicer.levels(corner, common_mode))
     part("latches", lambda: probe_slicer.offsets_and_clocks(corner, common_mode))
     part("loop", lambda: probe_slicer.loop_settling(

@@ -12,11 +12,11 @@ import numpy as np
 
 from benches import logic, train
 from benches import model as model_bench
-from benches.rig import (BIT_RATE, CLOCK_PERIOD, LANE_PORTS, MAX_STEPS, RAMP, UNIT_INTERVAL, clock, code_sources,
-                         driver, dynamic_state, header, run_retried, slicer_rig, supplies, transient)
+from benches.rig import (BIT_RATE, LANE_PORTS, MAX_STEPS, UNIT_INTERVAL, clock, code_sources, driver, dynamic_state,
+                         header, run_retried, supplies, transient)
 from model import bitwise, channel, measure, pda, spice
 from model.blocks import Blocks, BlocksError
-from model.prbs import prbs, pwl_card
+from model.prbs import prbs
 
 LANE_BITS = 324
 PRBS_SEED = 0x41
@@ -111,87 +111,6 @@ def error_threshold(blocks, code):
     return blocks.offset["even"] + blocks.dlev_level[code] / ratio
 
 
-# Sampling phase and clock insertion delay
-
-def best_phase(time_axis, response, pre=3, post=30):
-    """Sampling phase that opens the eye most when h1 is cancelled: peak distortion over the other cursors."""
-    peak = time_axis[np.argmax(response)]
-    candidates = np.arange(peak - 0.5 * UNIT_INTERVAL, peak + 0.5 * UNIT_INTERVAL, 1e-12)
-    candidates = candidates[(candidates - pre * UNIT_INTERVAL >= time_axis[0])
-                            & (candidates + post * UNIT_INTERVAL <= time_axis[-1])]
-    if candidates.size == 0:
-        raise measure.MeasurementError("the pulse record is too short for its cursors")
-    best = None
-    for phase in candidates:
-        cursors = measure.sample(time_axis, response, phase + UNIT_INTERVAL * np.arange(-pre, post + 1))
-        main, h1 = cursors[pre], cursors[pre + 1]
-        residual = np.abs(np.delete(cursors, [pre, pre + 1])).sum()
-        eye = main - residual
-        if best is None or eye > best[1]:
-            best = (phase, eye, main, h1)
-    return best
-
-
-INSERTION_STEP = 0.05
-INSERTION_START = 2e-9
-INSERTION_OFFSETS = np.arange(-90e-12, 51e-12, 4e-12)
-
-
-def insertion_delay(corner, common):
-    """Bench clock edge to the latch's effective sampling instant, referred to the summer output.
-
-    A data step at the summer input moves against the bench clock's falling edge by 4 ps from one event to the
-    next (a vernier, so that one transient serves every offset). For each event the even master's decision in its
-    hold phase shows whether the step came before the sampling instant; the instant is the summer-output crossing
-    where the decisions turn from the new value to the old one.
-    """
-    edges = INSERTION_START + 2 * CLOCK_PERIOD * np.arange(len(INSERTION_OFFSETS))
-    level = -1.0
-    times, values = [0.0], [level]
-    for edge, offset in zip(edges, INSERTION_OFFSETS):
-        times += [edge + offset - RAMP / 2, edge + offset + RAMP / 2]
-        values += [level, -level]
-        level = -level
-    times.append(edges[-1] + 2 * CLOCK_PERIOD)
-    values.append(level)
-    times, values = np.array(times), np.array(values) * INSERTION_STEP / 2
-    vectors = ["v(xslice_e.sp)", "v(xslice_e.sn)", "v(me_p)", "v(me_n)"]
-
-    def build(max_step):
-        deck = "clock insertion delay\n" + header(corner, ["slicer"], channel_file=False)
-        deck += supplies(corner) + clock(corner, INSERTION_START)
-        deck += pwl_card("vstp", "stp_s", "stp_cm", times, values) + "\n"
-        deck += pwl_card("vstn", "stn_s", "stp_cm", times, -values) + "\n"
-        deck += f"vstcm stp_cm vcc {common - corner.vdd}\nrstp stp_s ep 50\nrstn stn_s en 50\n"
-        deck += slicer_rig(corner, ("ep", "en"))
-        return deck + transient(times[-1], "insertion.dat", vectors, max_step)
-
-    run_retried(build, corner, "insertion")
-    time_axis, data = spice.read_table(corner.folder / "insertion.dat", ["sp", "sn", "mp", "mn"])
-    return vernier(time_axis, data["sp"] - data["sn"], data["mp"] - data["mn"], edges, INSERTION_OFFSETS)
-
-
-def vernier(time_axis, summer, master, edges, offsets, hold=90e-12):
-    """Effective sampling instant after each clock edge from a vernier of data steps; see insertion_delay."""
-    took_new, crossing = [], []
-    for index, edge in enumerate(edges):
-        new_sign = 1 if index % 2 == 0 else -1
-        decision = measure.sample(time_axis, master, [edge + hold])[0]
-        took_new.append(decision * new_sign > 0)
-        window = (time_axis > edge + offsets[index] - CLOCK_PERIOD / 2) & (time_axis < edge + CLOCK_PERIOD)
-        found = measure.crossings(time_axis[window], new_sign * summer[window], 0.0, rising=True)
-        if found.size == 0:
-            raise measure.MeasurementError(f"no summer crossing for the step at edge {index}")
-        crossing.append(found[0] - edge)
-    took_new = np.array(took_new)
-    if not took_new[0] or took_new[-1]:
-        raise measure.MeasurementError("the vernier does not span the sampling instant")
-    turn = int(np.argmin(took_new))
-    if took_new[turn:].any():
-        raise measure.MeasurementError("the decisions turn more than once across the vernier")
-    return (crossing[turn - 1] + crossing[turn]) / 2
-
-
 # Lane deck
 
 SUMMERS = {"even": "xlane.xslice_e", "odd": "xlane.xslice_o", "error": "xlane.xslice_x"}
@@ -224,15 +143,16 @@ def run(corner, stop_after=None):
     """
     print(f"lane: corner {corner.name}, channel loss {channel.loss_db():.2f} dB at 5 GHz (model)", flush=True)
 
-    # measure the blocks and analyse them
+    # The lane trains and compares at rx_regs' reset boost alone, so it characterises that code's pulse and noise
+    # only; the model bench keeps every code, its pick and its pulse check.
     started = cpu_seconds()
-    blocks, analysis = model_bench.characterise(corner)
-    blocks.save(corner.folder / "blocks.json")
     boost = model_bench.reset_boost()
-    chosen = analysis.codes[boost]
+    blocks, analysis = model_bench.characterise(corner, codes=[boost])
+    blocks.save(corner.folder / "blocks.json")
+    chosen = analysis.eye(boost)
     phase = chosen.best_phase
-    print(f"lane: rx_regs resets boost to {boost} and the model picks {analysis.pick}; at boost {boost} the "
-          f"peak-distortion eye is {chosen.eye_height * 1e3:.1f} mV at {phase * 1e12:.1f} ps (model)", flush=True)
+    print(f"lane: rx_regs resets boost to {boost}; at that code the peak-distortion eye is "
+          f"{chosen.eye_height * 1e3:.1f} mV at {phase * 1e12:.1f} ps (model)", flush=True)
     (corner.folder / "phase.txt").write_text(f"{phase:.6e}\n")
     falling_edge = phase - blocks.insertion_delay
     print(f"lane: clock insertion delay {blocks.insertion_delay * 1e12:.1f} ps, bench clock falls at "

@@ -5,6 +5,7 @@ import sys
 import time
 
 from benches import probe_frontend, probe_slicer
+from benches.rig import Ledger, cpu_seconds
 from model import channel, measure, pda, spice
 from model.blocks import BOOST_CODES, Blocks, BlocksError
 
@@ -33,21 +34,22 @@ def fill_blocks(corner_name, frontend, slicer):
     return Blocks(corner=corner_name, **figures)
 
 
-def characterise(corner):
+def characterise(corner, codes=None, ledger=None):
     """Run the block probes at the corner and the peak-distortion analysis on what they measure.
 
-    Returns (blocks, analysis). The channel is written into the corner's folder first, because the pulse decks
-    include it.
+    The front end is characterised at the boost codes given, or at every code. Returns (blocks, analysis). The
+    channel is written into the corner's folder first, because the pulse decks include it.
     """
+    ledger = Ledger() if ledger is None else ledger
     (corner.folder / "channel.spice").write_text(channel.netlist())
 
     # measure the front end and the slicers
     print(f"model: front-end probes at {corner.name}", flush=True)
-    frontend = probe_frontend.measure(corner)
+    frontend = probe_frontend.measure(corner, codes, ledger)
     if "common_mode" not in frontend:
         raise BenchError("the front-end probe gave no common_mode for the slicer probes")
     print(f"model: slicer probes at a {frontend['common_mode']:.3f} V common mode", flush=True)
-    slicer = probe_slicer.measure(corner, frontend["common_mode"])
+    slicer = probe_slicer.measure(corner, frontend["common_mode"], ledger)
 
     # analyse
     blocks = fill_blocks(corner.name, frontend, slicer)
@@ -108,11 +110,20 @@ def print_figures(lines):
 def main():
     corner = spice.Corner()
     started = time.time()
+    ledger = Ledger()
+    try:
+        run(corner, ledger)
+    finally:
+        print(f"model: CPU s by probe: {ledger.summary() or 'none ran'}", flush=True)
+        print(f"model: {cpu_seconds():.0f} CPU s and {time.time() - started:.0f} s of wall time in all", flush=True)
+
+
+def run(corner, ledger):
     loss = channel.loss_db()
     print(f"model: corner {corner.name}, channel loss {loss:.2f} dB at 5 GHz (model)", flush=True)
 
     # measure and analyse
-    blocks, analysis = characterise(corner)
+    blocks, analysis = characterise(corner, ledger=ledger)
     blocks.save(corner.folder / "blocks.json")
     print(f"model: wrote {corner.folder / 'blocks.json'}", flush=True)
     print(f"model: {pda.assumptions(analysis)}", flush=True)
@@ -121,7 +132,8 @@ def main():
 
     # check the chosen code's pulse against a transient
     chosen = analysis.chosen
-    difference = probe_frontend.check_pulse(corner, chosen.code, blocks.pulse_time, blocks.pulse[chosen.code])
+    difference = ledger.run("model", "pulse check", probe_frontend.check_pulse, corner, chosen.code,
+                            blocks.pulse_time, blocks.pulse[chosen.code])
     main_cursor = max(blocks.pulse[chosen.code])
     print(f"model: the ac-derived pulse at code {chosen.code} differs from a transient pulse by "
           f"{difference * 1e3:.2f} mV at most (pulse peak {main_cursor * 1e3:.1f} mV)", flush=True)
@@ -133,13 +145,12 @@ def main():
         print(f"model: rx_regs resets boost to {reset}, the model picks {analysis.pick}", flush=True)
         lines.append(("boost_reset_mismatch", int(reset != analysis.pick), 0))
     print_figures(lines)
-    print(f"model: wall {time.time() - started:.0f} s", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, BlocksError, pda.AnalysisError, BenchError, KeyError,
-            FileNotFoundError) as failure:
+    except (spice.SimulationError, measure.MeasurementError, BlocksError, pda.AnalysisError, BenchError,
+            probe_frontend.ProbeError, KeyError, FileNotFoundError) as failure:
         print(f"model: failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)

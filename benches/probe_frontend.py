@@ -1,21 +1,24 @@
 # Front-end, summer and clock probes
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches.rig import (CLOCK_PERIOD, DRIVER_SWING, PAD_METAL, RAMP, SAMPLE_STEP, UNIT_INTERVAL, clock,
-                         code_sources, driver, run_retried, slicer_rig, supplies, transient, without_self_heating)
+from benches.rig import (CLOCK_PERIOD, PAD_METAL, SAMPLE_STEP, UNIT_INTERVAL, Ledger, clock, code_sources, cpu_seconds,
+                         driver, dummies_off, run_retried, slicer_rig, supplies, transient, without_self_heating)
+from benches.sampling import best_phase
 from model import channel, spice
 from model.blocks import BOOST_CODES
 from model.measure import MeasurementError, sample
 from model.prbs import prbs
+from model.pulse import pulse_from_response
 
-FREQUENCY_STEP = 25e6
+# A 50 MHz step gives a 20 ns window, which holds the pulse's record and moves no cursor by more than 20 uV.
+FREQUENCY_STEP = 50e6
 FREQUENCY_TOP = 40e9
+GMIN_FALLBACK = "Starting true gmin stepping"
 PRE_CURSORS = 3
 POST_CURSORS = 30
 RECORD_BEFORE = 5
@@ -26,8 +29,11 @@ NOISE_SWEEP = f"dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1] * 1.15:g}"
 COMPRESSION_DB = 1.0
 CURVE_SPAN = 0.5
 CURVE_STEP = 5e-3
-PULSE_LEAD = 20
-PULSE_TAIL = 80
+# The bit leaves the driver at 1.2 ns and reaches the front end about 4 ns later, so the all -1 level is read at
+# 1 ns, and the record ends 0.4 ns after the last post-cursor compared.
+PULSE_LEAD = 12
+PULSE_TAIL = 74
+PULSE_QUIET = 1e-9
 PULSE_STEPS = (4e-12, 3e-12)
 LANE_PATTERN = (7, 0x41)
 CLOCK_PERIODS = 6
@@ -76,43 +82,7 @@ def clear(folder, names):
         (Path(folder) / name).unlink(missing_ok=True)
 
 
-def cpu_seconds():
-    """CPU time of this process and of the simulators that it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # Signal arithmetic
-
-def bit_spectrum(frequency, amplitude=DRIVER_SWING, unit_interval=UNIT_INTERVAL, ramp=RAMP):
-    """Spectrum of one driver bit of the given height that starts at t = 0, its linear edges centred on its bounds."""
-    frequency = np.asarray(frequency, dtype=float)
-    return (amplitude * unit_interval * np.sinc(frequency * unit_interval) * np.sinc(frequency * ramp)
-            * np.exp(-1j * np.pi * frequency * unit_interval))
-
-
-def pulse_from_response(frequency, response, step=SAMPLE_STEP, **bit):
-    """Pulse response on a uniform time grid from a transfer sampled at 0, df, 2df, ... (one period of 1/df)."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 16:
-        raise ProbeError("the transfer needs matching frequency and response arrays of at least 16 points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise ProbeError("the transfer holds values that are not finite")
-    spacing = frequency[1]
-    if frequency[0] != 0 or spacing <= 0 or not np.allclose(np.diff(frequency), spacing, rtol=1e-6, atol=0):
-        raise ProbeError("the transfer must be sampled uniformly from 0 Hz")
-    size = int(round(1 / (spacing * step)))
-    if size // 2 + 1 < frequency.size:
-        raise ProbeError("the time step is too long for the frequency span")
-
-    # weight by the driver's bit and pad with zeros up to the grid's Nyquist frequency
-    spectrum = np.zeros(size // 2 + 1, dtype=complex)
-    spectrum[:frequency.size] = response * bit_spectrum(frequency, **bit)
-    spectrum[0] = spectrum[0].real
-    values = np.fft.irfft(spectrum, n=size) * size * spacing
-    return np.arange(size) / (size * spacing), values
-
 
 def bandwidth(frequency, ratio):
     """-3 dB frequency of a transfer against its value at the first point (0 Hz)."""
@@ -272,66 +242,73 @@ def frontend(code_lines):
 
 # Front end over the boost codes
 
-def frontend_deck(corner):
+def frontend_deck(corner, codes):
     count = int(round(FREQUENCY_TOP / FREQUENCY_STEP))
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
              "let common = (v(fep) + v(fen)) / 2", "wrdata frontend_common.dat common"]
-    for code in range(BOOST_CODES):
+    for code in codes:
         lines += [f"alter vb{bit} dc = {corner.vddl if (code >> bit) & 1 else 0}" for bit in range(3)]
         lines += [f"ac lin {count + 1} 0 {FREQUENCY_STEP * count:g}",
                   "let fe = v(fep) - v(fen)",
                   "let sum = v(xslice_e.sp) - v(xslice_e.sn)",
                   "let fe_re = real(fe)", "let fe_im = imag(fe)",
                   "let sum_re = real(sum)", "let sum_im = imag(sum)",
-                  f"wrdata frontend_ac{code}.dat fe_re fe_im sum_re sum_im",
-                  f"noise v(xslice_e.sp, xslice_e.sn) vdrvp {NOISE_SWEEP}",
+                  f"wrdata frontend_ac{code}.dat fe_re fe_im sum_re sum_im"]
+        lines += [f"noise v(xslice_e.sp, xslice_e.sn) vdrvp {NOISE_SWEEP}",
                   "setplot previous",
                   f"wrdata frontend_noise{code}.dat onoise_spectrum",
                   "destroy all"]
     lines += [".endc", ".end"]
 
     # The code sources are stepped by alter, so each is referred to ground.
-    codes = "".join(f"vb{bit} b{bit} 0 dc 0\n" for bit in range(3)) + "vcal0 cal0 0 0\n"
+    sources = "".join(f"vb{bit} b{bit} 0 dc 0\n" for bit in range(3)) + "vcal0 cal0 0 0\n"
     deck = "front end on the slicers, ac and noise over the boost codes\n"
     deck += deck_header(corner, ["rx_frontend", "slicer"])
     deck += "* KLU breaks .noise\n.option sparse\n"
-    deck += supplies(corner) + ac_driver() + still_clock() + frontend(codes) + slicer_rig(corner, ("fep", "fen"))
-    return deck + "\n".join(lines) + "\n"
+    deck += supplies(corner) + ac_driver() + still_clock() + frontend(sources) + slicer_rig(corner, ("fep", "fen"))
+    return dummies_off(deck + "\n".join(lines) + "\n")
 
 
-def probe_frontend(corner):
-    """Pulses at every code, the summer's small-signal transfer and the noise at the even summer output."""
+def probe_frontend(corner, codes=None):
+    """Pulses at the codes (every code unless given), the summer's small-signal transfer and the noise at the even
+    summer output."""
+    codes = list(range(BOOST_CODES)) if codes is None else sorted(set(codes))
+    if not codes or not set(codes) <= set(range(BOOST_CODES)):
+        raise ProbeError(f"boost codes {codes} are not a set of the {BOOST_CODES} codes")
     folder = corner.folder
     clear(folder, ["frontend_common.dat"] + [f"frontend_{kind}{code}.dat" for kind in ("ac", "noise")
                                              for code in range(BOOST_CODES)])
-    spice.run(frontend_deck(corner), folder, "probe_frontend")
+    log = spice.run(frontend_deck(corner, codes), folder, "probe_frontend")
+    report(f"{log.count(GMIN_FALLBACK)} of the deck's {2 * len(codes) + 1} operating points fell back to true gmin "
+           "stepping")
 
     # read every code's sweep
     _, common = read_table(folder / "frontend_common.dat", ["common"], rows=1)
     rows = int(round(FREQUENCY_TOP / FREQUENCY_STEP)) + 1
     transfers, noises = {}, {}
-    for code in range(BOOST_CODES):
+    for code in codes:
         frequency, data = read_table(folder / f"frontend_ac{code}.dat", ["fe_re", "fe_im", "sum_re", "sum_im"],
                                      rows=rows)
-        transfers[code] = (frequency, data["fe_re"] + 1j * data["fe_im"], data["sum_re"] + 1j * data["sum_im"])
+        transfers[code] = frequency, data["fe_re"] + 1j * data["fe_im"], data["sum_re"] + 1j * data["sum_im"]
         noise_frequency, noise = read_table(folder / f"frontend_noise{code}.dat", ["onoise_spectrum"])
         noises[code] = integrated_noise(noise_frequency, noise["onoise_spectrum"])
 
     # turn each transfer into its pulse on a common window
     pulses = {code: pulse_from_response(frequency, fe)[1] for code, (frequency, fe, _) in transfers.items()}
-    time_axis = pulse_from_response(*transfers[0][:2])[0]
+    time_axis = pulse_from_response(*transfers[codes[0]][:2])[0]
     peaks = [time_axis[np.argmax(values)] for values in pulses.values()]
     keep = ((time_axis >= min(peaks) - RECORD_BEFORE * UNIT_INTERVAL)
             & (time_axis <= max(peaks) + RECORD_AFTER * UNIT_INTERVAL))
-
-    # take the summer's transfer from the same sweep
-    frequency, fe, summed = transfers[0]
+    if time_axis[-1] < max(peaks) + RECORD_AFTER * UNIT_INTERVAL:
+        raise ProbeError("the frequency step gives a pulse window shorter than the record")
+    # take the summer's transfer from the first code's sweep
+    frequency, fe, summed = transfers[codes[0]]
     ratio = summed / fe
     return {
         "common_mode": float(common["common"][0]),
         "pulse_time": time_axis[keep],
         "pulse": {code: values[keep] for code, values in pulses.items()},
-        "dc_gain": {code: float(transfers[code][1][0].real) for code in transfers},
+        "dc_gain": {code: float(response[0].real) for code, (_, response, _) in transfers.items()},
         "summer_gain": float(ratio[0].real),
         "summer_bandwidth_hz": bandwidth(frequency, ratio),
         "noise_by_code": noises,
@@ -364,7 +341,7 @@ wrdata frontend_summer_dc.dat data error
 def probe_summer(corner, common):
     """Static curves of the data and error summers, each less its output at zero input."""
     clear(corner.folder, ["frontend_summer_dc.dat"])
-    spice.run(summer_deck(corner, common), corner.folder, "probe_frontend_summer")
+    spice.run(dummies_off(summer_deck(corner, common)), corner.folder, "probe_frontend_summer")
     count = int(round(CURVE_SPAN / CURVE_STEP))
     curve_in, data = read_table(corner.folder / "frontend_summer_dc.dat", ["data", "error"], rows=2 * count + 1)
     if not np.allclose(curve_in, np.arange(-count, count + 1) * CURVE_STEP, rtol=0, atol=1e-9):
@@ -411,7 +388,7 @@ wrdata frontend_clock_tran.dat ck
 def probe_clock(corner, common):
     """clk_buf's noise at the crossing, its slope there and the jitter that they give."""
     clear(corner.folder, ["frontend_clock_noise.dat", "frontend_clock_tran.dat"])
-    spice.run(clock_deck(corner, common), corner.folder, "probe_frontend_clock")
+    spice.run(dummies_off(clock_deck(corner, common)), corner.folder, "probe_frontend_clock")
     frequency, noise = read_table(corner.folder / "frontend_clock_noise.dat", ["onoise_spectrum"])
     noise_rms = integrated_noise(frequency, noise["onoise_spectrum"])
     time_axis, data = read_table(corner.folder / "frontend_clock_tran.dat", ["ck"])
@@ -434,7 +411,7 @@ def transient_pulse(corner, code, heating=False):
         deck += supplies(corner) + driver(bits, corner) + clock(corner, 0.0)
         deck += frontend(code_sources({"b": (code, 3), "cal": (0, 1)}, corner))
         deck += slicer_rig(corner, ("fep", "fen"))
-        return deck + transient(len(bits) * UNIT_INTERVAL, f"{name}.dat", vectors, max_step)
+        return dummies_off(deck + transient(len(bits) * UNIT_INTERVAL, f"{name}.dat", vectors, max_step))
 
     # Start at 4 ps: at ss the extracted stages stop the 5 ps run near its end with a time step too small.
     clear(corner.folder, [f"{name}.dat"])
@@ -442,7 +419,7 @@ def transient_pulse(corner, code, heating=False):
     time_axis, data = read_table(corner.folder / f"{name}.dat", vectors)
 
     # subtract the all -1 level before the bit arrives
-    quiet = PULSE_LEAD * UNIT_INTERVAL - 1e-9
+    quiet = PULSE_QUIET
     fe = data["v(fep)"] - data["v(fen)"]
     summed = data["v(xslice_e.sp)"] - data["v(xslice_e.sn)"]
     fe = (fe - sample(time_axis, fe, [quiet])[0]) / 2
@@ -458,29 +435,29 @@ def check_pulse(corner, code, pulse_time, pulse):
 
 # Whole probe
 
-def probe(corner):
-    """Every figure of the three probes, with the details that the gain plan prints."""
+def probe(corner, codes=None, ledger=None):
+    """Every figure of the three probes at the boost codes (every code unless given), with the details that the
+    gain plan prints."""
+    ledger = Ledger() if ledger is None else ledger
     (corner.folder / "channel.spice").write_text(channel.netlist())
     figures = {}
-    for name, run in (("front end", lambda: probe_frontend(corner)),
+    for name, run in (("front end", lambda: probe_frontend(corner, codes)),
                       ("summer curve", lambda: probe_summer(corner, figures["common_mode"])),
                       ("clock buffer", lambda: probe_clock(corner, figures["common_mode"]))):
-        started = cpu_seconds()
         report(f"{name} probe at {corner.name}")
-        figures.update(run())
-        report(f"{name} probe took {cpu_seconds() - started:.1f} CPU s")
+        figures.update(ledger.run("frontend", f"{name} probe", run))
 
     # The model gets the noisiest code's figure, because it carries one noise for every code.
     figures["noise_rms"] = max(figures["noise_by_code"].values())
     return figures
 
 
-def measure(corner):
+def measure(corner, codes=None, ledger=None):
     """The Blocks fields of the front end, summer and clock buffer at the corner, as plain lists and floats.
 
     common_mode, the front end's output common mode in V, is added for the slicer probes.
     """
-    figures = probe(corner)
+    figures = probe(corner, codes, ledger)
     result = {}
     for name in FIELDS:
         value = figures[name]
@@ -506,9 +483,6 @@ def gain_plan(figures):
 
 def self_heating(corner, code):
     """Transient pulses with the lane's npn13G2 (selft=0) and the kit's own (selft=1), side by side."""
-    # Import here, because the lane bench will import this module through the model bench.
-    from benches.lane import best_phase
-
     results = {}
     for heating in (False, True):
         label = "selft=1" if heating else "selft=0"

@@ -1,10 +1,8 @@
 # Slicer, DAC and clock probes
 
-import resource
-
 import numpy as np
 
-from benches import lane, rig
+from benches import rig, sampling
 from model import spice
 from model.prbs import pwl_card
 from model.blocks import DLEV_CODES, TAP_CODES, TRIM_CODES
@@ -83,7 +81,7 @@ def run_with_steps(build, corner, name, attempts):
     """
     failures = []
     for max_step, options in attempts:
-        deck = build(max_step)
+        deck = rig.dummies_off(build(max_step))
         if options:
             deck = deck.replace("\n.control\n", f"\n.option {options}\n.control\n", 1)
         try:
@@ -154,6 +152,7 @@ SETTLE_WINDOW = 1e-9
 SETTLED = 100e-6
 LEVEL_START = 1e-9
 LEVEL_STEPS = ((500e-12, "method=gear"), (200e-12, "method=gear"), (50e-12, ""))
+LEVEL_GRID = 10e-12
 
 
 def level_walks(decision):
@@ -202,10 +201,10 @@ def held_latches(corner, decision):
 def levels(corner, common_mode):
     """Summer-output levels of every DAC code, and each DAC's settling, from transients that walk the codes.
 
-    Operating points of this rig take gmin stepping every time (about 3 CPU s each, because of the latches'
-    dummy devices under selft=0), so the codes are walked in a transient instead, each held for nanoseconds,
-    and a level counts only once it has stopped moving. The clock is held with ck high, so the odd master keeps
-    the decision that its initial condition gives it, with no clock edge, and the even and error masters track.
+    An operating point of this rig costs seconds, so the codes are walked in a transient instead, each held for
+    nanoseconds, and a level counts only once it has stopped moving. The clock is held with ck high, so the odd
+    master keeps the decision that its initial condition gives it, with no clock edge, and the even and error
+    masters track.
     Clock edges during a walk with steps of hundreds of picoseconds stop ngspice at the bias cell's diode npn.
     """
     # walk the codes with each decision held
@@ -220,7 +219,7 @@ def levels(corner, common_mode):
             deck += rig.header(corner, ["slicer"], channel_file=False) + rig.supplies(corner) + static_clock()
             deck += static_inputs(corner, common_mode) + slicers(corner) + lane_clock_load()
             deck += code_steps(corner, schedule) + held_latches(corner, decision)
-            return deck + rig.transient(stop, f"{name}.dat", vectors, max_step)
+            return deck + rig.transient(stop, f"{name}.dat", vectors, max_step, step=LEVEL_GRID)
 
         run_with_steps(build, corner, name, LEVEL_STEPS)
         time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["ep", "en", "xp", "xn", "op", "on"])
@@ -600,8 +599,9 @@ def loop_figures(time_axis, odd, even, master, events, offset, insertion):
 # Code-to-q delay
 
 WORD_PERIOD = 16 * rig.CLOCK_PERIOD
+# The first word of new decisions alone is read near 11.1 ns at tt and ss, so the run stops 0.9 ns after it.
 STEP_TIME = 4.8e-9
-STEP_STOP = 14.4e-9
+STEP_STOP = 12e-9
 PIPELINE_STEPS = ((5e-12, "klu"), (5e-12, ""), (3e-12, ""))
 EVEN_BITS = 16
 
@@ -717,11 +717,7 @@ def pipeline_latency(corner, common_mode, insertion):
 
 # Probe
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-
-
-def measure(corner, common_mode):
+def measure(corner, common_mode, ledger=None):
     """The slicer, DAC and clock figures of model.blocks.Blocks at one corner, from transistor runs.
 
     code_to_q is the worst case over the phase of a code change against the word frame: the slowest settling of
@@ -734,18 +730,18 @@ def measure(corner, common_mode):
     Besides the Blocks fields, the dictionary holds each latch's memory (half the drop of its threshold after a
     one), each DAC kind's settling, whether the sensitivity is only a bound, and the CPU seconds of each probe.
     """
-    figures, spent = {}, {}
+    figures = {}
+    ledger = rig.Ledger() if ledger is None else ledger
+    spent = {}
 
     def timed(name, function, *arguments):
-        started = cpu_seconds()
         print(f"probe_slicer: {name} at {corner.name}", flush=True)
-        result = function(*arguments)
-        spent[name] = cpu_seconds() - started
-        print(f"probe_slicer: {name} took {spent[name]:.0f} CPU s", flush=True)
+        result = ledger.run("probe_slicer", name, function, *arguments)
+        spent[name] = ledger.spent[name]
         return result
 
     # place the sampling instant
-    insertion = timed("insertion delay", lane.insertion_delay, corner, common_mode)
+    insertion = timed("insertion delay", sampling.insertion_delay, corner, common_mode)
     figures["insertion_delay"] = insertion
     print(f"probe_slicer: insertion delay {insertion * 1e12:.1f} ps", flush=True)
 

@@ -1,18 +1,47 @@
 # Bench rig of the lane's command benches
 
+import resource
 from pathlib import Path
 
 from model import spice
 from model.prbs import pwl_card, pwl_points
+from model.pulse import DRIVER_RAMP as RAMP
+from model.pulse import DRIVER_SWING, SAMPLE_STEP, UNIT_INTERVAL
 
-UNIT_INTERVAL = 100e-12
 BIT_RATE = 10e9
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
-RAMP = 20e-12 / 0.6
-DRIVER_SWING = 0.8
 PAD_METAL = "200f"
 MAX_STEPS = (5e-12, 3e-12)
-SAMPLE_STEP = 2e-12
+
+
+# CPU time
+
+def cpu_seconds():
+    """User and system time of this process and of the simulators that it has waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+class Ledger:
+    """CPU seconds of a bench's named steps. Each step's time is printed as it ends, also when it fails."""
+
+    def __init__(self):
+        self.spent = {}
+
+    def run(self, prefix, name, function, *arguments):
+        started = cpu_seconds()
+        outcome = "failed after"
+        try:
+            result = function(*arguments)
+            outcome = "took"
+            return result
+        finally:
+            spent = cpu_seconds() - started
+            self.spent[name] = self.spent.get(name, 0.0) + spent
+            print(f"{prefix}: {name} {outcome} {spent:.1f} CPU s", flush=True)
+
+    def summary(self):
+        return ", ".join(f"{name} {value:.1f}" for name, value in self.spent.items())
 
 
 # Bench pieces
@@ -210,16 +239,82 @@ vzero z 0 0
 """
 
 
-def transient(stop, table, vectors, max_step):
-    """The deck's end: save the vectors, run the transient and write them on the output grid."""
+def transient(stop, table, vectors, max_step, step=SAMPLE_STEP):
+    """The deck's end: save the vectors, run the transient and write them on the output grid of the step."""
     listed = " ".join(vectors)
     return f""".save {listed}
 .control
 set wr_singlescale
 set wr_vecnames
-tran {SAMPLE_STEP} {stop} 0 {max_step}
+tran {step} {stop} 0 {max_step}
 linearize
 wrdata {table} {listed}
 .endc
 .end
 """
+
+
+# Shorted npn13G2
+
+def subcircuits(paths):
+    """Instances of each subcircuit in the files: {name: [(instance, nodes, subcircuit)]}, names in lower case."""
+    found, current = {}, None
+    for path in paths:
+        lines = []
+        for line in Path(path).read_text(errors="replace").splitlines():
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line.strip())
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = found.setdefault(words[1], [])
+            elif words[0] == ".ends":
+                current = None
+            elif words[0].startswith("x") and current is not None:
+                plain = [word for word in words[1:] if "=" not in word]
+                current.append((words[0], plain[:-1], plain[-1]))
+    return found
+
+
+def shorted_npn(deck, library):
+    """ngspice names of every npn13G2 in a deck whose base and emitter share a net (the latches' C_BC dummies).
+
+    library holds the subcircuits that the deck's instances refer to, as subcircuits() reads them.
+    """
+    top = []
+    for line in deck.split("\n.control\n")[0].splitlines()[1:]:
+        words = line.lower().split()
+        if words and words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            top.append((words[0], plain[:-1], plain[-1]))
+    names = []
+
+    def walk(instances, path):
+        for instance, nodes, cell in instances:
+            if cell == "npn13g2":
+                if len(nodes) >= 3 and nodes[1] == nodes[2]:
+                    names.append(f"q.{path}{instance}.qnpn13g2")
+            elif cell in library:
+                walk(library[cell], f"{path}{instance}.")
+
+    walk(top, "")
+    return names
+
+
+def dummies_off(deck):
+    """The deck with every shorted npn13G2 marked off for the operating point.
+
+    From ngspice's junction start (V_BE at its critical voltage) a device whose base and emitter are tied needs
+    gmin stepping, which at tt then fails on the slicer rig and falls back to true gmin stepping, several times
+    slower. Started off, such a device begins at the zero V_BE that it must end at, so the solution is the same.
+    """
+    includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include ")]
+    files = [path for path in includes if path.endswith(".spice") and "header" not in Path(path).name]
+    names = shorted_npn(deck, subcircuits(files))
+    if "\n.control\n" not in deck:
+        raise spice.SimulationError("the deck has no .control block for the shorted devices' start")
+    lines = "".join(f"alter @{name}[off]=1\n" for name in names)
+    return deck.replace("\n.control\n", "\n.control\n" + lines, 1)

@@ -388,3 +388,26 @@ Benches
   It happens only while ``rx_cal`` steps a trim. Decoupling ``vb1`` or giving it more current is the likely fix.
   Open and listed.
 
+
+Block probes
+------------
+
+- At tt every operating point of the front-end probe failed ngspice's dynamic gmin stepping and fell back to true
+  gmin stepping, about 16 CPU s each and 17 of them a run. The cause is the C_BC dummies of ``cml_latch``
+  (npn13G2 with base tied to emitter). From ngspice's junction start, which puts V_BE at its critical voltage,
+  direct Newton fails on such a device, alone in a deck too, with or without self-heating. A converged point
+  written with ``wrnodev`` and loaded as ``.nodeset`` did not help, because the devices still start from their
+  junction voltages, and it made each operating point about five times slower. The probes now mark every shorted
+  npn13G2 ``off`` by ``alter`` (``benches/rig.py``), so it starts at the zero V_BE where it ends. The front-end
+  probe at tt fell from 283 to 58 CPU s, and its ac, noise and pulses moved by less than 9 µV.
+- With the dummies started off, the slave latches that the still clock holds settle to a decision, where they
+  sat at their balance point before. Nothing that the probes measure moved with them.
+- Direct Newton still fails on the front end as soon as it holds the two extracted ctle_stage, so each of the
+  front-end probe's operating points still takes dynamic gmin stepping, about 3 to 8 CPU s. Open.
+- Each ``ac`` and each ``noise`` solves its own operating point, so a sweep of its own costs one more. The
+  summer's bandwidth is read from the code-0 sweep for that reason.
+- Doubling the transient's maximum step to 10 ps in the insertion-delay deck moved the sampling instant by 4 ps
+  and saved nothing, because the iterations a point rose by as much as the points fell.
+- The insertion-delay vernier now spans 30 ps either way of a zero offset in events of one clock period. Started
+  at 1 ns instead of 2 ns, its 5 ps run at ss stopped with a time step too small in the bias cell's ``xqcd``
+  (2.81 ns), and the 3 ps retry voided the bench, so the first event stays at 2 ns.

@@ -21,7 +21,8 @@ class Blocks:
 
     The pulses are the front end's differential output (fep - fen) for one bit of +1 among -1 bits at the
     driver, less the all -1 level and halved, so that the output for symbols a_k = +-1 is the sum of
-    a_k * pulse(t - k UI). pulse_time counts from the start of that bit at the driver.
+    a_k * pulse(t - k UI). pulse_time counts from the start of that bit at the driver. A bench that runs one
+    boost code may hold that code's pulse alone.
     """
 
     corner: str
@@ -57,8 +58,8 @@ class Blocks:
     def check(self):
         """Fail on a figure that is missing, not finite or of the wrong length."""
         size = len(self.pulse_time)
-        if size < 2 or sorted(self.pulse) != list(range(BOOST_CODES)):
-            raise BlocksError("a pulse for each of the eight boost codes on a common time axis is needed")
+        if size < 2 or not self.pulse or not set(self.pulse) <= set(range(BOOST_CODES)):
+            raise BlocksError("pulses of one or more of the eight boost codes on a common time axis are needed")
         if any(len(values) != size for values in self.pulse.values()):
             raise BlocksError("every pulse must have the length of pulse_time")
         if len(self.summer_curve_in) != len(self.summer_curve_out) or len(self.summer_curve_in) < 3:

@@ -15,6 +15,7 @@ from scipy.special import erfcinv
 
 from model import block_power, channel, pda
 from model.blocks import BOOST_CODES, Blocks, BlocksError
+from model.pulse import pulse_from_response
 from model.spice import ROOT, SimulationError
 
 CORNERS = ("tt", "ss", "ff")
@@ -445,8 +446,6 @@ def reset_boost(text):
 
 
 def collect(source, power_folder, losses=LOSSES_DB):
-    from benches.probe_frontend import pulse_from_response
-
     data = {"peaking": {}, "sweeps": {}, "tubs": {}, "lane": {}, "analysis": {}, "codes": {}, "insertion": {}}
     nominal = channel.loss_db()
     for corner in CORNERS:

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.blocks import BOOST_CODES, Blocks
+from model.blocks import Blocks
 
 Q_1E12 = 7.03
 TRIMMED_OFFSET = 6e-3
@@ -59,7 +59,14 @@ class Analysis:
 
     @property
     def chosen(self):
-        return self.codes[self.pick]
+        return self.eye(self.pick)
+
+    def eye(self, code):
+        """The eye of a boost code; a code that the blocks hold no pulse for fails."""
+        for eye in self.codes:
+            if eye.code == code:
+                return eye
+        raise AnalysisError(f"the analysis holds no eye at boost code {code}")
 
 
 # Summer small-signal pole
@@ -293,7 +300,7 @@ def pick_code(eyes):
 def analyse(blocks):
     curve = SummerCurve(blocks.summer_curve_in, blocks.summer_curve_out)
     check_blocks(blocks, curve)
-    eyes = [code_eye(blocks, curve, code) for code in range(BOOST_CODES)]
+    eyes = [code_eye(blocks, curve, code) for code in sorted(blocks.pulse)]
     return Analysis(corner=blocks.corner, codes=eyes, pick=pick_code(eyes),
                     jitter_rms=math.hypot(blocks.bench_jitter_rms, blocks.clock_jitter_rms),
                     noise_rms=blocks.noise_rms, unit_interval=blocks.unit_interval, timing_terms=timing_terms(blocks))

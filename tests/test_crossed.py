@@ -250,7 +250,7 @@ def test_slicer_probe_keeps_the_parts_that_ran(monkeypatch, tmp_path):
     def loop(*arguments):
         raise crossed.probe_slicer.MeasurementError("the largest amplitude of the sweep does not settle")
 
-    monkeypatch.setattr(crossed.lane, "insertion_delay", lambda *arguments: 9e-12)
+    monkeypatch.setattr(crossed.sampling, "insertion_delay", lambda *arguments: 9e-12)
     monkeypatch.setattr(crossed.probe_slicer, "levels", lambda *arguments: (levels, {"trim": 1e-9, "tap": 3e-9}))
     monkeypatch.setattr(crossed.probe_slicer, "offsets_and_clocks", lambda *arguments: (latches, 0.1e-12, 1.5e-12))
     monkeypatch.setattr(crossed.probe_slicer, "loop_settling", loop)

@@ -41,14 +41,15 @@ class StandIn:
         self.frontend, self.slicer, self.failure = frontend, slicer, failure
         self.calls = []
 
-    def measure_frontend(self, corner):
-        self.calls.append(("frontend", corner.name))
+    def measure_frontend(self, corner, codes=None, ledger=None):
+        self.calls.append(("frontend", corner.name, codes))
         if self.failure:
             raise self.failure
         return self.frontend
 
-    def measure_slicer(self, corner, common_mode):
+    def measure_slicer(self, corner, common_mode, ledger=None):
         self.calls.append(("slicer", common_mode))
+        ledger.run("probe_slicer", "stand-in slicer probe", lambda: None)
         return self.slicer
 
     def check_pulse(self, corner, code, pulse_time, pulse):
@@ -131,6 +132,28 @@ def test_failed_probe_fails(environment):
         bench.main()
 
 
+def test_bench_prints_its_cpu_time(environment, capsys):
+    print("model bench: the log gives the CPU time of each probe run and of the whole bench")
+    stand_in, _ = environment("tt")
+    bench.main()
+    text = capsys.readouterr().out
+    assert re.search(r"^probe_slicer: stand-in slicer probe took \d+\.\d CPU s$", text, re.M)
+    assert re.search(r"^model: pulse check took \d+\.\d CPU s$", text, re.M)
+    assert re.search(r"^model: CPU s by probe: stand-in slicer probe \d+\.\d, pulse check \d+\.\d$", text, re.M)
+    assert re.search(r"^model: \d+ CPU s and \d+ s of wall time in all$", text, re.M)
+    assert ("frontend", "tt", None) in stand_in.calls
+
+
+def test_failed_bench_still_prints_its_cpu_time(environment, capsys):
+    print("model bench: a probe that fails still leaves the bench's CPU time in the log")
+    environment("tt", failure=spice.SimulationError("pulse: ngspice exit 1"))
+    with pytest.raises(spice.SimulationError):
+        bench.main()
+    text = capsys.readouterr().out
+    assert "model: CPU s by probe: none ran" in text
+    assert re.search(r"^model: \d+ CPU s and \d+ s of wall time in all$", text, re.M)
+
+
 def test_bench_exits_non_zero_outside_signoff(monkeypatch):
     print("model bench: run without signoff's environment, the command exits non-zero")
     import subprocess
@@ -146,10 +169,10 @@ def test_bench_exits_non_zero_outside_signoff(monkeypatch):
 def test_probe_interfaces():
     print("model bench: the probes take the arguments that the bench passes")
     import inspect
-    assert list(inspect.signature(bench.probe_frontend.measure).parameters) == ["corner"]
+    assert list(inspect.signature(bench.probe_frontend.measure).parameters) == ["corner", "codes", "ledger"]
     assert list(inspect.signature(bench.probe_frontend.check_pulse).parameters)[:4] == ["corner", "code",
                                                                                         "pulse_time", "pulse"]
-    assert list(inspect.signature(bench.probe_slicer.measure).parameters)[:2] == ["corner", "common_mode"]
+    assert list(inspect.signature(bench.probe_slicer.measure).parameters) == ["corner", "common_mode", "ledger"]
 
 
 def test_missing_probe_figure_fails():

@@ -286,3 +286,22 @@ def test_garbled_file_fails(tmp_path):
     path.write_text(json.dumps(figures))
     with pytest.raises(BlocksError):
         Blocks.load(path)
+
+
+def test_analysis_of_one_code_holds_that_code_alone():
+    print("pda: blocks with code 3's pulse alone give code 3's eye, the pick 3, and no eye at another code")
+    pulses = {code: triangle_pulse() for code in range(8)}
+    every = pda.analyse(synthetic_blocks(pulses))
+    one = pda.analyse(synthetic_blocks(pulses, pulse={3: triangle_pulse().tolist()}))
+    assert [eye.code for eye in one.codes] == [3] and one.pick == 3 and one.chosen.code == 3
+    assert one.eye(3).eye_height == pytest.approx(every.eye(3).eye_height, rel=1e-12)
+    assert every.eye(5).code == 5
+    with pytest.raises(AnalysisError):
+        one.eye(4)
+
+
+@pytest.mark.parametrize("pulse", [{}, {8: triangle_pulse().tolist()}])
+def test_blocks_without_a_valid_code_fail(pulse):
+    print(f"blocks: pulses at codes {sorted(pulse)} are refused")
+    with pytest.raises(BlocksError):
+        synthetic_blocks(pulse=pulse)

@@ -5,6 +5,7 @@ import pytest
 
 from benches import probe_frontend as probe
 from benches.probe_frontend import ProbeError
+from model.measure import MeasurementError
 from model.prbs import prbs
 
 UI = 100e-12
@@ -58,15 +59,15 @@ def test_pulse_area_is_the_dc_gain_times_the_bit():
 def test_transfer_not_sampled_from_zero_fails():
     print("pulse: a sweep that starts above 0 Hz or is not uniform is refused")
     frequency, response = single_pole_transfer()
-    with pytest.raises(ProbeError):
+    with pytest.raises(MeasurementError):
         probe.pulse_from_response(frequency[1:], response[1:])
     uneven = frequency.copy()
     uneven[100] += 1e6
-    with pytest.raises(ProbeError):
+    with pytest.raises(MeasurementError):
         probe.pulse_from_response(uneven, response)
     broken = response.copy()
     broken[10] = np.nan
-    with pytest.raises(ProbeError):
+    with pytest.raises(MeasurementError):
         probe.pulse_from_response(frequency, broken)
 
 
@@ -221,3 +222,34 @@ def test_bad_table_fails(tmp_path, name, text, rows):
         write(path, text)
     with pytest.raises(ProbeError):
         probe.read_table(path, ["fe_re", "fe_im"], rows=rows)
+
+
+# Front-end deck
+
+class Corner:
+    name, vdd, vddl = "tt", 2.5, 1.2
+
+
+def test_deck_sweeps_the_codes_asked_for(monkeypatch):
+    print("deck: code 5 alone gets its code levels, one 801-point sweep and one noise run")
+    monkeypatch.setattr(probe, "deck_header", lambda *arguments, **options: ".include header.spice\n")
+    deck = probe.frontend_deck(Corner(), [5])
+    assert "alter vb0 dc = 1.2\nalter vb1 dc = 0\nalter vb2 dc = 1.2\n" in deck
+    assert deck.count("\nac lin 801 0 4e+10\n") == 1 and deck.count("\nac ") == 1
+    assert deck.count("\nnoise ") == 1 and "wrdata frontend_ac5.dat" in deck and "frontend_ac0" not in deck
+    every = probe.frontend_deck(Corner(), list(range(8)))
+    assert every.count("\nac lin 801 ") == 8 and every.count("\nnoise ") == 8 and every.count("\nop\n") == 1
+
+
+def test_pulse_window_holds_the_record():
+    print("deck: the 50 MHz step gives a 20 ns window, longer than the record after a pulse at 6 ns")
+    frequency = np.arange(probe.FREQUENCY_TOP / probe.FREQUENCY_STEP + 1) * probe.FREQUENCY_STEP
+    time_axis, _ = probe.pulse_from_response(frequency, np.ones_like(frequency, dtype=complex))
+    assert time_axis[-1] > 6e-9 + probe.RECORD_AFTER * UI
+
+
+@pytest.mark.parametrize("codes", [[], [8], [-1, 2]])
+def test_codes_outside_the_eight_fail(codes):
+    print(f"deck: boost codes {codes} are refused before anything runs")
+    with pytest.raises(ProbeError):
+        probe.probe_frontend(Corner(), codes)
