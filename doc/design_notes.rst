@@ -574,7 +574,6 @@ reach 3 dB at ff the reference would have to fall to 0.64 of its ss value, which
 9.54 dB at code 7 there. The bottom code therefore stays near 3 dB only at the slow corners, and the rest of
 the spread is left to the boost search at bring-up. These runs fed the front end's boost reference from an
 ideal current-controlled source and are not in the design. Open and listed.
-=======
 
 Offset bench cost
 -----------------
@@ -603,7 +602,6 @@ Offset bench cost
 - Code 0 after code -1 was held 3 ns, so a trim DAC with a 16 mV step there stopped the bench on the 5 µV return
   check (20.5 µV of settling). Every bit flips at that step, so code 0 is now held 8 ns, as code -31 and the
   return to code 0 are.
-=======
 
 Block probes
 ------------
