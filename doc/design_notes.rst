@@ -539,9 +539,7 @@ at twice the cost.
 The boost at code 0 moves with the stage's R·C and not with its loop gain. With the extracted stage at tt
 (5.92 dB at code 0, 14.33 dB at code 7), each part of the kit's corners was moved alone:
 
-==============  ===============  =
-
-
+==============  ===============  ===============
 Part moved      code 0 (dB)      code 7 (dB)
 ==============  ===============  ===============
 rppd wcs        4.76             14.89
