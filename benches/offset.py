@@ -52,8 +52,9 @@ TAIL_SHARE = 0.15
 SPAN_GROWTH = 3
 RAMP_TRIES = 3
 LINEAR_SHARE = 0.5
-# A 5 ps step stopped on a time step too small at xbias.xqbh in two of twenty mismatch samples at tt.
-CLOCKED_MAX_STEP = 4e-12
+# An 8 ps step takes about 40 % fewer iterations than 4 ps and moves the thresholds by tens of microvolts. A 5 ps
+# step once stopped on a time step too small at xbias.xqbh in two of twenty mismatch samples at tt.
+CLOCKED_MAX_STEP = 8e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
 # search in rx_cal

@@ -387,3 +387,14 @@ def test_search_fails_where_the_response_never_changes_sign(tmp_path):
         print(f"rx_cal: left at code {failure.value.code} for a path at {level * 1e3:+.0f} mV")
     with pytest.raises(OffsetError):
         offset.search(np.zeros(10), tmp_path, seed=1, discard=8)
+
+
+def test_clocked_runs_step_at_eight_picoseconds():
+    print("control: the clocked runs step at 8 ps and the staircase at 500 ps, and every listed unit prints its area")
+    sides = named_sides()
+    clocked = offset.control(5.41e-9, offset.CLOCKED_MAX_STEP, "raw.dat", ["v(a)"], sides)
+    static = offset.control(226e-9, offset.STATIC_MAX_STEP, "staircase.dat", ["v(a)"], sides)
+    assert "tran 10p 5.410000e-09 0 8.000000e-12" in clocked.splitlines()
+    assert "tran 10p 2.260000e-07 0 5.000000e-10" in static.splitlines()
+    units = {unit for units in sides.values() for unit in units}
+    assert {line.split()[2] for line in clocked.splitlines() if line.startswith('echo "area')} == units
