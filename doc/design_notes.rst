@@ -611,7 +611,7 @@ Offset bench cost
   so the 0.1 mV flat check failed by 705 µV on the nominal sample at tt. A run from its own operating point starts
   every latch from the .ic side instead, so the trimmed ramp stays a run of its own.
 - A .nodeset of all 1,513 nodes from a converged operating point made the clocked run's operating point slower
-  (2,072 iterations and about 8 times the CPU time an iteration) and it still fell to dynamic gmin stepping.
+  (2,072 iterations at about 4.5 times the CPU time an iteration) and it still fell to dynamic gmin stepping.
   Starting the transient from the same values with uic stopped on a time step too small at the first point,
   because the models' internal nodes are not in the list.
 - With KLU the clocked transient factored and solved in 2.4 s against 4.2 s, but its operating point fell to true
