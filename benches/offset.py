@@ -57,6 +57,10 @@ LINEAR_SHARE = 0.5
 CLOCKED_MAX_STEP = 8e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
+# latch start
+KICK = 100e-6
+KICK_END = 20e-12
+
 # search in rx_cal
 RX_CAL = spice.ROOT / "rtl" / "rx_cal.sv"
 RX_REGS = spice.ROOT / "rtl" / "rx_regs.sv"
@@ -202,9 +206,11 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     # start the regenerating latches on one side
     # With ckp high the even slave, odd master and error slave regenerate, and the operating point can leave them
     # on their metastable points, from which they drift during the run. The odd master's state moves the even
-    # summer output through the h1 tap's trickle, so every run starts them at full swing on the same side.
-    high, low = corner.vdd, corner.vdd - 0.24
-    lines.append(" ".join([".ic"] + [f"v({node}_p)={high} v({node}_n)={low}" for node in LATCHES]))
+    # summer output through the h1 tap's trickle, so every run starts them with the positive output high. A bench
+    # current that draws on each negative output until 20 ps holds the operating point there, and the latches keep
+    # their state once it stops. Holding the outputs by .ic instead makes ngspice's dynamic gmin stepping fail,
+    # and true gmin stepping took three times as long.
+    lines += [f"ikick_{node} {node}_n 0 pwl(0 {KICK:g} {KICK_END:g} {KICK:g} {2 * KICK_END:g} 0)" for node in LATCHES]
     return "\n".join(lines) + "\n"
 
 
@@ -581,7 +587,7 @@ def run_static(corner, header, boost, cal_mode, sides):
     deck = "offset bench, trim staircase with the clock stopped\n"
     deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
     deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors, sides)
-    log = spice.run(deck, corner.folder, "staircase")
+    log = spice.run(rig.dummies_off(deck), corner.folder, "staircase")
     names = [f"{name}:{side}" for name in [name for name, *_ in STAGES] + ["master"] for side in "pn"]
     time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
     differences = {name: data[f"{name}:p"] - data[f"{name}:n"] for name, *_ in STAGES}
@@ -621,7 +627,7 @@ def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, 
         deck = f"offset bench, clocked latch at trim code {code}\n"
         deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
         deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER], sides)
-        log = spice.run(deck, corner.folder, name)
+        log = spice.run(rig.dummies_off(deck), corner.folder, name)
         time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["sp", "sn", "mp", "mn"])
         try:
             return (*clocked_offset(time_axis, data, plan), read_areas(log, sides))
