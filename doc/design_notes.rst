@@ -600,6 +600,13 @@ Offset bench cost
 - Code 0 after code -1 was held 3 ns, so a trim DAC with a 16 mV step there stopped the bench on the 5 µV return
   check (20.5 µV of settling). Every bit flips at that step, so code 0 is now held 8 ns, as code -31 and the
   return to code 0 are.
+- Every run of a sample held the regenerating latches' outputs by ``.ic`` through the operating point, and the
+  forced nodes made ngspice's dynamic gmin stepping fail each time, so true gmin stepping took 2,441 iterations
+  (16.9 CPU s) where a free operating point took 730. A bench current of 100 µA now draws on each latch's negative
+  output until 20 ps, which holds the same side through the operating point, and the latches keep it once the
+  current stops. The shorted C_BC dummies start off as in the probes. The nominal run at tt then took 105 CPU s
+  at a load of 6 where it took 157, with the same figures (trim range 55.304 mV, largest step 1.802 mV, raw
+  0.049 against 0.050 mV, trimmed 0.480 against 0.479 mV).
 
 Block probes
 ------------
@@ -642,10 +649,3 @@ Block probes
 - For the staircase, trtol 25 took a third fewer iterations but moved the levels by up to 185 µV and code 0 came
   back 9.2 µV away. A 400 ps code edge and Gear integration both took more points (1,999 and 2,224 against
   1,875), and bypass stopped on a time step too small at the first point. The staircase is unchanged.
-- Every run of a sample held the regenerating latches' outputs by ``.ic`` through the operating point, and the
-  forced nodes made ngspice's dynamic gmin stepping fail each time, so true gmin stepping took 2,441 iterations
-  (16.9 CPU s) where a free operating point took 730. A bench current of 100 µA now draws on each latch's negative
-  output until 20 ps, which holds the same side through the operating point, and the latches keep it once the
-  current stops. The shorted C_BC dummies start off as in the probes. The nominal run at tt then took 105 CPU s
-  at a load of 6 where it took 157, with the same figures (trim range 55.304 mV, largest step 1.802 mV, raw
-  0.049 against 0.050 mV, trimmed 0.480 against 0.479 mV).
