@@ -600,6 +600,24 @@ Offset bench cost
 - Code 0 after code -1 was held 3 ns, so a trim DAC with a 16 mV step there stopped the bench on the 5 µV return
   check (20.5 µV of settling). Every bit flips at that step, so code 0 is now held 8 ns, as code -31 and the
   return to code 0 are.
+- The clocked runs step at 8 ps. On the nominal raw run at tt this took 3,972 transient iterations against 6,722
+  at 4 ps, and it moved the zero-input summer output by 16 µV and the latch threshold by 30 µV. A 12 ps step
+  took as many iterations (3,950, with 56 rejected points), so 8 ps is kept.
+- The raw and trimmed ramps were run in one transient, paused after the raw ramp while rx_cal searched, then
+  switched to the code found with the drive back at zero (ngspice in pipe mode, stop, alter and resume). After the
+  raw ramp the latch decisions at zero input toggled, and each toggle moved the summer output by about 0.35 mV,
+  so the 0.1 mV flat check failed by 705 µV on the nominal sample at tt. A run from its own operating point starts
+  every latch from the .ic side instead, so the trimmed ramp stays a run of its own.
+- A .nodeset of all 1,513 nodes from a converged operating point made the clocked run's operating point slower
+  (2,072 iterations at about 4.5 times the CPU time an iteration) and it still fell to dynamic gmin stepping.
+  Starting the transient from the same values with uic stopped on a time step too small at the first point,
+  because the models' internal nodes are not in the list.
+- With KLU the clocked transient factored and solved in 2.4 s against 4.2 s, but its operating point fell to true
+  gmin stepping with range warnings from the rppd models. gminfactor 30 and 100 gave no shorter operating point
+  (1,068 and 1,159 iterations against 1,008), and noopiter took 2,942.
+- For the staircase, trtol 25 took a third fewer iterations but moved the levels by up to 185 µV and code 0 came
+  back 9.2 µV away. A 400 ps code edge and Gear integration both took more points (1,999 and 2,224 against
+  1,875), and bypass stopped on a time step too small at the first point. The staircase is unchanged.
 - Every run of a sample held the regenerating latches' outputs by ``.ic`` through the operating point, and the
   forced nodes made ngspice's dynamic gmin stepping fail each time, so true gmin stepping took 2,441 iterations
   (16.9 CPU s) where a free operating point took 730. A bench current of 100 µA now draws on each latch's negative
@@ -630,22 +648,3 @@ Block probes
 - The insertion-delay vernier now spans 30 ps either way of a zero offset in events of one clock period. Started
   at 1 ns instead of 2 ns, its 5 ps run at ss stopped with a time step too small in the bias cell's ``xqcd``
   (2.81 ns), and the 3 ps retry voided the bench, so the first event stays at 2 ns.
-
-- The clocked runs step at 8 ps. On the nominal raw run at tt this took 3,972 transient iterations against 6,722
-  at 4 ps, and it moved the zero-input summer output by 16 µV and the latch threshold by 30 µV. A 12 ps step
-  took as many iterations (3,950, with 56 rejected points), so 8 ps is kept.
-- The raw and trimmed ramps were run in one transient, paused after the raw ramp while rx_cal searched, then
-  switched to the code found with the drive back at zero (ngspice in pipe mode, stop, alter and resume). After the
-  raw ramp the latch decisions at zero input toggled, and each toggle moved the summer output by about 0.35 mV,
-  so the 0.1 mV flat check failed by 705 µV on the nominal sample at tt. A run from its own operating point starts
-  every latch from the .ic side instead, so the trimmed ramp stays a run of its own.
-- A .nodeset of all 1,513 nodes from a converged operating point made the clocked run's operating point slower
-  (2,072 iterations at about 4.5 times the CPU time an iteration) and it still fell to dynamic gmin stepping.
-  Starting the transient from the same values with uic stopped on a time step too small at the first point,
-  because the models' internal nodes are not in the list.
-- With KLU the clocked transient factored and solved in 2.4 s against 4.2 s, but its operating point fell to true
-  gmin stepping with range warnings from the rppd models. gminfactor 30 and 100 gave no shorter operating point
-  (1,068 and 1,159 iterations against 1,008), and noopiter took 2,942.
-- For the staircase, trtol 25 took a third fewer iterations but moved the levels by up to 185 µV and code 0 came
-  back 9.2 µV away. A 400 ps code edge and Gear integration both took more points (1,999 and 2,224 against
-  1,875), and bypass stopped on a time step too small at the first point. The staircase is unchanged.
