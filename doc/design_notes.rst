@@ -221,7 +221,7 @@ Logic flow
   registers ``trim_select`` and ``entry`` from the next state.
 - The combinational register read missed by 0.31 ns at the slow corner with 2 ns outside on each side. The read is now
   registered, so ``reg_rdata`` follows ``reg_addr`` by one ``clk`` edge.
-- Detailed routing takes about 30 of the flow's 36 minutes on two cores, most of it on Metal2 shorts and spacing in
+- Detailed routing took about 30 of the flow's 36 minutes on two cores, most of it on Metal2 shorts and spacing in
   the first three passes (3,233 markers after the first, none after the fifth).
 - The kit's slow Liberty (1.08 V, 125 °C) is harsher than the lane's ss corner (1.14 V, 105 °C), and the kit has no
   Liberty at the lane's own corners, so the flow's slow figures are pessimistic for the lane.
@@ -627,3 +627,59 @@ Block probes
 - The insertion-delay vernier now spans 30 ps either way of a zero offset in events of one clock period. Started
   at 1 ns instead of 2 ns, its 5 ps run at ss stopped with a time step too small in the bias cell's ``xqcd``
   (2.81 ns), and the 3 ps retry voided the bench, so the first event stays at 2 ns.
+
+Flow routing run time
+---------------------
+
+Detailed routing took 2,194 of the stock flow's 2,523 CPU s on two cores. Its first pass ended with 2,801
+violations, and four more passes were needed before it was clean. Nearly all of them were Metal2 shorts and
+spacing faults, and after the second pass 90 % of those lay over a signal pin of a cell or within 0.5 µm of
+one. The custom tracks are not the cause, and they are kept. They lie on the technology LEF's own pitches
+(0.48 µm on Metal2 and Metal4, 0.42 µm on Metal1, Metal3 and Metal5), the floorplan snaps the core's lower left
+corner to (17.76, 18.90) µm, which is on both grids, and a Metal2 track runs through 275 of the library's 283
+signal pins with room for a whole wire. The platform's own file puts Metal2 on a 0.42 µm pitch, which would
+take many pins off their tracks, so it was not tried.
+
+Two things crowded Metal2 where the pins are:
+
+- At 15 % overall usage, global routing put 31 % of Metal2's capacity to use and only 4 % of Metal4's, and the
+  detailed router kept 47 % of its wire on Metal2 over the rows. Every access via lands there as well, with a
+  min-area patch (0.144 µm², 0.72 µm of a 0.2 µm wire), so vertical wire and access stubs met on the same
+  tracks and jogged the wrong way into each other.
+- Abutting cells put the access vias of their edge pins on adjacent tracks. Pin access chooses the access
+  points of each run of abutting cells together (4,257 groups for 8,155 instances), which cost about 140 CPU s in
+  global routing and the same again in detailed routing.
+
+``flow/fastroute.tcl`` now derates Metal2 by 70 % (the other layers stay at 30 %), so that global routing
+takes vertical wire to Metal4, and ``flow/config.mk`` pads every cell with one free site on each side in global
+and detailed placement. Note that ``FASTROUTE_TCL`` is sourced in the floorplan step and its adjustments are
+kept in the database, so a change to it takes effect only when the flow is run again from the floorplan.
+
+Each trial below ran the flow from the floorplan with the same synthesis (NUM_CORES=2, load average 5 to 7),
+and the first row is the flow as it was. Route CPU covers global and detailed routing.
+
+=================================  ============  ==================================
+Setting                            Route CPU s   Violations after each pass
+=================================  ============  ==================================
+As before (the figures on main)    2,194         2,801, 1,322, 1,223, 6, 0
+Metal2 derated by 70 %             1,134         1,638, 370, 334, 13, 0
+One site of padding                1,314         2,539, 845, 736, 28, 1, 1, 0
+Both                               628           1,573, 243, 181, 1, 0
+=================================  ============  ==================================
+
+With both, padding cut pin access from 139 to 26 CPU s, and Metal4 now carries 19 % of the routed wire against
+7 % before. ``make flow`` took 1,015 CPU s and 10.3 minutes of wall time on two cores at a load average of 5 to
+6 (synth 73, floorplan 18, place 95, cts 35, route 744, finish 50 CPU s). The same routing, pass for pass,
+cost 628 CPU s in the trial, so the route's CPU time varies by about a fifth between runs on a shared machine.
+Every row still holds with the SDC unchanged:
+
+=========================  ======  ========
+Figure                     Before  Now
+=========================  ======  ========
+Setup slack, slow (ns)     0.25    0.5946
+Hold slack, slow (ns)      0.32    0.2993
+Setup slack, fast (ns)     0.97    0.9751
+Hold slack, fast (ns)      0.0988  0.0889
+Derate (%)                 5       5
+Routing violations         0       0
+=========================  ======  ========

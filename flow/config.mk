@@ -23,6 +23,12 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
+# Keep one free site on each side of every cell. The cells' Metal1 pins sit on the 0.48 um grid of the
+# Metal2 tracks, so abutting cells put their access vias on adjacent tracks, which costs Metal2 spacing faults
+# in detailed routing and a joint access search over each run of abutting cells.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Clock tree within Liberty's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
