@@ -473,3 +473,34 @@ Fast, hot end and swings
   sg13_hv DACs in place it failed once (gmin stepping, source stepping and the transient operating point) and
   converged after a change of one diode's width. Check every operating point at all five corners after any change
   in the bias cell.
+
+
+DAC cascodes and the trim glitch
+--------------------------------
+
+- trim_dac and dlev_dac based their npn13G2 cascodes two V_BE below vcc, so the switch drains sat at
+  vcc − 2·V_BE. V_BE is small when hot, and at fast_hot the drains reached 1.71 V against the sg13_lv limit of
+  1.6 V. The cascode base now sits one V_BE above vddl, on a diode from vddl fed by a resistor from vcc, and the
+  diode's V_BE cancels the cascode's. The drains hold between 1.02 and 1.38 V at every corner, code and signal peak
+  of the summer deck, and at slow_cold the mirrors still keep 0.3 V and the switches 0.4 V above their saturation
+  voltage.
+- At trim code −32 and at dLev code 63 one side of the DAC carries no current, so its cascode turns off and its
+  emitter floats up towards the base. A keep-alive source on each side (two units in trim_dac, one in dlev_dac)
+  keeps both cascodes on and leaves the differential current unchanged.
+- A decoupling capacitor from the cascode base to vddl charged through the bias resistor in about 15 ns, so the
+  summer deck's 4 ns vcc ramp left the cascode at V_CE 1.614 V at 8 ns (ff). The capacitor now goes to vcc, and
+  the diode holds the base while vcc ramps.
+- A trim step that flips every bit kicked the cascode base, and the drain of the side turning on rose to 1.73 V.
+  A stiff base alone made it worse (1.81 V at ff), because the kick is the switch gates' coupling into the drain
+  nodes, which the cascodes cannot pull down. 0.1 pF on each drain halved it, but the master latch's clock pair
+  still reached 0.297 V of forward V_BC at slow_cold, and it slowed the weak side's settling. Coupling each drain
+  to the opposite gates, driven straight from the code pins, made it worse (0.386 V at ff), because the inverted
+  gates switch an inverter delay later. Each switch gate now has its own driver, one path through an inverter and
+  the other through a pass gate, so that both gates of a bit cross together, and each drain is coupled to the
+  opposite gate of every bit of 4 um and more by a capacitor the size of the switch's C_GD overlap.
+- The coupling was first drawn as half-width sg13_lv dummies with source tied to drain. With them in dlev_dac the
+  summer deck's operating point at fast_hot failed every method (gmin stepping, source stepping and the transient
+  operating point), and in trim_dac alone dynamic gmin stepping failed. cap_cmim carries no DC, and the operating
+  point converges on dynamic gmin stepping again.
+- dlev_dac keeps 0.1 pF on each drain, because its 63 to 0 step, where every switch of one side turns on at once,
+  took that side to 1.43 V at ff without it while the coupling was drawn as dummies.
