@@ -481,7 +481,7 @@ DAC cascodes and the trim glitch
 - trim_dac and dlev_dac based their npn13G2 cascodes two V_BE below vcc, so the switch drains sat at
   vcc − 2·V_BE. V_BE is small when hot, and at fast_hot the drains reached 1.71 V against the sg13_lv limit of
   1.6 V. The cascode base now sits one V_BE above vddl, on a diode from vddl fed by a resistor from vcc, and the
-  diode's V_BE cancels the cascode's. The drains hold between 1.02 and 1.38 V at every corner, code and signal peak
+  diode's V_BE cancels the cascode's. The drains hold between 1.02 and 1.42 V at every corner, code and signal peak
   of the summer deck, and at slow_cold the mirrors still keep 0.3 V and the switches 0.4 V above their saturation
   voltage.
 - At trim code −32 and at dLev code 63 one side of the DAC carries no current, so its cascode turns off and its
