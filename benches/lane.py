@@ -14,8 +14,8 @@ import numpy as np
 
 from benches import logic, train
 from benches import model as model_bench
-from benches.rig import (BIT_RATE, LANE_PORTS, MAX_STEPS, UNIT_INTERVAL, clock, code_sources, driver, dynamic_state,
-                         header, run_retried, supplies, transient)
+from benches.rig import (BIT_RATE, LANE_PORTS, UNIT_INTERVAL, clock, code_sources, driver, dynamic_state, header,
+                         run_attempts, supplies, transient)
 from model import bitwise, channel, measure, pda, spice
 from model.blocks import Blocks, BlocksError
 from model.prbs import prbs
@@ -166,8 +166,9 @@ def error_threshold(blocks, code):
 
 # Lane deck
 
-# A 10 ps maximum step stops the lane with a time step too small at the first clock edge.
-LANE_STEPS = MAX_STEPS
+# A 10 ps maximum step stops the lane with a time step too small at the first clock edge, and a 5 ps step stops
+# the probes on the bias cell's diode npn13G2 at clock edges at ff and fast_hot.
+LANE_STEPS = (4e-12, 3e-12)
 SUMMERS = {"even": "xlane.xslice_e", "odd": "xlane.xslice_o", "error": "xlane.xslice_x"}
 
 
@@ -240,8 +241,8 @@ def run(corner, stop_after=None):
     print(f"lane: {count} bits sent, so that {math.ceil(COMPARED_FLOOR * FLOOR_MARGIN)} are compared and "
           f"{math.ceil(REPLAY_MIN_BITS * FLOOR_MARGIN)} replayed in any word frame", flush=True)
     with metered(f"transistor lane of {count} bits"):
-        run_retried(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
-                    steps=LANE_STEPS)
+        run_attempts(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
+                     [(max_step, "") for max_step in LANE_STEPS])
     lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
     figures, failures = evaluate(corner, lane_time, data, phase, blocks, codes, corner.folder / "replay",
                                  pda_eye=chosen.eye_height)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.rig import (CLOCK_PERIOD, PAD_METAL, SAMPLE_STEP, UNIT_INTERVAL, Ledger, clock, code_sources, cpu_seconds,
-                         driver, dummies_off, run_retried, slicer_rig, supplies, transient, without_self_heating)
+                         driver, dummies_off, run_attempts, slicer_rig, supplies, transient, without_self_heating)
 from benches.sampling import best_phase
 from model import channel, spice
 from model.blocks import BOOST_CODES
@@ -34,7 +34,7 @@ CURVE_STEP = 5e-3
 PULSE_LEAD = 12
 PULSE_TAIL = 74
 PULSE_QUIET = 1e-9
-PULSE_STEPS = (4e-12, 3e-12)
+PULSE_ATTEMPTS = ((4e-12, ""), (3e-12, ""))
 LANE_PATTERN = (7, 0x41)
 CLOCK_PERIODS = 6
 CLOCK_SETTLE = 2
@@ -418,7 +418,7 @@ def transient_pulse(corner, code, heating=False):
 
     # Start at 4 ps: at ss the extracted stages stop the 5 ps run near its end with a time step too small.
     clear(corner.folder, [f"{name}.dat"])
-    run_retried(build, corner, name, steps=PULSE_STEPS)
+    run_attempts(build, corner, name, PULSE_ATTEMPTS, "frontend")
     time_axis, data = read_table(corner.folder / f"{name}.dat", vectors)
 
     # subtract the all -1 level before the bit arrives

@@ -75,24 +75,8 @@ def static_clock():
 # Runs
 
 def run_with_steps(build, corner, name, attempts):
-    """Run a deck built by build(max_step) with each (maximum step, options) in turn until one runs.
-
-    As in rig.run_retried, a range warning is a property of the circuit and ends the attempts.
-    """
-    failures = []
-    for max_step, options in attempts:
-        deck = rig.dummies_off(build(max_step))
-        if options:
-            deck = deck.replace("\n.control\n", f"\n.option {options}\n.control\n", 1)
-        try:
-            return spice.run(deck, corner.folder, name)
-        except spice.SimulationError as failure:
-            print(f"probe_slicer: {name} with a {max_step * 1e12:g} ps maximum step and {options or 'defaults'} "
-                  f"failed: {str(failure)[:300]}", flush=True)
-            failures.append(f"{max_step * 1e12:g} ps, {options or 'defaults'}: {failure}")
-            if "has exceeded" in str(failure):
-                break
-    raise spice.SimulationError(f"{name} failed: " + " | ".join(failures))
+    """Run a deck built by build(max_step) with its shorted npn13G2 started off, by rig.run_attempts."""
+    return rig.run_attempts(lambda max_step: rig.dummies_off(build(max_step)), corner, name, attempts, "probe_slicer")
 
 
 # Stimulus
@@ -304,7 +288,7 @@ def dac_settling(time_axis, signals, events, reads, tolerances):
 
 RAMP_SPAN = 2.5e-3
 RAMP_PERIODS = 16
-CLOCKED_STEPS = ((5e-12, ""), (3e-12, ""))
+CLOCKED_STEPS = rig.CLOCKED_ATTEMPTS
 RAMP_START = 1e-9
 DECISION_HOLD = 90e-12
 CLOCKS = {"even": ("cke_p", "cke_n"), "odd": ("cko_n", "cko_p"), "error": ("cke_p", "cke_n")}
@@ -455,7 +439,7 @@ DRIVE_FLOOR = 0.1e-3
 LOOP_LEAD = 250e-12
 LOOP_HOLD = 3e-9
 LOOP_READ_GAP = 20e-12
-LOOP_STEPS = ((5e-12, ""), (3e-12, ""))
+LOOP_STEPS = rig.CLOCKED_ATTEMPTS
 FULL_TRIM = 31
 OVERDRIVES = (16e-3, 6e-3, 3e-3, 1.5e-3, 0.75e-3)
 
@@ -602,7 +586,9 @@ WORD_PERIOD = 16 * rig.CLOCK_PERIOD
 # The first word of new decisions alone is read near 11.1 ns at tt and ss, so the run stops 0.9 ns after it.
 STEP_TIME = 4.8e-9
 STEP_STOP = 12e-9
-PIPELINE_STEPS = ((5e-12, "klu"), (5e-12, ""), (3e-12, ""))
+# KLU factors this deck about 1.5 times faster than Sparse. Its operating point at ff and 55 C needs true gmin
+# stepping, which converges when the dynamic steps start a hundred times apart, as in the lane deck.
+PIPELINE_STEPS = ((4e-12, "klu gminfactor=100"), (3e-12, ""))
 EVEN_BITS = 16
 
 

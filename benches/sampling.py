@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from benches.rig import (CLOCK_PERIOD, RAMP, UNIT_INTERVAL, clock, dummies_off, header, run_retried, slicer_rig,
-                         supplies, transient)
+from benches.rig import (CLOCK_PERIOD, CLOCKED_ATTEMPTS, RAMP, UNIT_INTERVAL, clock, dummies_off, header, run_attempts,
+                         slicer_rig, supplies, transient)
 from model import spice
 from model.measure import MeasurementError, crossings, sample
 from model.prbs import pwl_card
@@ -69,7 +69,7 @@ def insertion_delay(corner, common):
         deck += slicer_rig(corner, ("ep", "en"))
         return dummies_off(deck + transient(times[-1], "insertion.dat", vectors, max_step))
 
-    run_retried(build, corner, "insertion")
+    run_attempts(build, corner, "insertion", CLOCKED_ATTEMPTS, "probe_slicer")
     time_axis, data = spice.read_table(corner.folder / "insertion.dat", ["sp", "sn", "mp", "mn"])
     return vernier(time_axis, data["sp"] - data["sn"], data["mp"] - data["mn"], edges, INSERTION_OFFSETS)
 

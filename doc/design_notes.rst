@@ -501,7 +501,8 @@ Crossed corners on the extraction
   insertion probe's 5 ps attempt at fast_hot_low (7.10583 ns). The
   reference node ``iref`` holds only the diode ``xqcd``, the helper's base and 200 fF, which is the likely reason
   that a clock edge's load step on the ibias line upsets it (not tested). Decoupling ``iref`` in the bias cell, or
-  dropping the KLU attempt and starting the probe at 3 ps, is the likely fix. Open.
+  dropping the KLU attempt and starting the probe at 3 ps, is the likely fix. Decoupling did not mend it, and the
+  probes now start at 4 ps, as the section Block probes at the first attempt describes.
 - fast_hot_low on the extraction (``python3 -m benches.crossed --crossings fast_hot_low``, 2,590 CPU s) meets
   every criterion but three. Stage 1's G1 device ``x150`` (``xq1na`` and ``xq1nb`` merged by the extraction)
   reaches 0.305 V of forward V_BC at full input swing, the front end's output common mode sits 0.406 V below vcc
@@ -627,3 +628,47 @@ Block probes
 - The insertion-delay vernier now spans 30 ps either way of a zero offset in events of one clock period. Started
   at 1 ns instead of 2 ns, its 5 ps run at ss stopped with a time step too small in the bias cell's ``xqcd``
   (2.81 ns), and the 3 ps retry voided the bench, so the first event stays at 2 ns.
+
+Block probes at the first attempt
+---------------------------------
+
+signoff voids a command bench whose output shows a failed attempt, so every probe deck must run on its first
+attempt at every corner and swept temperature. The clocked decks (insertion delay, offsets and clocks, DFE loop,
+code to q, the pulse check) and the lane deck now start at a 4 ps maximum step.
+
+- At a 5 ps maximum step ngspice stopped the clocked decks with a time step too small on the bias cell's diode
+  npn13G2 ``xqcd`` (once on ``xqw1`` under Gear), always 22.5 ps into a 33 ps bench clock edge. That point is the
+  fourth full step after the edge's breakpoint (0.5, 1, 2 and 4 ps, then 5 ps steps). With the new bias cell the
+  insertion deck stopped so at fast_hot (0.81 ns) and at ff and 55 °C (2.41 ns). At 4 ps and at 3 ps the same
+  decks ran to the end.
+- The stops follow from the tail line. At ff and 55 °C the insertion deck at 4 ps takes 7.2 Newton iterations a
+  time point and rejects 92 points, where tt takes 3.2 and rejects 3. With ``ibias`` held by an ideal source the
+  same deck takes 3.5 and rejects 3, while holding ``nref`` or the Widlar mirror's gate, or putting a resistor in
+  place of the bleed diode ``xqbl``, changes nothing. The tail line couples every tail of the rig, it moves by
+  about 7 mV at each clock edge at fast_hot, and a point that needs more than ngspice's ten iterations has its
+  step cut. At 5 ps some of those cut steps at an edge never converge again.
+- None of these mended the 5 ps runs: decoupling ``nref`` to gnd (150 and 600 fF), ``nrc`` to gnd (600 fF) or
+  ``nref`` to ``nrc`` (150 fF), four times the tail line's capacitor, KLU, Gear, ``itl4=40``, ``trtol=20``,
+  ``chgtol=1e-12`` and ``reltol=1e-4`` (which ran ff at 55 °C and stopped at fast_hot). A decoupling capacitor
+  only moved the stop to another edge or temperature, so ``cells/bias.spice`` is unchanged.
+- The 4 ps step costs no more than the 5 ps one, because the 5 ps runs cut and reject more steps. The insertion
+  deck took 16.6 CPU s at 4 ps and 19.5 at 5 ps at tt, and 35.8 against 51 to 72 at ff and 55 °C. The offsets
+  deck took 23 CPU s at tt against 40 before. The figures at tt moved by less than the probes resolve: the
+  insertion delay by 0.006 ps, the sensitivity by 0.02 mV, the h1 residual by 0.0005 %, each latch offset by
+  under 3 µV, the skew by 0.04 ps, and the timing margin from 0.3746 to 0.3751 UI, with the eye unchanged.
+- The code-to-q deck's operating point under KLU failed at ff and 55 °C (a singular matrix at a cml2cmos
+  resistor, then NaN, and every stepping method after it, 159 CPU s). With ``gminfactor=100``, as in the lane
+  deck, true gmin stepping converges there in 2,262 iterations. On Sparse the same deck costs about 1.7 times as
+  much (199 CPU s at tt), so it stays on KLU.
+- Each clocked deck keeps one 3 ps attempt (the code-to-q deck's on Sparse) and the level walks keep their 200 ps
+  and 50 ps attempts, because the 4 ps step has been run at the five corners and the swept temperatures only,
+  and the stop depends on where the steps fall against the clock edges. The log of an attempt that a later one
+  replaces stays in the run folder as NAME.attempt1.log, and the bench prints only that file's name, never
+  ngspice's error lines.
+- Every operating point of the front-end probe goes into dynamic gmin stepping after direct Newton ends in NaN
+  (the DACs from ngspice's junction start). Skipping the direct attempt (``noopiter``) took each operating point
+  from 672 to 578 iterations at tt, but at ss dynamic gmin stepping then failed and true gmin stepping took over
+  in 14 of the first 15, so the direct attempt stays. A ``.nodeset`` of every node from ``wrnodev`` made each
+  operating point take 5,455 iterations at tt, because dynamic gmin stepping failed there too.
+- The pulse of the 50 MHz ac step folds the response beyond 20 ns onto the record. At tt the pulse reads about
+  10 µV in the 3 ns before the bit arrives, where it must be zero, which is that fold.

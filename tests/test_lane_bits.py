@@ -126,7 +126,7 @@ def test_a_failed_bench_prints_its_total(monkeypatch, capsys):
 # Runs limited by count alone
 
 def test_ngspice_runs_have_no_wall_clock_limit(monkeypatch, tmp_path):
-    print("runs: spice.run, rig.run_retried and the limits runner pass no timeout and take no minutes")
+    print("runs: spice.run, rig.run_attempts and the limits runner pass no timeout and take no minutes")
     calls = []
 
     def record(*arguments, **options):
@@ -137,7 +137,7 @@ def test_ngspice_runs_have_no_wall_clock_limit(monkeypatch, tmp_path):
     spice.run("* empty\n.end\n", tmp_path, "empty")
     limits.ngspice(tmp_path, "empty")
     assert calls and all("timeout" not in options for options in calls)
-    for function in (spice.run, rig.run_retried, limits.ngspice):
+    for function in (spice.run, rig.run_attempts, limits.ngspice):
         assert "minutes" not in inspect.signature(function).parameters
 
 
