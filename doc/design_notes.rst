@@ -670,5 +670,34 @@ code to q, the pulse check) and the lane deck now start at a 4 ps maximum step.
   from 672 to 578 iterations at tt, but at ss dynamic gmin stepping then failed and true gmin stepping took over
   in 14 of the first 15, so the direct attempt stays. A ``.nodeset`` of every node from ``wrnodev`` made each
   operating point take 5,455 iterations at tt, because dynamic gmin stepping failed there too.
+- At ss every one of the front-end probe's 17 operating points fails dynamic gmin stepping and falls back to
+  true gmin stepping, so the probe costs 455 CPU s there against 81 at tt. Dynamic gmin stepping's success moves
+  erratically with its factor: ``gminfactor=3`` converged at ss in 1,177 iterations and failed at tt, and
+  ``gminfactor=5`` did the reverse (818 iterations at tt). Open.
+- At slow_cold (and so at ss and 0 °C) the model bench stops at the DFE loop, because the h1 tap at the odd summer
+  passes its settled value by 2 to 8 % at the odd master's instant for every input, the full-swing decisions
+  included, so the largest amplitude of the sweep does not settle. The decks before it ran on their first
+  attempt, and the code-to-q and pulse-check decks, run alone there, did too. Open, in the slicer's settling.
 - The pulse of the 50 MHz ac step folds the response beyond 20 ns onto the record. At tt the pulse reads about
   10 µV in the 3 ns before the bit arrives, where it must be zero, which is that fold.
+
+The model bench ran on the final probes as below (``signoff sim signoff/lane.toml model --corner C [--at
+temp=T]``, schematic cells with the extracted ctle_stage). Every deck ran on its first attempt, and no run folder
+holds an attempt log. The CPU time is user plus system of the whole ``signoff sim`` with a load average of 5.2 to
+6.9 on the machine. The first tt run, ff and fast_hot ran the code-to-q deck on Sparse and the front end without
+its direct Newton attempt, and the code-to-q deck then ran alone on KLU at ff (162.6 CPU s). At one swept
+temperature fast_hot is the point ff at 105 °C.
+
+==================  ==========  ===================================================
+Corner              CPU s       Note
+==================  ==========  ===================================================
+tt                  485         472 before, at a load average of 3.8 to 6.6
+ss                  893         front end 455 in true gmin stepping
+ff                  457         code to q on Sparse
+fast_hot            571         code to q on Sparse
+slow_cold           (stops)     DFE loop does not settle
+tt, 0 °C            418
+ff, 55 °C           515         760 in the earlier sweep, with two attempts stopped
+ff, 105 °C          502
+==================  ==========  ===================================================
+
