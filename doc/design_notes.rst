@@ -670,8 +670,8 @@ code to q, the pulse check) and the lane deck now start at a 4 ps maximum step.
   from 672 to 578 iterations at tt, but at ss dynamic gmin stepping then failed and true gmin stepping took over
   in 14 of the first 15, so the direct attempt stays. A ``.nodeset`` of every node from ``wrnodev`` made each
   operating point take 5,455 iterations at tt, because dynamic gmin stepping failed there too.
-- At ss every one of the front-end probe's 17 operating points fails dynamic gmin stepping and falls back to
-  true gmin stepping, so the probe costs 455 CPU s there against 81 at tt. Dynamic gmin stepping's success moves
+- At ss, at ss and 55 °C and at tt and 105 °C the front-end probe's operating points fail dynamic gmin stepping
+  and fall back to true gmin stepping, so the probe costs 423 to 455 CPU s there against 81 at tt. Dynamic gmin stepping's success moves
   erratically with its factor: ``gminfactor=3`` converged at ss in 1,177 iterations and failed at tt, and
   ``gminfactor=5`` did the reverse (818 iterations at tt). Open.
 - At slow_cold (and so at ss and 0 °C) the model bench stops at the DFE loop, because the h1 tap at the odd summer
@@ -683,7 +683,7 @@ code to q, the pulse check) and the lane deck now start at a 4 ps maximum step.
 
 The model bench ran on the final probes as below (``signoff sim signoff/lane.toml model --corner C [--at
 temp=T]``, schematic cells with the extracted ctle_stage). Every deck ran on its first attempt, and no run folder
-holds an attempt log. The CPU time is user plus system of the whole ``signoff sim`` with a load average of 5.2 to
+holds an attempt log. The CPU time is user plus system of the whole ``signoff sim`` with a load average of 1.6 to
 6.9 on the machine. The first tt run, ff and fast_hot ran the code-to-q deck on Sparse and the front end without
 its direct Newton attempt, and the code-to-q deck then ran alone on KLU at ff (162.6 CPU s). At one swept
 temperature fast_hot is the point ff at 105 °C.
@@ -699,5 +699,8 @@ slow_cold           (stops)     DFE loop does not settle
 tt, 0 °C            418
 ff, 55 °C           515         760 in the earlier sweep, with two attempts stopped
 ff, 105 °C          502
+tt, 55 °C           449
+tt, 105 °C          780         front end 423 in true gmin stepping
+ss, 55 °C           725         front end 448 in true gmin stepping
 ==================  ==========  ===================================================
 
