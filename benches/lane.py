@@ -14,8 +14,8 @@ import numpy as np
 
 from benches import logic, train
 from benches import model as model_bench
-from benches.rig import (BIT_RATE, LANE_PORTS, UNIT_INTERVAL, clock, code_sources, driver, dynamic_state, header,
-                         run_attempts, supplies, transient)
+from benches.rig import (BIT_RATE, LANE_PORTS, UNIT_INTERVAL, clock, code_sources, driver, dummies_off, dynamic_state,
+                         header, run_attempts, supplies, transient)
 from model import bitwise, channel, measure, pda, spice
 from model.blocks import Blocks, BlocksError
 from model.prbs import prbs
@@ -192,7 +192,7 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=LANE_STEPS[0]):
     deck += f"xlane {LANE_PORTS[:-len('gnd')]}0 rx_lane\n"
     deck += "\n".join(f"cq{bit} q{bit} 0 5f" for bit in range(48)) + "\n"
     deck += dynamic_state(corner)
-    return deck + transient(stop, "lane.dat", vectors, max_step)
+    return dummies_off(deck + transient(stop, "lane.dat", vectors, max_step))
 
 
 def run(corner, stop_after=None):

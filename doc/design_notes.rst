@@ -430,6 +430,9 @@ Lane bench run time
   With ``gminfactor=100`` dynamic gmin stepping fails in half the iterations and true gmin stepping still
   converges, so the operating point at tt takes 3,200 iterations and 215 CPU s. It is still over a third of the
   lane deck's time and is open.
+- The lane deck starts the latches' shorted C_BC dummies off, as the probes do. Its operating point at tt then
+  took 179 CPU s against 210 (both through true gmin stepping, a standalone run of the operating point at a load
+  of 3).
 - Every ngspice run had a wall-clock time-out, so a loaded machine could fail a run that was only slow. Runs now
   end by ngspice's own counts alone.
 - The lane bench printed its CPU time only when it passed. Each step now prints its CPU time as it ends, failed or
