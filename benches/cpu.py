@@ -11,7 +11,7 @@ def seconds():
 
 
 @contextmanager
-def step(bench, name):
+def step(bench, name, places=1):
     """Print the CPU time of the step below, also when it raises."""
     started = seconds()
     failed = True
@@ -20,4 +20,26 @@ def step(bench, name):
         failed = False
     finally:
         ending = ", failed" if failed else ""
-        print(f"{bench}: {name} took {seconds() - started:.1f} CPU s{ending}", flush=True)
+        print(f"{bench}: {name} took {seconds() - started:.{places}f} CPU s{ending}", flush=True)
+
+
+class Ledger:
+    """CPU seconds of a bench's named steps. Each step's time is printed as it ends, also when it fails."""
+
+    def __init__(self):
+        self.spent = {}
+
+    def run(self, prefix, name, function, *arguments):
+        started = seconds()
+        outcome = "failed after"
+        try:
+            result = function(*arguments)
+            outcome = "took"
+            return result
+        finally:
+            spent = seconds() - started
+            self.spent[name] = self.spent.get(name, 0.0) + spent
+            print(f"{prefix}: {name} {outcome} {spent:.1f} CPU s", flush=True)
+
+    def summary(self):
+        return ", ".join(f"{name} {value:.1f}" for name, value in self.spent.items())

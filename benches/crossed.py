@@ -5,7 +5,6 @@ import hashlib
 import json
 import math
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -18,7 +17,7 @@ import numpy as np
 
 from benches import limits as stress
 from benches import model as model_bench
-from benches import offset, probe_frontend, probe_slicer, rig, sampling
+from benches import cpu, offset, probe_frontend, probe_slicer, rig, sampling
 from benches.rig import without_self_heating
 from model import channel, pda, spice
 from model import limits as device_limits
@@ -437,14 +436,14 @@ def slicer_probe(corner, common_mode):
         if missing:
             failures.append(f"{name} skipped for want of {', '.join(missing)}")
             return
-        started = cpu_seconds()
+        started = cpu.seconds()
         print(f"crossed: slicer: {name}", flush=True)
         try:
             found[name] = work()
         except Exception as failure:
             failures.append(f"{name}: {type(failure).__name__}: {failure}")
             print(f"crossed: slicer: {name} failed: {str(failure)[:600]}", flush=True)
-        print(f"crossed: slicer: {name} took {cpu_seconds() - started:.0f} CPU s", flush=True)
+        print(f"crossed: slicer: {name} took {cpu.seconds() - started:.0f} CPU s", flush=True)
 
     # run each part
     part("insertion", lambda: sampling.insertion_delay(corner, common_mode))
@@ -502,12 +501,6 @@ def model_figures(blocks, analysis):
 
 # One crossing
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run_crossing(crossing, folder, extracted_folder, steps=STEPS):
     """Run the chosen steps at one crossing, one ngspice at a time, and write results.json after each."""
     check_not_locked(crossing)
@@ -535,7 +528,7 @@ def run_crossing(crossing, folder, extracted_folder, steps=STEPS):
             print(f"crossed: {crossing.name}: the earlier results are dropped: {error}", flush=True)
 
     def step(name, work):
-        started = cpu_seconds()
+        started = cpu.seconds()
         print(f"crossed: {crossing.name}: {name}", flush=True)
         entry = {"figures": {}, "error": ""}
         # Record any failure, limits.py's SystemExit among them, so that the later steps still run.
@@ -546,7 +539,7 @@ def run_crossing(crossing, folder, extracted_folder, steps=STEPS):
             entry["figures"] = {key: float(value) for key, value in partial.items()}
             entry["error"] = f"{type(failure).__name__}: {failure.args[0] if failure.args else ''}"[:2000]
             print(f"crossed: {crossing.name}: {name} failed: {entry['error'][:600]}", flush=True)
-        entry["cpu_s"] = round(cpu_seconds() - started, 1)
+        entry["cpu_s"] = round(cpu.seconds() - started, 1)
         results["steps"][name] = entry
         results["steps"] = {key: results["steps"][key] for key in STEPS if key in results["steps"]}
         path.write_text(json.dumps(results, indent=1))

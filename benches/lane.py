@@ -3,16 +3,14 @@
 import argparse
 import json
 import math
-import resource
 import sys
 import tempfile
 import time
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from benches import logic, train
+from benches import cpu, logic, train
 from benches import model as model_bench
 from benches.rig import (BIT_RATE, LANE_PORTS, UNIT_INTERVAL, clock, code_sources, driver, dummies_off, dynamic_state,
                          header, run_attempts, supplies, transient)
@@ -48,22 +46,6 @@ READ_LATENCY = 3.2e-9
 
 class TrainingError(RuntimeError):
     """Training of rx_core on the model that did not end ready on the code asked for."""
-
-
-def cpu_seconds():
-    """CPU time of this process and of the simulators that it has run."""
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-
-
-@contextmanager
-def metered(step, places=0):
-    """Print the CPU time that a step took, also when it fails."""
-    started = cpu_seconds()
-    try:
-        yield
-    finally:
-        print(f"lane: {step} took {cpu_seconds() - started:.{places}f} CPU s", flush=True)
 
 
 # Bits simulated
@@ -204,7 +186,7 @@ def run(corner, stop_after=None):
 
     # The lane trains and compares at rx_regs' reset boost alone, so it characterises that code's pulse and noise
     # only; the model bench keeps every code, its pick and its pulse check.
-    with metered("block probes and analysis"):
+    with cpu.step("lane", "block probes and analysis", places=0):
         boost = model_bench.reset_boost()
         blocks, analysis = model_bench.characterise(corner, codes=[boost])
         blocks.save(corner.folder / "blocks.json")
@@ -220,7 +202,7 @@ def run(corner, stop_after=None):
         return {}, []
 
     # train rx_core on the bit-by-bit model
-    with metered("training"):
+    with cpu.step("lane", "training", places=0):
         found = train.train(blocks, boost, phase, blocks.code_to_q, folder=corner.folder / "train")
         print(f"lane: training on the bit-by-bit model ended in state {found['state']} after {found['cycles']} "
               f"cycles, failure code {'none' if found['failure'] is None else found['failure']}", flush=True)
@@ -240,7 +222,7 @@ def run(corner, stop_after=None):
     pins = pin_codes(codes)
     print(f"lane: {count} bits sent, so that {math.ceil(COMPARED_FLOOR * FLOOR_MARGIN)} are compared and "
           f"{math.ceil(REPLAY_MIN_BITS * FLOOR_MARGIN)} replayed in any word frame", flush=True)
-    with metered(f"transistor lane of {count} bits"):
+    with cpu.step("lane", f"transistor lane of {count} bits", places=0):
         run_attempts(lambda max_step: lane_deck(corner, bits, pins, falling_edge, stop, max_step), corner, "lane",
                      [(max_step, "") for max_step in LANE_STEPS])
     lane_time, data = spice.read_table(corner.folder / "lane.dat", lane_names())
@@ -483,7 +465,7 @@ def evaluate(corner, time_axis, data, phase, blocks, codes, folder, pda_eye=None
     figures = report(corner, time_axis, data, bits, phase, thresholds, dlev)
 
     # replay the words
-    with metered("replay", places=1):
+    with cpu.step("lane", "replay"):
         printed, failures = replay(figures, folder)
         figures["printed"].update(printed)
 
@@ -491,7 +473,7 @@ def evaluate(corner, time_axis, data, phase, blocks, codes, folder, pda_eye=None
     if blocks is None or codes is None:
         print("lane: the record holds no blocks.json or codes.json, so the model is not compared", flush=True)
     else:
-        with metered("model comparison", places=1):
+        with cpu.step("lane", "model comparison"):
             figures["printed"].update(compare_model(blocks, codes, bits, phase, figures, pda_eye))
     return figures, failures
 
@@ -593,7 +575,7 @@ def main(arguments=None):
     except expected as failure:
         failures = [str(failure)]
     finally:
-        print(f"lane: wall {time.time() - started:.0f} s, {cpu_seconds():.0f} CPU s", flush=True)
+        print(f"lane: wall {time.time() - started:.0f} s, {cpu.seconds():.0f} CPU s", flush=True)
     for failure in failures:
         print(f"lane: failed: {failure}", file=sys.stderr, flush=True)
     return 1 if failures else 0

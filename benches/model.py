@@ -5,7 +5,8 @@ import sys
 import time
 
 from benches import probe_frontend, probe_slicer
-from benches.rig import Ledger, cpu_seconds
+from benches import cpu
+from benches.cpu import Ledger
 from model import channel, measure, pda, spice
 from model.blocks import BOOST_CODES, Blocks, BlocksError
 
@@ -115,7 +116,7 @@ def main():
         run(corner, ledger)
     finally:
         print(f"model: CPU s by probe: {ledger.summary() or 'none ran'}", flush=True)
-        print(f"model: {cpu_seconds():.0f} CPU s and {time.time() - started:.0f} s of wall time in all", flush=True)
+        print(f"model: {cpu.seconds():.0f} CPU s and {time.time() - started:.0f} s of wall time in all", flush=True)
 
 
 def run(corner, ledger):

@@ -3,16 +3,14 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from benches import rig
+from benches import cpu, rig
 from benches.rig import CLOCK_PERIOD, PAD_METAL, clock, supplies
 from model import limits, spice
 
@@ -638,22 +636,6 @@ def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, 
             span *= SPAN_GROWTH
 
 
-def cpu_seconds():
-    """User and system CPU time of this process and of the tools that it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-@contextmanager
-def cpu_step(name):
-    """Print the CPU time that a step took, whether it ends or fails."""
-    begun = cpu_seconds()
-    try:
-        yield
-    finally:
-        print(f"offset: {name} took {cpu_seconds() - begun:.1f} CPU s", flush=True)
-
-
 def same_sample(first, second, name):
     if first.keys() != second.keys() or any(first[key] != second[key] for key in first):
         raise OffsetError(f"the {name} run drew other mismatch than the staircase run, so it is another sample")
@@ -670,7 +652,7 @@ def measure(arguments, corner, seed):
           f"boost {boost} and discard {discard} ({boost_source}, {discard_source})", flush=True)
 
     # measure the staircase with the clock stopped
-    with cpu_step("staircase"):
+    with cpu.step("offset", "staircase"):
         static = run_static(corner, header, boost, arguments.cal_mode, sides)
     live, gain, track, beyond = static["live"], static["gain"], static["track"], static["beyond"]
     print("offset: emitter area ratio less one: "
@@ -702,7 +684,7 @@ def measure(arguments, corner, seed):
     expected = track if track is not None else beyond
     span, cycles = (RAW_SPAN, RAW_CYCLES) if track is not None else (WIDE_SPAN, WIDE_CYCLES)
     centre = ((expected or 0.0) - live[ZERO_INDEX]) / gain
-    with cpu_step("raw clocked run"):
+    with cpu.step("offset", "raw clocked run"):
         raw, level, memory, zero, changes, areas = run_clocked(
             corner, header, boost, 0, centre, span / gain, cycles, "raw", sides, TAIL_SHARE * abs(centre))
         same_sample(static["areas"], areas, "raw")
@@ -717,7 +699,7 @@ def measure(arguments, corner, seed):
     searched = static["substitute"] if arguments.cal_mode == 1 else live
     response = searched - live[ZERO_INDEX] + raw
     try:
-        with cpu_step("search in rx_cal"):
+        with cpu.step("offset", "search in rx_cal"):
             code, cycles = search(response, corner.folder / "search", seed, discard, memory)
     except CalibrationFailure as failure:
         print(f"offset: {failure}. The offset at code 0 lies outside the trim range, so this sample has no "
@@ -728,7 +710,7 @@ def measure(arguments, corner, seed):
           f"offset with cal released {predicted * 1e3:+.3f} mV", flush=True)
 
     # measure the trimmed offset with cal released
-    with cpu_step("trimmed clocked run"):
+    with cpu.step("offset", "trimmed clocked run"):
         trimmed, level, memory, zero, changes, areas = run_clocked(
             corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, "trimmed", sides)
         same_sample(static["areas"], areas, "trimmed")
@@ -749,7 +731,7 @@ def main():
     try:
         code, figures = measure(arguments, corner, seed)
     finally:
-        print(f"offset: the whole run took {cpu_seconds():.1f} CPU s, {time.time() - started:.0f} s of wall time",
+        print(f"offset: the whole run took {cpu.seconds():.1f} CPU s, {time.time() - started:.0f} s of wall time",
               flush=True)
 
     # print the figures

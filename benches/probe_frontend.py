@@ -6,8 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.rig import (CLOCK_PERIOD, PAD_METAL, SAMPLE_STEP, UNIT_INTERVAL, Ledger, clock, code_sources, cpu_seconds,
-                         driver, dummies_off, run_attempts, slicer_rig, supplies, transient, without_self_heating)
+from benches import cpu
+from benches.cpu import Ledger
+from benches.rig import (CLOCK_PERIOD, PAD_METAL, SAMPLE_STEP, UNIT_INTERVAL, clock, code_sources, driver,
+                         dummies_off, run_attempts, slicer_rig, supplies, transient, without_self_heating)
 from benches.sampling import best_phase
 from model import channel, spice
 from model.blocks import BOOST_CODES
@@ -489,13 +491,13 @@ def self_heating(corner, code):
     results = {}
     for heating in (False, True):
         label = "selft=1" if heating else "selft=0"
-        started = cpu_seconds()
+        started = cpu.seconds()
         try:
             results[label] = transient_pulse(corner, code, heating)
         except spice.SimulationError as failure:
             report(f"self-heating: {label} failed: {str(failure)[:600]}")
             continue
-        report(f"self-heating: {label} pulse took {cpu_seconds() - started:.1f} CPU s")
+        report(f"self-heating: {label} pulse took {cpu.seconds() - started:.1f} CPU s")
 
     # print the cursors at each pulse's own best phase
     for label, (time_axis, fe, summed) in results.items():
@@ -518,9 +520,9 @@ def main():
     parser.add_argument("--self-heating", action="store_true", help="compare selft=0 and selft=1 transient pulses")
     arguments = parser.parse_args()
     corner = spice.Corner()
-    started = cpu_seconds()
+    started = cpu.seconds()
     figures = probe(corner)
-    report(f"probes took {cpu_seconds() - started:.1f} CPU s in all")
+    report(f"probes took {cpu.seconds() - started:.1f} CPU s in all")
 
     # print the figures
     report(f"front-end output common mode {figures['common_mode']:.3f} V")
@@ -547,10 +549,10 @@ def main():
     report(f"error summer: gain {error_gain:.3f}, 1 dB input range {error_range * 1e3:.1f} mV")
 
     # check one pulse by transient
-    started = cpu_seconds()
+    started = cpu.seconds()
     code = arguments.check_code
     difference = check_pulse(corner, code, figures["pulse_time"], figures["pulse"][code])
-    report(f"pulse check at code {code} took {cpu_seconds() - started:.1f} CPU s")
+    report(f"pulse check at code {code} took {cpu.seconds() - started:.1f} CPU s")
     print(f"pulse_check_mv = {difference * 1e3:.2f}")
 
     if arguments.self_heating:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import rig, sampling
+from benches import cpu, rig, sampling
 from model import spice
 from model.prbs import pwl_card
 from model.blocks import DLEV_CODES, TAP_CODES, TRIM_CODES
@@ -717,7 +717,7 @@ def measure(corner, common_mode, ledger=None):
     one), each DAC kind's settling, whether the sensitivity is only a bound, and the CPU seconds of each probe.
     """
     figures = {}
-    ledger = rig.Ledger() if ledger is None else ledger
+    ledger = cpu.Ledger() if ledger is None else ledger
     spent = {}
 
     def timed(name, function, *arguments):

@@ -1,6 +1,5 @@
 # Bench rig of the lane's command benches
 
-import resource
 from pathlib import Path
 
 from model import spice
@@ -13,36 +12,6 @@ CLOCK_PERIOD = 2 * UNIT_INTERVAL
 PAD_METAL = "200f"
 # A 5 ps maximum step stops ngspice on the bias cell's diode npn13G2 at bench clock edges at ff and fast_hot.
 CLOCKED_ATTEMPTS = ((4e-12, ""), (3e-12, ""))
-
-
-# CPU time
-
-def cpu_seconds():
-    """User and system time of this process and of the simulators that it has waited for."""
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-
-
-class Ledger:
-    """CPU seconds of a bench's named steps. Each step's time is printed as it ends, also when it fails."""
-
-    def __init__(self):
-        self.spent = {}
-
-    def run(self, prefix, name, function, *arguments):
-        started = cpu_seconds()
-        outcome = "failed after"
-        try:
-            result = function(*arguments)
-            outcome = "took"
-            return result
-        finally:
-            spent = cpu_seconds() - started
-            self.spent[name] = self.spent.get(name, 0.0) + spent
-            print(f"{prefix}: {name} {outcome} {spent:.1f} CPU s", flush=True)
-
-    def summary(self):
-        return ", ".join(f"{name} {value:.1f}" for name, value in self.spent.items())
 
 
 # Bench pieces

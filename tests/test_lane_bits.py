@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import lane, limits, logic, rig
+from benches import cpu, lane, limits, logic, rig
 from model import measure, spice
 from model.prbs import prbs
 
@@ -105,7 +105,7 @@ def test_one_word_less_misses_a_floor_in_the_worst_frame():
 def test_a_failed_step_prints_its_cpu_time(capsys):
     print("cpu: a step that raises still prints its CPU time")
     with pytest.raises(RuntimeError):
-        with lane.metered("probe"):
+        with cpu.step("lane", "probe"):
             raise RuntimeError("stopped")
     assert "lane: probe took" in capsys.readouterr().out
 

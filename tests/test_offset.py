@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import offset
+from benches import cpu, offset
 from benches.offset import OffsetError, TRIM_CODES
 
 MV = 1e-3
@@ -171,14 +171,14 @@ def test_saturated_master_places_no_threshold():
 
 def test_cpu_time_is_printed_when_a_step_fails(capsys):
     print("cpu: a step prints its CPU time when it ends and when it raises")
-    with offset.cpu_step("quiet step"):
+    with cpu.step("offset", "quiet step"):
         sum(range(1000))
     with pytest.raises(OffsetError):
-        with offset.cpu_step("failing step"):
+        with cpu.step("offset", "failing step"):
             raise OffsetError("stopped")
     printed = capsys.readouterr().out
     assert "offset: quiet step took" in printed and "offset: failing step took" in printed
-    assert offset.cpu_seconds() > 0
+    assert cpu.seconds() > 0
 
 
 def test_code_zero_after_the_major_carry_is_held_long():

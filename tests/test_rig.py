@@ -2,7 +2,7 @@
 
 import pytest
 
-from benches import rig
+from benches import cpu, rig
 from model import spice
 
 LIBRARY = """* two latch cells and an amplifier
@@ -60,7 +60,7 @@ def test_dummies_start_off_in_the_control_block(tmp_path):
 
 def test_ledger_prints_each_step_also_when_it_fails(capsys):
     print("ledger: a step's CPU time is printed and kept when it ends and when it raises")
-    ledger = rig.Ledger()
+    ledger = cpu.Ledger()
     assert ledger.run("bench", "first step", lambda value: value + 1, 1) == 2
     with pytest.raises(ValueError):
         ledger.run("bench", "second step", lambda: int("x"))
