@@ -4,8 +4,7 @@ import re
 import sys
 import time
 
-from benches import probe_frontend, probe_slicer
-from benches import cpu
+from benches import cpu, probe_frontend, probe_slicer
 from benches.cpu import Ledger
 from model import channel, measure, pda, spice
 from model.blocks import BOOST_CODES, Blocks, BlocksError
