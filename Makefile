@@ -144,10 +144,13 @@ sweep-temp-report: $(PACKAGES)
 .PHONY: datasheet
 
 DATASHEET_RUN ?= build/signoff/lane
+DATASHEET_STAGE ?= build/signoff/ctle_stage
 
 # Meter the tt lane deck first when build/datasheet/power holds no run of DATASHEET_RUN
+# Write the README's results table from the same run and the drawn stage's own run
 datasheet: $(PACKAGES)
-	$(PYTHON) -m model.datasheet --signoff $(DATASHEET_RUN) --power build/datasheet/power --out doc
+	$(PYTHON) -m model.datasheet --signoff $(DATASHEET_RUN) --stage $(DATASHEET_STAGE) --readme README.md \
+		--power build/datasheet/power --out doc
 
 .PHONY: flow
 

@@ -13,9 +13,10 @@ import numpy as np
 
 from model import pda
 from model.blocks import BOOST_CODES, Blocks, BlocksError
+from model.datasheet import NotMeasured, last_failure, measured
 from model.spice import ROOT
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "slow_cold", "fast_hot")
 HALVES = ("upper", "lower")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CODE_LINE = re.compile(rf"code (\d+) boost ({NUMBER}) dB, dc gain ({NUMBER}) dB, L ({NUMBER}) ({NUMBER}), "
@@ -174,9 +175,16 @@ VOLTAGE_HEADER = ["corner", "code", "half", "level (mV)", "noise (mV)", "offset 
                   "half step (mV)", "h1 residual (mV)", "left (mV)"]
 
 
+def not_measured_row(corner, width):
+    return [corner, "not measured", *[""] * (width - 2)]
+
+
 def voltage_rows(budgets):
     rows = []
     for budget in budgets:
+        if not measured(budget):
+            rows.append(not_measured_row(budget.corner, len(VOLTAGE_HEADER)))
+            continue
         for half in HALVES:
             mark = " (worse)" if half == budget.worse_half else ""
             rows.append([budget.corner, budget.code, half + mark, f"{budget.levels[half] * 1e3:.2f}",
@@ -193,6 +201,9 @@ TIMING_HEADER = ["corner", "code", "1e-12 width (ps)", "jitter (ps)", "duty erro
 def timing_rows(budgets):
     rows = []
     for budget in budgets:
+        if not measured(budget):
+            rows.append(not_measured_row(budget.corner, len(TIMING_HEADER)))
+            continue
         deductions = budget.deductions
         left = budget.width - sum(deductions.values())
         rows.append([budget.corner, budget.code, f"{budget.width * 1e12:.2f}", f"{deductions['jitter'] * 1e12:.2f}",
@@ -203,21 +214,66 @@ def timing_rows(budgets):
 
 # Run folder
 
+def stop_of(log, bench, corner, what):
+    """The bench's stop at a corner, read from its log's last failure line; a missing log or one without a failure
+    line is a BudgetError."""
+    log = Path(log)
+    if not log.exists():
+        raise BudgetError(f"{what}, and {log} does not exist")
+    reason = last_failure(log.read_text(errors="replace"))
+    if reason is None:
+        raise BudgetError(f"{what}, and {log} holds no failure line")
+    return NotMeasured(bench, corner, reason, log)
+
+
+def corner_loops(run, corner):
+    """A corner's peaking lines, or NotMeasured where the deck stopped before its last code."""
+    path = Path(run) / "spec" / "peaking" / corner / "run.log"
+    try:
+        return read_peaking_log(path)
+    except BudgetError as failure:
+        if not path.exists() or "no line for code" not in str(failure):
+            raise
+        return stop_of(path, "peaking", corner, str(failure))
+
+
+def corner_blocks(run, corner):
+    """A corner's model budget, or NotMeasured where the model bench stopped before it wrote blocks.json."""
+    folder = Path(run) / "spec" / "model" / corner
+    if not (folder / "blocks.json").exists():
+        return stop_of(folder / "command.log", "model", corner, f"{folder / 'blocks.json'} does not exist")
+    return read_blocks(folder / "blocks.json")
+
+
 def read_run(run, corners=CORNERS):
-    """Each corner's peaking lines and model budget from a signoff output folder, with what could not be read."""
+    """Each corner's peaking lines and model budget from a signoff output folder, with what could not be read.
+
+    A corner whose bench stopped is kept as NotMeasured with the bench's reason; a missing or garbled input is a
+    failure.
+    """
     run = Path(run)
     loops, budgets, failures = {}, {}, []
     for corner in corners:
         print(f"budget: reading {corner}", flush=True)
-        try:
-            loops[corner] = read_peaking_log(run / "spec" / "peaking" / corner / "run.log")
-        except BudgetError as failure:
-            failures.append(f"peaking at {corner}: {failure}")
-        try:
-            budgets[corner] = read_blocks(run / "spec" / "model" / corner / "blocks.json")
-        except BudgetError as failure:
-            failures.append(f"model at {corner}: {failure}")
+        for bench, reader, found in (("peaking", corner_loops, loops), ("model", corner_blocks, budgets)):
+            try:
+                found[corner] = reader(run, corner)
+            except BudgetError as failure:
+                failures.append(f"{bench} at {corner}: {failure}")
+                continue
+            if not measured(found[corner]):
+                print(f"budget: {bench} at {corner} not measured: {found[corner].reason}", flush=True)
     return loops, budgets, failures
+
+
+def stop_lines(run, stops):
+    """A sentence for each bench that stopped, with its log's last failure line."""
+    lines = []
+    for stop in stops:
+        log = stop.log.relative_to(run) if stop.log.is_relative_to(run) else stop.log
+        lines.append(f"At {stop.corner} the {stop.bench} bench stopped before it gave these figures, and its log "
+                     f"({log}) ends in “{stop.reason}”.")
+    return " ".join(lines)
 
 
 def verdict(run):
@@ -233,7 +289,10 @@ def verdict(run):
 def print_tables(loops, budgets, failures):
     for corner, rows in loops.items():
         print(f"\nLoop gain and phase margin at {corner} (peaking deck)")
-        print(text_table(LOOP_HEADER, loop_rows(rows, budgets.get(corner))))
+        if not measured(rows):
+            print(f"not measured: {rows.reason} ({rows.log})")
+            continue
+        print(text_table(LOOP_HEADER, loop_rows(rows, usable(budgets.get(corner)))))
     if budgets:
         print("\nVoltage budget a side at the decision level, chosen code (model)")
         print(text_table(VOLTAGE_HEADER, voltage_rows(budgets.values())))
@@ -243,13 +302,20 @@ def print_tables(loops, budgets, failures):
         print(f"budget: FAIL {failure}")
 
 
+def usable(budget):
+    return budget if budget is not None and measured(budget) else None
+
+
 def series(words):
     words = list(words)
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def document(loops, budgets, failures, source, run_verdict):
+def document(loops, budgets, failures, source, run_verdict, run=None):
     """The text of doc/budget.rst."""
+    run = Path(run) if run else Path(".")
+    measured_loops = {corner: rows for corner, rows in loops.items() if measured(rows)}
+    measured_budgets = {corner: budget for corner, budget in budgets.items() if measured(budget)}
     run_words = f"``signoff run signoff/lane.toml`` ({source}" + (f", {run_verdict})" if run_verdict else ")")
     parts = [GENERATED, "", "Loop gain and budgets", "=====================", "",
              "Each peaking stage is a third-order loop whose phase margin depends on its loop gain "
@@ -258,9 +324,9 @@ def document(loops, budgets, failures, source, run_verdict):
              f"BER of 1e-12. This page gives both at each corner, read from the outputs of {run_words}. You "
              "rebuild it with ``make budget``, and point it at another run's output folder with "
              "``make budget BUDGET_RUN=folder``.", ""]
-    if loops:
-        gains = [value for rows in loops.values() for row in rows for value in row.loop_gain]
-        spread = max(abs(row.margin_deg[0] - row.ideal_deg) for rows in loops.values() for row in rows)
+    if measured_loops:
+        gains = [value for rows in measured_loops.values() for row in rows for value in row.loop_gain]
+        spread = max(abs(row.margin_deg[0] - row.ideal_deg) for rows in measured_loops.values() for row in rows)
         parts += ["Loop gain and phase margin", "--------------------------", "",
                   "The peaking deck prints one line a code. Boost and DC gain are measured on the extracted "
                   "ctle_stage, and L and the open-loop margins on the deck's schematic copies of each stage's "
@@ -268,26 +334,31 @@ def document(loops, budgets, failures, source, run_verdict):
                   "180° − 3·atan √(L^(2/3) − 1). The last two columns are the model's worst-case eye and "
                   "timing margin at that code, from the model bench's blocks.json of the same run.", "",
                   f"In this run L spans {min(gains):.2f} to {max(gains):.2f} over both stages, every code and "
-                  f"corner, and stage 1's measured margin lies within {spread:.1f}° of the ideal one.", ""]
+                  f"measured corner, and stage 1's measured margin lies within {spread:.1f}° of the ideal one.", ""]
     for corner, rows in loops.items():
-        parts += [f"At {corner}:", "", rst_table(LOOP_HEADER, loop_rows(rows, budgets.get(corner))), ""]
+        if not measured(rows):
+            parts += [f"At {corner} the loop lines are not measured. " + stop_lines(run, [rows]), ""]
+            continue
+        parts += [f"At {corner}:", "", rst_table(LOOP_HEADER, loop_rows(rows, usable(budgets.get(corner)))), ""]
     if budgets:
-        codes = series(f"{budget.code} at {budget.corner}" for budget in budgets.values())
+        codes = series(f"{budget.code} at {budget.corner}" for budget in measured_budgets.values())
         noise = series(f"{budget.analysis.noise_rms * 1e3:.2f} mV rms at {budget.corner}"
-                       for budget in budgets.values())
+                       for budget in measured_budgets.values())
+        stops = stop_lines(run, [budget for budget in budgets.values() if not measured(budget)])
         parts += ["Voltage budget", "--------------", "",
-                  f"The model picks boost code {codes}. Each half of that code's eye is taken at the phase where the "
-                  "worse half keeps the most, and must hold Q = 7.03 times the front end's noise from .noise "
+                  (f"The model picks boost code {codes}. " if codes else "")
+                  + "Each half of that code's eye is taken at the phase where the worse half keeps the most, and "
+                  "must hold Q = 7.03 times the front end's noise from .noise "
                   f"({noise}), the trimmed offset of 6 mV (assumed, not measured), the latch sensitivity "
                   "measured in the DFE loop, half the h1 DAC step and the tap's settling residual. The level is the "
                   "worst one (upper) or the negated worst zero (lower) at the summer output. These are model "
                   "figures on the transistor probes of the model bench, with the extracted ctle_stage.", "",
-                  rst_table(VOLTAGE_HEADER, voltage_rows(budgets.values())), "",
+                  rst_table(VOLTAGE_HEADER, voltage_rows(budgets.values())), "", *([stops, ""] if stops else []),
                   "Timing budget", "-------------", "",
                   "The timing margin is the width of the 1e-12 contour at the offset-shifted threshold, less 2·Q "
                   "times the rms sum of the bench's 0.5 ps and the clock buffer's jitter from .noise, less the duty "
                   "error and the skew between the slicers (model).", "",
-                  rst_table(TIMING_HEADER, timing_rows(budgets.values())), ""]
+                  rst_table(TIMING_HEADER, timing_rows(budgets.values())), "", *([stops, ""] if stops else [])]
     if failures:
         parts += ["Inputs not read", "---------------", "",
                   "These inputs could not be read, so their tables are missing above:", ""]
@@ -314,7 +385,7 @@ def main():
 
     # write the document
     if arguments.doc:
-        text = document(loops, budgets, failures, arguments.source or str(run), verdict(run))
+        text = document(loops, budgets, failures, arguments.source or str(run), verdict(run), run)
         Path(arguments.doc).write_text(text)
         print(f"budget: wrote {arguments.doc}")
     print(f"budget: {len(failures)} inputs not read", flush=True)

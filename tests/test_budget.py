@@ -115,3 +115,66 @@ def test_run_folder_reports_what_it_cannot_read(tmp_path):
     text = budget.document(loops, budgets, failures, "a test run", None)
     assert text.splitlines()[0] == budget.GENERATED
     assert "model at ss" in text
+
+
+# Five corners
+
+STOP = "model: failed: the largest amplitude of the sweep does not settle"
+
+
+def five_corner_run(root, stopped=()):
+    """Peaking lines and blocks at every corner; the benches at the corners named stop in the DFE loop."""
+    for corner in budget.CORNERS:
+        peaking = root / "spec" / "peaking" / corner
+        model = root / "spec" / "model" / corner
+        peaking.mkdir(parents=True)
+        model.mkdir(parents=True)
+        if corner in stopped:
+            (peaking / "run.log").write_text(peaking_log([code_line(code) for code in range(3)])
+                                             .replace("boost_top_db = 1.2e+01", "Error: Transient op failed"))
+            (model / "command.log").write_text(f"probe_slicer: DFE loop failed after 64.8 CPU s\n{STOP}\n")
+            continue
+        (peaking / "run.log").write_text(peaking_log())
+        synthetic_blocks(corner=corner).save(model / "blocks.json")
+
+
+def test_five_corners_with_one_stopped(tmp_path):
+    print("budget: five corners, slow_cold stopped in the DFE loop")
+    five_corner_run(tmp_path, stopped=("slow_cold",))
+    loops, budgets, failures = budget.read_run(tmp_path)
+    assert failures == []
+    assert list(loops) == list(budget.CORNERS) and list(budgets) == list(budget.CORNERS)
+    assert budgets["slow_cold"].reason == STOP
+    assert loops["slow_cold"].reason == "Error: Transient op failed"
+    assert budgets["fast_hot"].corner == "fast_hot"
+    rows = budget.timing_rows(budgets.values())
+    assert [row[0] for row in rows] == list(budget.CORNERS)
+    assert rows[3][:2] == ["slow_cold", "not measured"]
+    assert rows[4][7] == f"{budgets['fast_hot'].timing_margin:.3f}"
+    text = budget.document(loops, budgets, failures, "a test run", None, tmp_path)
+    assert f"(spec/model/slow_cold/command.log) ends in “{STOP}”" in text.replace("\n", " ")
+    assert "At slow_cold the loop lines are not measured." in text
+    assert "slow_cold  not measured" in text
+    assert "At fast_hot:" in text
+
+
+def test_a_stopped_corner_without_a_failure_line_fails(tmp_path):
+    five_corner_run(tmp_path, stopped=("slow_cold",))
+    (tmp_path / "spec" / "model" / "slow_cold" / "command.log").write_text("probe_slicer: DFE loop failed\n")
+    (tmp_path / "spec" / "peaking" / "ss" / "run.log").unlink()
+    _, budgets, failures = budget.read_run(tmp_path)
+    assert "slow_cold" not in budgets
+    assert failures == ["peaking at ss: " + f"{tmp_path}/spec/peaking/ss/run.log does not exist",
+                        "model at slow_cold: " + f"{tmp_path}/spec/model/slow_cold/blocks.json does not exist, and "
+                        f"{tmp_path}/spec/model/slow_cold/command.log holds no failure line"]
+    (tmp_path / "spec" / "model" / "slow_cold" / "command.log").unlink()
+    _, _, failures = budget.read_run(tmp_path, ("slow_cold",))
+    assert failures[-1].endswith("command.log does not exist")
+
+
+def test_a_garbled_line_of_a_stopped_deck_still_fails(tmp_path):
+    five_corner_run(tmp_path, stopped=("ss",))
+    log = tmp_path / "spec" / "peaking" / "ss" / "run.log"
+    log.write_text(log.read_text().replace("margin 94 95 deg", "margin  deg"))
+    _, _, failures = budget.read_run(tmp_path, ("ss",))
+    assert len(failures) == 1 and "garbled" in failures[0]

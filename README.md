@@ -39,6 +39,7 @@ extracted layout. Both peaking stages are drawn (`layout/ctle_stage.py`, below),
 simulates their extraction, so "extracted" in the table means the lane with the extracted ctle_stage and every
 other block on its schematic. No other block is drawn.
 
+<!-- results table: make datasheet writes the lines up to the end marker -->
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | PRBS7 bits compared, errors | 242, 0 | 244, 0 | 246, 0 | at least 127, none | lane bench, extracted |
@@ -63,6 +64,9 @@ other block on its schematic. No other block is drawn.
 | one stage's boost at code 7 (drawn stage alone) | 7.22 dB | 6.04 dB | 6.18 dB | at least 6 dB at ss | stage deck, extracted |
 | logic bench: cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 5, none, none | logic bench, bit-by-bit model |
 | logic through the stock flow: setup and hold slack at the kit's slow and fast Liberty, 5 % derate; routing violations | slow 0.25, 0.32 ns; fast 0.97, 0.10 ns; derate 5 %; 0 violations | | | at least 0 ns, at least 5 %, none | flow bench, routed rx_core (8,189 cells) |
+
+<!-- end of the results table -->
+
 The lane runs come from `signoff sim signoff/lane.toml lane --corner C` (`make lane CORNER=C`), the model rows from
 `signoff sim signoff/lane.toml model --corner C`, the peaking and return-loss rows from `make peaking` and `make rl`,
 the offset rows from `signoff sim signoff/lane.toml offset --corner C`, the stage row from `make stage`, the
