@@ -637,6 +637,9 @@ def collect(source, power_folder, losses=LOSSES_DB, sweep_page=SWEEP_PAGE):
     logs = [read_text(bench_log(source, bench, corner)) for bench in ("lane", "model") for corner in CORNERS]
     data["reset_boost"] = reset_boost("\n".join(logs))
 
+    # read the offset bench's mismatch samples
+    data["offsets"] = {corner: samples for corner in CORNERS if (samples := offset_samples(source, corner))}
+
     # read the temperature sweep where it was run on this design
     data["sweep"] = sweep_status(sweep_page, source)
     return data
@@ -883,7 +886,7 @@ def sweep_sentences(sweep, floor):
             parts.append(f"is not measured at {series(temps)} °C, {words}")
         sentences.append(f"At {corner} the model's timing margin at 1e-12 {series(parts)}.")
 
-    # peaking deck
+    # add the peaking deck's margins and stops
     ran = [row for row in sweep["peaking"] if row["run"] == "ran" and row["worst margin (°)"] not in ("", "–")]
     if ran:
         worst = min(ran, key=lambda row: number(row["worst margin (°)"], "sweep page"))
@@ -1165,6 +1168,26 @@ def insertion_sentence(data, run):
             f"model bench measures at the same corner ({words}, model bench in {run}).")
 
 
+def offset_sentence(data, rows, run):
+    """The offset bench's mismatch samples in words: worst raw offset and the samples that rx_cal calibrates."""
+    parts = []
+    for corner, samples in data.get("offsets", {}).items():
+        done = [sample for sample in samples if measured(sample)]
+        stopped_count = len(samples) - len(done)
+        if not done:
+            parts.append(f"no sample gives a figure at {corner}")
+            continue
+        calibrated = sum("trimmed_mv" in sample for sample in done)
+        parts.append(f"at {corner} the raw offset reaches {max(sample['raw_mv'] for sample in done):.1f} mV and "
+                     f"rx_cal calibrates {calibrated} of the {len(samples)} samples"
+                     + (f" ({stopped_count} stopped)" if stopped_count else ""))
+    if not parts:
+        return ""
+    return (f"On the offset bench's mismatch samples ({run}, extracted), {series(parts)}, against a raw offset of "
+            f"at most {rows['offset_raw']['max']:g} mV and a trimmed offset of at most "
+            f"{rows['offset_trimmed']['max']:g} mV on every sample. ")
+
+
 def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURATION):
     run = source.run_name()
     nominal = data["nominal"]
@@ -1355,9 +1378,9 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         "-----------------------",
         "",
         "The lane bench runs the npn13G2 with its self-heating off, because ngspice's operating point fails on the "
-        "whole lane with it on. Every row that is not met, and every part of the specification that is not built "
-        "yet, stands in signoff/pending with its analysis and the attempts made. The channel is the project's own "
-        "model, and no compliance with a standard is claimed.",
+        "whole lane with it on. " + offset_sentence(data, rows, run) + "Every row that is not met, and every part "
+        "of the specification that is not built yet, stands in signoff/pending with its analysis and the attempts "
+        "made. The channel is the project's own model, and no compliance with a standard is claimed.",
         "",
     ]
     return "\n".join(lines)
@@ -1447,6 +1470,8 @@ def results_table(source, stage):
     stopped."""
     rows = spec_rows(LIMITS, CONFIGURATION)
     stage_rows = spec_rows(STAGE_CONFIGURATION)
+
+    # read every bench's figures
     lane = {corner: bench_figures(source, "lane", corner, RESULT_LANE) for corner in CORNERS}
     codes = {corner: lane_codes(source, corner) for corner in CORNERS}
     model = {corner: bench_figures(source, "model", corner, RESULT_MODEL) for corner in CORNERS}
@@ -1465,6 +1490,7 @@ def results_table(source, stage):
     cells = re.findall(r"^flow: (\d+) standard cells in the final design$", flow_text, re.MULTILINE)
     routed = f"routed rx_core ({int(cells[-1]):,} cells)" if cells else "routed rx_core"
 
+    # name each row's bounds and run
     lane_run = source.run_name().replace("``", "`")
     stage_run = stage.run_name().replace("``", "`")
 
@@ -1477,10 +1503,8 @@ def results_table(source, stage):
     def limit(*names, table=rows, per_corner=True):
         corners = {tuple(table[name].get("corners") or CORNERS) for name in names}
         if per_corner and len(corners) == 1 and len(names) > 1:
-            shared = {**table[names[0]]}
             bounds = ", ".join(limit_text(table[name], per_corner=False) for name in names)
-            where = limit_text({"corners": shared.get("corners")})
-            return f"{bounds}{where}"
+            return bounds + limit_text({"corners": table[names[0]].get("corners")})
         return ", ".join(limit_text(table[name], per_corner) for name in names)
 
     table = [
@@ -1574,6 +1598,7 @@ def replace_between(text, block, begin=README_BEGIN, end=README_END):
 def write_readme(path, source, stage):
     path = Path(path)
     block = results_table(source, stage)
+    print(block, flush=True)
     path.write_text(replace_between(read_text(path), block))
     print(f"datasheet: wrote the results table of {path}", flush=True)
 

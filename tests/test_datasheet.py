@@ -487,6 +487,12 @@ def test_a_stopped_corner_is_not_measured_with_its_reason(five_corners):
     assert "not measured at slow_cold, model bench in" in text
 
 
+def test_the_mismatch_samples_are_told_in_the_limits(five_corners):
+    text = five_corners["text"]
+    assert ("at tt the raw offset reaches 30.0 mV and rx_cal calibrates 3 of the 3 samples and at ss the raw offset "
+            "reaches 35.0 mV and rx_cal calibrates 2 of the 3 samples, against a raw offset of at most 30 mV") in text
+
+
 def test_the_plots_are_written_small(five_corners):
     for name in ("boost", "loss", "bathtub", "power", "training"):
         path = five_corners["root"] / "doc" / f"datasheet_{name}.png"
