@@ -363,11 +363,14 @@ def plot_loss(sweeps, lane_points, nominal, path, note):
                       label=f"{corner}, model")
         margin_axes.plot(losses, [row["margin"] for row in rows], "-", color=COLOURS[corner],
                          label=f"{corner}, model")
-    for index, (corner, point) in enumerate(lane_points.items()):
-        eye_axes.plot([nominal], [point["eye_height_mv"]], "s", color=COLOURS[corner], markersize=5,
-                      label="transistor lane" if index == 0 else None)
-        margin_axes.plot([nominal], [point["eye_width_ui"]], "s", color=COLOURS[corner], markersize=5,
-                         label="lane eye width" if index == 0 else None)
+    for corner, point in lane_points.items():
+        eye_axes.plot([nominal], [point["eye_height_mv"]], "s", color=COLOURS[corner], markersize=5)
+        margin_axes.plot([nominal], [point["eye_width_ui"]], "s", color=COLOURS[corner], markersize=5)
+
+    # label the squares once, in grey, for every corner's colour
+    if lane_points:
+        eye_axes.plot([], [], "s", color="0.4", markersize=5, label="transistor lane")
+        margin_axes.plot([], [], "s", color="0.4", markersize=5, label="lane eye width")
     margin_axes.axhline(0.1, color="0.5", linewidth=0.6, linestyle="--")
     margin_axes.axhline(0, color="black", linewidth=0.6)
     eye_axes.set_title("Summer-output eye height", fontsize=9)
