@@ -8,6 +8,10 @@ h1 loop from the even master to the odd summer, 5 GHz clock, with the error slic
 .include cells/bias.spice
 .include blocks/slicer.spice
 
+* shunt every node as the probes do
+* Without it the operating point at fast_hot fails dynamic gmin, true gmin and source stepping.
+.option rshunt=1e12
+
 * supplies
 vvcc vcc gnd dc {vdd}
 vddl vddl gnd dc {vddl}

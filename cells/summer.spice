@@ -33,18 +33,21 @@ xrtp etp gnd gnd rppd w=1u l=2u m={units}
 xqtn edn ibias etn gnd npn13G2 Nx=1 m={units}
 xrtn etn gnd gnd rppd w=1u l=2u m={units}
 
-* follow the tap inputs down one V_BE and 0.25 V
-* The extra drop keeps the tap pair's forward V_BC low under its cascode. The capacitor passes the edges so that
-* the drop adds no delay to the h1 loop.
+* follow the tap inputs down one V_BE and 0.1 V
+* The extra drop keeps the tap pair's forward V_BC near 0.2 V under its cascode. It was 0.25 V, which left
+* itap 0.35 V at slow_cold, too little for tap_dac's cascode to stay saturated. The capacitor passes the edges so
+* that the drop adds no delay to the h1 loop.
 xqfp vcc hp fp gnd npn13G2 Nx=1
 xqfn vcc hn fn gnd npn13G2 Nx=1
-xrfp fp gp gnd rppd w=1u l=3.6u
-xrfn fn gn gnd rppd w=1u l=3.6u
+xrfp fp gp gnd rppd w=1u l=1.6u               $ 0.42 kohm on the sink's 0.25 mA
+xrfn fn gn gnd rppd w=1u l=1.6u
 xcfp fp gp cap_cmim w=5u l=5u
 xcfn fn gn cap_cmim w=5u l=5u
-xqsp gp ibias esp gnd npn13G2 Nx=1
+xrqp gp kp gnd rppd w=1u l=3u                $ takes 0.2 V off the sinks, near V_CE 1.6 V at fast_hot
+xqsp kp ibias esp gnd npn13G2 Nx=1
 xrsp esp gnd gnd rppd w=1u l=2u
-xqsn gn ibias esn gnd npn13G2 Nx=1
+xrqn gn kn gnd rppd w=1u l=3u
+xqsn kn ibias esn gnd npn13G2 Nx=1
 xrsn esn gnd gnd rppd w=1u l=2u
 
 * subtract the previous decision

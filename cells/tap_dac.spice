@@ -2,7 +2,21 @@
 
 .subckt tap_dac h0 h1 h2 h3 h4 iref itap vbcas vddl vcc gnd
 * mirror the reference
-xmr iref iref gnd gnd sg13_lv_nmos w=0.9u l=0.5u m=3   $ 18 uA a step, 3.7 mV on 215 ohm
+* xrd holds xmr's drain near the sources' V_DS of about 0.2 V, so the steps keep their 18 uA although the
+* cascode leaves the sources little room. Each source's drain moves about 0.25 V when its bit is steered, which
+* kicks the shared gate through C_GD; the gate capacitor keeps the level within 70 uV of its final value 3 ns on.
+xrd iref r gnd rppd w=0.5u l=15u              $ 0.2 V at 25 uA
+xmr r iref gnd gnd sg13_lv_nmos w=0.9u l=0.5u m=3   $ 18 uA a step, 3.7 mV on 215 ohm
+xcg iref gnd cap_cmim w=26u l=26u
+
+* bias the cascode gate
+* vb is 0.79 of vbcas (0.9 V at slow_cold), which puts the sources near 0.2 V at full scale and keeps xmc
+* saturated down to itap 0.45 V. With the gate on vddl xmc was in triode at slow_cold, and the sources' and
+* switches' capacitance reached itap through it: each step that the tap pair's emitters take at a decision drew
+* current through the on side of the pair for about 100 ps, an h1 overshoot of 2 to 9 %.
+xrbt vbcas vb gnd rppd w=0.5u l=10u           $ 47 uA from vbcas, vddl at every instance
+xrbb vb gnd gnd rppd w=0.5u l=37u
+xcb vb gnd cap_cmim w=16u l=16u               $ holds vb within 2 mV against xmc's C_GD at a 0.1 V step of itap
 
 * buffer the code bits
 * Small inverters slow the switch edges to about 60 ps and turn the dump path on before the tail path turns off.
@@ -55,9 +69,9 @@ xs4 x h4d s4 gnd sg13_lv_nmos w=1u l=0.13u m=16
 xd4 vddl h4b s4 gnd sg13_lv_nmos w=1u l=0.13u m=16
 
 * cascode the tail
-* An sg13_lv NMOS is used here, not an npn13G2. itap sits two V_BE and 0.25 V below vcc (0.7 V at tt, never
-* above vddl), and an npn13G2 with its base on vbcas would be forward-biased by 0.5 V at the collector.
-* The cascode is narrow enough to stay saturated, and the sources and switches are small. Charge held on itap
-* flows into the tap pair whenever its emitters move, and settles the h1 step late.
-xmc itap vbcas x gnd sg13_lv_nmos w=8u l=0.13u
+* An sg13_lv NMOS is used here, not an npn13G2. itap sits two V_BE and 0.1 V below vcc (0.45 V at slow_cold,
+* never above vddl), and an npn13G2 would be forward-biased at the collector.
+* Charge held on itap flows into the tap pair whenever its emitters move, so the cascode is no wider than its
+* V_DS at slow_cold needs.
+xmc itap vb x gnd sg13_lv_nmos w=16u l=0.13u
 .ends

@@ -648,3 +648,51 @@ Block probes
 - The insertion-delay vernier now spans 30 ps either way of a zero offset in events of one clock period. Started
   at 1 ns instead of 2 ns, its 5 ps run at ss stopped with a time step too small in the bias cell's ``xqcd``
   (2.81 ns), and the 3 ps retry voided the bench, so the first event stays at 2 ns.
+
+h1 tap settling
+---------------
+
+The overshoot of the h1 tap came from ``tap_dac``, not from the summer's followers or the master's edge. The
+tap pair's emitters (``itap``) follow the higher of the two tap bases, so ``itap`` steps by about 80 mV whenever
+the master goes from tracking, near balance, to a decision. The DAC's cascode had its gate on vddl, and at
+slow_cold ``itap`` sat at 0.34 to 0.42 V, two V_BE and 0.25 V below vcc, where that cascode is in triode. Its
+output then showed the sources' and switches' capacitance through a few kilohms: 0.4 mS of conductance at 1 GHz
+and 0.9 mS at 5 GHz at 0.42 V, against 0.05 and 0.1 mS at 0.8 V. Each step of ``itap`` drew that charge through
+the on side of the pair for about 100 ps. V_BE rises as the die cools, which lowers ``itap`` by twice its change,
+so the overshoot grew when cold. At ss and 105 °C ``itap`` sat at 0.53 to 0.60 V and the conductance was a third
+of the slow_cold figure. The master's output settled within 1.3 mV of its final level in 50 ps and was not the
+cause. With the DAC's current copied into ``itap`` by an ideal source (a diagnosis deck only), the dfe_loop deck
+at slow_cold rose without overshoot.
+
+The fix gives the cascode room to stay saturated:
+
+- ``xmc`` takes its gate from a divider at 0.79 of vbcas (0.9 V at slow_cold) and is 16 µm wide, so the sources
+  sit near 0.2 V at full scale and ``xmc`` stays saturated down to ``itap`` 0.45 V.
+- The summer's tap level shift drops 0.1 V instead of 0.25 V, which raises ``itap`` by 0.13 V. The tap pair's
+  forward V_BC rises from about 0.07 V to 0.23 V.
+- ``xrd`` puts the mirror's own drain near the sources' V_DS. The full-scale current is 2 to 6 % above the old
+  one from slow_cold to fast_hot (DAC alone at each corner's ``itap``), and the probe's tap range at slow_cold is
+  0.50 to 110.6 mV against 0.48 to 107.0 mV.
+
+Three steps on the way did not work:
+
+- A replica of the cascode in the mirror's reference leg, gated by the cascode's own bias, closed a loop through
+  the reference, and the summer deck's operating point at ss failed in dynamic gmin, true gmin and source
+  stepping.
+- A cascode bias made as a V_GS plus a drop on a PMOS copy of the reference moved the bias by about 8 times any
+  disturbance of the mirror gate. The DAC-levels probe at slow_cold then found the summer output still moving
+  105 to 233 µV in the last nanosecond of a code, against 100 µV.
+- With the divider alone, each source's drain moves 0.25 V when its bit is steered between the tail and the dump
+  path, and the kick on the shared mirror gate took about 2 ns to recover (101 to 114 µV in the last nanosecond).
+  1 pF on the mirror gate (``xcg``) brings it to 64 µV, and the tap's settling to half a trim step falls from
+  3.07 to 1.11 ns.
+
+A bleed of about 40 µA in each tap cascode, tried against the off side's slow turn-off, turned the remaining
+shortfall into an overshoot of up to 6.4 % at 0.7 mV of drive, and was left out.
+
+The smaller level shift raised the followers' sinks by 0.13 V, to V_CE 1.65 V at fast_hot with the tap bases
+high, which voids the run. A 0.78 kΩ rppd in each sink's collector (``xrqp``, ``xrqn``) takes 0.2 V off them
+(1.47 V) and leaves the level shift as it was, because the sinks are current sources.
+
+The dfe_loop deck's operating point failed at fast_hot in every stepping method, with the old cells too. The
+deck now shunts every node with 1e12 Ω, as the probes do, and converges at all five corners.
