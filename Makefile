@@ -149,7 +149,7 @@ DATASHEET_STAGE ?= build/signoff/ctle_stage
 # Meter the tt lane deck first when build/datasheet/power holds no run of DATASHEET_RUN
 # Write the README's results table from the same run and the drawn stage's own run
 datasheet: $(PACKAGES)
-	$(PYTHON) -m model.datasheet --signoff $(DATASHEET_RUN) --stage $(DATASHEET_STAGE) --readme README.md \
+	$(PYTHON) -m benches.datasheet --signoff $(DATASHEET_RUN) --stage $(DATASHEET_STAGE) --readme README.md \
 		--power build/datasheet/power --out doc
 
 .PHONY: flow

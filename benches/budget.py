@@ -13,7 +13,7 @@ import numpy as np
 
 from model import pda
 from model.blocks import BOOST_CODES, Blocks, BlocksError
-from model.datasheet import NotMeasured, last_failure, measured
+from benches.logs import NotMeasured, last_failure, measured
 from model.spice import ROOT
 
 CORNERS = ("tt", "ss", "ff", "slow_cold", "fast_hot")

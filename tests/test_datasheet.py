@@ -10,10 +10,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import block_power, channel, datasheet, pda
+from benches import datasheet
+from benches.datasheet import CORNERS, DatasheetError, NotMeasured, rescaled_blocks
+from model import block_power, channel, pda
 from model.block_power import PowerError
 from model.blocks import Blocks
-from model.datasheet import CORNERS, DatasheetError, NotMeasured, rescaled_blocks
 from model.pulse import pulse_from_response
 
 CASES = Path(__file__).parent / "cases"
