@@ -279,13 +279,13 @@ Findings on the drawn peaking stage
      - severity
      - fix
      - test or run
-   * - D1
+   * - S1
      - The followers and G1 were one device a side, so they could only be mirrored about the axis, not placed in
        common centroid.
      - moderate
      - Each is two units a side, placed ABBA.
      - LVS in ``signoff run signoff/ctle_stage.toml``, and ``tests/test_layout.py`` (every device placed once).
-   * - D2
+   * - S2
      - The first wiring left the differential halves 3.5 fF (outp, outn) and 12 fF (e1p, e1n) apart, and joined
        nodes in anti-phase across a gain cell with 4.4 to 5.2 fF.
      - moderate
@@ -293,20 +293,20 @@ Findings on the drawn peaking stage
        nodes.
      - The extraction (``signoff extract signoff/ctle_stage.toml ctle_stage``), and ``tests/test_layout.py`` (pair
        adjacency, shields, mirrored spans).
-   * - D3
+   * - S3
      - On the extracted stage the code-0 boost at ss was 3.98 dB against 3 dB, from 34 to 35 fF on G1's and Gf's
        emitter nodes.
      - serious
      - The NMOS tails sit next to the emitters, and those nets stay in one channel.
      - Peaking deck at ss on the extracted stage (``boost_bottom``), and ``tests/test_layout.py`` (the emitter nets
        stay in one channel).
-   * - D4
+   * - S4
      - With short emitters, the loop nodes' 13 to 16 fF of wiring left 7.15 dB of boost at code 7 at ss against
        12 dB.
      - serious
      - The load capacitors are sized with the drawn wiring (4.0 µm in place of 4.5 µm).
      - Peaking deck at ss on the extracted stage (``boost_top``), and the stage's own row ``stage_boost``.
-   * - D5
+   * - S5
      - The rppd bodies extract as nodes that only capacitors reach, and the operating point took about 20 times
        longer.
      - minor
