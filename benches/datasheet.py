@@ -1295,9 +1295,9 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         lines += [stop_sentences(stops_in(data["peaking"]), source), ""]
     lines += [
         figure("datasheet_boost.png",
-               f"Boost and phase margin against code (peaking deck in {run}). Boost is extracted. The margin "
-               "is taken on schematic copies of the stage's loop, because the extracted netlist has no place "
-               "where the loop can be opened."
+               f"Boost and phase margin against code (peaking deck in {run}). Both are extracted: the margin "
+               "is that of each stage's own loop, opened at Gf's output pair on the extracted netlist by "
+               "Blackman's formula."
                + missing_from_plot(data["peaking"].values(), "The curves", "peaking deck")),
         "",
         "Eye and margin against channel loss",
@@ -1519,7 +1519,7 @@ def results_table(source, stage):
         ("smallest boost step", per_corner(peaking, "{boost_step_min_db:.2f} dB"), limit("boost_monotonic"),
          "peaking deck, extracted", lane_run),
         ("open-loop phase margin, worst code and stage", per_corner(peaking, "{phase_margin_min_deg:.1f}°"),
-         limit("phase_margin"), "peaking deck, schematic loop copies", lane_run),
+         limit("phase_margin"), "peaking deck, extracted", lane_run),
         ("differential return loss, 0.1 to 5 GHz, codes 0 and 7", per_corner(loss, "{return_loss_min_db:.2f} dB"),
          limit("return_loss"), "rl deck, extracted", lane_run),
         ("offset at the latch input before trim, worst mismatch sample", [samples[corner][0] for corner in CORNERS],

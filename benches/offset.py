@@ -53,6 +53,9 @@ LINEAR_SHARE = 0.5
 # An 8 ps step takes about 40 % fewer iterations than 4 ps and moves the thresholds by tens of microvolts. A 5 ps
 # step once stopped on a time step too small at xbias.xqbh in two of twenty mismatch samples at tt.
 CLOCKED_MAX_STEP = 8e-12
+# The nominal raw run at fast_hot stopped on a time step too small at xbias.xqcd at the first clock edge (56 ps)
+# at 8 ps, so a clocked run that stops so runs once more at the 4 ps step of the probes.
+CLOCKED_RETRY_STEP = 4e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
 # latch start
@@ -622,10 +625,15 @@ def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, 
     """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
     for attempt in range(RAMP_TRIES):
         plan = ramp_plan(centre, span, cycles, back)
-        deck = f"offset bench, clocked latch at trim code {code}\n"
-        deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
-        deck += control(plan["stop"], CLOCKED_MAX_STEP, f"{name}.dat", [*SUMMER, *MASTER], sides)
-        log = spice.run(rig.dummies_off(deck), corner.folder, name)
+
+        def build(max_step, plan=plan):
+            deck = f"offset bench, clocked latch at trim code {code}\n"
+            deck += circuit(corner, header, plan["corners"], code, 0, boost, clocked=True)
+            deck += control(plan["stop"], max_step, f"{name}.dat", [*SUMMER, *MASTER], sides)
+            return rig.dummies_off(deck)
+
+        log = rig.run_attempts(build, corner, name, [(CLOCKED_MAX_STEP, None), (CLOCKED_RETRY_STEP, None)],
+                               prefix="offset")
         time_axis, data = spice.read_table(corner.folder / f"{name}.dat", ["sp", "sn", "mp", "mn"])
         try:
             return (*clocked_offset(time_axis, data, plan), read_areas(log, sides))

@@ -455,8 +455,8 @@ def document(results, records, benches, temperatures, out):
              "bench there with signoff, which judges each row of the lane at its own corners as in CI. You run it "
              "with ``make sweep-temp``, and rebuild this page from the runs already made with "
              "``make sweep-temp-report``.", "",
-             "The peaking deck measures boost on the extracted ctle_stage, and L and the open-loop margins on "
-             "its schematic copies of each stage's loop. The model bench probes the blocks on transistors with "
+             "The peaking deck measures boost, L and the open-loop margins on the extracted ctle_stage, each "
+             "stage's loop opened at Gf's output pair by Blackman's formula. The model bench probes the blocks on transistors with "
              "the extracted ctle_stage and runs the peak-distortion model on them, so its figures are model "
              "figures.", "",
              "Rows at each temperature", "------------------------", "",

@@ -28,8 +28,9 @@ Findings on the plan
        supply, and the code span was cut to hold 37.8° there. ``make budget`` gives L 1.45 to 2.81 and stage 1's
        margin within 1.5° of the ideal three-pole margin at every code and corner. ``make sweep-temp`` gives 39.7°
        at ff, 105 °C (a run voided by a range warning) and 42.7° at tt, 105 °C. The fault ``boost_reference``
-       (boost reference doubled in ``bias``) fails ``timing_margin`` at tt and ss, 0.093 and −0.086 UI (model
-       bench).
+       (boost reference doubled in ``bias``) fails ``boost_bottom``: 11.07 dB at code 0 against 3 dB at ss
+       (peaking deck on a patched copy, extracted stage). Before it was aimed at the peaking deck it failed
+       ``timing_margin`` at tt and ss, 0.093 and −0.086 UI (model bench).
    * - R2
      - G1's emitter sits two V_BE below the input, so G1 has V_CE ≈ 1.7 V at rest and 2.0 V at full swing at ff.
      - serious
@@ -325,6 +326,51 @@ Findings on the drawn lane
      - severity
      - fix
      - test or run
+   * - D1
+     - CI cost about 7.6 CPU hours: the offset bench 186 CPU minutes, the lane bench about 42 a corner, the
+       model bench 11 to 19 a corner, the flow 44, and the faults reran the model and offset benches at every
+       corner. The budget is 200 CPU minutes for the whole of ``.ci/run`` with five corners.
+     - serious
+     - The lane sends the bits that its compared and replayed floors need (244 at tt) and factors with KLU; the
+       probes start the C_BC dummies off and characterise the reset boost code alone; the offset bench runs
+       narrow ramps at an 8 ps step and tips its latches with a bench current; the flow derates Metal2 in
+       global routing; the boost_reference fault judges ``boost_bottom``, a row of two corners on the peaking
+       deck, in place of the model's margin at five. Every bench prints its CPU time.
+     - The clean-clone CI run of this change (``/usr/bin/time -v bash .ci/run``), with its CPU time by bench
+       and corner in the issue's closing note. @CPU@
+   * - D2
+     - Wall-clock limits of the project's own (run_retried's 40 minutes) failed runs that a loaded machine
+       only slowed.
+     - serious
+     - Every ngspice run ends by its own counts; the benches hold no time-out.
+     - ``tests/test_lane_bits.py::test_ngspice_runs_have_no_wall_clock_limit``.
+   * - D3
+     - The lane failed between its three corners: latch tails forward-biased at slow, cold and low supply, the
+       h1 tap unsettled there, the bias helper and the DAC cascodes past V_CE 1.6 V at fast, hot and high
+       supply.
+     - serious
+     - slow_cold and fast_hot are locked corners. The tails follow a replica of the load resistor, the bias
+       helpers have tracking bleeds, the DAC cascodes sit one V_BE above vddl, and tap_dac's cascode stays
+       saturated (design notes: Fast, hot end and swings; DAC cascodes and the trim glitch; h1 tap settling).
+       The latch tails at slow_cold are still open (``crossed_latch_tail``).
+     - ``signoff run signoff/lane.toml`` of this change at the five corners: PRBS7 with no error at every
+       corner (178 to 182 bits compared), the DFE loop within 0.81 to 0.94 % of its h1 at every corner.
+   * - D4
+     - At ss and boost 0 the h1 tap ran at code 26 of 31.
+     - serious
+     - The tap is given room (tap_dac's cascode, the summer's level shift), and rx_seq is unchanged: the
+       trained h1 codes are 13, 25, 13, 24 and 11 of 31 at tt, ss, ff, slow_cold and fast_hot, and the tap
+       reaches 110.6 mV at slow_cold and 114.4 mV at ss.
+     - Lane bench of ``signoff run signoff/lane.toml`` at the five corners (trained codes and the DAC-levels
+       probe, schematic DACs on the extracted front end).
+   * - D5
+     - Boost at code 0 moves from 2.1 dB at ss to 5.9 dB at tt and 7.2 dB at ff.
+     - moderate
+     - Not fixed. Moving each part of the kit's corner alone shows that the bottom code follows the stage's R·C
+       (rppd sheet, MIM capacitance and HBT corner), not its loop gain, which holds within 1.38 to 1.52 at code
+       0; a boost reference that followed the rppd sheet was tried and left out (design notes: Boost over
+       corners and the drawn loop's margin). Listed as ``boost_ff``.
+     - Peaking deck at the five corners, extracted stage.
    * - D6
      - The channel model's bridged-T sections returned their shunt branches to ground, so 5.3 mA of the
        termination's 10.4 mA left through the channel at tt, and the pads sat 0.26 V below vcc.
@@ -333,8 +379,27 @@ Findings on the drawn lane
        ground. The channel's reference port is no longer named ``gnd``, which ngspice ties to ground.
      - ``tests/test_channel.py``: the operating point between the driver and the termination sends under 1 µA to
        ground with the pads 193.8 mV below vcc (5.30 mA and 260.1 mV before), and Sdd21 stays within 0.1 dB of the
-       RLGC reference to 10 GHz. Model bench at tt: pads 0.194 V below vcc. The lane at every corner is still to
-       run.
+       RLGC reference to 10 GHz. Lane bench of ``signoff run signoff/lane.toml`` of this change: pads 0.184 to
+       0.204 V below vcc at the five corners.
+   * - D7
+     - benches/lane.py, model.py, probe_frontend.py, probe_slicer.py, logic.py and train.py imported each other
+       in a circle, and model/plots.py imported benches.lane.
+     - minor
+     - The helpers that the probes took from the lane bench moved down: the sampling helpers (best phase,
+       insertion delay) to ``benches/sampling.py``, the pulse helpers to ``model/pulse.py``, the plots to
+       ``benches/plots.py``, and the datasheet generator among the benches whose outputs it reads.
+     - ``tests/test_layers.py``: no circle over benches/ and model/ (with a planted circle that the finder finds),
+       no model module imports a bench, and the probes stand below the benches that run them.
+   * - D11
+     - The phase-margin row was judged on schematic copies of each loop, without the drawn wiring.
+     - moderate
+     - The peaking deck opens each stage's loop on the drawn stage itself, with 1 F across Gf's output pair, and
+       takes one plus the loop gain from the closed and opened responses (Blackman's formula), so the margin
+       carries the extracted wiring. The row reads that figure; the copies print theirs beside it as
+       ``phase_margin_copy_min_deg``.
+     - Peaking deck of ``signoff run signoff/lane.toml`` of this change, worst code and stage, drawn loop and
+       copies: 55.2 and 54.0° at tt, 51.2 and 50.8° at ss, 58.0 and 56.5° at ff, 53.5 and 52.7° at
+       slow_cold, 55.3 and 54.0° at fast_hot (extracted stage).
    * - D12
      - ``make lane`` and ``make test`` needed Python packages that only ``.ci/run`` installed.
      - moderate
