@@ -862,3 +862,52 @@ high, which voids the run. A 0.78 kΩ rppd in each sink's collector (``xrqp``, `
 
 The dfe_loop deck's operating point failed at fast_hot in every stepping method, with the old cells too. The
 deck now shunts every node with 1e12 Ω, as the probes do, and converges at all five corners.
+
+
+Slow, cold corner: latch tails
+------------------------------
+
+- At slow_cold (ss, 0 °C, vcc 2.375 V) every cml_latch tail in the slicers and the divider sits about 0.5 V
+  forward, because clock follower, clock pair and an npn13G2 tail with its degeneration need about three V_BE,
+  and V_BE is near 0.95 V there. The data pair's emitter bounds the clock's high level, so no clock level or
+  follower change opens the window. The lane still carries PRBS7 there with no error (lane bench in the signoff
+  run of this change). Open and listed as ``crossed_latch_tail``.
+- An sg13_lv NMOS tail, mirrored from a reference npn13G2 on the ibias line, held the headroom (ct 0.57 V above
+  ground at slow_cold). With 2 µm by 1 µm fingers its 60 fF on ct overshot the next latch to 0.34 V of forward
+  V_BC; 1 µm by 0.3 µm fingers kept it at 0.28 V. With these tails the DFE-loop deck's operating point failed
+  at tt, ss and fast_hot with self-heating on and off (gmin, source stepping and the transient operating point
+  all lost their way between the held latches and the tail mirrors), a vcc ramp in the deck was needed to start
+  it, and the demultiplexer deck drew 2.3 and 1.1 mA more in the divider and demultiplexer than the references
+  explain. The NMOS tail was not taken into the lane.
+
+
+Offset bench at the five corners
+--------------------------------
+
+- The nominal raw run at fast_hot stopped on a time step too small at ``xbias.xqcd`` at the first clock edge
+  (56 ps) at the 8 ps step, so trim_range and trim_step had no value there. A clocked run that stops so now runs
+  once more at the probes' 4 ps step, and its first log stays as ``NAME.attempt1.log``. At fast_hot both the raw
+  and the trimmed run take the second attempt; the nominal run then gives a trim reach of 56.64 mV and a largest
+  step of 1.844 mV (``signoff sim signoff/lane.toml offset --corner fast_hot --samples 0``, extracted).
+- tt sample 19 stops on the bench's own flat check: over the flat cycles its summer output alternates by about
+  0.35 mV on alternate clock edges, growing from about 1 ns, while the even master holds its decision. The
+  alternation is not the front end settling, so a longer settle would not pass it. It stays a sample without a
+  figure under ``offset_raw``.
+
+
+Block decks
+-----------
+
+- The dfe_loop deck's operating point failed at tt under ``make decks`` (time step too small at the initial
+  point, at ``xbias.xqw1``). The decks runner now starts every shorted C_BC dummy off, as the probes do, and
+  the deck converges at tt (``make decks DECKS=dfe_loop CORNER=tt``: the tap 100.25 % of its final value at the sampling instant, the loop 49.3 ps).
+
+
+Planted faults and run time
+---------------------------
+
+- ``boost_reference`` was judged on the model's timing margin, so signoff ran the model bench at five corners
+  on the patched copy. It now fails ``boost_bottom``, which the peaking deck gives at ss and slow_cold: the
+  fault raises code 0 from 2.12 to 11.07 dB at ss (peaking deck on a patched copy, extracted stage).
+- With other runs sharing the machine (a load of 10 to 16 on 8 cores), the same offset staircase took 70 to
+  85 CPU s where it took 40 CPU s on a quieter machine, so CPU figures taken on a loaded machine run high.

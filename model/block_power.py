@@ -17,7 +17,9 @@ TOP_ASSEMBLY = "rx_lane"
 WORD_PERIOD = 3.2e-9
 WINDOW_START = 4e-9
 WINDOW_WORDS = 2
-MAX_STEPS = (5e-12, 3e-12)
+# (maximum step, solver) of each attempt: the lane bench's 4 ps step on its KLU solver first. With the meters in
+# place KLU's true gmin stepping failed at tt where Sparse's converged, so the second attempt drops KLU.
+ATTEMPTS = ((4e-12, "klu"), (4e-12, "sparse"))
 
 
 class PowerError(RuntimeError):
@@ -274,11 +276,15 @@ def run(lane_folder, out):
     for name in ("power.dat", "power.json"):
         (out / name).unlink(missing_ok=True)
 
-    # run the metered lane, retrying with a shorter step as the lane bench does
+    # run the metered lane, on the other solver where the first fails
     failures, paths, ran = [], None, False
-    for max_step in MAX_STEPS:
+    for max_step, solver in ATTEMPTS:
         deck, paths = metered_deck(deck_text, out, stop, max_step)
-        print(f"block_power: {len(paths)} meters, maximum step {max_step * 1e12:g} ps", flush=True)
+        if solver != "klu":
+            if ".option klu\n" not in deck:
+                raise PowerError("the lane deck has no .option klu line to drop for the second attempt")
+            deck = deck.replace(".option klu\n", "", 1)
+        print(f"block_power: {len(paths)} meters, maximum step {max_step * 1e12:g} ps, {solver}", flush=True)
         try:
             spice.run(deck, out, "power")
             ran = True
