@@ -560,9 +560,7 @@ def metered_power(source, folder):
     try:
         return block_power.run(deck.parent, folder)
     except (block_power.PowerError, SimulationError) as failure:
-        # the split by cell is then not measured; the lane bench's own energy figure still stands
-        print(f"datasheet: the metered lane run failed: {failure}", flush=True)
-        return NotMeasured("block_power", "tt", str(failure).split("; ")[0], Path(folder) / "power.log")
+        raise DatasheetError(f"the metered lane run failed: {failure}") from failure
 
 
 def reset_boost(text):
@@ -1076,19 +1074,11 @@ def missing_from_plot(values, subject, bench):
 
 def power_section(data, source, power_command):
     run = source.run_name()
-    tt_lane = data["lane"]["tt"]
-    if not measured(data["power"]) and data["power"].bench == "block_power":
-        stop = data["power"]
-        energy_power = tt_lane["energy_pj_per_bit"] * 1e-12 * BIT_RATE
-        return [f"The lane takes {tt_lane['energy_pj_per_bit']:.2f} pJ/bit at tt ({energy_power * 1e3:.1f} mW at "
-                f"10 Gb/s), averaged from both supplies over the lane bench's run (extracted, {run}). The split by "
-                f"cell is not measured in this run: the second run of the tt deck with a 0 V meter in series with "
-                f"every cell's supply pins (``python3 -m model.block_power``, run by {power_command}) stopped, and "
-                f"its log ({stop.log}) ends in “{stop.reason}”.", ""]
     if not measured(data["power"]):
         stop = data["power"]
         return [f"The lane's power is not measured in this run, because the lane bench stopped at tt before its "
                 f"energy figure, and its log ({source.shown(stop.log)}) ends in “{stop.reason}”.", ""]
+    tt_lane = data["lane"]["tt"]
     power_rows_, cells, termination, total, supply, supply_power = power_table(data)
     start, stop = data["power"]["start"], data["power"]["stop"]
     energy_power = tt_lane["energy_pj_per_bit"] * 1e-12 * BIT_RATE

@@ -17,9 +17,9 @@ TOP_ASSEMBLY = "rx_lane"
 WORD_PERIOD = 3.2e-9
 WINDOW_START = 4e-9
 WINDOW_WORDS = 2
-# (maximum step, solver) of each attempt: the lane bench's 4 ps step on its KLU solver first. With the meters in
-# place KLU's true gmin stepping failed at tt where Sparse's converged, so the second attempt drops KLU.
-ATTEMPTS = ((4e-12, "klu"), (4e-12, "sparse"))
+# (maximum step, solver) of each attempt at the lane bench's 4 ps step. With the meters in place KLU's true gmin
+# stepping failed at tt where Sparse's converged, so Sparse comes first and the lane bench's KLU second.
+ATTEMPTS = ((4e-12, "sparse"), (4e-12, "klu"))
 
 
 class PowerError(RuntimeError):
