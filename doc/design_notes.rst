@@ -891,8 +891,10 @@ Offset bench at the five corners
   step of 1.844 mV (``signoff sim signoff/lane.toml offset --corner fast_hot --samples 0``, extracted).
 - tt sample 19 stops on the bench's own flat check: over the flat cycles its summer output alternates by about
   0.35 mV on alternate clock edges, growing from about 1 ns, while the even master holds its decision. The
-  alternation is not the front end settling, so a longer settle would not pass it. It stays a sample without a
-  figure under ``offset_raw``.
+  alternation is not the front end settling, so a longer settle would not pass it. The error summer's h1 tap
+  takes the odd master's decision, and the tap at code 0 still carries about 0.45 mV (DAC-levels probe), so an
+  odd master that toggles would give this pattern; the odd master was not recorded, so this cause is not
+  tested. It stays a sample without a figure under ``offset_raw``.
 
 
 Block decks
