@@ -14,7 +14,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import rig
 from benches.limits import KIT, LABELS, OSDI, STANDARD_CELLS, block_of, corner_header, ngspice, report, saved_nodes
 from model import limits, spice
 
@@ -37,8 +36,7 @@ def build(path, header, devices):
                 raise limits.LimitError(f"{Path(path).name} includes {words[1]}, which does not exist (make build)")
             line = f".include {ROOT / words[1]}"
         body.append(line)
-    # start the shorted C_BC dummies off, as the probes do (benches/rig.py)
-    return rig.dummies_off("\n".join([lines[0], f".include {header}", saved_nodes(devices)] + body) + "\n")
+    return "\n".join([lines[0], f".include {header}", saved_nodes(devices)] + body) + "\n"
 
 
 def figures(log):

@@ -9,8 +9,10 @@ h1 loop from the even master to the odd summer, 5 GHz clock, with the error slic
 .include blocks/slicer.spice
 
 * shunt every node as the probes do
-* Without it the operating point at fast_hot fails dynamic gmin, true gmin and source stepping.
-.option rshunt=1e12
+* Without it the operating point at fast_hot fails dynamic gmin, true gmin and source stepping. With the bias
+* cell's tail-line reference it failed again at tt and fast_hot (time step too small at xbias.xqw1), and gmin
+* steps a hundred times apart, as in the lane deck, let true gmin stepping converge at both.
+.option rshunt=1e12 gminfactor=100
 
 * supplies
 vvcc vcc gnd dc {vdd}

@@ -900,9 +900,14 @@ Offset bench at the five corners
 Block decks
 -----------
 
-- The dfe_loop deck's operating point failed at tt under ``make decks`` (time step too small at the initial
-  point, at ``xbias.xqw1``). The decks runner now starts every shorted C_BC dummy off, as the probes do, and
-  the deck converges at tt (``make decks DECKS=dfe_loop CORNER=tt``: the tap 100.25 % of its final value at the sampling instant, the loop 49.3 ps).
+- The dfe_loop deck's operating point failed at tt and fast_hot under ``make decks`` (time step too small at
+  the initial point, at the bias cell's Widlar device ``xbias.xqw1``). Starting the shorted C_BC dummies off, as
+  the probes do, let it converge at tt but not at fast_hot, and ``klu`` or ``gminsteps=100`` did not help there.
+  Gmin steps a hundred times apart (``gminfactor=100``, as in the lane deck) let true gmin stepping converge at
+  all five corners, and the dummies keep ngspice's default start. The deck runs with self-heating on, and its
+  figures depend on the decisions that the latches hold from the operating point: at ss the dummies started off
+  gave a loop of 55.2 ps (100.7 % settled), the default start 109.5 ps (86.0 %), the thermal memory of
+  ``latch_regeneration``.
 
 
 Planted faults and run time
