@@ -352,9 +352,12 @@ Findings on the drawn lane
      - slow_cold and fast_hot are locked corners. The tails follow a replica of the load resistor, the bias
        helpers have tracking bleeds, the DAC cascodes sit one V_BE above vddl, and tap_dac's cascode stays
        saturated (design notes: Fast, hot end and swings; DAC cascodes and the trim glitch; h1 tap settling).
-       The latch tails at slow_cold are still open (``crossed_latch_tail``).
+       The latch tails at slow_cold are still open (``crossed_latch_tail``), and so is stage 1's G1 at 0.317 V
+       of forward V_BC at fast_hot (``fast_hot_g1_forward``).
      - ``signoff run signoff/lane.toml`` of this change at the five corners: PRBS7 with no error at every
        corner (178 to 182 bits compared), the DFE loop within 0.81 to 0.94 % of its h1 at every corner.
+       ``make limits`` and ``make decks`` at the five corners: V_CE at most 1.489 V and sg13_lv at most
+       1.538 V, and no reading over a limit but the two listed.
    * - D4
      - At ss and boost 0 the h1 tap ran at code 26 of 31.
      - serious
