@@ -247,5 +247,7 @@ let dc_gain_top_db = $gain_7
 let dc_gain_bottom_db = $gain_0
 print boost_top_db boost_bottom_db boost_step_min_db phase_margin_min_deg phase_margin_copy_min_deg
 print loop_gain_top loop_gain_bottom dc_gain_top_db dc_gain_bottom_db
+* the CPU time of the deck's analyses
+rusage time
 .endc
 .end

@@ -72,5 +72,7 @@ if $rl_bottom < rl_min
   let return_loss_min_db = $rl_bottom
 end
 print return_loss_min_db
+* the CPU time of the deck's analyses
+rusage time
 .endc
 .end
