@@ -336,8 +336,8 @@ Findings on the drawn lane
        narrow ramps at an 8 ps step and tips its latches with a bench current; the flow derates Metal2 in
        global routing; the boost_reference fault judges ``boost_bottom``, a row of two corners on the peaking
        deck, in place of the model's margin at five. Every bench prints its CPU time.
-     - The clean-clone CI run of this change (``/usr/bin/time -v bash .ci/run``), with its CPU time by bench
-       and corner in the issue's closing note. @CPU@
+     - The CI run of 4b56cac on a clean clone with an empty HOME (``/usr/bin/time -v bash .ci/run``): 196.5 CPU
+       minutes (user plus system) and 31.8 minutes of wall time on 8 cores, by bench and corner in the README.
    * - D2
      - Wall-clock limits of the project's own (run_retried's 40 minutes) failed runs that a loaded machine
        only slowed.
