@@ -918,3 +918,20 @@ Planted faults and run time
   fault raises code 0 from 2.12 to 11.07 dB at ss (peaking deck on a patched copy, extracted stage).
 - With other runs sharing the machine (a load of 10 to 16 on 8 cores), the same offset staircase took 70 to
   85 CPU s where it took 40 CPU s on a quieter machine, so CPU figures taken on a loaded machine run high.
+
+
+Crossed corners of the five-corner design
+-----------------------------------------
+
+``make crossed`` on the extracted ctle_stage (``python3 -m benches.crossed``, two crossings at a time, about 27
+CPU minutes a crossing) finds, against the crossings of the earlier design:
+
+- The replica-referenced tails hold the swings: cml_latch's worst forward V_BC at ff_passives_wcs is 0.283 V
+  (0.315 V before), and the data summer's largest trim step there 1.89 mV (2.06 mV). The error summer's trim
+  reaches 32.9 mV at ss_passives_bcs (29.95 mV).
+- At ss_passives_bcs the divider's and the error slicer's latch tails sit 0.303 to 0.304 V forward, the slow
+  device's share of ``crossed_latch_tail``.
+- At fast_hot_low and fast_hot_split stage 1's G1 reaches 0.304 and 0.324 V of forward V_BC at full swing, and
+  the front end's output common mode sits 0.406 and 0.412 V below vcc against 0.4 V.
+- The code-0 boost is 4.07 to 7.99 dB at every crossing, as ``boost_ff`` describes; the model's timing margin is
+  0.348 to 0.384 UI there.
