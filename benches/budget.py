@@ -330,8 +330,8 @@ def document(loops, budgets, failures, source, run_verdict, run=None):
         parts += ["Loop gain and phase margin", "--------------------------", "",
                   "The peaking deck prints one line a code. Boost and DC gain are measured on the extracted "
                   "ctle_stage, and so are L and the open-loop margins, from each stage's own loop opened at "
-                  "Gf's output pair by Blackman's formula. The ideal margin is that of three equal poles at stage 1's L, "
-                  "180° − 3·atan √(L^(2/3) − 1). The last two columns are the model's worst-case eye and "
+                  "Gf's output pair by Blackman's formula. The ideal margin is that of three equal poles at "
+                  "stage 1's L, 180° − 3·atan √(L^(2/3) − 1). The last two columns are the model's worst-case eye and "
                   "timing margin at that code, from the model bench's blocks.json of the same run.", "",
                   f"In this run L spans {min(gains):.2f} to {max(gains):.2f} over both stages, every code and "
                   f"measured corner, and stage 1's measured margin lies within {spread:.1f}° of the ideal one.", ""]

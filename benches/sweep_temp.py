@@ -456,9 +456,9 @@ def document(results, records, benches, temperatures, out):
              "with ``make sweep-temp``, and rebuild this page from the runs already made with "
              "``make sweep-temp-report``.", "",
              "The peaking deck measures boost, L and the open-loop margins on the extracted ctle_stage, each "
-             "stage's loop opened at Gf's output pair by Blackman's formula. The model bench probes the blocks on transistors with "
-             "the extracted ctle_stage and runs the peak-distortion model on them, so its figures are model "
-             "figures.", "",
+             "stage's loop opened at Gf's output pair by Blackman's formula. The model bench probes the blocks "
+             "on transistors with the extracted ctle_stage and runs the peak-distortion model on them, so its "
+             "figures are model figures.", "",
              "Rows at each temperature", "------------------------", "",
              "signoff's verdict on each row that the two benches feed, with the worst value and its corner. "
              "signoff runs tt, ss and ff alone and judges every row there, so a row that binds at fewer corners "

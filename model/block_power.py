@@ -282,7 +282,7 @@ def run(lane_folder, out):
         deck, paths = metered_deck(deck_text, out, stop, max_step)
         if solver != "klu":
             if ".option klu\n" not in deck:
-                raise PowerError("the lane deck has no .option klu line to drop for the second attempt")
+                raise PowerError(f"the lane deck has no .option klu line to drop for the {solver} attempt")
             deck = deck.replace(".option klu\n", "", 1)
         print(f"block_power: {len(paths)} meters, maximum step {max_step * 1e12:g} ps, {solver}", flush=True)
         try:
