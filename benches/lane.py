@@ -13,7 +13,7 @@ import numpy as np
 from benches import cpu, logic, train
 from benches import model as model_bench
 from benches.rig import (BIT_RATE, LANE_PORTS, UNIT_INTERVAL, clock, code_sources, driver, dummies_off, dynamic_state,
-                         header, run_attempts, supplies, transient)
+                         header, loop_hold, run_attempts, supplies, transient)
 from model import bitwise, channel, measure, pda, spice
 from model.blocks import Blocks, BlocksError
 from model.prbs import prbs
@@ -172,6 +172,7 @@ def lane_deck(corner, bits, codes, falling_edge, stop, max_step=LANE_STEPS[0]):
     deck += supplies(corner) + driver(bits, corner) + clock(corner, falling_edge)
     deck += code_sources(codes, corner)
     deck += f"xlane {LANE_PORTS[:-len('gnd')]}0 rx_lane\n"
+    deck += loop_hold("xlane.xfe")
     deck += "\n".join(f"cq{bit} q{bit} 0 5f" for bit in range(48)) + "\n"
     deck += dynamic_state(corner)
     return dummies_off(deck + transient(stop, "lane.dat", vectors, max_step))

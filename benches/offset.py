@@ -181,7 +181,7 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     lines += [f"vte{bit} te{bit} 0 {source(level)}" for bit, level in enumerate(bits)]
 
     # place the front end and the slicers
-    lines += ["xfe padp padn fep fen cal0 b0 b1 b2 ibc ir_boost vddl vcc 0 rx_frontend",
+    lines += ["xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc 0 rx_frontend",
               "cw_fep fep 0 12f", "cw_fen fen 0 12f",
               "xbias iref ibias ibc ir_boost ir_trim0 ir_trim1 ir_trim2 ir_tap0 ir_tap1 ir_tap2 ir_dlev vddl vcc 0 "
               "bias",
@@ -621,6 +621,28 @@ def run_static(corner, header, boost, cal_mode, sides):
             "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides)}
 
 
+def run_unlooped(corner, header, boost, sides):
+    """Front-end and summer outputs at zero input and code 0 with the offset loop held at zero difference.
+
+    The loop's low-pass output is shorted in DC, so the front end keeps its own offset. Returns the two
+    differences in V and the sample's emitter areas.
+    """
+    deck = "offset bench, offset loop held\n" + circuit(corner, header, 0.0, 0, 0, boost, clocked=False)
+    deck += rig.loop_hold("xfe")
+    lines = [".control", "op", "let fe = v(fep) - v(fen)", f"let sum = {SUMMER[0]} - {SUMMER[1]}",
+             'echo "unlooped $&fe $&sum"']
+    for device in dict.fromkeys(unit for units in sides.values() for unit in units):
+        lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
+    log = spice.run(rig.dummies_off(deck + "\n".join(lines + [".endc", ".end"]) + "\n"), corner.folder,
+                    "unlooped")
+    found = [line.split()[1:] for line in log.splitlines() if line.split()[:1] == ["unlooped"]]
+    try:
+        front_end, summer = (float(word) for word in found[-1])
+    except (IndexError, ValueError):
+        raise OffsetError("the held-loop operating point printed no front-end and summer outputs") from None
+    return front_end, summer, read_areas(log, sides)
+
+
 def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, back=0.0):
     """Clocked transient at one trim code with cal released: zero input, then a slow ramp from the far end."""
     for attempt in range(RAMP_TRIES):
@@ -671,6 +693,15 @@ def measure(arguments, corner, seed):
           + ", ".join(f"{name} {value * 1e3:+.3f} mV" for name, value in static["stages"].items()), flush=True)
     if not gain > GAIN_FLOOR:
         raise OffsetError(f"the gain from the far end's sources to the latch input is {gain:.3f}")
+
+    # take the front end's own offset with the loop held
+    with cpu.step("offset", "held-loop operating point"):
+        held_front_end, held_summer, areas = run_unlooped(corner, header, boost, sides)
+        same_sample(static["areas"], areas, "held-loop")
+    removed = held_summer - static["stages"]["summer"]
+    print(f"offset: with the offset loop held at zero difference: front end {held_front_end * 1e3:+.3f} mV, summer "
+          f"{held_summer * 1e3:+.3f} mV; closed, the loop removes {removed * 1e3:+.3f} mV at the summer output",
+          flush=True)
     reach = trim_range(live)
     step, step_code = largest_step(live)
     if track is not None:
@@ -700,6 +731,9 @@ def measure(arguments, corner, seed):
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",
           flush=True)
     figures["raw_mv"] = abs(raw)
+    figures["raw_unlooped_mv"] = abs(raw + removed)
+    print(f"offset: without the loop's correction the offset would be {(raw + removed) * 1e3:+.3f} mV (clocked "
+          f"offset plus what the loop removes at the operating point)", flush=True)
 
     # search with rx_cal on the combined response
     # The search assumes 1 mV rms of decision noise, the front end's target at the summer output, and 4 words of
@@ -745,7 +779,7 @@ def main():
     # print the figures
     if code is not None:
         print(f"trim_code = {code}")
-    for name in ("raw_mv", "trimmed_mv", "trim_range_mv", "trim_step_max_mv"):
+    for name in ("raw_mv", "raw_unlooped_mv", "trimmed_mv", "trim_range_mv", "trim_step_max_mv"):
         if name in figures:
             print(f"{name} = {figures[name] * 1e3:.3f}")
 

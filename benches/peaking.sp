@@ -5,6 +5,7 @@ Peaking stages, boost and loop margin over the boost codes
 .include cells/ctle_stage.spice
 .include cells/boost_dac.spice
 .include cells/bias.spice
+.include cells/offset_loop.spice
 .include blocks/rx_frontend.spice
 
 * supplies
@@ -36,7 +37,13 @@ vsp sp 0 dc {vdd-0.3} ac 0.5
 vsn sn 0 dc {vdd-0.3} ac -0.5
 rsp sp padp 50
 rsn sn padn 50
-xfe padp padn outp outn cal b0 b1 b2 ibc irb vddl vcc 0 rx_frontend
+xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
+
+* hold the offset loop at its zero-input value
+* 1 kH shorts the loop's low-pass output in DC and 1 F in ac, so boost is the equaliser's own. The loop rows
+* take the 1 F away.
+lhold xfe.xol.lp xfe.xol.ln 1k
+chold xfe.xol.lp xfe.xol.ln 1
 
 * load with a copy of the summer's data pair
 xqsp sop outp esp 0 npn13G2 Nx=1
@@ -235,6 +242,35 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
+* measure the closed offset loop at the top and bottom codes
+set corner_max = 0
+set error_max = 0
+foreach code 7 0
+  let lv = $vlow*floor($code/7)
+  alter vb0 dc = $&lv
+  alter vb1 dc = $&lv
+  alter vb2 dc = $&lv
+  ac dec 20 1k 100meg
+  let held = db(v(outp)-v(outn))
+  meas ac held_dc find held at=1k
+  set held_value = "$&held_dc"
+  alter chold = 1e-21
+  ac dec 20 1k 100meg
+  let closed = db(v(outp)-v(outn))
+  meas ac closed_10m find closed at=10meg
+  let below = closed - closed_10m + 3
+  meas ac corner when below=0 rise=1
+  let error = abs(closed_10m - $held_value)
+  echo "offset loop at code $code: corner $&corner Hz, closed gain at 10 MHz $&closed_10m dB, held DC gain $held_value dB"
+  if corner > $corner_max
+    set corner_max = "$&corner"
+  end
+  if error > $error_max
+    set error_max = "$&error"
+  end
+  alter chold = 1
+end
+
 * report the figures
 let boost_top_db = $boost_7
 let boost_bottom_db = $boost_0
@@ -247,7 +283,8 @@ let dc_gain_top_db = $gain_7
 let dc_gain_bottom_db = $gain_0
 print boost_top_db boost_bottom_db boost_step_min_db phase_margin_min_deg phase_margin_copy_min_deg
 print loop_gain_top loop_gain_bottom dc_gain_top_db dc_gain_bottom_db
-* the CPU time of the deck's analyses
-rusage time
+let loop_corner_hz = $corner_max
+let loop_gain_error_db = $error_max
+print loop_corner_hz loop_gain_error_db
 .endc
 .end

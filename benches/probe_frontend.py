@@ -9,15 +9,18 @@ import numpy as np
 from benches import cpu
 from benches.cpu import Ledger
 from benches.rig import (CLOCK_PERIOD, PAD_METAL, SAMPLE_STEP, UNIT_INTERVAL, clock, code_sources, driver,
-                         dummies_off, run_attempts, slicer_rig, supplies, transient, without_self_heating)
+                         dummies_off, loop_hold, run_attempts, slicer_rig, supplies, transient, without_self_heating)
 from benches.sampling import best_phase
 from model import channel, spice
 from model.blocks import BOOST_CODES
-from model.measure import MeasurementError, sample
+from model.measure import MeasurementError, high_pass_corner, sample
 from model.prbs import prbs
 from model.pulse import pulse_from_response
 
 # A 50 MHz step gives a 20 ns window, which holds the pulse's record and moves no cursor by more than 20 uV.
+LOOP_BAND = (1e3, 100e6)
+LOOP_POINTS = 20
+LOOP_REFERENCE = 10e6
 FREQUENCY_STEP = 50e6
 FREQUENCY_TOP = 40e9
 GMIN_FALLBACK = "Starting true gmin stepping"
@@ -43,7 +46,7 @@ CLOCK_SETTLE = 2
 FRONTEND_ROUTE = "12f"
 CLOCK_ROUTE = "6f"
 FIELDS = ("pulse_time", "pulse", "summer_gain", "summer_bandwidth_hz", "summer_curve_in", "summer_curve_out",
-          "error_curve_out", "noise_rms", "clock_jitter_rms", "common_mode")
+          "error_curve_out", "noise_rms", "clock_jitter_rms", "common_mode", "loop_corner_hz")
 
 
 class ProbeError(RuntimeError):
@@ -238,8 +241,8 @@ rclkn clk_sn clkn 50
 
 def frontend(code_lines):
     """rx_frontend behind its code sources, with the lane's route to the three slicers."""
-    return (code_lines + "xfe padp padn fep fen cal0 b0 b1 b2 ibc ir_boost vddl vcc 0 rx_frontend\n"
-            + f"cw_fep fep 0 {FRONTEND_ROUTE}\ncw_fen fen 0 {FRONTEND_ROUTE}\n")
+    return (code_lines + "xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc 0 rx_frontend\n"
+            + f"cw_fep fep 0 {FRONTEND_ROUTE}\ncw_fen fen 0 {FRONTEND_ROUTE}\n" + loop_hold("xfe"))
 
 
 # Front end over the boost codes
@@ -251,6 +254,9 @@ def frontend_deck(corner, codes):
              "wrdata frontend_common.dat common pads"]
     for code in codes:
         lines += [f"alter vb{bit} dc = {corner.vddl if (code >> bit) & 1 else 0}" for bit in range(3)]
+        if code == codes[0]:
+            lines += [f"ac dec {LOOP_POINTS} {LOOP_BAND[0]:g} {LOOP_BAND[1]:g}", "let loop = mag(v(fep) - v(fen))",
+                      "wrdata frontend_loop.dat loop"]
         lines += [f"ac lin {count + 1} 0 {FREQUENCY_STEP * count:g}",
                   "let fe = v(fep) - v(fen)",
                   "let sum = v(xslice_e.sp) - v(xslice_e.sn)",
@@ -279,7 +285,7 @@ def probe_frontend(corner, codes=None):
     if not codes or not set(codes) <= set(range(BOOST_CODES)):
         raise ProbeError(f"boost codes {codes} are not a set of the {BOOST_CODES} codes")
     folder = corner.folder
-    clear(folder, ["frontend_common.dat"] + [f"frontend_{kind}{code}.dat" for kind in ("ac", "noise")
+    clear(folder, ["frontend_common.dat", "frontend_loop.dat"] + [f"frontend_{kind}{code}.dat" for kind in ("ac", "noise")
                                              for code in range(BOOST_CODES)])
     log = spice.run(frontend_deck(corner, codes), folder, "probe_frontend")
     report(f"{log.count(GMIN_FALLBACK)} of the deck's {2 * len(codes) + 1} operating points fell back to true gmin "
@@ -289,6 +295,10 @@ def probe_frontend(corner, codes=None):
     _, common = read_table(folder / "frontend_common.dat", ["common", "pads"], rows=1)
     report(f"pads' common mode {common['pads'][0]:.4f} V, {corner.vdd - common['pads'][0]:.4f} V below vcc, "
            f"front-end output common mode {common['common'][0]:.4f} V")
+    # The hold's 1 kH leaves the loop closed above a few kHz, so this sweep gives the closed loop's corner.
+    frequency, data = read_table(folder / "frontend_loop.dat", ["loop"])
+    loop_corner = high_pass_corner(frequency, data["loop"], LOOP_REFERENCE)
+    report(f"offset loop closed: high-pass corner {loop_corner / 1e3:.1f} kHz at code {codes[0]}")
     rows = int(round(FREQUENCY_TOP / FREQUENCY_STEP)) + 1
     transfers, noises = {}, {}
     for code in codes:
@@ -317,6 +327,7 @@ def probe_frontend(corner, codes=None):
         "summer_gain": float(ratio[0].real),
         "summer_bandwidth_hz": bandwidth(frequency, ratio),
         "noise_by_code": noises,
+        "loop_corner_hz": loop_corner,
     }
 
 

@@ -202,6 +202,17 @@ LANE_PORTS = ("padp padn clkp clkn iref cal0 b0 b1 b2 " + " ".join(
     + [f"dl{bit}" for bit in range(6)] + [f"q{bit}" for bit in range(48)]) + " ck312 vddl vcc gnd")
 
 
+def loop_hold(instance):
+    """A bench-only hold of the offset loop's low-pass output at its zero-input value.
+
+    The loop would cancel a static input at the operating point (the driver's first level, the pulse probes' -1
+    level) and hold that correction for microseconds. 1 kH across the low-pass output shorts it in DC, so the
+    operating point is the zero-input one, and passes only nanoamperes more in a run of nanoseconds, so the loop's
+    4.4 pF keeps it there.
+    """
+    return f"lhold_{instance.replace('.', '_')} {instance}.xol.lp {instance}.xol.ln 1k\n"
+
+
 def slicer_rig(corner, inputs):
     """Bias, the three slicers with their DACs and clock buffers, as in rx_lane, fed from the given inputs."""
     p, n = inputs

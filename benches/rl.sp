@@ -4,6 +4,7 @@ differential return loss at the pads, untrimmed termination
 .include cells/ctle_stage.spice
 .include cells/boost_dac.spice
 .include cells/bias.spice
+.include cells/offset_loop.spice
 .include blocks/rx_frontend.spice
 
 * supplies
@@ -35,7 +36,7 @@ vsp sp 0 dc {vdd-0.4} ac 1
 vsn sn 0 dc {vdd-0.4} ac 1 180
 rsp sp padp 50
 rsn sn padn 50
-xfe padp padn outp outn cal b0 b1 b2 ibc irb vddl vcc 0 rx_frontend
+xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
 
 * load with a copy of the summer's data pair
 xqsp sop outp esp 0 npn13G2 Nx=1

@@ -1,6 +1,6 @@
 * Receiver front end
 
-.subckt rx_frontend padp padn outp outn cal b0 b1 b2 ibc ir_boost vddl vcc gnd
+.subckt rx_frontend padp padn outp outn cal b0 b1 b2 ibc ibias ir_boost vddl vcc gnd
 * protect and terminate the pads
 xpadp padp vcc gnd rx_pad
 xpadn padn vcc gnd rx_pad
@@ -19,6 +19,10 @@ cw_midn midn gnd 4f $ estimated route, 20 um
 xs2 midp midn outp outn gnd ibc ifb2 vcc gnd ctle_stage
 cw_outp outp gnd 6f $ estimated route, 30 um
 cw_outn outn gnd 6f $ estimated route, 30 um
+
+* cancel the stages' offset
+* The loop senses the summers' input and sinks from the net between the stages, which is the lane's own net.
+xol outp outn midp midn ibias vcc gnd offset_loop
 
 * set the boost
 xdac b0 b1 b2 ir_boost ifb1 ifb2 vddl vcc gnd boost_dac

@@ -8,7 +8,7 @@
 xbias iref ibias ibc ir_boost ir_trim0 ir_trim1 ir_trim2 ir_tap0 ir_tap1 ir_tap2 ir_dlev vddl vcc gnd bias
 
 * equalise
-xfe padp padn fep fen cal0 b0 b1 b2 ibc ir_boost vddl vcc gnd rx_frontend
+xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc gnd rx_frontend
 cw_fep fep gnd 12f $ estimated route, 60 um to the three summers
 cw_fen fen gnd 12f $ estimated route, 60 um to the three summers
 

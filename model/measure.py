@@ -347,3 +347,26 @@ def model_eye_error(model, transistor):
         errors[name] = 100.0 * abs(model[name] - height) / height
     name = max(errors, key=lambda key: errors[key])
     return name, errors[name], errors
+
+
+def high_pass_corner(frequency, magnitude, reference):
+    """Frequency in Hz below reference where the magnitude falls to 1/sqrt(2) of its value at reference.
+
+    The sweep must rise in frequency and hold reference. The crossing is interpolated on log frequency.
+    """
+    frequency = _finite("frequency", frequency)
+    magnitude = _finite("magnitude", magnitude)
+    if frequency.size != magnitude.size or frequency.size < 2:
+        raise MeasurementError("the sweep needs one magnitude for each of two or more frequencies")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("the sweep's frequencies must be positive and rising")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasurementError(f"the sweep does not hold the reference {reference:g} Hz")
+    level = np.interp(np.log(reference), np.log(frequency), magnitude) / np.sqrt(2)
+    below = np.flatnonzero((frequency <= reference) & (magnitude < level))
+    if below.size == 0:
+        raise MeasurementError("the magnitude never falls 3 dB below its value at the reference")
+    index = below[-1]
+    lower, upper = magnitude[index], magnitude[index + 1]
+    share = (level - lower) / (upper - lower)
+    return float(np.exp(np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))))

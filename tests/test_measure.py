@@ -298,3 +298,32 @@ def test_cursor_fit_fails_on_garbled_input():
         measure.cursor_fit(garbled, history)
     with pytest.raises(MeasurementError):
         measure.symbol_history([], np.arange(3), 1, 1)
+
+
+# High-pass corner
+
+def first_order(frequency, corner):
+    return frequency / np.sqrt(frequency ** 2 + corner ** 2)
+
+
+def test_high_pass_corner_of_a_first_order_response():
+    frequency = np.logspace(3, 8, 101)
+    assert measure.high_pass_corner(frequency, first_order(frequency, 1e5), 1e7) == pytest.approx(1e5, rel=0.01)
+    assert measure.high_pass_corner(frequency, first_order(frequency, 2e5), 1e7) == pytest.approx(2e5, rel=0.01)
+
+
+def test_high_pass_corner_is_taken_below_the_reference():
+    frequency = np.logspace(3, 8, 101)
+    magnitude = first_order(frequency, 1e5) * np.where(frequency > 3e7, 0.1, 1.0)
+    assert measure.high_pass_corner(frequency, magnitude, 1e7) == pytest.approx(1e5, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, magnitude, reference", [
+    (np.logspace(3, 8, 11), np.ones(11), 1e7),
+    (np.logspace(3, 8, 11), first_order(np.logspace(3, 8, 11), 1e5), 1e9),
+    (np.logspace(8, 3, 11), first_order(np.logspace(8, 3, 11), 1e5), 1e7),
+    (np.logspace(3, 8, 11), np.full(11, np.nan), 1e7),
+    (np.logspace(3, 8, 11), np.ones(10), 1e7)])
+def test_high_pass_corner_fails_on_a_sweep_without_one(frequency, magnitude, reference):
+    with pytest.raises(measure.MeasurementError):
+        measure.high_pass_corner(frequency, magnitude, reference)

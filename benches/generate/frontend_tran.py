@@ -45,6 +45,7 @@ def main():
 .include cells/ctle_stage.spice
 .include cells/boost_dac.spice
 .include cells/bias.spice
+.include cells/offset_loop.spice
 .include cells/summer.spice
 .include cells/trim_dac.spice
 .include cells/tap_dac.spice
@@ -79,7 +80,9 @@ rdn dn dpadn 50
 cdp dpad 0 200f
 cdn dpadn 0 200f
 xch dpad dpadn padp padn 0 channel
-xfe padp padn outp outn cal b0 b1 b2 ibc irb vddl vcc 0 rx_frontend
+xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
+* hold the offset loop at its zero-input value through the static start
+lhold xfe.xol.lp xfe.xol.ln 1k
 
 * load with the even, odd and error summers as in the lane, their DACs at code zero and the taps balanced
 cw_outp outp 0 12f $ estimated route, 60 um to the three summers
