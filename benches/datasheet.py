@@ -249,7 +249,8 @@ def bathtub(eye, noise_rms, jitter_rms, fixed_timing, rates):
     """Left and right edge of the eye at each error rate, the model's budget rescaled from its Q of 7.03.
 
     The noise term of the voltage budget and the jitter term of the timing deduction scale with Q. The offset,
-    sensitivity, DAC step, tap residual, duty error and skew stay fixed. Edges are NaN where the eye is closed.
+    sensitivity, DAC step, tap residual, run droop, duty error and skew stay fixed. Edges are NaN where the eye is
+    closed.
     """
     fixed_voltage = sum(eye.budget.values()) - eye.budget["noise"]
     worse_half = np.minimum(eye.one, -eye.zero)
@@ -1335,8 +1336,8 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         "",
         "The bathtub is the model's eye at the summer output on the code that the model picks, with the noise "
         "term of the voltage budget and the jitter term of the timing budget scaled from Q of 7.03 to the "
-        "error rate of each point. The offset, latch sensitivity, DAC step, tap residual, duty error and skew "
-        "stay fixed.",
+        "error rate of each point. The offset, latch sensitivity, DAC step, tap residual, run droop, duty error "
+        "and skew stay fixed.",
         "",
         rst_table(["figure", *CORNERS], bathtub_rows(data)),
         "",

@@ -18,8 +18,9 @@ BLOCKS = ROOT / "tests" / "cases" / "blocks_logic.json"
 LANE_WORDS = ROOT / "tests" / "cases" / "lane_words_tt.txt"
 CASES_FOLDER = ROOT / "tests" / "cocotb"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-CORE_CASES = ["bring_up_prbs7", "bring_up_prbs31", "calibration_cannot_succeed", "lock_time_out",
-              "boost_write_recalibrates", "trims_and_h1_find_injected_values", "injected_errors_are_counted"]
+CORE_CASES = ["bring_up_prbs7", "bring_up_prbs31", "prbs31_through_offset_loop", "calibration_cannot_succeed",
+              "lock_time_out", "boost_write_recalibrates", "trims_and_h1_find_injected_values",
+              "injected_errors_are_counted"]
 REPLAY_WORDS = 40
 REPLAY_MIN_BITS = 80
 

@@ -12,7 +12,7 @@ from model.blocks import BOOST_CODES, Blocks, BlocksError
 REGISTERS = spice.ROOT / "rtl" / "rx_regs.sv"
 SLOW_CORNER = "ss"
 FRONTEND_FIGURES = ("pulse_time", "pulse", "summer_gain", "summer_bandwidth_hz", "summer_curve_in",
-                    "summer_curve_out", "error_curve_out", "noise_rms", "clock_jitter_rms")
+                    "summer_curve_out", "error_curve_out", "noise_rms", "clock_jitter_rms", "loop_corner_hz")
 SLICER_FIGURES = ("duty_error", "skew", "sensitivity", "h1_residual", "tap_level", "trim_level", "error_tap_level",
                   "error_trim_level", "dlev_level", "offset", "code_to_q", "insertion_delay")
 

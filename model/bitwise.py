@@ -64,6 +64,22 @@ def one_pole(time, signal, bandwidth):
         raise BitwiseError(str(failure)) from failure
 
 
+def loop_high_pass(signal, corner_hz, step, correction=0.0):
+    """A signal held over each step, less the offset loop's correction, a one-pole low-pass of the signal.
+
+    The correction starts from the value given, so that the filter runs on across calls. Returns the output and
+    the correction after the last sample.
+    """
+    if not corner_hz > 0 or not step > 0:
+        raise BitwiseError("the offset loop's corner and the step must be positive")
+    decay = math.exp(-2 * math.pi * corner_hz * step)
+    output = np.empty(len(signal))
+    for index, value in enumerate(signal):
+        output[index] = value - correction
+        correction = value + (correction - value) * decay
+    return output, correction
+
+
 class Model:
     """The measured blocks of one corner in the form that the bit-by-bit model uses."""
 
@@ -96,6 +112,8 @@ class Model:
             raise BitwiseError("noise_rms and h1_residual are out of range")
         if blocks.code_to_q < 0:
             raise BitwiseError("code_to_q must not be negative")
+        if not blocks.loop_corner_hz > 0:
+            raise BitwiseError("loop_corner_hz, the offset loop's high-pass corner, must be positive")
         self.tap = {"data": np.asarray(blocks.tap_level), "error": np.asarray(blocks.error_tap_level)}
         self.trim = {"data": np.asarray(blocks.trim_level), "error": np.asarray(blocks.error_trim_level)}
         self.dlev = np.asarray(blocks.dlev_level)
@@ -188,10 +206,14 @@ class Lane:
     latch and the error latch, odd bits to the odd latch. A bit takes the codes of the word that carries it.
     Word w carries even bits 32w + 8s + 2k in stream k (k = 0..3), odd bits 32w + g + 8s + 2k in stream 4 + k
     and the error decisions at the even bits in stream 8 + k, slot s at q[4 stream + s].
+
+    With offset_loop the summer input passes the offset loop's high-pass, whose correction starts at zero as the
+    loop's low-pass is held at its zero-input value through the operating point. The front end's offset
+    (input_offset) is inside the loop, so the loop cancels it too.
     """
 
     def __init__(self, blocks, phase, pattern=7, seed=1, group_step=1, offsets=None, input_offset=0.0,
-                 noise=True, noise_seed=1, record=False):
+                 noise=True, noise_seed=1, record=False, offset_loop=False):
         self.model = blocks if isinstance(blocks, Model) else Model(blocks)
         if group_step % 2 != 1 or abs(group_step) > WORD_BITS - 1:
             raise BitwiseError("the odd group must lie an odd number of bits, under a word, from the even group")
@@ -201,6 +223,8 @@ class Lane:
         if set(self.offsets) - set(PATHS):
             raise BitwiseError(f"offsets are injected on {PATHS} only")
         self.input_offset = input_offset
+        self.offset_loop = offset_loop
+        self.correction = 0.0
         self.source = Source(pattern, seed)
         self.noise = self.model.blocks.noise_rms if noise else 0.0
         self.random = np.random.default_rng(noise_seed)
@@ -211,6 +235,7 @@ class Lane:
         self.symbols = np.zeros(size)
         self.decisions = np.zeros(size, dtype=np.int8)
         self.errors = np.zeros(size, dtype=np.uint8)
+        self.corrections = np.zeros(size)
         self.values = {path: np.zeros(size) for path in PATHS} if record else None
         self.symbol_count = 0
         self.decided = 0
@@ -243,7 +268,7 @@ class Lane:
             return
         while size <= needed:
             size *= 2
-        for name in ("symbols", "decisions", "errors"):
+        for name in ("symbols", "decisions", "errors", "corrections"):
             array = getattr(self, name)
             grown = np.zeros(size, dtype=array.dtype)
             grown[:array.size] = array
@@ -291,6 +316,12 @@ class Lane:
             x[chosen] = full[chosen]
         cal = np.array([code.cal for code in codes], dtype=bool)
         x = np.where(cal, 0.0, x + self.input_offset)
+
+        # subtract the offset loop's correction
+        if self.offset_loop:
+            sensed = x
+            x, self.correction = loop_high_pass(sensed, model.blocks.loop_corner_hz, model.unit, self.correction)
+            self.corrections[span] = sensed - x
 
         # summer outputs before the taps
         data = model.curve("data", x)
@@ -376,10 +407,10 @@ def summer_samples(blocks, bits, phase, codes, offsets=None, noise=False, noise_
 
 
 def words(blocks, phase, codes, count, pattern=7, seed=1, group_step=1, offsets=None, input_offset=0.0, noise=True,
-          noise_seed=1):
+          noise_seed=1, offset_loop=False):
     """count words at fixed codes, as an N x 48 array of bits."""
     lane = Lane(blocks, phase, pattern=pattern, seed=seed, group_step=group_step, offsets=offsets,
-                input_offset=input_offset, noise=noise, noise_seed=noise_seed)
+                input_offset=input_offset, noise=noise, noise_seed=noise_seed, offset_loop=offset_loop)
     lane.codes_of = lambda word, fixed=codes: fixed
     return np.array([lane.word_bits(word) for word in range(count)])
 

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields
 from pathlib import Path
 
 TRIM_CODES = 64
@@ -22,7 +22,7 @@ class Blocks:
     The pulses are the front end's differential output (fep - fen) for one bit of +1 among -1 bits at the
     driver, less the all -1 level and halved, so that the output for symbols a_k = +-1 is the sum of
     a_k * pulse(t - k UI). pulse_time counts from the start of that bit at the driver. A bench that runs one
-    boost code may hold that code's pulse alone.
+    boost code may hold that code's pulse alone. loop_corner_hz is the closed offset loop's high-pass corner.
     """
 
     corner: str
@@ -47,6 +47,7 @@ class Blocks:
     offset: dict[str, float]
     code_to_q: float
     insertion_delay: float
+    loop_corner_hz: float
     bench_jitter_rms: float = 0.5e-12
     unit_interval: float = 100e-12
     notes: dict[str, str] = field(default_factory=dict)
@@ -89,8 +90,18 @@ class Blocks:
     @classmethod
     def load(cls, path):
         try:
-            return cls(**json.loads(Path(path).read_text()))
-        except (TypeError, json.JSONDecodeError) as failure:
+            figures = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as failure:
+            raise BlocksError(f"{path}: {failure}") from failure
+        if not isinstance(figures, dict):
+            raise BlocksError(f"{path}: the blocks are not a dictionary")
+        required = [item.name for item in fields(cls) if item.default is MISSING and item.default_factory is MISSING]
+        missing = [name for name in required if name not in figures]
+        if missing:
+            raise BlocksError(f"{path}: no {', '.join(missing)}")
+        try:
+            return cls(**figures)
+        except TypeError as failure:
             raise BlocksError(f"{path}: {failure}") from failure
 
 

@@ -16,6 +16,7 @@ POST_CURSORS = 30
 GAIN_AGREEMENT = 1.25
 CURVE_FALL = 0.02
 MARGIN_TIE_UI = 1e-4
+LONGEST_RUN = 31
 
 
 class AnalysisError(ValueError):
@@ -40,6 +41,7 @@ class CodeEye:
     timing_margin: float
     cursors: np.ndarray
     pre: int
+    settled: float
 
     def voltage_margin(self):
         """Largest margin of the worse half over the phases, after the budget."""
@@ -54,6 +56,7 @@ class Analysis:
     jitter_rms: float
     noise_rms: float
     unit_interval: float
+    loop_corner_hz: float
     offset: float = TRIMMED_OFFSET
     timing_terms: dict = field(default_factory=dict)
 
@@ -197,7 +200,18 @@ def tap_step(tap_level, code):
     return max(steps)
 
 
-def voltage_budget(blocks, tap_code):
+def run_droop(level, corner_hz, unit_interval, run=LONGEST_RUN):
+    """Fall of a run's settled level through the offset loop's first-order high-pass by the run's last bit.
+
+    Every cursor adds during a long run, so the level that droops is the sum of the cursors (the settled step),
+    not the main cursor alone. The loop's correction is taken as zero when the run starts.
+    """
+    if corner_hz <= 0:
+        raise AnalysisError("loop_corner_hz must be positive")
+    return level * (1 - math.exp(-2 * math.pi * corner_hz * run * unit_interval))
+
+
+def voltage_budget(blocks, tap_code, droop):
     """What each half of the eye must hold at the decision level."""
     return {
         "noise": Q_1E12 * blocks.noise_rms,
@@ -205,6 +219,7 @@ def voltage_budget(blocks, tap_code):
         "sensitivity": blocks.sensitivity,
         "half_step": tap_step(blocks.tap_level, tap_code) / 2,
         "residual": blocks.h1_residual * blocks.tap_level[tap_code],
+        "droop": droop,
     }
 
 
@@ -242,7 +257,7 @@ def timing_terms(blocks):
 # Checks on the block figures
 
 def check_blocks(blocks, curve):
-    for name in ("noise_rms", "summer_bandwidth_hz", "summer_gain"):
+    for name in ("noise_rms", "summer_bandwidth_hz", "summer_gain", "loop_corner_hz"):
         if getattr(blocks, name) <= 0:
             raise AnalysisError(f"{name} must be positive")
     for name in ("sensitivity", "h1_residual", "clock_jitter_rms", "bench_jitter_rms", "duty_error", "skew"):
@@ -279,7 +294,12 @@ def code_eye(blocks, curve, code):
     # hold the tap of the best phase
     tap_code = int(taps[best])
     one, zero = worst_levels(curve, main, h1, others, blocks.tap_level[tap_code])
-    budget = voltage_budget(blocks, tap_code)
+
+    # take the longest run's droop at the summer output
+    # The small-signal slope is the largest of a compressive curve, so the droop is not underestimated.
+    settled = abs(float(table[best].sum())) * curve.slope_at_zero()
+    droop = run_droop(settled, blocks.loop_corner_hz, unit)
+    budget = voltage_budget(blocks, tap_code, droop)
     margin = half_margin(one, zero, budget)
 
     # take the contour and the timing margin
@@ -287,7 +307,8 @@ def code_eye(blocks, curve, code):
     timing = (width - sum(timing_terms(blocks).values())) / unit
     return CodeEye(code=code, best_phase=float(phases[best]), eye_height=float(one[best] - zero[best]),
                    tap_code=tap_code, h1=float(h1_out[best]), phases=phases, one=one, zero=zero, margin=margin,
-                   budget=budget, width=width, timing_margin=timing, cursors=table[best], pre=pre)
+                   budget=budget, width=width, timing_margin=timing, cursors=table[best], pre=pre,
+                   settled=settled)
 
 
 def pick_code(eyes):
@@ -303,7 +324,8 @@ def analyse(blocks):
     eyes = [code_eye(blocks, curve, code) for code in sorted(blocks.pulse)]
     return Analysis(corner=blocks.corner, codes=eyes, pick=pick_code(eyes),
                     jitter_rms=math.hypot(blocks.bench_jitter_rms, blocks.clock_jitter_rms),
-                    noise_rms=blocks.noise_rms, unit_interval=blocks.unit_interval, timing_terms=timing_terms(blocks))
+                    noise_rms=blocks.noise_rms, unit_interval=blocks.unit_interval,
+                    loop_corner_hz=blocks.loop_corner_hz, timing_terms=timing_terms(blocks))
 
 
 # Report
@@ -333,6 +355,10 @@ def summary(analysis):
     lines.append(f"cursors of code {chosen.code} at the front-end output (mV): {cursor_line(chosen)}")
     terms = ", ".join(f"{name} {value * 1e3:.2f}" for name, value in chosen.budget.items())
     lines.append(f"budget a side at code {chosen.code} (mV): {terms}")
+    fraction = run_droop(1.0, analysis.loop_corner_hz, analysis.unit_interval)
+    lines.append(f"droop of a {LONGEST_RUN}-bit run at code {chosen.code} through the offset loop's "
+                 f"{analysis.loop_corner_hz * 1e-6:.3g} MHz high-pass: {chosen.budget['droop'] * 1e3:.2f} mV, "
+                 f"{fraction * 100:.2f} % of the settled {chosen.settled * 1e3:.1f} mV at the summer output")
     terms = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in analysis.timing_terms.items())
     lines.append(f"timing deductions (ps): {terms}")
     lines.append(f"pick: boost code {analysis.pick}")

@@ -24,6 +24,22 @@ def prbs(order, count, seed=1):
     return bits
 
 
+def rewind(order, state, count):
+    """The state count bits before the given one, so that prbs(order, count, seed=rewound) ends in that state."""
+    if order not in POLYNOMIALS:
+        raise ValueError(f"no PRBS{order}; orders are {sorted(POLYNOMIALS)}")
+    if count < 0:
+        raise ValueError("bit count must not be negative")
+    first, second = POLYNOMIALS[order]
+    state &= (1 << order) - 1
+    if state == 0:
+        raise ValueError("a PRBS state must be non-zero")
+    for _ in range(count):
+        top = (state ^ (state >> second)) & 1
+        state = (state >> 1) | (top << (first - 1))
+    return state
+
+
 def pwl_points(bits, unit_interval, edge_10_90=None, edge_20_80=None, low=0.0, high=1.0, start=0.0):
     """Corners of a PWL waveform for an NRZ bit sequence with linear edges.
 

@@ -1,5 +1,6 @@
 # Bit-by-bit model on blocks with known answers
 
+import json
 import math
 from dataclasses import asdict
 
@@ -35,7 +36,7 @@ def synthetic(cursors=(0.100,), bandwidth=1e17, noise=0.0, offsets=None, code_to
         sensitivity=5e-3, h1_residual=0.0, tap_level=list(4e-3 * np.arange(32)), trim_level=list(2e-3 * trims),
         error_tap_level=list(2.5e-3 * np.arange(32)), error_trim_level=list(2e-3 * trims),
         dlev_level=list(2.5e-3 * np.arange(64)), offset=offsets or {"even": 0.0, "odd": 0.0, "error": 0.0},
-        code_to_q=code_to_q, insertion_delay=8.5e-12)
+        code_to_q=code_to_q, insertion_delay=8.5e-12, loop_corner_hz=1e6)
     fields.update(changes)
     return Blocks(**fields)
 
@@ -53,6 +54,75 @@ def test_one_pole_known_answers():
     assert ramp[-1] == pytest.approx(1.0 - tau / 1e-9 * (1 - math.exp(-1e-9 / tau)), rel=1e-9)
     with pytest.raises(BitwiseError):
         bitwise.one_pole(time, time, 0.0)
+
+
+# Offset loop
+
+def test_offset_loop_step_falls_exponentially():
+    print("offset loop: a 100 mV step falls as exp(-2 pi f t), twice as fast in the exponent at twice the corner")
+    step = np.full(3000, 0.100)
+    slow, _ = bitwise.loop_high_pass(step, 0.5e6, UI)
+    fast, _ = bitwise.loop_high_pass(step, 1e6, UI)
+    elapsed = np.arange(3000) * UI
+    assert slow == pytest.approx(0.100 * np.exp(-2 * math.pi * 0.5e6 * elapsed), rel=1e-9)
+    assert np.log(fast[1:] / 0.100) == pytest.approx(2 * np.log(slow[1:] / 0.100), rel=1e-9)
+    assert fast[31] == pytest.approx(0.100 * (1 - 0.019289), rel=1e-5)
+    assert slow[31] == pytest.approx(0.100 * (1 - 0.009692), rel=1e-5)
+
+
+def test_offset_loop_state_carries_across_calls():
+    print("offset loop: a PRBS7 level filtered in three calls equals one call")
+    levels = 0.1 * (2.0 * prbs(7, 300, seed=5) - 1) + 0.02
+    whole, last = bitwise.loop_high_pass(levels, 1e6, UI)
+    first, state = bitwise.loop_high_pass(levels[:7], 1e6, UI)
+    second, state = bitwise.loop_high_pass(levels[7:130], 1e6, UI, state)
+    third, state = bitwise.loop_high_pass(levels[130:], 1e6, UI, state)
+    assert np.concatenate([first, second, third]) == pytest.approx(whole, abs=1e-15)
+    assert state == pytest.approx(last, abs=1e-15)
+    with pytest.raises(BitwiseError):
+        bitwise.loop_high_pass(levels, 0.0, UI)
+
+
+def test_lane_shows_the_droop_of_a_run():
+    print("offset loop: a held run of ones droops at the summer input as exp(-2 pi f t), and not with the loop open")
+    bits = np.ones(400, dtype=np.uint8)
+    for corner in (1e6, 2e6):
+        lane = bitwise.Lane(synthetic(loop_corner_hz=corner), PHASE, pattern=bits, noise=False, record=True,
+                            offset_loop=True)
+        lane.codes_of = lambda word: Codes()
+        lane._decide(399)
+        elapsed = np.arange(0, 400, 2) * UI
+        assert lane.values["even"][0:400:2] == pytest.approx(0.100 * np.exp(-2 * math.pi * corner * elapsed),
+                                                             rel=1e-9)
+    opened = bitwise.summer_samples(synthetic(), bits, PHASE, Codes())
+    assert opened["even"] == pytest.approx(0.100, rel=1e-12)
+
+
+def test_offset_loop_cancels_the_front_end_offset():
+    print("offset loop: a 20 mV front-end offset under an idle far end falls to 20 mV * exp(-2 pi f t)")
+    lane = bitwise.Lane(synthetic(), PHASE, pattern="idle", input_offset=0.020, noise=False, record=True,
+                        offset_loop=True)
+    lane.codes_of = lambda word: Codes()
+    lane._decide(9999)
+    assert lane.values["even"][9998] == pytest.approx(0.020 * math.exp(-2 * math.pi * 1e6 * 9998 * UI), rel=1e-9)
+    assert lane.corrections[9998] == pytest.approx(0.020 - lane.values["even"][9998], rel=1e-12)
+
+
+def test_missing_or_bad_loop_corner_fails(tmp_path):
+    print("offset loop: blocks without loop_corner_hz, or with a corner that is not positive, fail")
+    figures = asdict(synthetic())
+    del figures["loop_corner_hz"]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(figures))
+    with pytest.raises(BlocksError, match="no loop_corner_hz"):
+        Blocks.load(path)
+    with pytest.raises(TypeError, match="loop_corner_hz"):
+        Blocks(**figures)
+    for corner in (0.0, -1e6):
+        with pytest.raises(BitwiseError, match="loop_corner_hz"):
+            bitwise.Model(synthetic(loop_corner_hz=corner))
+    with pytest.raises(BlocksError, match="loop_corner_hz"):
+        synthetic(loop_corner_hz=float("nan"))
 
 
 def test_one_cursor_gives_the_bits_back():

@@ -64,20 +64,22 @@ def test_missing_peaking_log_fails(tmp_path):
 # Model budget
 
 def test_budget_of_the_hand_worked_eye():
-    """The eye of test_pda: each half is 49.5 mV at the peak and must hold 18.13 mV, so 31.37 mV is left."""
+    """The eye of test_pda: each half is 49.5 mV at the peak and must hold 19.509 mV, so 29.991 mV is left."""
     print("budget: decision-level budget of a synthetic eye")
     found = budget.corner_budget(synthetic_blocks())
     assert found.levels["upper"] == pytest.approx(49.5e-3, abs=0.05e-3)
     assert found.levels["lower"] == pytest.approx(49.5e-3, abs=0.05e-3)
     assert found.terms["noise"] == pytest.approx(7.03e-3)
     assert found.terms["residual"] == pytest.approx(1.1e-3)
-    assert found.left["upper"] == pytest.approx(31.37e-3, abs=0.05e-3)
+    assert found.terms["droop"] == pytest.approx(1.379e-3, abs=1e-6)
+    assert found.left["upper"] == pytest.approx(29.991e-3, abs=0.05e-3)
     assert found.phase == pytest.approx(1.0e-9, abs=0.5e-12)
-    assert found.width == pytest.approx(62.74e-12, abs=0.2e-12)
+    assert found.width == pytest.approx(59.98e-12, abs=0.2e-12)
     assert found.deductions["jitter"] == pytest.approx(8.198e-12, abs=0.01e-12)
-    assert found.timing_margin == pytest.approx(0.4954, abs=0.002)
+    assert found.timing_margin == pytest.approx(0.4678, abs=0.002)
     rows = budget.timing_rows([found])
-    assert rows[0][6] == "49.54"
+    assert rows[0][6] == "46.78"
+    assert budget.voltage_rows([found])[0][-2] == "1.38"
 
 
 @pytest.mark.parametrize("upper, lower, worse", [(10e-3, 20e-3, "upper"), (20e-3, 10e-3, "lower")])

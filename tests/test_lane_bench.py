@@ -230,7 +230,7 @@ def triangle_blocks(cursors=(0.100, 0.040), offsets=None):
                   tap_level=list(4e-3 * np.arange(32)), trim_level=list(2e-3 * trims),
                   error_tap_level=list(2.5e-3 * np.arange(32)), error_trim_level=list(2e-3 * trims),
                   dlev_level=list(2.5e-3 * np.arange(64)), offset=offsets or {"even": 0.0, "odd": 0.0, "error": 0.0},
-                  code_to_q=12.8e-9, insertion_delay=8.5e-12)
+                  code_to_q=12.8e-9, insertion_delay=8.5e-12, loop_corner_hz=1e6)
 
 
 def test_eye_bits_start_after_the_held_level():

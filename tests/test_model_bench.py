@@ -24,7 +24,7 @@ def probe_results(heights=None):
     frontend = dict(pulse_time=TIME.tolist(), pulse=pulses, summer_gain=2.0, summer_bandwidth_hz=14e9,
                     summer_curve_in=curve_in.tolist(), summer_curve_out=(2 * curve_in).tolist(),
                     error_curve_out=(1.25 * curve_in).tolist(), noise_rms=1e-3, clock_jitter_rms=0.3e-12,
-                    common_mode=2.17)
+                    loop_corner_hz=0.8e6, common_mode=2.17)
     slicer = dict(duty_error=2e-12, skew=3e-12, sensitivity=3e-3, h1_residual=0.02,
                   tap_level=[2e-3 * k for k in range(32)], trim_level=[1.5e-3 * c for c in range(-32, 32)],
                   error_tap_level=[1.25e-3 * k for k in range(32)],
@@ -180,7 +180,7 @@ def test_missing_probe_figure_fails():
     frontend, slicer = probe_results()
     blocks = bench.fill_blocks("tt", frontend, slicer)
     assert blocks.noise_rms == 1e-3 and blocks.insertion_delay == 8.5e-12
-    for results, name in ((frontend, "noise_rms"), (slicer, "h1_residual")):
+    for results, name in ((frontend, "noise_rms"), (frontend, "loop_corner_hz"), (slicer, "h1_residual")):
         saved = results.pop(name)
         with pytest.raises(bench.BenchError, match=name):
             bench.fill_blocks("tt", frontend, slicer)

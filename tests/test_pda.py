@@ -35,7 +35,7 @@ def synthetic_blocks(pulses=None, **changes):
         h1_residual=0.05, tap_level=[2e-3 * k for k in range(32)], trim_level=[1.5e-3 * c for c in range(-32, 32)],
         error_tap_level=[1.25e-3 * k for k in range(32)], error_trim_level=[1e-3 * c for c in range(-32, 32)],
         dlev_level=[3e-3 * k for k in range(64)], offset={"even": 1e-3, "odd": -1e-3, "error": 0.5e-3},
-        code_to_q=20e-9, insertion_delay=8.5e-12)
+        code_to_q=20e-9, insertion_delay=8.5e-12, loop_corner_hz=1e6)
     figures.update(changes)
     return Blocks(**figures)
 
@@ -52,19 +52,23 @@ def synthetic_blocks(pulses=None, **changes):
 #   sensitivity                 3
 #   half step  2 / 2          = 1
 #   residual   0.05 * 22      = 1.1
-#   total                       18.13
-# The contour is where 49.5 - |delta| >= 18.13, so |delta| <= 31.37 ps and it is 62.74 ps wide. From that go
+#   droop      2 * (25 + 10.75) * (1 - exp(-2 pi * 1 MHz * 31 * 100 ps)) = 71.5 * 0.019289 = 1.379
+#   total                       19.509
+# The droop is that of PRBS31's run of 31 ones through the offset loop's 1 MHz high-pass, on the settled level
+# (the sum of the cursors at the summer output). The contour is where 49.5 - |delta| >= 19.509, so
+# |delta| <= 29.991 ps and it is 59.98 ps wide. From that go
 #   jitter     2 * 7.03 * sqrt(0.5^2 + 0.3^2) = 8.198 ps
 #   duty       2 ps
 #   skew       3 ps
-# which leaves 49.542 ps, a margin of 0.4954 UI.
+# which leaves 46.783 ps, a margin of 0.4678 UI.
 
-HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "half_step": 1.0, "residual": 1.1,
+HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "half_step": 1.0, "residual": 1.1, "droop": 1.379,
         "clock_jitter": 0.3, "bench_jitter": 0.5, "duty": 2.0, "skew": 3.0}
+VOLTAGE_TERMS = ("noise", "offset", "sensitivity", "half_step", "residual", "droop")
 
 
 def hand_margin(terms):
-    width = 2 * (49.5 - sum(terms[name] for name in ("noise", "offset", "sensitivity", "half_step", "residual")))
+    width = 2 * (49.5 - sum(terms[name] for name in VOLTAGE_TERMS))
     jitter = 2 * 7.03 * math.hypot(terms["bench_jitter"], terms["clock_jitter"])
     return (width - jitter - terms["duty"] - terms["skew"]) / 100
 
@@ -73,11 +77,13 @@ def test_hand_worked_margin():
     print("pda: synthetic eye, margin worked by hand")
     analysis = pda.analyse(synthetic_blocks())
     eye = analysis.chosen
-    assert hand_margin(HAND) == pytest.approx(0.49542, abs=1e-5)
+    assert hand_margin(HAND) == pytest.approx(0.46783, abs=1e-5)
     assert eye.tap_code == 11
     assert eye.best_phase == pytest.approx(PEAK, abs=0.5e-12)
     assert eye.eye_height == pytest.approx(99e-3, abs=0.05e-3)
-    assert eye.width == pytest.approx(62.74e-12, abs=0.2e-12)
+    assert {name: value * 1e3 for name, value in eye.budget.items()} == pytest.approx(
+        {name: HAND[name] for name in VOLTAGE_TERMS}, abs=1e-3)
+    assert eye.width == pytest.approx(59.98e-12, abs=0.2e-12)
     assert eye.timing_margin == pytest.approx(hand_margin(HAND), abs=TOLERANCE_UI)
     assert analysis.jitter_rms == pytest.approx(math.hypot(0.5e-12, 0.3e-12), rel=1e-9)
 
@@ -88,6 +94,31 @@ def test_hand_worked_margin_sees_each_term(term, factor):
     print(f"pda: {term} taken at {factor} times its value moves the margin out of tolerance")
     changed = dict(HAND, **{term: HAND[term] * factor})
     assert abs(hand_margin(changed) - hand_margin(HAND)) > 2 * TOLERANCE_UI
+
+
+# Droop of the longest run
+
+def test_run_droop_known_figures():
+    print("pda: 100 mV settled, 31 bits of 100 ps through 1 MHz droop 1.929 mV, and 3.821 mV at 2 MHz")
+    assert pda.LONGEST_RUN == 31
+    assert pda.run_droop(0.100, 1e6, UI) == pytest.approx(1.9289e-3, abs=0.1e-6)
+    assert pda.run_droop(0.100, 2e6, UI) == pytest.approx(3.8206e-3, abs=0.1e-6)
+    assert pda.run_droop(0.100, 1e6, UI, run=7) == pytest.approx(0.4388e-3, abs=0.1e-6)
+    with pytest.raises(AnalysisError, match="loop_corner_hz"):
+        pda.run_droop(0.100, 0.0, UI)
+
+
+def test_droop_takes_every_cursor_and_is_printed():
+    print("pda: the budget's droop takes the settled level of main and h1 (71.5 mV) and is printed with the budget")
+    analysis = pda.analyse(synthetic_blocks(loop_corner_hz=0.5e6))
+    eye = analysis.chosen
+    assert eye.settled == pytest.approx(71.5e-3, abs=0.05e-3)
+    assert eye.budget["droop"] == pytest.approx(71.5e-3 * (1 - math.exp(-2 * math.pi * 0.5e6 * 31 * UI)), rel=1e-3)
+    lines = pda.summary(analysis)
+    assert any(line.startswith("budget a side at code ") and line.endswith(f"droop {eye.budget['droop'] * 1e3:.2f}")
+               for line in lines)
+    assert (f"droop of a 31-bit run at code {eye.code} through the offset loop's 0.5 MHz high-pass: 0.69 mV, "
+            "0.97 % of the settled 71.5 mV at the summer output") in lines
 
 
 # Peak distortion
@@ -223,7 +254,7 @@ def test_cursor_line_names_each_cursor():
 def eye_stub(code, margin, height):
     return pda.CodeEye(code=code, best_phase=0.0, eye_height=height, tap_code=0, h1=0.0, phases=None, one=None,
                        zero=None, margin=None, budget={}, width=0.0, timing_margin=margin, cursors=None,
-                       pre=3)
+                       pre=3, settled=0.0)
 
 
 def test_pick_widest_margin_either_order():
@@ -254,6 +285,8 @@ def test_analysis_picks_the_open_code(better):
     ({"summer_gain": 4.0}, "slope at zero"),
     ({"noise_rms": 0.0}, "noise_rms"),
     ({"summer_bandwidth_hz": -1e9}, "summer_bandwidth_hz"),
+    ({"loop_corner_hz": 0.0}, "loop_corner_hz"),
+    ({"loop_corner_hz": -1e6}, "loop_corner_hz"),
     ({"sensitivity": -1e-3}, "sensitivity"),
     ({"tap_level": [-2e-3 * k for k in range(32)]}, "tap levels"),
     ({"pulse": {code: (-triangle_pulse()).tolist() for code in range(8)}}, "swapped"),
@@ -276,11 +309,12 @@ def test_garbled_file_fails(tmp_path):
     path.write_text(text[: len(text) // 2])
     with pytest.raises(BlocksError):
         Blocks.load(path)
-    figures = json.loads(text)
-    del figures["noise_rms"]
-    path.write_text(json.dumps(figures))
-    with pytest.raises(BlocksError):
-        Blocks.load(path)
+    for name in ("noise_rms", "loop_corner_hz"):
+        figures = json.loads(text)
+        del figures[name]
+        path.write_text(json.dumps(figures))
+        with pytest.raises(BlocksError, match=f"no {name}"):
+            Blocks.load(path)
     figures = json.loads(text)
     figures["pulse"]["3"][100] = float("nan")
     path.write_text(json.dumps(figures))

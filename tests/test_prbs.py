@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.prbs import prbs, pwl_points
+from model.prbs import prbs, pwl_points, rewind
 
 
 def test_prbs7_period_and_balance():
@@ -31,6 +31,22 @@ def test_seed_moves_the_phase_only():
     print("PRBS7: another seed is a shift of the same sequence")
     first, second = prbs(7, 127, seed=1), prbs(7, 127, seed=77)
     assert any(np.array_equal(first, np.roll(second, shift)) for shift in range(127))
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_rewound_seed_ends_in_the_given_state(order):
+    print(f"PRBS{order}: a seed rewound 500 bits from all ones sends the longest run of ones as bits 500 - {order} "
+          "to 499")
+    ones = (1 << order) - 1
+    bits = prbs(order, 501, seed=rewind(order, ones, 500))
+    assert bits[500 - order:500].all() and not bits[500 - order - 1] and not bits[500]
+    assert rewind(order, 0x35, 0) == 0x35
+    forward = prbs(order, 40, seed=0x35)
+    assert rewind(order, int("".join(map(str, forward[-order:])), 2), 40) == 0x35
+    with pytest.raises(ValueError):
+        rewind(order, 0, 10)
+    with pytest.raises(ValueError):
+        rewind(9, 1, 10)
 
 
 def test_bad_arguments_fail():

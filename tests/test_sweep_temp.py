@@ -148,9 +148,9 @@ def test_model_details_of_a_known_eye(tmp_path):
     point = sweep_temp.Point("model", "ss", 55.0)
     sweep_temp.model_details(point, tmp_path)
     assert point.figures["eye_mv"] == pytest.approx(99.0, abs=0.05)
-    assert point.figures["left_mv"] == pytest.approx(31.37, abs=0.05)
+    assert point.figures["left_mv"] == pytest.approx(29.99, abs=0.05)
     assert point.figures["sensitivity_mv"] == pytest.approx(3.0)
-    assert point.figures["timing_ui"] == pytest.approx(0.4954, abs=0.002)
+    assert point.figures["timing_ui"] == pytest.approx(0.4678, abs=0.002)
     assert point.warnings == [] and point.notes == []
 
 

@@ -35,6 +35,11 @@ PRE = [0.5e-3, 1.5e-3, 4.0e-3]
 TAIL_RATIO = 0.6
 CODE_TO_Q = 4 * bitwise.WORD_PERIOD
 
+# Case input, not a measurement
+# The offset loop's corner lies inside offset_loop's target of 1 MHz or less, so the PRBS31 case sees a droop
+# that the cell may have.
+LOOP_CORNER = 0.5e6
+
 UI = 100e-12
 TIME_STEP = 5e-12
 RECORD = 8e-9
@@ -92,6 +97,8 @@ def standin():
                    "pre-cursors of 0.5, 1.5 and 4 mV and a tail falling by 0.6 a UI scaled to each code's eye, noise "
                    "1 mV rms, the timing budget's jitter, duty error and skew, 2 % h1 residual, code-to-q four "
                    "words, no systematic offsets",
+        "loop_corner_hz": "case input of 0.5 MHz, inside the offset loop's target corner of 1 MHz or less, not a "
+                          "measurement",
     }
     return Blocks(
         corner="tt", pulse_time=list(time),
@@ -107,7 +114,7 @@ def standin():
         error_trim_level=list(TRIM_STEP * codes),
         dlev_level=list(DLEV_STEP * ERROR_GAIN * np.arange(DLEV_CODES)),
         offset={"even": 0.0, "odd": 0.0, "error": 0.0},
-        code_to_q=CODE_TO_Q, insertion_delay=INSERTION_DELAY, notes=notes)
+        code_to_q=CODE_TO_Q, insertion_delay=INSERTION_DELAY, loop_corner_hz=LOOP_CORNER, notes=notes)
 
 
 def rounded(value):

@@ -4,12 +4,14 @@ import json
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model import bitwise
+from model import bitwise, pda
 from model.blocks import Blocks
+from model.prbs import rewind
 
 # Registers of rx_core
 CONTROL, BOOST, H1, DLEV, TRIM_EVEN, TRIM_ODD, TRIM_ERROR = 0, 1, 2, 3, 4, 5, 6
@@ -24,6 +26,10 @@ NO_CROSSING = {"even": 8, "odd": 9, "error": 10}
 
 BRING_UP_CYCLES = 12000
 CHECK_WORDS = 200
+
+# PRBS31 through the offset loop: its run of 31 ones ends at RUN_END, inside the checked words
+LOOP_CHECK_WORDS = 60
+RUN_END = 99500
 
 
 def settings():
@@ -47,14 +53,15 @@ def status_fields(value):
 class Rig:
     """rx_core on its two clocks, fed by the bit-by-bit lane that takes its codes from rx_core's outputs."""
 
-    def __init__(self, dut, blocks=None, pattern=7, offsets=None, input_offset=0.0, seed=0x41, noise_seed=1):
+    def __init__(self, dut, blocks=None, pattern=7, offsets=None, input_offset=0.0, seed=0x41, noise_seed=1,
+                 offset_loop=False):
         self.dut = dut
         self.settings = settings()
         self.blocks = blocks or Blocks.load(self.settings["blocks"])
         self.model = bitwise.Model(self.blocks)
         self.lane = bitwise.Lane(self.model, self.settings["phase"], pattern=pattern, seed=seed,
                                  group_step=self.settings.get("group_step", 1), offsets=offsets,
-                                 input_offset=input_offset, noise_seed=noise_seed)
+                                 input_offset=input_offset, noise_seed=noise_seed, offset_loop=offset_loop)
         self.schedule = bitwise.Schedule(bitwise.Codes(), self.settings["delay"])
         self.flips = {}
         self.words = 0
@@ -198,6 +205,48 @@ async def bring_up_prbs7(dut):
 @cocotb.test()
 async def bring_up_prbs31(dut):
     await bring_up_and_check(dut, 31, PRBS31)
+
+
+@cocotb.test()
+async def prbs31_through_offset_loop(dut):
+    """Bring-up and a short PRBS31 check with the offset loop's high-pass on, over the pattern's run of 31 ones.
+
+    The seed puts the run's last bit at RUN_END, so that a short check holds it. The run's droop at the summer
+    input must agree with the closed form that the peak-distortion analysis budgets.
+    """
+    ones = (1 << 31) - 1
+    rig = Rig(dut, pattern=31, seed=rewind(31, ones, RUN_END + 1), offset_loop=True)
+    await rig.start(control=PRBS31)
+    taken = await rig.until_settled()
+    if taken is None or not int(dut.ready.value):
+        found = await rig.outcome(taken)
+        report({"passed": False, **found,
+                "summary": f"not ready: state {found['state_name']}, failure code {found['failure']}"})
+        return
+    await rig.write(ERROR_COUNT, 0)
+    first_bit = bitwise.WORD_BITS * rig.words
+    await rig.cycles(LOOP_CHECK_WORDS)
+    last_bit = bitwise.WORD_BITS * (rig.words - 4)
+    found = await rig.outcome(taken)
+
+    # compare the run's droop with the closed form
+    lane = rig.lane
+    run = np.arange(RUN_END - 30, RUN_END + 1)
+    inside = first_bit <= run[0] and run[-1] + 1 < min(last_bit, lane.decided)
+    droop = float(lane.corrections[run[-1] + 1] - lane.corrections[run[0]]) if inside else float("nan")
+    settled = float(rig.model.cursors(found["boost"], rig.settings["phase"])[1].sum())
+    expected = pda.run_droop(settled, rig.blocks.loop_corner_hz, rig.model.unit, run=run.size)
+    agrees = inside and bool(np.all(lane.symbols[run] > 0)) and abs(droop - expected) <= 0.25 * expected
+    wander = float(np.abs(lane.corrections[first_bit:min(last_bit, lane.decided)]).max())
+    passed = (found["locked"] == 1 and found["errors"] == 0 and found["bits"] >= 64 * (LOOP_CHECK_WORDS - 4)
+              and agrees)
+    report({"passed": passed, **found, "droop": droop, "expected_droop": expected, "wander": wander,
+            "summary": f"ready after {taken} cycles, locked {found['locked']}, {found['errors']} errors in "
+                       f"{found['bits']} bits; the run of 31 ones at bits {run[0]} to {run[-1]} "
+                       f"{'lies inside' if inside else 'lies OUTSIDE'} the checked bits {first_bit} to {last_bit} "
+                       f"and droops {droop * 1e3:.2f} mV at the summer input against {expected * 1e3:.2f} mV from "
+                       f"the closed form; the loop's correction reached {wander * 1e3:.2f} mV over the check; "
+                       f"{codes_line(found)}"})
 
 
 @cocotb.test()
