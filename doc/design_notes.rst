@@ -935,3 +935,17 @@ CPU minutes a crossing) finds, against the crossings of the earlier design:
   the front end's output common mode sits 0.406 and 0.412 V below vcc against 0.4 V.
 - The code-0 boost is 4.07 to 7.99 dB at every crossing, as ``boost_ff`` describes; the model's timing margin is
   0.348 to 0.384 UI there.
+
+
+Offset loop in the model
+------------------------
+
+- The peak-distortion analysis budgets the droop of PRBS31's run of 31 ones on the settled level (the sum of the
+  cursors), which on the logic bench's stand-in blocks (187.4 mV at the summer input) is 1.82 mV at a 0.5 MHz
+  corner and 3.61 mV at 1 MHz. The baseline wander of PRBS31 as a whole is several times larger, because the
+  loop's correction follows the running disparity over about 3200 bits at 0.5 MHz rather than over one run.
+  Over 4 million bits of PRBS31 (seed 0x41) on the same blocks, the correction is 2.85 mV rms and 18.2 mV at
+  most at 0.5 MHz, and 3.87 mV rms and 29.1 mV at most at 1 MHz (model, the loop's low-pass on the summed
+  cursors), and the logic case's 60-word check already sees 4.28 mV. The run droop therefore does not bound
+  the wander. The wander falls as the square root of the corner, so either a lower corner or a wander term at
+  1e-12 in the voltage budget would cover it; the budget holds the run droop alone until that is chosen.
