@@ -351,8 +351,8 @@ def document(loops, budgets, failures, source, run_verdict, run=None):
                   "must hold Q = 7.03 times the front end's noise from .noise "
                   f"({noise}), the trimmed offset of 6 mV (assumed, not measured), the latch sensitivity "
                   "measured in the DFE loop, half the h1 DAC step, the tap's settling residual and the droop of "
-                  "PRBS31's run of 31 ones through the offset loop's high-pass at its measured corner. The level is the "
-                  "worst one (upper) or the negated worst zero (lower) at the summer output. These are model "
+                  "PRBS31's run of 31 ones through the offset loop's high-pass at its measured corner. The level is "
+                  "the worst one (upper) or the negated worst zero (lower) at the summer output. These are model "
                   "figures on the transistor probes of the model bench, with the extracted ctle_stage.", "",
                   rst_table(VOLTAGE_HEADER, voltage_rows(budgets.values())), "", *([stops, ""] if stops else []),
                   "Timing budget", "-------------", "",
