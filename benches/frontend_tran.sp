@@ -137,8 +137,10 @@ cdp dpad 0 200f
 cdn dpadn 0 200f
 xch dpad dpadn padp padn 0 channel
 xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
-* hold the offset loop at its zero-input value through the static start
-lhold xfe.xol.lp xfe.xol.ln 1k
+* hold the offset loop at its zero-input value through the operating point
+.model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
+vhold hold 0 dc 1 pwl(0 1 1p 0)
+shold xfe.xol.lp xfe.xol.ln hold 0 loop_hold
 
 * load with the even, odd and error summers as in the lane, their DACs at code zero and the taps balanced
 cw_outp outp 0 12f $ estimated route, 60 um to the three summers

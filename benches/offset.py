@@ -628,7 +628,7 @@ def run_unlooped(corner, header, boost, sides):
     differences in V and the sample's emitter areas.
     """
     deck = "offset bench, offset loop held\n" + circuit(corner, header, 0.0, 0, 0, boost, clocked=False)
-    deck += rig.loop_hold("xfe")
+    deck += rig.loop_hold("xfe", released=False)
     lines = [".control", "op", "let fe = v(fep) - v(fen)", f"let sum = {SUMMER[0]} - {SUMMER[1]}",
              'echo "unlooped $&fe $&sum"']
     for device in dict.fromkeys(unit for units in sides.values() for unit in units):

@@ -8,6 +8,11 @@ Peaking stages, boost and loop margin over the boost codes
 .include cells/offset_loop.spice
 .include blocks/rx_frontend.spice
 
+* step gmin a hundred times apart
+* Every code's operating point starts in dynamic gmin stepping. At ss the bias cell's Widlar device then stopped
+* gmin and source stepping at code 2 with the offset loop in place, and steps a hundred times apart converge.
+.option gminfactor=100
+
 * supplies
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
@@ -40,10 +45,10 @@ rsn sn padn 50
 xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
 
 * hold the offset loop at its zero-input value
-* 1 kH shorts the loop's low-pass output in DC and 1 F in ac, so boost is the equaliser's own. The loop rows
-* take the 1 F away.
-lhold xfe.xol.lp xfe.xol.ln 1k
-chold xfe.xol.lp xfe.xol.ln 1
+* The switch shorts the loop's low-pass output, so boost is the equaliser's own. The loop rows open it.
+.model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
+vhold hold 0 dc 1
+shold xfe.xol.lp xfe.xol.ln hold 0 loop_hold
 
 * load with a copy of the summer's data pair
 xqsp sop outp esp 0 npn13G2 Nx=1
@@ -254,7 +259,7 @@ foreach code 7 0
   let held = db(v(outp)-v(outn))
   meas ac held_dc find held at=1k
   set held_value = "$&held_dc"
-  alter chold = 1e-21
+  alter vhold dc = 0
   ac dec 20 1k 100meg
   let closed = db(v(outp)-v(outn))
   meas ac closed_10m find closed at=10meg
@@ -268,7 +273,7 @@ foreach code 7 0
   if error > $error_max
     set error_max = "$&error"
   end
-  alter chold = 1
+  alter vhold dc = 1
 end
 
 * report the figures

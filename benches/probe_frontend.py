@@ -239,10 +239,10 @@ rclkn clk_sn clkn 50
 """
 
 
-def frontend(code_lines):
-    """rx_frontend behind its code sources, with the lane's route to the three slicers."""
+def frontend(code_lines, released=True):
+    """rx_frontend behind its code sources, with the lane's route to the three slicers and the loop's hold."""
     return (code_lines + "xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc 0 rx_frontend\n"
-            + f"cw_fep fep 0 {FRONTEND_ROUTE}\ncw_fen fen 0 {FRONTEND_ROUTE}\n" + loop_hold("xfe"))
+            + f"cw_fep fep 0 {FRONTEND_ROUTE}\ncw_fen fen 0 {FRONTEND_ROUTE}\n" + loop_hold("xfe", released))
 
 
 # Front end over the boost codes
@@ -255,8 +255,8 @@ def frontend_deck(corner, codes):
     for code in codes:
         lines += [f"alter vb{bit} dc = {corner.vddl if (code >> bit) & 1 else 0}" for bit in range(3)]
         if code == codes[0]:
-            lines += [f"ac dec {LOOP_POINTS} {LOOP_BAND[0]:g} {LOOP_BAND[1]:g}", "let loop = mag(v(fep) - v(fen))",
-                      "wrdata frontend_loop.dat loop"]
+            lines += ["alter vhold_xfe dc = 0", f"ac dec {LOOP_POINTS} {LOOP_BAND[0]:g} {LOOP_BAND[1]:g}",
+                      "let loop = mag(v(fep) - v(fen))", "wrdata frontend_loop.dat loop", "alter vhold_xfe dc = 1"]
         lines += [f"ac lin {count + 1} 0 {FREQUENCY_STEP * count:g}",
                   "let fe = v(fep) - v(fen)",
                   "let sum = v(xslice_e.sp) - v(xslice_e.sn)",
@@ -274,7 +274,8 @@ def frontend_deck(corner, codes):
     deck = "front end on the slicers, ac and noise over the boost codes\n"
     deck += deck_header(corner, ["rx_frontend", "slicer"])
     deck += "* KLU breaks .noise\n.option sparse\n"
-    deck += supplies(corner) + ac_driver() + still_clock() + frontend(sources) + slicer_rig(corner, ("fep", "fen"))
+    deck += supplies(corner) + ac_driver() + still_clock() + frontend(sources, released=False)
+    deck += slicer_rig(corner, ("fep", "fen"))
     return dummies_off(deck + "\n".join(lines) + "\n")
 
 
@@ -295,7 +296,7 @@ def probe_frontend(corner, codes=None):
     _, common = read_table(folder / "frontend_common.dat", ["common", "pads"], rows=1)
     report(f"pads' common mode {common['pads'][0]:.4f} V, {corner.vdd - common['pads'][0]:.4f} V below vcc, "
            f"front-end output common mode {common['common'][0]:.4f} V")
-    # The hold's 1 kH leaves the loop closed above a few kHz, so this sweep gives the closed loop's corner.
+    # The hold is opened for this sweep alone, so it gives the closed loop's corner.
     frequency, data = read_table(folder / "frontend_loop.dat", ["loop"])
     loop_corner = high_pass_corner(frequency, data["loop"], LOOP_REFERENCE)
     report(f"offset loop closed: high-pass corner {loop_corner / 1e3:.1f} kHz at code {codes[0]}")

@@ -202,15 +202,20 @@ LANE_PORTS = ("padp padn clkp clkn iref cal0 b0 b1 b2 " + " ".join(
     + [f"dl{bit}" for bit in range(6)] + [f"q{bit}" for bit in range(48)]) + " ck312 vddl vcc gnd")
 
 
-def loop_hold(instance):
-    """A bench-only hold of the offset loop's low-pass output at its zero-input value.
+def loop_hold(instance, released=True):
+    """A bench-only switch that holds the offset loop's low-pass output at its zero-input value.
 
     The loop would cancel a static input at the operating point (the driver's first level, the pulse probes' -1
-    level) and hold that correction for microseconds. 1 kH across the low-pass output shorts it in DC, so the
-    operating point is the zero-input one, and passes only nanoamperes more in a run of nanoseconds, so the loop's
-    4.4 pF keeps it there.
+    level) and hold that correction for microseconds. The switch shorts the low-pass output through the
+    operating point, so that point is the zero-input one, and opens 1 ps into a transient, after which the
+    loop's 4.4 pF keeps the difference within a few mV for the run's nanoseconds. With released=False it stays
+    closed (an ac run that must see the equaliser alone), and `alter vhold_NAME dc = 0` opens it. A 1 kH
+    inductor in its place set a matrix entry of L/dt that stopped transients on a time step too small.
     """
-    return f"lhold_{instance.replace('.', '_')} {instance}.xol.lp {instance}.xol.ln 1k\n"
+    name = instance.replace(".", "_")
+    level = "dc 1 pwl(0 1 1p 0)" if released else "dc 1"
+    return (f".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15\nvhold_{name} hold_{name} 0 {level}\n"
+            f"shold_{name} {instance}.xol.lp {instance}.xol.ln hold_{name} 0 loop_hold\n")
 
 
 def slicer_rig(corner, inputs):

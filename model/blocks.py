@@ -35,7 +35,6 @@ class Blocks:
     error_curve_out: list[float]
     noise_rms: float
     clock_jitter_rms: float
-    loop_corner_hz: float
     duty_error: float
     skew: float
     sensitivity: float

@@ -231,14 +231,19 @@ class Corner:
 
 
 def test_deck_sweeps_the_codes_asked_for(monkeypatch):
-    print("deck: code 5 alone gets its code levels, one 801-point sweep and one noise run")
+    print("deck: code 5 alone gets its code levels, one 801-point sweep, one loop sweep and one noise run")
     monkeypatch.setattr(probe, "deck_header", lambda *arguments, **options: ".include header.spice\n")
     deck = probe.frontend_deck(Corner(), [5])
     assert "alter vb0 dc = 1.2\nalter vb1 dc = 0\nalter vb2 dc = 1.2\n" in deck
-    assert deck.count("\nac lin 801 0 4e+10\n") == 1 and deck.count("\nac ") == 1
+    assert deck.count("\nac lin 801 0 4e+10\n") == 1 and deck.count("\nac dec 20 1000 1e+08\n") == 1
+    assert deck.count("\nac ") == 2 and deck.index("ac dec 20") < deck.index("ac lin 801")
     assert deck.count("\nnoise ") == 1 and "wrdata frontend_ac5.dat" in deck and "frontend_ac0" not in deck
+    assert deck.count("shold_xfe xfe.xol.lp xfe.xol.ln hold_xfe 0 loop_hold\n") == 1
+    assert "vhold_xfe hold_xfe 0 dc 1\n" in deck
+    assert deck.index("alter vhold_xfe dc = 0") < deck.index("ac dec 20") < deck.index("alter vhold_xfe dc = 1")
     every = probe.frontend_deck(Corner(), list(range(8)))
     assert every.count("\nac lin 801 ") == 8 and every.count("\nnoise ") == 8 and every.count("\nop\n") == 1
+    assert every.count("\nac dec 20 ") == 1 and every.count("wrdata frontend_loop.dat loop\n") == 1
 
 
 def test_pulse_window_holds_the_record():

@@ -64,8 +64,10 @@ rckn cksn clkn 50
 * the lane's front, as in rx_lane
 xbias iref ibias ibc ir_boost ir_trim0 ir_trim1 ir_trim2 ir_tap0 ir_tap1 ir_tap2 ir_dlev vddl vcc 0 bias
 xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc 0 rx_frontend
-* hold the offset loop at its zero-input value through the static start
-lhold xfe.xol.lp xfe.xol.ln 1k
+* hold the offset loop at its zero-input value through the operating point
+.model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
+vhold hold 0 dc 1 pwl(0 1 1p 0)
+shold xfe.xol.lp xfe.xol.ln hold 0 loop_hold
 xck_e clkp clkn cke_p cke_n ibias vcc 0 clk_buf
 xck_o clkp clkn cko_p cko_n ibias vcc 0 clk_buf
 xslice_e fep fen mo_p mo_n cke_p cke_n me_p me_n qe_p qe_n itap_e itrim_ep itrim_en ibias vcc 0 slicer
