@@ -573,12 +573,13 @@ def reset_boost(text):
 
 
 def collect(source, power_folder, losses=LOSSES_DB, sweep_page=SWEEP_PAGE):
-    data = {key: {} for key in ("peaking", "sweeps", "tubs", "lane", "analysis", "codes", "insertion")}
+    data = {key: {} for key in ("peaking", "loop", "sweeps", "tubs", "lane", "analysis", "codes", "insertion")}
     nominal = channel.loss_db()
     for corner in CORNERS:
         # read the peaking deck's codes
         print(f"datasheet: peaking deck at {corner}", flush=True)
         data["peaking"][corner] = peaking_corner(source, corner)
+        data["loop"][corner] = bench_figures(source, "peaking", corner, ["loop_corner_hz", "loop_gain_error_db"])
 
         # sweep the channel loss on the model
         print(f"datasheet: model at {corner}, {len(losses)} channel losses", flush=True)
@@ -956,6 +957,25 @@ def lane_rows(data):
     return rows
 
 
+def loop_rows(data):
+    """Offset loop figures by corner: corner and 10 MHz gain (peaking deck), run droop (model), and the offset
+    samples without the loop's correction, before trim and after it (offset bench)."""
+    loop, analysis = data["loop"], data["analysis"]
+    samples = {corner: sample_cells(data.get("offsets", {}).get(corner, [])) for corner in CORNERS}
+    rows = [["high-pass corner, worse of codes 7 and 0 (kHz)"]
+            + [shown(loop[corner]["loop_corner_hz"] * 1e-3 if measured(loop[corner]["loop_corner_hz"])
+                     else loop[corner]["loop_corner_hz"], 1) for corner in CORNERS],
+            ["gain at 10 MHz against the held loop's DC gain (dB)"]
+            + [shown(loop[corner]["loop_gain_error_db"], 3) for corner in CORNERS],
+            ["droop of a 31-bit run, code picked, model (mV)"]
+            + [shown(analysis[corner], 0) if not measured(analysis[corner])
+               else f"{analysis[corner].chosen.budget['droop'] * 1e3:.2f}" for corner in CORNERS]]
+    for index, label in enumerate(("offset without the loop's correction, worst sample",
+                                   "offset before trim, worst sample", "samples calibrated, worst after trim")):
+        rows.append([label] + [samples[corner][index] or "not run" for corner in CORNERS])
+    return rows
+
+
 def describe_codes(codes):
     if not measured(codes):
         return str(codes)
@@ -1267,6 +1287,24 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         "",
         training_part(data, run, source),
         "",
+        "Offset cancellation",
+        "-------------------",
+        "",
+        "A DC-offset canceller (offset_loop, after \"A 10-Gb/s inductor-less variable gain amplifier with a "
+        "linear-in-dB characteristic and DC-offset cancellation\", section 3.2) senses the front end's output "
+        "through an on-chip low-pass and sinks a current from the net between the two peaking stages, so that "
+        "the offset of both stages falls to the loop's own. Its sinks idle near 7 µA and rise to about 1.5 mA "
+        "only for the largest offsets, so the net between the stages keeps its common mode. The loop stays "
+        "closed in cal mode and needs no register. Its high-pass passes PRBS7 and PRBS31 with the droop below, "
+        "which the model's voltage budget carries. The offsets are those of the even path at the latch input, on "
+        "20 mismatch samples at tt and ss. The figure without the loop's correction is the clocked offset plus "
+        "what the loop removes at the operating point, read with the loop's low-pass held at zero difference.",
+        "",
+        rst_table(["figure", *CORNERS], loop_rows(data)),
+        "",
+        f"The corner and gain rows come from the peaking deck (extracted), the droop from the model bench (model) "
+        f"and the offsets from the offset bench (extracted), all in {run}.",
+        "",
         "Performance",
         "-----------",
         "",
@@ -1368,8 +1406,10 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
 
 RESULT_LANE = ("bits", "errors", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "error_path_mismatches",
                "error_path_bits", "replay_bits", "replay_errors", "replay_mismatch", "model_eye_error_pct")
-RESULT_MODEL = ("timing_margin_ui", "eye_height_mv", "jitter_rms_ps", "channel_loss_db", "boost_pick")
-RESULT_PEAKING = ("boost_top_db", "boost_bottom_db", "boost_step_min_db", "phase_margin_min_deg")
+RESULT_MODEL = ("timing_margin_ui", "eye_height_mv", "jitter_rms_ps", "channel_loss_db", "boost_pick",
+                "run_droop_mv")
+RESULT_PEAKING = ("boost_top_db", "boost_bottom_db", "boost_step_min_db", "phase_margin_min_deg", "loop_corner_hz",
+                  "loop_gain_error_db")
 RESULT_FLOW = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
                "derate_pct", "route_violations")
 UNITS = {"deg": "°"}
@@ -1386,10 +1426,10 @@ def offset_samples(source, corner):
     for folder in folders:
         log = folder / "command.log"
         text = read_text(log)
-        found = printed_figures(text, ["raw_mv", "trimmed_mv"], f"offset bench, {folder.name}")
+        found = printed_figures(text, ["raw_mv", "raw_unlooped_mv", "trimmed_mv"], f"offset bench, {folder.name}")
         uncalibrated = "rx_cal reported a calibration failure" in text
-        if "raw_mv" not in found:
-            samples.append(stopped(text, "offset", folder.name, log, "no raw_mv"))
+        if "raw_mv" not in found or "raw_unlooped_mv" not in found:
+            samples.append(stopped(text, "offset", folder.name, log, "no raw_mv or raw_unlooped_mv"))
         elif "trimmed_mv" not in found and not uncalibrated:
             samples.append(stopped(text, "offset", folder.name, log, "no trimmed_mv and no calibration failure"))
         else:
@@ -1429,18 +1469,19 @@ def formatted(values, pattern):
 
 
 def sample_cells(samples):
-    """The raw offset cell and the calibration cell of one corner's mismatch samples."""
+    """The offset cells of one corner's mismatch samples: without the loop's correction, raw, and calibrated."""
     if not samples:
-        return "", ""
+        return "", "", ""
     done = [sample for sample in samples if measured(sample)]
     if not done:
-        return "not measured", "not measured"
+        return "not measured", "not measured", "not measured"
     stopped_count = len(samples) - len(done)
     count = f"{len(samples)} samples" + (f", {stopped_count} stopped" if stopped_count else "")
+    unlooped = f"{max(sample['raw_unlooped_mv'] for sample in done):.1f} mV ({count})"
     raw = f"{max(sample['raw_mv'] for sample in done):.1f} mV ({count})"
     trimmed = [sample["trimmed_mv"] for sample in done if "trimmed_mv" in sample]
     calibrated = f"{len(trimmed)} of {len(samples)}" + (f", {max(trimmed):.2f} mV" if trimmed else "")
-    return raw, calibrated
+    return unlooped, raw, calibrated
 
 
 def results_table(source, stage):
@@ -1523,10 +1564,17 @@ def results_table(source, stage):
          limit("phase_margin"), "peaking deck, extracted", lane_run),
         ("differential return loss, 0.1 to 5 GHz, codes 0 and 7", per_corner(loss, "{return_loss_min_db:.2f} dB"),
          limit("return_loss"), "rl deck, extracted", lane_run),
-        ("offset at the latch input before trim, worst mismatch sample", [samples[corner][0] for corner in CORNERS],
+        ("offset loop's high-pass corner (worse of codes 7 and 0), gain at 10 MHz against the held loop's DC gain",
+         per_corner(peaking, "{loop_corner_hz:.0f} Hz, {loop_gain_error_db:.3f} dB"),
+         limit("loop_corner", "loop_gain_10m"), "peaking deck, extracted", lane_run),
+        ("droop of a 31-bit run through the offset loop, code picked, summer output",
+         per_corner(model, "{run_droop_mv:.2f} mV"), "", "model bench, model on extracted probes", lane_run),
+        ("offset at the latch input without the loop's correction, worst mismatch sample",
+         [samples[corner][0] for corner in CORNERS], "", "offset bench, extracted", lane_run),
+        ("offset at the latch input before trim, worst mismatch sample", [samples[corner][1] for corner in CORNERS],
          limit("offset_raw"), "offset bench, extracted", lane_run),
         ("samples that rx_cal calibrates, and their worst offset after trim",
-         [samples[corner][1] for corner in CORNERS], "every sample, " + limit("offset_trimmed"),
+         [samples[corner][2] for corner in CORNERS], "every sample, " + limit("offset_trimmed"),
          "offset bench, extracted", lane_run),
         ("trim reach in the weaker direction, largest step", per_corner(trims, "{trim_range_mv:.1f} mV, "
                                                                                "{trim_step_max_mv:.2f} mV"),

@@ -96,7 +96,8 @@ def figures(analysis, channel_loss):
     lines = [("eye_height_mv", chosen.eye_height * 1e3, 2), ("timing_margin_ui", chosen.timing_margin, 4),
              ("jitter_rms_ps", analysis.jitter_rms * 1e12, 3), ("channel_loss_db", channel_loss, 2),
              ("best_phase_ps", chosen.best_phase * 1e12, 1), ("boost_pick", analysis.pick, 0),
-             ("voltage_margin_mv", chosen.voltage_margin() * 1e3, 2)]
+             ("voltage_margin_mv", chosen.voltage_margin() * 1e3, 2),
+             ("loop_corner_khz", analysis.loop_corner_hz * 1e-3, 1), ("run_droop_mv", chosen.budget["droop"] * 1e3, 2)]
     lines += [(f"eye_mv_code{eye.code}", eye.eye_height * 1e3, 2) for eye in analysis.codes]
     lines += [(f"margin_ui_code{eye.code}", eye.timing_margin, 4) for eye in analysis.codes]
     return lines

@@ -45,10 +45,12 @@ rsn sn padn 50
 xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend
 
 * hold the offset loop at its zero-input value
-* The switch shorts the loop's low-pass output, so boost is the equaliser's own. The loop rows open it.
+* The switch shorts the loop's low-pass output at the operating point and 1 F shorts it in ac, where ngspice
+* takes the switch as open, so boost is the equaliser's own. The loop rows release both.
 .model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15
 vhold hold 0 dc 1
 shold xfe.xol.lp xfe.xol.ln hold 0 loop_hold
+chold xfe.xol.lp xfe.xol.ln 1
 
 * load with a copy of the summer's data pair
 xqsp sop outp esp 0 npn13G2 Nx=1
@@ -260,6 +262,7 @@ foreach code 7 0
   meas ac held_dc find held at=1k
   set held_value = "$&held_dc"
   alter vhold dc = 0
+  alter chold = 1e-21
   ac dec 20 1k 100meg
   let closed = db(v(outp)-v(outn))
   meas ac closed_10m find closed at=10meg
@@ -274,6 +277,7 @@ foreach code 7 0
     set error_max = "$&error"
   end
   alter vhold dc = 1
+  alter chold = 1
 end
 
 * report the figures

@@ -209,13 +209,18 @@ def loop_hold(instance, released=True):
     level) and hold that correction for microseconds. The switch shorts the low-pass output through the
     operating point, so that point is the zero-input one, and opens 1 ps into a transient, after which the
     loop's 4.4 pF keeps the difference within a few mV for the run's nanoseconds. With released=False it stays
-    closed (an ac run that must see the equaliser alone), and `alter vhold_NAME dc = 0` opens it. A 1 kH
-    inductor in its place set a matrix entry of L/dt that stopped transients on a time step too small.
+    closed, and 1 F across the same nodes holds the loop in ac too, where ngspice takes the switch as open;
+    `alter vhold_NAME dc = 0` and `alter chold_NAME = 1e-21` release both. A 1 kH inductor in the switch's
+    place set a matrix entry of L/dt that stopped transients on a time step too small.
     """
     name = instance.replace(".", "_")
-    level = "dc 1 pwl(0 1 1p 0)" if released else "dc 1"
-    return (f".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15\nvhold_{name} hold_{name} 0 {level}\n"
-            f"shold_{name} {instance}.xol.lp {instance}.xol.ln hold_{name} 0 loop_hold\n")
+    nodes = f"{instance}.xol.lp {instance}.xol.ln"
+    lines = [".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15",
+             f"vhold_{name} hold_{name} 0 {'dc 1 pwl(0 1 1p 0)' if released else 'dc 1'}",
+             f"shold_{name} {nodes} hold_{name} 0 loop_hold"]
+    if not released:
+        lines.append(f"chold_{name} {nodes} 1")
+    return "\n".join(lines) + "\n"
 
 
 def slicer_rig(corner, inputs):

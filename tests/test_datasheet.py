@@ -328,7 +328,8 @@ def peaking_lines(corner):
         lines.append(f"code {code} boost {2 + code + 0.1 * shift:.4f} dB, dc gain -9.0 dB, L {1.5 + 0.2 * code} "
                      f"{1.4 + 0.2 * code}, margin {90 - 5 * code - shift} {80 - 5 * code - shift} deg, ideal 85 deg")
     lines += [f"boost_top_db = {9 + 0.1 * shift:.4f}", f"boost_bottom_db = {2 + 0.1 * shift:.4f}",
-              "boost_step_min_db = 1.0", f"phase_margin_min_deg = {45 - shift:.1f}"]
+              "boost_step_min_db = 1.0", f"phase_margin_min_deg = {45 - shift:.1f}",
+              f"loop_corner_hz = {75000 + 1000 * shift:.1f}", "loop_gain_error_db = 0.150"]
     return "\n".join(lines) + "\n"
 
 
@@ -348,7 +349,8 @@ def write_model(folder, corner):
         f"model: corner {corner}\nmodel: rx_regs resets boost to 0, the model picks {analysis.pick}\n"
         f"eye_height_mv = {analysis.chosen.eye_height * 1e3:.2f}\n"
         f"timing_margin_ui = {analysis.chosen.timing_margin:.4f}\njitter_rms_ps = 0.503\n"
-        f"channel_loss_db = 16.31\nboost_pick = {analysis.pick}\n")
+        f"channel_loss_db = 16.31\nboost_pick = {analysis.pick}\n"
+        f"run_droop_mv = {analysis.chosen.budget['droop'] * 1e3:.2f}\n")
     return analysis
 
 
@@ -396,7 +398,8 @@ def write_run(root, stopped=(), power=True):
             folder = root / "spec" / "offset" / f"{corner}_sample_{sample}"
             folder.mkdir(parents=True)
             raw = 10.0 * sample + (5 if corner == "ss" else 0)
-            lines = [f"offset: corner {corner}, seed {sample}", f"raw_mv = {raw:.3f}"]
+            lines = [f"offset: corner {corner}, seed {sample}", f"raw_mv = {raw:.3f}",
+                     f"raw_unlooped_mv = {8 * raw:.3f}"]
             if corner == "ss" and sample == 3:
                 lines.insert(1, "offset: rx_cal reported a calibration failure at code 31 after 900 clocks. The "
                                 "offset at code 0 lies outside the trim range")
@@ -459,7 +462,7 @@ def table_rows(text, first):
 
 def test_five_corners_in_every_table(five_corners):
     text = five_corners["text"]
-    assert [row[1:] for row in table_lines(text, "figure")] == [list(CORNERS)] * 2
+    assert [row[1:] for row in table_lines(text, "figure")] == [list(CORNERS)] * 3
     assert table_rows(text, "code")[1:] == list(CORNERS)
     assert table_rows(text, "loss (dB)")[1:] == list(CORNERS)
     for corner, temperature in (("slow_cold", "0 °C"), ("fast_hot", "105 °C")):
@@ -737,12 +740,16 @@ def test_a_stopped_mismatch_sample_is_counted(tmp_path):
     (folder / "command.log").write_text("offset: failed: the summer output still moved 24.5 uV late in hold 34\n")
     second = tmp_path / "spec" / "offset" / "tt_sample_2"
     second.mkdir(parents=True)
-    (second / "command.log").write_text("raw_mv = 12.500\ntrimmed_mv = 0.750\n")
+    (second / "command.log").write_text("raw_mv = 12.500\nraw_unlooped_mv = 98.250\ntrimmed_mv = 0.750\n")
     samples = datasheet.offset_samples(datasheet.Source(tmp_path, ""), "tt")
     assert isinstance(samples[0], NotMeasured) and samples[0].corner == "tt_sample_1"
-    assert datasheet.sample_cells(samples) == ("12.5 mV (2 samples, 1 stopped)", "1 of 2, 0.75 mV")
-    (second / "command.log").write_text("raw_mv = 12.500\n")
+    assert datasheet.sample_cells(samples) == ("98.2 mV (2 samples, 1 stopped)", "12.5 mV (2 samples, 1 stopped)",
+                                               "1 of 2, 0.75 mV")
+    (second / "command.log").write_text("raw_mv = 12.500\nraw_unlooped_mv = 98.250\n")
     with pytest.raises(DatasheetError, match="no trimmed_mv"):
+        datasheet.offset_samples(datasheet.Source(tmp_path, ""), "tt")
+    (second / "command.log").write_text("raw_mv = 12.500\ntrimmed_mv = 0.750\n")
+    with pytest.raises(DatasheetError, match="no raw_mv or raw_unlooped_mv"):
         datasheet.offset_samples(datasheet.Source(tmp_path, ""), "tt")
 
 
