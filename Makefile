@@ -53,7 +53,7 @@ limits: build
 
 .PHONY: decks
 
-DECKS ?= frontend_tran summer clock latch dfe_loop demux deser
+DECKS ?= frontend_tran summer clock latch dfe_loop demux deser offset_loop
 
 decks: build
 	$(PYTHON) -m benches.decks $(DECKS) --corner $(CORNER) --out build/decks/$(CORNER)

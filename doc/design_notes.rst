@@ -949,3 +949,42 @@ Offset loop in the model
   cursors), and the logic case's 60-word check already sees 4.28 mV. The run droop therefore does not bound
   the wander. The wander falls as the square root of the corner, so either a lower corner or a wander term at
   1e-12 in the voltage budget would cover it; the budget holds the run droop alone until that is chosen.
+
+
+Offset canceller
+----------------
+
+- A differential current into the net between the stages reaches the front-end output through stage 1's output
+  impedance, lowered by its own peaking loop, and stage 2's DC gain. With ideal sources at the drawn stages this
+  is 121 to 142 mV for each mA of difference at code 0 over the five corners and 53 to 66 mV at code 7
+  (schematic stages, ``/work`` experiment decks of this change). ±250 mV at the output therefore needs 1.8 to
+  2.1 mA of difference at code 0.
+- A plain steering pair draws half its tail from each side of that net, whose common-mode resistance is 397 Ω
+  (tt) to 437 Ω (ss). 250 µA a side lowered the net 0.1 V and raised the code-0 boost at ss by 0.44 dB, and
+  500 µA a side by 1.6 dB, because Gf's tails and stage 2's G1 tails lose V_DS. Sourcing the common-mode current
+  back from sg13_lv PMOS at the net's 0.3 V of headroom took about 0.4 mA a side from a 20 µm device, whose
+  output resistance and drain capacitance lowered the boost by 1 dB. The loop therefore sinks from each side
+  through an expansive mirror that idles near 7 µA and rises only with the offset it cancels. A sample that
+  needs the whole range lowers the net's common mode by about 1.5 times its correction, which moves that sample's
+  boost at code 0 by 0.6 to 1.2 dB (schematic, ±144 mV at the output).
+- The gain ahead of the sinks is placed before the dominant pole, so that the sense pair's and the load
+  resistors' noise reaches the front end only below about 17 kHz. A pole at the sense input alone would pass the
+  sense amplifier's noise to the stages with the loop's full gain.
+- The first sink stood 2.1 V between the net and ground, over V_CE 1.6 V, so each sink has a cascode. A cascode
+  base 0.9 V below vcc on the ibias line saturated the sinks at ss, where the line's tail ran 50 µA, and a base two
+  V_BE above ground put one sink's forward V_BC at 0.39 V at ss with 220 mV to cancel. The base is now two V_BE and
+  0.24 V above ground, and the sinks and cascodes have two emitters each. With the pads driven to a static
+  220 mV at the output the worst forward V_BC is 0.29 V (ss) and the worst V_CE 1.51 V (fast_hot) over the five
+  corners (schematic, experiment deck).
+- A 1 kH inductor across the low-pass output held the operating point, but a matrix entry of L/dt stopped the
+  pulse probe's transient on a time step too small at the sense tail at 1.18 ns at tt. The benches now hold it
+  with a switch that opens 1 ps into a transient. ngspice takes that switch as open in ac, so the decks that
+  must see the equaliser alone in ac add 1 F across the same nodes.
+- The peaking deck at ss lost code 2's operating point at the bias cell's Widlar device with the loop in place
+  (dynamic and true gmin stepping and source stepping all failed). The same deck without the loop also starts
+  every code in dynamic gmin stepping, so the loop only moved it across the edge. Gmin steps a hundred times
+  apart, as in the lane deck, converge at every code.
+- The loop's passives set its drawn area: 4.4 pF of the dominant pole (2,916 µm² of MIM), 0.15 pF on the cascode
+  base (100 µm²), two 1.1 MΩ load and two 100 kΩ filter resistors and a 145 kΩ tail in rhigh (about 460 µm² with
+  their heads), and 0.03 mm of rppd. With the hv MOS pairs and mirrors (about 1,300 µm² of gate) and spacing, the
+  cell should draw in about 80 × 80 µm.
