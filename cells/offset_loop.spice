@@ -46,21 +46,19 @@ xqdp ap ap edp gnd npn13G2 Nx=1
 xredp edp gnd gnd rppd w=0.5u l=27u          $ 14 kohm
 xqkp kp ap ekp gnd npn13G2 Nx=2               $ two emitters hold V_BE, so forward V_BC stays under 0.3 V at 1.4 mA
 xrekp ekp gnd gnd rppd w=2u l=1.15u          $ 150 ohm, so the sink stays under about 1.5 mA
-xqcp cp cb kp gnd npn13G2 Nx=2               $ cascode splits the 2.2 V between two devices
-xrcp cp ip gnd rppd w=1u l=0.4u              $ 100 ohm parts the cascode's collector from the stage-1 node
+xqcp ip cb kp gnd npn13G2 Nx=1               $ one emitter, the least capacitance on the stage-1 node
 xqdn an an edn gnd npn13G2 Nx=1
 xredn edn gnd gnd rppd w=0.5u l=27u
 xqkn kn an ekn gnd npn13G2 Nx=2
 xrekn ekn gnd gnd rppd w=2u l=1.15u
-xqcn cn cb kn gnd npn13G2 Nx=2
-xrcn cn in gnd rppd w=1u l=0.4u
+xqcn in cb kn gnd npn13G2 Nx=1
 
-* bias the cascodes two V_BE and 0.24 V up
+* bias the cascodes two V_BE and 0.3 V up
 * A ground-referred base keeps each sink's forward V_BC under 0.3 V at full current, and leaves the cascode
 * under V_CE 1.5 V with the stage-1 node at its highest (ff).
 xrcb vcc cb gnd rppd w=0.5u l=34u            $ about 40 uA
 xqcb1 cb cb mcb gnd npn13G2 Nx=1
 xqcb2 mcb mcb rcb gnd npn13G2 Nx=1
-xrcb3 rcb gnd gnd rppd w=0.5u l=11.5u        $ 6 kohm
+xrcb3 rcb gnd gnd rppd w=0.5u l=14.4u        $ 7.5 kohm
 xccb cb gnd cap_cmim w=10u l=10u
 .ends

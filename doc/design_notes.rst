@@ -973,9 +973,18 @@ Offset canceller
 - The first sink stood 2.1 V between the net and ground, over V_CE 1.6 V, so each sink has a cascode. A cascode
   base 0.9 V below vcc on the ibias line saturated the sinks at ss, where the line's tail ran 50 µA, and a base two
   V_BE above ground put one sink's forward V_BC at 0.39 V at ss with 220 mV to cancel. The base is now two V_BE and
-  0.24 V above ground, and the sinks and cascodes have two emitters each. With the pads driven to a static
-  220 mV at the output the worst forward V_BC is 0.29 V (ss) and the worst V_CE 1.51 V (fast_hot) over the five
-  corners (schematic, experiment deck).
+  0.3 V above ground and the sinks have two emitters. Two-emitter cascodes behind 200 Ω had cost 0.62 dB of
+  boost at code 7 at ss on the extracted stage (12.81 against 13.43 dB without the loop, peaking deck), because
+  their collector capacitance loads the stage-1 output. One-emitter cascodes straight on that node cost about
+  0.35 dB. The isolating resistor only added its own capacitance (200 Ω, 12.81 dB; 1 kΩ, 12.72 dB; none,
+  12.85 dB, with two-emitter cascodes), and it is gone.
+- With these sizes the block deck (``make decks DECKS=offset_loop``, schematic stages) cancels a stand-in
+  offset of 142 to 167 mV at the front-end output to 5.4 to 8.8 mV at the five corners with every device inside
+  its limits (worst V_CE 1.54 V at fast_hot on the idle sink, worst forward V_BC 0.297 V on stage 2's G2 at ss).
+  With a static difference at the pads in its place, the loop's own devices hold their limits to about 210 mV at
+  ss and 220 mV elsewhere, but stage 1's G2 reaches 0.312 V of forward V_BC at ss and its G1 0.320 V at fast_hot
+  (the listed ``fast_hot_g1_forward``), so the plan's ±250 mV is not reached inside the limits. Listed as
+  ``offset_loop_range``.
 - A 1 kH inductor across the low-pass output held the operating point, but a matrix entry of L/dt stopped the
   pulse probe's transient on a time step too small at the sense tail at 1.18 ns at tt. The benches now hold it
   with a switch that opens 1 ps into a transient. ngspice takes that switch as open in ac, so the decks that
