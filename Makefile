@@ -37,7 +37,7 @@ channel: $(PACKAGES)
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 
 benches: $(PACKAGES)
-	for deck in demux summer peaking frontend_tran; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
+	for deck in demux summer peaking frontend_tran latch_memory; do $(PYTHON) -m benches.generate.$$deck || exit 1; done
 
 .PHONY: offset
 offset: build
@@ -53,10 +53,19 @@ limits: build
 
 .PHONY: decks
 
-DECKS ?= frontend_tran summer clock latch dfe_loop demux deser
+DECKS ?= frontend_tran summer clock latch latch_memory dfe_loop demux deser
 
 decks: build
 	$(PYTHON) -m benches.decks $(DECKS) --corner $(CORNER) --out build/decks/$(CORNER)
+
+.PHONY: latch-memory
+
+MEMORY_CORNERS = tt ss ff slow_cold fast_hot
+
+# Write model/latch_memory.json from the latch_memory deck's logs, which make decks DECKS=latch_memory leaves at
+# each corner
+latch-memory: $(PACKAGES)
+	$(PYTHON) -m model.latch_memory $(foreach corner,$(MEMORY_CORNERS),$(corner)=build/decks/$(corner)/latch_memory/run.log)
 
 # Run once by hand before the corners close, never in CI
 .PHONY: crossed

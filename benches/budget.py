@@ -107,9 +107,9 @@ def read_peaking_log(path):
 
 # Model budget
 
-def corner_budget(blocks):
+def corner_budget(blocks, memory=None):
     """Both halves of the chosen code's eye at the phase where the worse half keeps most, and the timing terms."""
-    analysis = pda.analyse(blocks)
+    analysis = pda.analyse(blocks, memory)
     eye = analysis.chosen
     centre = int(np.argmax(eye.margin))
     levels = {"upper": float(eye.one[centre]), "lower": float(-eye.zero[centre])}
@@ -172,7 +172,7 @@ def loop_rows(loops, budget=None):
 
 
 VOLTAGE_HEADER = ["corner", "code", "half", "level (mV)", "noise (mV)", "offset (mV)", "sensitivity (mV)",
-                  "half step (mV)", "h1 residual (mV)", "left (mV)"]
+                  "thermal memory (mV)", "half step (mV)", "h1 residual (mV)", "left (mV)"]
 
 
 def not_measured_row(corner, width):
@@ -189,7 +189,7 @@ def voltage_rows(budgets):
             mark = " (worse)" if half == budget.worse_half else ""
             rows.append([budget.corner, budget.code, half + mark, f"{budget.levels[half] * 1e3:.2f}",
                          *(f"{budget.terms[name] * 1e3:.2f}" for name in
-                           ("noise", "offset", "sensitivity", "half_step", "residual")),
+                           ("noise", "offset", "sensitivity", "thermal", "half_step", "residual")),
                          f"{budget.left[half] * 1e3:+.2f}"])
     return rows
 
@@ -350,7 +350,9 @@ def document(loops, budgets, failures, source, run_verdict, run=None):
                   + "Each half of that code's eye is taken at the phase where the worse half keeps the most, and "
                   "must hold Q = 7.03 times the front end's noise from .noise "
                   f"({noise}), the trimmed offset of 6 mV (assumed, not measured), the latch sensitivity "
-                  "measured in the DFE loop, half the h1 DAC step and the tap's settling residual. The level is the "
+                  "measured in the DFE loop, the latch's thermal memory after 16 equal decisions (the latch_memory "
+                  "deck's term, model/latch_memory.json), half the h1 DAC step and the tap's settling residual. "
+                  "The level is the "
                   "worst one (upper) or the negated worst zero (lower) at the summer output. These are model "
                   "figures on the transistor probes of the model bench, with the extracted ctle_stage.", "",
                   rst_table(VOLTAGE_HEADER, voltage_rows(budgets.values())), "", *([stops, ""] if stops else []),

@@ -18,7 +18,7 @@ from benches.limits import KIT, LABELS, OSDI, STANDARD_CELLS, block_of, corner_h
 from model import limits, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["frontend_tran", "summer", "clock", "latch", "dfe_loop", "demux", "deser"]
+DECKS = ["frontend_tran", "summer", "clock", "latch", "latch_memory", "dfe_loop", "demux", "deser"]
 
 
 def flatten(text):

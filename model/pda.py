@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model import latch_memory
 from model.blocks import Blocks
 
 Q_1E12 = 7.03
@@ -197,12 +198,21 @@ def tap_step(tap_level, code):
     return max(steps)
 
 
-def voltage_budget(blocks, tap_code):
-    """What each half of the eye must hold at the decision level."""
+def voltage_budget(blocks, tap_code, memory):
+    """What each half of the eye must hold at the decision level.
+
+    The sensitivity is measured with the npn13G2's self-heating off, so the latch's thermal memory after a run of
+    equal decisions, measured with it on, is added as a term of its own.
+    """
+    try:
+        thermal = latch_memory.thermal_term(blocks.corner, memory)
+    except latch_memory.LatchMemoryError as failure:
+        raise AnalysisError(str(failure)) from failure
     return {
         "noise": Q_1E12 * blocks.noise_rms,
         "offset": TRIMMED_OFFSET,
         "sensitivity": blocks.sensitivity,
+        "thermal": thermal,
         "half_step": tap_step(blocks.tap_level, tap_code) / 2,
         "residual": blocks.h1_residual * blocks.tap_level[tap_code],
     }
@@ -257,7 +267,7 @@ def check_blocks(blocks, curve):
 
 # Analysis of one corner
 
-def code_eye(blocks, curve, code):
+def code_eye(blocks, curve, code, memory):
     unit = blocks.unit_interval
     time = np.asarray(blocks.pulse_time, dtype=float)
 
@@ -279,7 +289,7 @@ def code_eye(blocks, curve, code):
     # hold the tap of the best phase
     tap_code = int(taps[best])
     one, zero = worst_levels(curve, main, h1, others, blocks.tap_level[tap_code])
-    budget = voltage_budget(blocks, tap_code)
+    budget = voltage_budget(blocks, tap_code, memory)
     margin = half_margin(one, zero, budget)
 
     # take the contour and the timing margin
@@ -297,10 +307,16 @@ def pick_code(eyes):
     return max(tied, key=lambda eye: eye.eye_height).code
 
 
-def analyse(blocks):
+def analyse(blocks, memory=None):
+    """The eye of every boost code; memory maps a corner to its latch thermal memory in mV (the table if None)."""
     curve = SummerCurve(blocks.summer_curve_in, blocks.summer_curve_out)
     check_blocks(blocks, curve)
-    eyes = [code_eye(blocks, curve, code) for code in sorted(blocks.pulse)]
+    if memory is None:
+        try:
+            memory = latch_memory.load()
+        except latch_memory.LatchMemoryError as failure:
+            raise AnalysisError(str(failure)) from failure
+    eyes = [code_eye(blocks, curve, code, memory) for code in sorted(blocks.pulse)]
     return Analysis(corner=blocks.corner, codes=eyes, pick=pick_code(eyes),
                     jitter_rms=math.hypot(blocks.bench_jitter_rms, blocks.clock_jitter_rms),
                     noise_rms=blocks.noise_rms, unit_interval=blocks.unit_interval, timing_terms=timing_terms(blocks))

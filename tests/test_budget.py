@@ -4,7 +4,7 @@ import pytest
 
 from benches import budget
 from benches.budget import BudgetError
-from tests.test_pda import synthetic_blocks
+from tests.test_pda import MEMORY, synthetic_blocks
 
 
 def code_line(code, loop2=None, margin2=None):
@@ -64,25 +64,28 @@ def test_missing_peaking_log_fails(tmp_path):
 # Model budget
 
 def test_budget_of_the_hand_worked_eye():
-    """The eye of test_pda: each half is 49.5 mV at the peak and must hold 18.13 mV, so 31.37 mV is left."""
+    """The eye of test_pda: each half is 49.5 mV at the peak and must hold 20.13 mV, so 29.37 mV is left."""
     print("budget: decision-level budget of a synthetic eye")
-    found = budget.corner_budget(synthetic_blocks())
+    found = budget.corner_budget(synthetic_blocks(), MEMORY)
     assert found.levels["upper"] == pytest.approx(49.5e-3, abs=0.05e-3)
     assert found.levels["lower"] == pytest.approx(49.5e-3, abs=0.05e-3)
     assert found.terms["noise"] == pytest.approx(7.03e-3)
+    assert found.terms["thermal"] == pytest.approx(2.0e-3)
     assert found.terms["residual"] == pytest.approx(1.1e-3)
-    assert found.left["upper"] == pytest.approx(31.37e-3, abs=0.05e-3)
+    assert found.left["upper"] == pytest.approx(29.37e-3, abs=0.05e-3)
     assert found.phase == pytest.approx(1.0e-9, abs=0.5e-12)
-    assert found.width == pytest.approx(62.74e-12, abs=0.2e-12)
+    assert found.width == pytest.approx(58.74e-12, abs=0.2e-12)
     assert found.deductions["jitter"] == pytest.approx(8.198e-12, abs=0.01e-12)
-    assert found.timing_margin == pytest.approx(0.4954, abs=0.002)
+    assert found.timing_margin == pytest.approx(0.4554, abs=0.002)
     rows = budget.timing_rows([found])
-    assert rows[0][6] == "49.54"
+    assert rows[0][6] == "45.54"
+    row = budget.voltage_rows([found])[0]
+    assert row[budget.VOLTAGE_HEADER.index("thermal memory (mV)")] == "2.00"
 
 
 @pytest.mark.parametrize("upper, lower, worse", [(10e-3, 20e-3, "upper"), (20e-3, 10e-3, "lower")])
 def test_worse_half_either_order(upper, lower, worse):
-    found = budget.corner_budget(synthetic_blocks())
+    found = budget.corner_budget(synthetic_blocks(), MEMORY)
     found.left = {"upper": upper, "lower": lower}
     assert found.worse_half == worse
     marked = [row[2] for row in budget.voltage_rows([found])]

@@ -50,34 +50,39 @@ def synthetic_blocks(pulses=None, **changes):
 #   noise      7.03 * 1       = 7.03
 #   offset                      6
 #   sensitivity                 3
+#   thermal                     2
 #   half step  2 / 2          = 1
 #   residual   0.05 * 22      = 1.1
-#   total                       18.13
-# The contour is where 49.5 - |delta| >= 18.13, so |delta| <= 31.37 ps and it is 62.74 ps wide. From that go
+#   total                       20.13
+# The contour is where 49.5 - |delta| >= 20.13, so |delta| <= 29.37 ps and it is 58.74 ps wide. From that go
 #   jitter     2 * 7.03 * sqrt(0.5^2 + 0.3^2) = 8.198 ps
 #   duty       2 ps
 #   skew       3 ps
-# which leaves 49.542 ps, a margin of 0.4954 UI.
+# which leaves 45.542 ps, a margin of 0.4554 UI.
 
-HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "half_step": 1.0, "residual": 1.1,
+HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "thermal": 2.0, "half_step": 1.0, "residual": 1.1,
         "clock_jitter": 0.3, "bench_jitter": 0.5, "duty": 2.0, "skew": 3.0}
+MEMORY = {"ss": HAND["thermal"]}
+VOLTAGE_TERMS = ("noise", "offset", "sensitivity", "thermal", "half_step", "residual")
 
 
 def hand_margin(terms):
-    width = 2 * (49.5 - sum(terms[name] for name in ("noise", "offset", "sensitivity", "half_step", "residual")))
+    width = 2 * (49.5 - sum(terms[name] for name in VOLTAGE_TERMS))
     jitter = 2 * 7.03 * math.hypot(terms["bench_jitter"], terms["clock_jitter"])
     return (width - jitter - terms["duty"] - terms["skew"]) / 100
 
 
 def test_hand_worked_margin():
     print("pda: synthetic eye, margin worked by hand")
-    analysis = pda.analyse(synthetic_blocks())
+    analysis = pda.analyse(synthetic_blocks(), MEMORY)
     eye = analysis.chosen
-    assert hand_margin(HAND) == pytest.approx(0.49542, abs=1e-5)
+    assert hand_margin(HAND) == pytest.approx(0.45542, abs=1e-5)
     assert eye.tap_code == 11
     assert eye.best_phase == pytest.approx(PEAK, abs=0.5e-12)
     assert eye.eye_height == pytest.approx(99e-3, abs=0.05e-3)
-    assert eye.width == pytest.approx(62.74e-12, abs=0.2e-12)
+    assert eye.width == pytest.approx(58.74e-12, abs=0.2e-12)
+    assert {name: value * 1e3 for name, value in eye.budget.items()} == pytest.approx(
+        {name: HAND[name] for name in VOLTAGE_TERMS}, abs=1e-9)
     assert eye.timing_margin == pytest.approx(hand_margin(HAND), abs=TOLERANCE_UI)
     assert analysis.jitter_rms == pytest.approx(math.hypot(0.5e-12, 0.3e-12), rel=1e-9)
 
@@ -88,6 +93,18 @@ def test_hand_worked_margin_sees_each_term(term, factor):
     print(f"pda: {term} taken at {factor} times its value moves the margin out of tolerance")
     changed = dict(HAND, **{term: HAND[term] * factor})
     assert abs(hand_margin(changed) - hand_margin(HAND)) > 2 * TOLERANCE_UI
+
+
+def test_thermal_term_of_the_corner():
+    print("pda: the budget takes the latch thermal memory of its own corner, and a corner missing fails")
+    memory = {"tt": 1.0, "ss": 4.0}
+    eye = pda.analyse(synthetic_blocks(), memory).chosen
+    assert eye.budget["thermal"] == pytest.approx(4.0e-3)
+    assert eye.timing_margin == pytest.approx(hand_margin(dict(HAND, thermal=4.0)), abs=TOLERANCE_UI)
+    with pytest.raises(AnalysisError, match="no corner ss"):
+        pda.analyse(synthetic_blocks(), {"tt": 1.0})
+    with pytest.raises(AnalysisError, match="no corner warm"):
+        pda.analyse(synthetic_blocks(corner="warm"))
 
 
 # Peak distortion

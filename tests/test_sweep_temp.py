@@ -4,6 +4,7 @@ import pytest
 
 from benches import sweep_temp
 from benches.sweep_temp import SweepError
+from model import latch_memory
 
 OUTPUT = """\
 peaking ss temp=55.0: ngspice: Error: Transient op failed, timestep too small; see build/x/run.log
@@ -144,13 +145,15 @@ def test_model_details_count_ngspice_logs_alone(tmp_path):
 def test_model_details_of_a_known_eye(tmp_path):
     from tests.test_pda import synthetic_blocks
 
+    # take the committed thermal term of ss, which the budget adds to each half
+    thermal = latch_memory.load()["ss"]
     synthetic_blocks().save(tmp_path / "blocks.json")
     point = sweep_temp.Point("model", "ss", 55.0)
     sweep_temp.model_details(point, tmp_path)
     assert point.figures["eye_mv"] == pytest.approx(99.0, abs=0.05)
-    assert point.figures["left_mv"] == pytest.approx(31.37, abs=0.05)
+    assert point.figures["left_mv"] == pytest.approx(31.37 - thermal, abs=0.05)
     assert point.figures["sensitivity_mv"] == pytest.approx(3.0)
-    assert point.figures["timing_ui"] == pytest.approx(0.4954, abs=0.002)
+    assert point.figures["timing_ui"] == pytest.approx(0.4954 - 2 * thermal / 100, abs=0.002)
     assert point.warnings == [] and point.notes == []
 
 

@@ -197,7 +197,8 @@ make test                # the layout and unit tests, then signoff run on every 
 | `make offset CORNER=tt` | the offset bench's 20 mismatch samples |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis of rx_core (no latch), the Icarus reset test |
 | `make limits CORNER=ff` | every block's worst V_CE, forward V_BC and sg13_lv voltages on short stress decks |
-| `make decks CORNER=ss` | the block decks (front end on its channel, summers with their DACs, clock buffer, latch, DFE loop, demultiplexer, deserialiser) with the worst V_CE, forward V_BC and sg13_lv voltages of every device, read from the raw files that each deck writes; `DECKS="latch deser"` picks decks |
+| `make decks CORNER=ss` | the block decks (front end on its channel, summers with their DACs, clock buffer, latch, latch thermal memory, DFE loop, demultiplexer, deserialiser) with the worst V_CE, forward V_BC and sg13_lv voltages of every device, read from the raw files that each deck writes; `DECKS="latch deser"` picks decks |
+| `make latch-memory` | writes `model/latch_memory.json`, which the model's voltage budget reads, from the logs of `make decks DECKS=latch_memory` at the five corners (about 5 CPU minutes a corner) |
 | `make flow` | the kit's stock OpenROAD flow on rx_core at its slow and fast Liberty, and the six flow figures |
 | `make datasheet` | writes `doc/datasheet.rst` and `doc/datasheet_*.png` from a signoff run's output (`DATASHEET_RUN`, by default `build/signoff/lane`), metering the tt lane deck by cell first (one ngspice run, about 20 CPU minutes) when `build/datasheet/power` holds no metered run of it |
 | `make budget`, `make sweep-temp` | loop gain, ideal margin and the model's voltage and timing budgets of a signoff run into `doc/budget.rst` (`BUDGET_RUN=folder`); the peaking deck and the model bench at 0, 27, 55, 80 and 105 °C into `doc/sweep_temp.rst` (about 150 CPU minutes and 105 minutes of wall time; `make sweep-temp-report` rebuilds the page) |
