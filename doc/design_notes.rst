@@ -935,3 +935,92 @@ CPU minutes a crossing) finds, against the crossings of the earlier design:
   the front end's output common mode sits 0.406 and 0.412 V below vcc against 0.4 V.
 - The code-0 boost is 4.07 to 7.99 dB at every crossing, as ``boost_ff`` describes; the model's timing margin is
   0.348 to 0.384 UI there.
+
+
+Latch thermal memory
+--------------------
+
+With the npn13G2's self-heating on, the device that conducts in cml_latch warms, and for the same current its
+V_BE falls. After a run of equal decisions the track device and the regenerating device on the side of that
+decision are both warmer, so the master favours the decision that it has been making. The kit's thermal time
+constant (about 4.9 ns for Nx=1) spans tens of decisions, so the memory grows with the length of the run.
+
+``benches/latch_memory.sp`` measures it. The deck is written by ``benches/generate/latch_memory.py`` and run by
+``make decks DECKS=latch_memory CORNER=C``. Three masters share one clk_buf, each with its own slave, as in
+``benches/latch.sp``. Each master sees alternating decisions of ±200 mV at 5 Gb/s, then a run of 1, 4 or 16
+negative decisions, then a positive test level at the same sampling edge. The deck searches the smallest test
+level that the master takes to 150 mV within 25 ps of its sampling edge by 9 bisection steps from 0 to 128 mV,
+after checking that 128 mV resolves and zero does not. Each search runs once with self-heating on and once with
+it off (``alterparam npn13G2 selft``), and the thermal term is the difference. The figures below are the upper
+end of the last interval, so each is known to 0.25 mV.
+
+The clock must start high. With the clock low at the operating point, each master holds a decision there, and
+the operating point puts that decision's thermal state in place as if it had been held forever. The latch deck
+starts that way, which is the likely cause of its decision errors at tt and fast_hot (``latch_regeneration``),
+although this deck does not test it. Here every master tracks a zero input at the operating point, so both
+sides start at the same temperature.
+
+Smallest input resolved in 25 ps, in mV (``make decks DECKS=latch_memory``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - after 1, self-heating on
+     - after 4
+     - after 16
+     - self-heating off
+     - thermal term after 1, 4, 16
+     - CPU s
+   * - tt
+     - 2.00
+     - 2.50
+     - 4.25
+     - 1.75
+     - 0.25, 0.75, 2.50
+     - 292
+   * - ss
+     - 11.00
+     - 11.50
+     - 13.25
+     - 10.75
+     - 0.25, 0.75, 2.50
+     - 368
+   * - ff
+     - 0.25
+     - 1.00
+     - 2.75
+     - 0.25
+     - 0.00, 0.75, 2.50
+     - 308
+   * - slow_cold
+     - 3.50
+     - 4.00
+     - 5.50
+     - 3.25
+     - 0.25, 0.75, 2.25
+     - 287
+   * - fast_hot
+     - 2.25
+     - 2.75
+     - 4.50
+     - 2.00
+     - 0.25, 0.75, 2.50
+     - 324
+
+- Without self-heating the figure is the same after 1, 4 and 16 decisions at every corner, so the electrical
+  memory of the latch is gone within one decision and the whole difference is thermal.
+- The thermal term after 16 decisions is 2.25 to 2.5 mV at every corner, under the 5 mV at which the latch
+  would need a mend (current density, emitter area or balanced dissipation). No mend was tried, and
+  ``cells/cml_latch.spice`` is unchanged. A run longer than 16 decisions (PRBS31 holds runs of 31 bits, about 16
+  decisions a phase) or a decision held indefinitely will give more, and this was not measured.
+- At ss the master needs 10.75 mV to reach 150 mV in 25 ps even without self-heating, so the 5 mV in 25 ps of
+  the latch's own budget is not met there by the master behind clk_buf. This is part of
+  ``latch_regeneration``. The model takes its sensitivity from the DFE loop instead.
+- The model's voltage budget adds the 16-decision term of its corner as ``thermal``, read from
+  ``model/latch_memory.json``. ``make latch-memory`` writes that file from the five logs, and the model fails on
+  a corner that the file lacks. The crossings of ``make crossed`` are not in the file, so their model step
+  fails until the deck is run there. The temperature sweep uses the term of the corner at every temperature.
+- At slow_cold the deck's device check reads 0.489 V of forward V_BC on a slave's tail (``xs4.xqt``), the latch
+  tails of ``crossed_latch_tail``. Every run prints the temperature limiter's NaN message once at the first
+  operating point with self-heating on, and then converges, as in ``self_heating``.
