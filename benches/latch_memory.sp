@@ -176,8 +176,5 @@ let thermal_memory_16_mv = latch_memory_16_mv - latch_memory_selft0_16_mv
 print latch_memory_16_mv
 print latch_memory_selft0_16_mv
 print thermal_memory_16_mv
-
-* the CPU time of the deck's analyses
-rusage time
 .endc
 .end

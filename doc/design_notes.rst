@@ -1011,14 +1011,20 @@ Smallest input resolved in 25 ps, in mV (``make decks DECKS=latch_memory``, sche
 - Without self-heating the figure is the same after 1, 4 and 16 decisions at every corner, so the electrical
   memory of the latch is gone within one decision and the whole difference is thermal.
 - The thermal term after 16 decisions is 2.25 to 2.5 mV at every corner, under the 5 mV at which the latch
-  would need a mend (current density, emitter area or balanced dissipation). No mend was tried, and
-  ``cells/cml_latch.spice`` is unchanged. A run longer than 16 decisions (PRBS31 holds runs of 31 bits, about 16
-  decisions a phase) or a decision held indefinitely will give more, and this was not measured.
+  would need a mend, so ``cells/cml_latch.spice`` is unchanged. A run longer than 16 decisions (PRBS31 holds runs
+  of 31 bits, about 16 decisions a phase) or a decision held indefinitely will give more, and this was not
+  measured.
+- One lower current density was tried at ss on a copy of the latch, with Nx=2 on the track, dummy and
+  regenerating pairs. The thermal term after 16 decisions fell to 2.0 mV, but the larger devices slowed the
+  regeneration, so the figure without self-heating rose to 12.25 mV and the one after 16 decisions with it to
+  14.25 mV (13.25 mV on the cell as it is). The copy was not taken.
 - At ss the master needs 10.75 mV to reach 150 mV in 25 ps even without self-heating, so the 5 mV in 25 ps of
   the latch's own budget is not met there by the master behind clk_buf. This is part of
   ``latch_regeneration``. The model takes its sensitivity from the DFE loop instead.
 - The model's voltage budget adds the 16-decision term of its corner as ``thermal``, read from
-  ``model/latch_memory.json``. ``make latch-memory`` writes that file from the five logs, and the model fails on
+  ``model/latch_memory.json``. At ss the model bench now gives a timing margin of 0.217 UI and 21.4 mV a side
+  at best on boost code 0 (model, ``signoff sim signoff/lane.toml model --corner ss --samples 0``, extracted
+  ctle_stage), against 0.244 UI in the CI run of 4b56cac before the term. ``make latch-memory`` writes that file from the five logs, and the model fails on
   a corner that the file lacks. The crossings of ``make crossed`` are not in the file, so their model step
   fails until the deck is run there. The temperature sweep uses the term of the corner at every temperature.
 - At slow_cold the deck's device check reads 0.489 V of forward V_BC on a slave's tail (``xs4.xqt``), the latch

@@ -201,9 +201,6 @@ end
 
 * print the figures
 {figures()}
-
-* the CPU time of the deck's analyses
-rusage time
 .endc
 .end
 '''
