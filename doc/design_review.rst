@@ -401,12 +401,14 @@ Findings on the drawn lane
      - ``benches/latch_memory.sp`` measures the master's smallest input that reaches 150 mV within 25 ps of its
        sampling edge after 1, 4 and 16 equal decisions of the other sign, with self-heating on and off. The
        difference after 16 decisions is 2.25 to 2.5 mV, under the 5 mV that would call for a mend, and the
-       model's voltage budget carries it per corner as ``thermal`` from ``model/latch_memory.json`` (design
-       notes: Latch thermal memory).
+       model's voltage budget carries it per corner as ``thermal`` from ``model/latch_memory.json``. A copy with
+       Nx=2 pairs gave 2.0 mV at ss but regenerated more slowly and was not taken (design notes: Latch thermal
+       memory).
      - ``make decks DECKS=latch_memory CORNER=C`` at the five corners, schematic: 2.50, 2.50, 2.50, 2.25 and
        2.50 mV at tt, ss, ff, slow_cold and fast_hot (±0.25 mV), 287 to 368 CPU s a corner. ``make
        latch-memory`` writes the table, and ``tests/test_latch_memory.py`` and ``tests/test_pda.py`` test it and
-       the budget term.
+       the budget term. The model bench at ss with the term: 0.217 UI (``signoff sim signoff/lane.toml model
+       --corner ss --samples 0``).
    * - D11
      - The phase-margin row was judged on schematic copies of each loop, without the drawn wiring.
      - moderate
