@@ -50,21 +50,23 @@ def synthetic_blocks(pulses=None, **changes):
 #   noise      7.03 * 1       = 7.03
 #   offset                      6
 #   sensitivity                 3
+#   thermal                     2
 #   half step  2 / 2          = 1
 #   residual   0.05 * 22      = 1.1
 #   droop      2 * (25 + 10.75) * (1 - exp(-2 pi * 1 MHz * 31 * 100 ps)) = 71.5 * 0.019289 = 1.379
-#   total                       19.509
+#   total                       21.509
 # The droop is that of PRBS31's run of 31 ones through the offset loop's 1 MHz high-pass, on the settled level
-# (the sum of the cursors at the summer output). The contour is where 49.5 - |delta| >= 19.509, so
-# |delta| <= 29.991 ps and it is 59.98 ps wide. From that go
+# (the sum of the cursors at the summer output). The contour is where 49.5 - |delta| >= 21.509, so
+# |delta| <= 27.991 ps and it is 55.98 ps wide. From that go
 #   jitter     2 * 7.03 * sqrt(0.5^2 + 0.3^2) = 8.198 ps
 #   duty       2 ps
 #   skew       3 ps
-# which leaves 46.783 ps, a margin of 0.4678 UI.
+# which leaves 42.784 ps, a margin of 0.4278 UI.
 
-HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "half_step": 1.0, "residual": 1.1, "droop": 1.379,
-        "clock_jitter": 0.3, "bench_jitter": 0.5, "duty": 2.0, "skew": 3.0}
-VOLTAGE_TERMS = ("noise", "offset", "sensitivity", "half_step", "residual", "droop")
+HAND = {"noise": 7.03, "offset": 6.0, "sensitivity": 3.0, "thermal": 2.0, "half_step": 1.0, "residual": 1.1,
+        "droop": 1.379, "clock_jitter": 0.3, "bench_jitter": 0.5, "duty": 2.0, "skew": 3.0}
+MEMORY = {"ss": HAND["thermal"]}
+VOLTAGE_TERMS = ("noise", "offset", "sensitivity", "thermal", "half_step", "residual", "droop")
 
 
 def hand_margin(terms):
@@ -75,15 +77,15 @@ def hand_margin(terms):
 
 def test_hand_worked_margin():
     print("pda: synthetic eye, margin worked by hand")
-    analysis = pda.analyse(synthetic_blocks())
+    analysis = pda.analyse(synthetic_blocks(), MEMORY)
     eye = analysis.chosen
-    assert hand_margin(HAND) == pytest.approx(0.46783, abs=1e-5)
+    assert hand_margin(HAND) == pytest.approx(0.42784, abs=1e-5)
     assert eye.tap_code == 11
     assert eye.best_phase == pytest.approx(PEAK, abs=0.5e-12)
     assert eye.eye_height == pytest.approx(99e-3, abs=0.05e-3)
     assert {name: value * 1e3 for name, value in eye.budget.items()} == pytest.approx(
         {name: HAND[name] for name in VOLTAGE_TERMS}, abs=1e-3)
-    assert eye.width == pytest.approx(59.98e-12, abs=0.2e-12)
+    assert eye.width == pytest.approx(55.98e-12, abs=0.2e-12)
     assert eye.timing_margin == pytest.approx(hand_margin(HAND), abs=TOLERANCE_UI)
     assert analysis.jitter_rms == pytest.approx(math.hypot(0.5e-12, 0.3e-12), rel=1e-9)
 
@@ -110,7 +112,7 @@ def test_run_droop_known_figures():
 
 def test_droop_takes_every_cursor_and_is_printed():
     print("pda: the budget's droop takes the settled level of main and h1 (71.5 mV) and is printed with the budget")
-    analysis = pda.analyse(synthetic_blocks(loop_corner_hz=0.5e6))
+    analysis = pda.analyse(synthetic_blocks(loop_corner_hz=0.5e6), MEMORY)
     eye = analysis.chosen
     assert eye.settled == pytest.approx(71.5e-3, abs=0.05e-3)
     assert eye.budget["droop"] == pytest.approx(71.5e-3 * (1 - math.exp(-2 * math.pi * 0.5e6 * 31 * UI)), rel=1e-3)
@@ -119,6 +121,20 @@ def test_droop_takes_every_cursor_and_is_printed():
                for line in lines)
     assert (f"droop of a 31-bit run at code {eye.code} through the offset loop's 0.5 MHz high-pass: 0.69 mV, "
             "0.97 % of the settled 71.5 mV at the summer output") in lines
+
+
+# Latch thermal memory
+
+def test_thermal_term_of_the_corner():
+    print("pda: the budget takes the latch thermal memory of its own corner, and a corner missing fails")
+    memory = {"tt": 1.0, "ss": 4.0}
+    eye = pda.analyse(synthetic_blocks(), memory).chosen
+    assert eye.budget["thermal"] == pytest.approx(4.0e-3)
+    assert eye.timing_margin == pytest.approx(hand_margin(dict(HAND, thermal=4.0)), abs=TOLERANCE_UI)
+    with pytest.raises(AnalysisError, match="no corner ss"):
+        pda.analyse(synthetic_blocks(), {"tt": 1.0})
+    with pytest.raises(AnalysisError, match="no corner warm"):
+        pda.analyse(synthetic_blocks(corner="warm"))
 
 
 # Peak distortion
