@@ -96,8 +96,8 @@ def test_bench_prints_every_figure(environment, capsys):
     bench.main()
     figures = printed_figures(capsys.readouterr().out)
     names = ["eye_height_mv", "timing_margin_ui", "jitter_rms_ps", "channel_loss_db", "best_phase_ps", "boost_pick",
-             "voltage_margin_mv", "pulse_check_mv"] + [f"eye_mv_code{code}" for code in range(8)] + [f"margin_ui_code{code}"
-                                                                             for code in range(8)]
+             "voltage_margin_mv", "loop_corner_khz", "run_droop_mv", "pulse_check_mv"]
+    names += [f"eye_mv_code{code}" for code in range(8)] + [f"margin_ui_code{code}" for code in range(8)]
     assert sorted(figures) == sorted(names)
     assert figures["boost_pick"] == 4
     assert figures["eye_height_mv"] == figures["eye_mv_code4"] > figures["eye_mv_code3"]
