@@ -58,6 +58,12 @@ CLOCKED_MAX_STEP = 8e-12
 CLOCKED_RETRY_STEP = 4e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
+# odd path
+# The even summer takes the odd master's decision through its h1 tap, which still carries about 0.45 mV at code 0.
+# With the offset loop the odd summer's input sits near zero, so the odd master would decide on noise and toggle
+# that trickle at the even summer output. Its trim at the top code keeps it on one decision.
+ODD_TRIM = 31
+
 # latch start
 KICK = 100e-6
 KICK_END = 20e-12
@@ -179,6 +185,7 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     lines.append(f"vcal cal0 0 {source(cal)}")
     lines += [f"vb{bit} b{bit} 0 {source(level)}" for bit, level in enumerate(code_bits(boost, corner.vddl, 3))]
     lines += [f"vte{bit} te{bit} 0 {source(level)}" for bit, level in enumerate(bits)]
+    lines += [f"vto{bit} to{bit} 0 dc {level:.6e}" for bit, level in enumerate(code_bits(ODD_TRIM, corner.vddl, 6))]
 
     # place the front end and the slicers
     lines += ["xfe padp padn fep fen cal0 b0 b1 b2 ibc ibias ir_boost vddl vcc 0 rx_frontend",
@@ -196,7 +203,7 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
               "slicer legs=8",
               "cw_me_p me_p 0 8f", "cw_me_n me_n 0 8f", "cw_mo_p mo_p 0 12f", "cw_mo_n mo_n 0 12f",
               "xtrim_e te0 te1 te2 te3 te4 te5 ir_trim0 itrim_ep itrim_en vddl vcc 0 trim_dac",
-              "xtrim_o z z z z z z ir_trim1 itrim_op itrim_on vddl vcc 0 trim_dac",
+              "xtrim_o to0 to1 to2 to3 to4 to5 ir_trim1 itrim_op itrim_on vddl vcc 0 trim_dac",
               "xtrim_x z z z z z z ir_trim2 itrim_xp itrim_xn vddl vcc 0 trim_dac",
               "xtap_e z z z z z ir_tap0 itap_e vddl vddl vcc 0 tap_dac",
               "xtap_o z z z z z ir_tap1 itap_o vddl vddl vcc 0 tap_dac",

@@ -255,9 +255,9 @@ def frontend_deck(corner, codes):
     for code in codes:
         lines += [f"alter vb{bit} dc = {corner.vddl if (code >> bit) & 1 else 0}" for bit in range(3)]
         if code == codes[0]:
-            lines += ["alter vhold_xfe dc = 0", "alter chold_xfe = 1e-21",
+            lines += ["alter lhold_xfe = 1e12", "alter chold_xfe = 1e-21",
                       f"ac dec {LOOP_POINTS} {LOOP_BAND[0]:g} {LOOP_BAND[1]:g}", "let loop = mag(v(fep) - v(fen))",
-                      "wrdata frontend_loop.dat loop", "alter vhold_xfe dc = 1", "alter chold_xfe = 1"]
+                      "wrdata frontend_loop.dat loop", "alter lhold_xfe = 1e3", "alter chold_xfe = 1"]
         lines += [f"ac lin {count + 1} 0 {FREQUENCY_STEP * count:g}",
                   "let fe = v(fep) - v(fen)",
                   "let sum = v(xslice_e.sp) - v(xslice_e.sn)",

@@ -203,24 +203,23 @@ LANE_PORTS = ("padp padn clkp clkn iref cal0 b0 b1 b2 " + " ".join(
 
 
 def loop_hold(instance, released=True):
-    """A bench-only switch that holds the offset loop's low-pass output at its zero-input value.
+    """A bench-only hold of the offset loop's low-pass output at its zero-input value.
 
     The loop would cancel a static input at the operating point (the driver's first level, the pulse probes' -1
-    level) and hold that correction for microseconds. The switch shorts the low-pass output through the
-    operating point, so that point is the zero-input one, and opens 1 ps into a transient, after which the
-    loop's 4.4 pF keeps the difference within a few mV for the run's nanoseconds. With released=False it stays
-    closed, and 1 F across the same nodes holds the loop in ac too, where ngspice takes the switch as open;
-    `alter vhold_NAME dc = 0` and `alter chold_NAME = 1e-21` release both. A 1 kH inductor in the switch's
-    place set a matrix entry of L/dt that stopped transients on a time step too small.
+    level) and hold that correction for microseconds. In a transient (released=True) a switch shorts the low-pass
+    output through the operating point, so that point is the zero-input one, and opens 1 ps into the run, after
+    which the loop's 4.4 pF keeps the difference within a few mV for the run's nanoseconds. For an operating point
+    and ac alone (released=False) 1 kH shorts it at DC, including an ac point at 0 Hz, and 1 F above DC, so the ac
+    sees the equaliser alone; `alter lhold_NAME = 1e12` and `alter chold_NAME = 1e-21` release both. The inductor
+    is kept out of transients, where its L/dt stopped a run on a time step too small, and the switch out of ac,
+    where ngspice takes it as open.
     """
     name = instance.replace(".", "_")
     nodes = f"{instance}.xol.lp {instance}.xol.ln"
-    lines = [".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15",
-             f"vhold_{name} hold_{name} 0 {'dc 1 pwl(0 1 1p 0)' if released else 'dc 1'}",
-             f"shold_{name} {nodes} hold_{name} 0 loop_hold"]
     if not released:
-        lines.append(f"chold_{name} {nodes} 1")
-    return "\n".join(lines) + "\n"
+        return f"lhold_{name} {nodes} 1k\nchold_{name} {nodes} 1\n"
+    return (f".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15\nvhold_{name} hold_{name} 0 dc 1 pwl(0 1 1p 0)\n"
+            f"shold_{name} {nodes} hold_{name} 0 loop_hold\n")
 
 
 def slicer_rig(corner, inputs):

@@ -393,6 +393,20 @@ Findings on the drawn lane
        ``benches/plots.py``, and the datasheet generator among the benches whose outputs it reads.
      - ``tests/test_layers.py``: no circle over benches/ and model/ (with a planted circle that the finder finds),
        no model module imports a bench, and the probes stand below the benches that run them.
+   * - D8
+     - The offset before trim was set by the peaking stages' Gf cells, which carry their mismatch to the latch
+       with a gain near 23, so 6 of 20 samples at tt and ss could not be calibrated.
+     - serious
+     - ``cells/offset_loop.spice`` senses the front-end output through a low-pass and sinks a current from each
+       side of the net between the stages through an expansive mirror, so the stages' offset falls to the loop's
+       own while the net keeps its common mode (design notes: Offset canceller). The benches that start from a
+       static input hold its low-pass at zero difference with a bench switch, and the offset bench prints each
+       sample with the loop held. The raw offset at ss is still set by the slicer's own mismatch, which the
+       loop's sense point cannot reach (``offset_raw`` in the pending list).
+     - Offset bench (``signoff sim signoff/lane.toml offset --corner tt`` and ``--corner ss``, extracted stages):
+       every sample calibrates at tt and ss; worst raw offset 20.0 mV at tt and 40.6 mV at ss, worst trimmed
+       3.08 and 5.37 mV; without the loop's correction the worst would be 142.9 and 140.8 mV. Peaking deck: the
+       loop's corner and 10 MHz gain rows. ``make decks DECKS=offset_loop`` at the five corners.
    * - D10
      - With the npn13G2's self-heating on (selft=1, the kit's default), cml_latch did not resolve ±5 mV at ss
        after a held decision, while the lane and the model run with selft=0 and the voltage budget held no

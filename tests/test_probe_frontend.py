@@ -238,10 +238,9 @@ def test_deck_sweeps_the_codes_asked_for(monkeypatch):
     assert deck.count("\nac lin 801 0 4e+10\n") == 1 and deck.count("\nac dec 20 1000 1e+08\n") == 1
     assert deck.count("\nac ") == 2 and deck.index("ac dec 20") < deck.index("ac lin 801")
     assert deck.count("\nnoise ") == 1 and "wrdata frontend_ac5.dat" in deck and "frontend_ac0" not in deck
-    assert deck.count("shold_xfe xfe.xol.lp xfe.xol.ln hold_xfe 0 loop_hold\n") == 1
-    assert "vhold_xfe hold_xfe 0 dc 1\n" in deck
+    assert deck.count("lhold_xfe xfe.xol.lp xfe.xol.ln 1k\n") == 1 and "shold_xfe" not in deck
     assert "chold_xfe xfe.xol.lp xfe.xol.ln 1\n" in deck and "alter chold_xfe = 1e-21\n" in deck
-    assert deck.index("alter vhold_xfe dc = 0") < deck.index("ac dec 20") < deck.index("alter vhold_xfe dc = 1")
+    assert deck.index("alter lhold_xfe = 1e12") < deck.index("ac dec 20") < deck.index("alter lhold_xfe = 1e3")
     every = probe.frontend_deck(Corner(), list(range(8)))
     assert every.count("\nac lin 801 ") == 8 and every.count("\nnoise ") == 8 and every.count("\nop\n") == 1
     assert every.count("\nac dec 20 ") == 1 and every.count("wrdata frontend_loop.dat loop\n") == 1

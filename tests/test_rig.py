@@ -149,3 +149,20 @@ def test_clocked_decks_start_below_five_picoseconds():
         assert [step for step, _ in attempts] == sorted((step for step, _ in attempts), reverse=True)
     assert lane.LANE_STEPS[0] == 4e-12
     assert probe_slicer.PIPELINE_STEPS[0][1] == "klu gminfactor=100"
+
+
+# Offset loop hold
+
+def test_loop_hold_in_a_transient_is_a_switch_that_opens():
+    print("rig: a transient's hold is a switch across the loop's low-pass output, closed at t = 0 and open after 1 ps")
+    lines = rig.loop_hold("xlane.xfe").splitlines()
+    assert lines[0] == ".model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15"
+    assert lines[1] == "vhold_xlane_xfe hold_xlane_xfe 0 dc 1 pwl(0 1 1p 0)"
+    assert lines[2] == "shold_xlane_xfe xlane.xfe.xol.lp xlane.xfe.xol.ln hold_xlane_xfe 0 loop_hold"
+    assert not any(line.startswith(("l", "c")) for line in lines)
+
+
+def test_loop_hold_for_ac_shorts_dc_and_ac():
+    print("rig: an ac run's hold is 1 kH for DC and the 0 Hz point and 1 F above it, with no switch")
+    lines = rig.loop_hold("xfe", released=False).splitlines()
+    assert lines == ["lhold_xfe xfe.xol.lp xfe.xol.ln 1k", "chold_xfe xfe.xol.lp xfe.xol.ln 1"]

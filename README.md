@@ -7,9 +7,9 @@ half-rate slicers with a direct first DFE tap, and delivers the data as 48-bit w
 sg13_lv CMOS at 1.2 V carries the bias, the trim DACs and the deserialiser.
 
 ```
- driver ─ channel ─ rx_pad ─ rx_term ─ ctle_stage ─ ctle_stage ─┬ slicer (even)  ─ cml_demux4 ─┐
- 800 mVppd, 16 dB   200 fF    100 Ω     ^ boost_dac (3 b)       ├ slicer (odd)   ─ cml_demux4 ─┤ 13 cml2cmos ─ cmos_deser ─ q[47:0]
-                                                                └ slicer (error) ─ cml_demux4 ─┘        cmos_div ─ ck312
+ driver ─ channel ─ rx_pad ─ rx_term ─ ctle_stage ─┬─ ctle_stage ─┬─┬ slicer (even)  ─ cml_demux4 ─┐
+ 800 mVppd, 16 dB   200 fF    100 Ω     ^ boost_dac └── offset_loop ─┘ ├ slicer (odd)   ─ cml_demux4 ─┤ 13 cml2cmos ─ cmos_deser ─ q[47:0]
+                                          (3 b)                        └ slicer (error) ─ cml_demux4 ─┘        cmos_div ─ ck312
  bench 5 GHz clock ─ clk_buf ×3 ─ slicers (h1 taken from the opposite phase's master) and cml_div (2.5 GHz I/Q, 1.25 GHz)
  bench iref 100 µA ─ bias (tail line, ΔV_BE/R line for the peaking stages, DAC references)
 ```
@@ -17,7 +17,9 @@ sg13_lv CMOS at 1.2 V carries the bias, the trim DACs and the deserialiser.
 The equaliser follows the gain-peaking scheme of "A 10-Gb/s inductor-less variable gain amplifier with a
 linear-in-dB characteristic and DC-offset cancellation" (Journal of Semiconductors 33(8), 2012), section 3.3:
 each stage is G1 followed by a loop of G2, G3 and a feedback cell Gf, so that
-H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell's current, set by a 3-bit DAC.
+H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell's current, set by a 3-bit DAC. After the
+same paper's section 3.2, a DC-offset canceller (`offset_loop`) senses the front end's output through an on-chip
+low-pass and sinks a current from the net between the two stages, so that the stages' offset falls to its own.
 
 ## Results
 
@@ -197,7 +199,7 @@ make test                # the layout and unit tests, then signoff run on every 
 | `make offset CORNER=tt` | the offset bench's 20 mismatch samples |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis of rx_core (no latch), the Icarus reset test |
 | `make limits CORNER=ff` | every block's worst V_CE, forward V_BC and sg13_lv voltages on short stress decks |
-| `make decks CORNER=ss` | the block decks (front end on its channel, summers with their DACs, clock buffer, latch, latch thermal memory, DFE loop, demultiplexer, deserialiser) with the worst V_CE, forward V_BC and sg13_lv voltages of every device, read from the raw files that each deck writes; `DECKS="latch deser"` picks decks |
+| `make decks CORNER=ss` | the block decks (front end on its channel, summers with their DACs, clock buffer, latch, latch thermal memory, DFE loop, demultiplexer, deserialiser, offset loop at static offsets) with the worst V_CE, forward V_BC and sg13_lv voltages of every device, read from the raw files that each deck writes; `DECKS="latch deser"` picks decks |
 | `make latch-memory` | writes `model/latch_memory.json`, which the model's voltage budget reads, from the logs of `make decks DECKS=latch_memory` at the five corners (about 5 CPU minutes a corner) |
 | `make flow` | the kit's stock OpenROAD flow on rx_core at its slow and fast Liberty, and the six flow figures |
 | `make datasheet` | writes `doc/datasheet.rst` and `doc/datasheet_*.png` from a signoff run's output (`DATASHEET_RUN`, by default `build/signoff/lane`), metering the tt lane deck by cell first (one ngspice run, about 20 CPU minutes) when `build/datasheet/power` holds no metered run of it |
