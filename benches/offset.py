@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -38,11 +39,11 @@ FLAT_CYCLES = 3
 FLAT_TOLERANCE = 0.1e-3
 RAMP_LEAD = 0.3e-9
 ARRIVAL_MARGIN = 0.4e-9
-RAW_CYCLES = 10
+RAW_CYCLES = 16
 TRIMMED_CYCLES = 10
 READ_LEAD = 10e-12
 DECISION_DELAY = 90e-12
-RAW_SPAN = 5e-3
+RAW_SPAN = 8e-3
 TRIMMED_SPAN = 3e-3
 WIDE_SPAN = 24e-3
 WIDE_CYCLES = 14
@@ -58,6 +59,12 @@ CLOCKED_MAX_STEP = 8e-12
 CLOCKED_RETRY_STEP = 4e-12
 CLOCKED_TOLERANCE = "reltol=3e-4 vntol=1e-7 abstol=1e-13"
 
+# offset loop hold
+# A switch closed through the staircase's first operating point holds the loop's low-pass output at zero difference,
+# and the transient, which takes its own operating point, runs with it open.
+LOOP_HOLD = ("* hold the offset loop for the first operating point\n.model loop_hold sw vt=0.5 vh=0.2 ron=1 roff=1e15\n"
+             "vhold hold 0 dc 1\nshold xfe.xol.lp xfe.xol.ln hold 0 loop_hold\n")
+
 # odd path
 # The even summer takes the odd master's decision through its h1 tap, which still carries about 0.45 mV at code 0.
 # With the offset loop the odd summer's input sits near zero, so the odd master would decide on noise and toggle
@@ -67,6 +74,10 @@ ODD_TRIM = 31
 # latch start
 KICK = 100e-6
 KICK_END = 20e-12
+
+# rows that need the clocked runs
+LIMITS = spice.ROOT / "signoff" / "lane.limits.toml"
+CLOCKED_ROWS = ("offset_raw", "offset_trimmed")
 
 # search in rx_cal
 RX_CAL = spice.ROOT / "rtl" / "rx_cal.sv"
@@ -222,9 +233,17 @@ def circuit(corner, header, drive, trim, cal, boost, clocked, holds=None):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, max_step, table, vectors, sides):
-    """Run the transient, print the sample's emitter areas and write the vectors."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {max_step:.6e}"]
+def control(stop, max_step, table, vectors, sides, held_first=False):
+    """Run the transient, print the sample's emitter areas and write the vectors.
+
+    held_first takes an operating point with the offset loop held before the transient and prints the front-end
+    and summer outputs there; the deck must then hold the loop with LOOP_HOLD, which the transient releases.
+    """
+    lines = [".control"]
+    if held_first:
+        lines += ["op", "let fe = v(fep) - v(fen)", f"let sum = {SUMMER[0]} - {SUMMER[1]}", 'echo "unlooped $&fe $&sum"',
+                  "alter vhold dc = 0"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {max_step:.6e}"]
     for device in dict.fromkeys(unit for units in sides.values() for unit in units):
         lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
     lines += [f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
@@ -589,13 +608,21 @@ def search(response, folder, seed, discard, memory=0.0, lag=LAG_WORDS, noise=NOI
 # Runs
 
 def run_static(corner, header, boost, cal_mode, sides):
-    """Trim staircase, gain and tracking threshold from one transient with the clock stopped and the codes held."""
+    """Trim staircase, gain and tracking threshold from one transient with the clock stopped and the codes held,
+    after an operating point with the offset loop held."""
     trim, cal, drive, holds, places = staircase_plan(cal_mode)
     vectors = [node for _, *nodes in STAGES for node in nodes] + list(MASTER)
     deck = "offset bench, trim staircase with the clock stopped\n"
-    deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds)
-    deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors, sides)
+    deck += circuit(corner, header, held(drive, holds), trim, cal, boost, clocked=False, holds=holds) + LOOP_HOLD
+    deck += control(holds.sum(), STATIC_MAX_STEP, "staircase.dat", vectors, sides, held_first=True)
     log = spice.run(rig.dummies_off(deck), corner.folder, "staircase")
+    found = [line.split()[1:] for line in log.splitlines() if line.split()[:1] == ["unlooped"]]
+    try:
+        held_outputs = tuple(float(word) for word in found[-1])
+    except (IndexError, ValueError):
+        raise OffsetError("the held-loop operating point printed no front-end and summer outputs") from None
+    if len(held_outputs) != 2:
+        raise OffsetError("the held-loop operating point printed no front-end and summer outputs")
     names = [f"{name}:{side}" for name in [name for name, *_ in STAGES] + ["master"] for side in "pn"]
     time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
     differences = {name: data[f"{name}:p"] - data[f"{name}:n"] for name, *_ in STAGES}
@@ -625,29 +652,8 @@ def run_static(corner, header, boost, cal_mode, sides):
             "stages": {name: hold_values(time_axis, signal, holds)[0][ZERO_INDEX]
                        for name, signal in differences.items()},
             "track": track_threshold(levels[:count], master[:count]),
-            "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides)}
-
-
-def run_unlooped(corner, header, boost, sides):
-    """Front-end and summer outputs at zero input and code 0 with the offset loop held at zero difference.
-
-    The loop's low-pass output is shorted in DC, so the front end keeps its own offset. Returns the two
-    differences in V and the sample's emitter areas.
-    """
-    deck = "offset bench, offset loop held\n" + circuit(corner, header, 0.0, 0, 0, boost, clocked=False)
-    deck += rig.loop_hold("xfe", released=False)
-    lines = [".control", "op", "let fe = v(fep) - v(fen)", f"let sum = {SUMMER[0]} - {SUMMER[1]}",
-             'echo "unlooped $&fe $&sum"']
-    for device in dict.fromkeys(unit for units in sides.values() for unit in units):
-        lines += [f"let area = @q.{device}.qnpn13g2[area]", f'echo "area {device} $&area"']
-    log = spice.run(rig.dummies_off(deck + "\n".join(lines + [".endc", ".end"]) + "\n"), corner.folder,
-                    "unlooped")
-    found = [line.split()[1:] for line in log.splitlines() if line.split()[:1] == ["unlooped"]]
-    try:
-        front_end, summer = (float(word) for word in found[-1])
-    except (IndexError, ValueError):
-        raise OffsetError("the held-loop operating point printed no front-end and summer outputs") from None
-    return front_end, summer, read_areas(log, sides)
+            "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides),
+            "held": held_outputs, "first": levels[0]}
 
 
 def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, back=0.0):
@@ -678,6 +684,20 @@ def same_sample(first, second, name):
         raise OffsetError(f"the {name} run drew other mismatch than the staircase run, so it is another sample")
 
 
+def clocked_corners(path=LIMITS, rows=CLOCKED_ROWS):
+    """The corners at which the rows that take the clocked runs' figures bind."""
+    try:
+        table = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise OffsetError(f"{path}: {failure}") from None
+    missing = [name for name in rows if name not in table]
+    if missing:
+        raise OffsetError(f"{Path(path).name} holds no row {', '.join(missing)}")
+    if any("corners" not in table[name] for name in rows):
+        return None
+    return set().union(*(table[name]["corners"] for name in rows))
+
+
 def measure(arguments, corner, seed):
     """Run the sample's steps; returns the code found, or None where rx_cal fails, and the figures in V."""
     # read the sample and the registers
@@ -702,10 +722,9 @@ def measure(arguments, corner, seed):
         raise OffsetError(f"the gain from the far end's sources to the latch input is {gain:.3f}")
 
     # take the front end's own offset with the loop held
-    with cpu.step("offset", "held-loop operating point"):
-        held_front_end, held_summer, areas = run_unlooped(corner, header, boost, sides)
-        same_sample(static["areas"], areas, "held-loop")
-    removed = held_summer - static["stages"]["summer"]
+    # The held operating point is at the staircase's first code, so it is set against that code's level.
+    held_front_end, held_summer = static["held"]
+    removed = held_summer - static["first"]
     print(f"offset: with the offset loop held at zero difference: front end {held_front_end * 1e3:+.3f} mV, summer "
           f"{held_summer * 1e3:+.3f} mV; closed, the loop removes {removed * 1e3:+.3f} mV at the summer output",
           flush=True)
@@ -721,6 +740,14 @@ def measure(arguments, corner, seed):
           f"{live[0] * 1e3:+.2f}, {live[ZERO_INDEX] * 1e3:+.2f} and {live[-1] * 1e3:+.2f} mV at codes -32, 0 and 31, "
           f"largest step {step * 1e3:.3f} mV from code {step_code}; tracking master's threshold {placed}", flush=True)
     figures = {"raw_mv": None, "trim_range_mv": reach, "trim_step_max_mv": step}
+
+    # leave the clocked runs out where no row takes their figures
+    binding = clocked_corners()
+    if binding is not None and corner.name not in binding:
+        print(f"offset: the raw and trimmed offset rows bind at {', '.join(sorted(binding))} alone, so the clocked "
+              f"runs are left out at {corner.name}", flush=True)
+        del figures["raw_mv"]
+        return None, figures
 
     # find the clocked latch's threshold at code 0
     # The ramp is centred on the tracking master's threshold and crosses the clocked latch's own offset against

@@ -1092,3 +1092,23 @@ Smallest input resolved in 25 ps, in mV (``make decks DECKS=latch_memory``, sche
 - At slow_cold the deck's device check reads 0.489 V of forward V_BC on a slave's tail (``xs4.xqt``), the latch
   tails of ``crossed_latch_tail``. Every run prints the temperature limiter's NaN message once at the first
   operating point with self-heating on, and then converges, as in ``self_heating``.
+
+
+Offset bench with the loop
+--------------------------
+
+- With the loop in place the front end's output sits within a few mV of zero, so the odd summer's input sits near
+  the odd master's threshold and the odd master decided on noise. Its decisions reach the even summer output
+  through the h1 tap's 0.45 mV at code 0, and tt sample 17 stopped on the flat check with the summer output
+  alternating by 1.3 mV (CI run of fb512f0). The bench now holds the odd path's trim at the top code, which keeps
+  the odd master on one decision (the flat readings of that sample then agree within 5 µV).
+- The front-end probe's ac sweep starts at 0 Hz. A switch across the loop's low-pass output, which ngspice takes
+  as open in ac, and 1 F, which is open at 0 Hz, left the loop closed at that point, so every pulse from the ac
+  lost its DC level and the model's margin fell below zero at every corner in the same CI run. The ac decks now
+  hold the loop with 1 kH and 1 F, which short it at 0 Hz and above.
+- That CI run took 211.9 CPU minutes, 4,823 of them CPU s in the offset bench at tt and ss. Every sample now
+  calibrates, so each runs its trimmed clocked run, and 9 and 16 raw ramps at tt and ss were widened because the
+  clocked threshold lay beyond ±5 mV of the tracking master's. The raw ramp now crosses ±8 mV in 16 cycles at the
+  same 1 mV a cycle, the held-loop operating point is taken in the staircase's own ngspice run before its
+  transient, and the clocked runs are left out where neither offset row binds (ff, slow_cold, fast_hot), where
+  they gave a nominal raw offset that no row judged.

@@ -398,3 +398,24 @@ def test_clocked_runs_step_at_eight_picoseconds():
     assert "tran 10p 2.260000e-07 0 5.000000e-10" in static.splitlines()
     units = {unit for units in sides.values() for unit in units}
     assert {line.split()[2] for line in clocked.splitlines() if line.startswith('echo "area')} == units
+
+
+# Corners of the clocked runs
+
+def test_clocked_runs_bind_where_the_offset_rows_do(tmp_path):
+    print("offset: the raw and trimmed rows of the locked limits bind at tt and ss, so the clocked runs run there")
+    assert offset.clocked_corners() == {"tt", "ss"}
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "offset_raw"\ncorners = ["ss"]\n[[spec]]\nname = "offset_trimmed"\n'
+                    'corners = ["ff"]\n')
+    assert offset.clocked_corners(path) == {"ss", "ff"}
+    path.write_text('[[spec]]\nname = "offset_raw"\ncorners = ["ss"]\n[[spec]]\nname = "offset_trimmed"\n')
+    assert offset.clocked_corners(path) is None
+
+
+@pytest.mark.parametrize("text", ['[[spec]]\nname = "offset_raw"\ncorners = ["tt"]\n', "[[spec]\nname = 1\n"])
+def test_clocked_corners_fail_on_a_limits_file_without_the_rows(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(offset.OffsetError):
+        offset.clocked_corners(path)
