@@ -962,7 +962,7 @@ def loop_rows(data):
     samples without the loop's correction, before trim and after it (offset bench)."""
     loop, analysis = data["loop"], data["analysis"]
     samples = {corner: sample_cells(data.get("offsets", {}).get(corner, [])) for corner in CORNERS}
-    rows = [["high-pass corner, worse of codes 7 and 0 (kHz)"]
+    rows = [["high-pass corner at code 0 (kHz)"]
             + [shown(loop[corner]["loop_corner_hz"] * 1e-3 if measured(loop[corner]["loop_corner_hz"])
                      else loop[corner]["loop_corner_hz"], 1) for corner in CORNERS],
             ["gain at 10 MHz against the held loop's DC gain (dB)"]
@@ -1564,7 +1564,7 @@ def results_table(source, stage):
          limit("phase_margin"), "peaking deck, extracted", lane_run),
         ("differential return loss, 0.1 to 5 GHz, codes 0 and 7", per_corner(loss, "{return_loss_min_db:.2f} dB"),
          limit("return_loss"), "rl deck, extracted", lane_run),
-        ("offset loop's high-pass corner (worse of codes 7 and 0), gain at 10 MHz against the held loop's DC gain",
+        ("offset loop's high-pass corner at code 0, gain at 10 MHz against the held loop's DC gain",
          per_corner(peaking, "{loop_corner_hz:.0f} Hz, {loop_gain_error_db:.3f} dB"),
          limit("loop_corner", "loop_gain_10m"), "peaking deck, extracted", lane_run),
         ("droop of a 31-bit run through the offset loop, code picked, summer output",

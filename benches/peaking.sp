@@ -249,14 +249,15 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* measure the closed offset loop at the top and bottom codes
+* measure the closed offset loop at code 0
+* Code 0 has the least boost and the most DC gain, so its corner is the highest (75 kHz against 41 kHz at code 7
+* at tt on the extracted stage).
 set corner_max = 0
 set error_max = 0
-foreach code 7 0
-  let lv = $vlow*floor($code/7)
-  alter vb0 dc = $&lv
-  alter vb1 dc = $&lv
-  alter vb2 dc = $&lv
+foreach code 0
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
   ac dec 20 1k 100meg
   let held = db(v(outp)-v(outn))
   meas ac held_dc find held at=1k

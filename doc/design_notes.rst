@@ -1106,9 +1106,9 @@ Offset bench with the loop
   as open in ac, and 1 F, which is open at 0 Hz, left the loop closed at that point, so every pulse from the ac
   lost its DC level and the model's margin fell below zero at every corner in the same CI run. The ac decks now
   hold the loop with 1 kH and 1 F, which short it at 0 Hz and above.
-- That CI run took 211.9 CPU minutes, 4,823 of them CPU s in the offset bench at tt and ss. Every sample now
+- That CI run took 211.9 CPU minutes, 4,823 CPU s of them in the offset bench at tt and ss. Every sample now
   calibrates, so each runs its trimmed clocked run, and 9 and 16 raw ramps at tt and ss were widened because the
-  clocked threshold lay beyond ±5 mV of the tracking master's. The raw ramp now crosses ±8 mV in 16 cycles at the
-  same 1 mV a cycle, the held-loop operating point is taken in the staircase's own ngspice run before its
+  clocked threshold lay beyond ±5 mV of the tracking master's. The raw ramp now crosses ±8 mV in 12 cycles (1.3 mV a
+  cycle against 1 mV), the held-loop operating point is taken in the staircase's own ngspice run before its
   transient, and the clocked runs are left out where neither offset row binds (ff, slow_cold, fast_hot), where
   they gave a nominal raw offset that no row judged.
