@@ -232,14 +232,14 @@ async def prbs31_through_offset_loop(dut):
     # compare the run's droop with the closed form
     lane = rig.lane
     run = np.arange(RUN_END - 30, RUN_END + 1)
-    inside = first_bit <= run[0] and run[-1] + 1 < min(last_bit, lane.decided)
+    inside = bool(first_bit <= run[0] and run[-1] + 1 < min(last_bit, lane.decided))
     droop = float(lane.corrections[run[-1] + 1] - lane.corrections[run[0]]) if inside else float("nan")
     settled = float(rig.model.cursors(found["boost"], rig.settings["phase"])[1].sum())
     expected = pda.run_droop(settled, rig.blocks.loop_corner_hz, rig.model.unit, run=run.size)
     agrees = inside and bool(np.all(lane.symbols[run] > 0)) and abs(droop - expected) <= 0.25 * expected
     wander = float(np.abs(lane.corrections[first_bit:min(last_bit, lane.decided)]).max())
-    passed = (found["locked"] == 1 and found["errors"] == 0 and found["bits"] >= 64 * (LOOP_CHECK_WORDS - 4)
-              and agrees)
+    passed = bool(found["locked"] == 1 and found["errors"] == 0 and found["bits"] >= 64 * (LOOP_CHECK_WORDS - 4)
+                  and agrees)
     report({"passed": passed, **found, "droop": droop, "expected_droop": expected, "wander": wander,
             "summary": f"ready after {taken} cycles, locked {found['locked']}, {found['errors']} errors in "
                        f"{found['bits']} bits; the run of 31 ones at bits {run[0]} to {run[-1]} "
