@@ -19,6 +19,9 @@ vddl vddl 0 {vddl}
 
 * bias from the bench reference
 iref vcc iref 100u
+* 10 Mohm beside the ideal reference gives the Widlar diode's node a path while the operating point is
+* stepped; at ss the patched reference of the boost fault stopped gmin and source stepping without it.
+rirefs iref 0 10meg
 xb iref ibias ibc irb it0 it1 it2 ih0 ih1 ih2 idl vddl vcc 0 bias
 
 * load the other DAC references with input diodes
@@ -80,6 +83,7 @@ cw2 xfe.xs2.xgf_dp xfe.xs2.xgf_dn 1e-21
 * wiring, printed beside the drawn one. Stage 1's copy is loaded by an extracted stage 2.
 xbp irefp ibiasp ibcp irbp pt0 pt1 pt2 ph0 ph1 ph2 pdl vddl vcc 0 bias
 irefp vcc irefp 100u
+rirefps irefp 0 10meg
 xmpt pt0 pt0 0 0 sg13_lv_nmos w=2u l=2u m=7
 vpt1 pt1 pt0 0
 vpt2 pt2 pt0 0
