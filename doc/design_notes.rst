@@ -1112,3 +1112,11 @@ Offset bench with the loop
   cycle against 1 mV), the held-loop operating point is taken in the staircase's own ngspice run before its
   transient, and the clocked runs are left out where neither offset row binds (ff, slow_cold, fast_hot), where
   they gave a nominal raw offset that no row judged.
+- The CI run of 131eb76 took 193.2 CPU minutes and met every locked row but ``offset_raw`` at ss, but two planted
+  faults were not caught. The PRBS31 case wrote numpy booleans into its result when it failed, so the logic bench
+  under ``lms_sign`` stopped with an error in place of counting a failure; the case now writes plain values. Under
+  ``boost_reference`` the peaking deck lost code 2's operating point at ss at the bias cell's Widlar device, where
+  the unpatched deck converges only with gmin steps a hundred times apart and the patched one only without them.
+  10 MΩ beside each of the deck's ideal 100 µA references gives that diode's node a path while the operating
+  point is stepped (0.08 µA), and both decks then converge at every code (the patched one gives 10.72 dB at code
+  0 at ss, ``signoff sim`` on a patched copy).
