@@ -300,5 +300,7 @@ print loop_gain_top loop_gain_bottom dc_gain_top_db dc_gain_bottom_db
 let loop_corner_hz = $corner_max
 let loop_gain_error_db = $error_max
 print loop_corner_hz loop_gain_error_db
+* the CPU time of the deck's analyses
+rusage time
 .endc
 .end

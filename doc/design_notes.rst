@@ -1120,3 +1120,6 @@ Offset bench with the loop
   10 MΩ beside each of the deck's ideal 100 µA references gives that diode's node a path while the operating
   point is stepped (0.08 µA), and both decks then converge at every code (the patched one gives 10.72 dB at code
   0 at ss, ``signoff sim`` on a patched copy).
+- With both mends the CI run of 5f774fb took 195.6 CPU minutes (4,442 CPU s in the offset bench's 42 runs at tt
+  and ss, 149 at the other three corners, and 313 in the trim_lsb fault), caught all three planted faults, and left
+  only ``offset_raw`` open (34.7 mV worst at ss).

@@ -403,10 +403,11 @@ Findings on the drawn lane
        static input hold its low-pass at zero difference with a bench switch, and the offset bench prints each
        sample with the loop held. The raw offset at ss is still set by the slicer's own mismatch, which the
        loop's sense point cannot reach (``offset_raw`` in the pending list).
-     - Offset bench (``signoff sim signoff/lane.toml offset --corner tt`` and ``--corner ss``, extracted stages):
-       every sample calibrates at tt and ss; worst raw offset 20.0 mV at tt and 40.6 mV at ss, worst trimmed
-       3.08 and 5.37 mV; without the loop's correction the worst would be 142.9 and 140.8 mV. Peaking deck: the
-       loop's corner and 10 MHz gain rows. ``make decks DECKS=offset_loop`` at the five corners.
+     - Offset bench of ``signoff run signoff/lane.toml`` in the CI run of 5f774fb (extracted stages): every sample
+       calibrates at tt and ss; worst raw offset 25.6 mV at tt and 34.7 mV at ss (2 of 20 over 30 mV), worst
+       trimmed 0.97 and 2.00 mV; without the loop's correction the worst would be 129.5 and 143.4 mV. Peaking deck
+       of the same run: the loop's corner 83 to 192 kHz at code 0 and its 10 MHz gain within 0.08 dB. ``make
+       decks DECKS=offset_loop`` at the five corners (schematic).
    * - D10
      - With the npn13G2's self-heating on (selft=1, the kit's default), cml_latch did not resolve ±5 mV at ss
        after a held decision, while the lane and the model run with selft=0 and the voltage budget held no
