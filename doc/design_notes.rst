@@ -1123,3 +1123,9 @@ Offset bench with the loop
 - With both mends the CI run of 5f774fb took 195.6 CPU minutes (4,442 CPU s in the offset bench's 42 runs at tt
   and ss, 149 at the other three corners, and 313 in the trim_lsb fault), caught all three planted faults, and left
   only ``offset_raw`` open (34.7 mV worst at ss).
+- The raw offset left at ss is the slicer's own. Two instances in the summer's data pair and in the master
+  latch's track, dummy and regeneration pairs (branch h-exp, b7e5840, not merged) took the summer's share at ss
+  from 11.4 to 7.6 mV rms and the latch's from 12.7 to 5.9 mV rms, and the worst raw offset of the 17 samples that
+  gave one to 26.1 mV (``signoff sim signoff/lane.toml offset --corner ss`` on that branch). Three samples stopped
+  on the staircase's 20 µV settling checks, because the larger pairs settle more slowly, and the lane with the
+  larger devices was not run, so the change is not taken yet.
