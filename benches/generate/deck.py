@@ -15,6 +15,25 @@ def fill(template, **fields):
     return template
 
 
+def ps(t):
+    return f"{t * 1e12:.0f}p"
+
+
+def wrap(head, body, tail=")"):
+    # break the card before 110 characters, keeping time and value together
+    words = body.split(" ")
+    line = head
+    lines = []
+    for k in range(0, len(words), 2):
+        point = words[k] + " " + words[k + 1]
+        if len(line) + len(point) > 110:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += point + " "
+    lines.append(line.rstrip() + tail)
+    return "\n".join(lines)
+
+
 def write_deck(name, text):
     # mark the deck as generated
     title, rest = text.split("\n", 1)

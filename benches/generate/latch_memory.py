@@ -7,7 +7,7 @@ from pathlib import Path
 # Put the project root on the path, so the script also runs as benches/generate/latch_memory.py.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.generate.deck import write_deck
+from benches.generate.deck import ps, wrap, write_deck
 
 PERIOD = 200e-12
 EDGE = 20e-12
@@ -22,10 +22,6 @@ SETTLE = 25e-12
 RESOLVED = 0.15
 STOP = 3.75e-9
 MAX_STEP = 0.25e-12
-
-
-def ps(t):
-    return f"{t * 1e12:.0f}p"
 
 
 def bit_levels(run):
@@ -46,21 +42,6 @@ def data_points(run, side):
             start = k * PERIOD - DATA_LEAD
             points += [(ps(start), level[k - 1]), (ps(start + EDGE), level[k])]
     return " ".join(f"{t} {value}" for t, value in points)
-
-
-def wrap(head, body):
-    # break the card before 110 characters, keeping time and value together
-    words = body.split(" ")
-    line = head
-    lines = []
-    for k in range(0, len(words), 2):
-        point = words[k] + " " + words[k + 1]
-        if len(line) + len(point) > 110:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += point + " "
-    lines.append(line.rstrip() + ")")
-    return "\n".join(lines)
 
 
 def copies(cell):

@@ -6,7 +6,7 @@ from pathlib import Path
 # Put the project root on the path, so the script also runs as benches/generate/summer.py.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.generate.deck import write_deck
+from benches.generate.deck import ps, wrap, write_deck
 
 SLOT = 2e-9
 EDGE = 20e-12
@@ -34,21 +34,6 @@ def code_bits(value, width):
     return [(unsigned >> k) & 1 for k in range(width)]
 
 
-def wrap(head, body, tail=")"):
-    # break the card before 110 characters, keeping time and value together
-    words = body.split(" ")
-    line = head
-    lines = []
-    for k in range(0, len(words), 2):
-        point = words[k] + " " + words[k + 1]
-        if len(line) + len(point) > 110:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += point + " "
-    lines.append(line.rstrip() + tail)
-    return "\n".join(lines)
-
-
 def code_source(name, node, levels, starts):
     points = [(0, levels[0])]
     for k in range(1, len(levels)):
@@ -56,10 +41,6 @@ def code_source(name, node, levels, starts):
             points += [(starts[k], levels[k - 1]), (starts[k] + EDGE, levels[k])]
     body = " ".join(f"{t * 1e9:.3f}n {'{vddl}' if level else 0}" for t, level in points)
     return wrap(f"{name} {node} gnd pwl(", body)
-
-
-def ps(t):
-    return f"{t * 1e12:.0f}p"
 
 
 def data_sources(slots, pattern_start, starts):
