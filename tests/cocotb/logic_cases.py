@@ -179,16 +179,27 @@ def codes_line(found):
             f"h1 {found['h1']}, dLev {found['dlev']}")
 
 
-async def bring_up_and_check(dut, pattern, control):
-    rig = Rig(dut, pattern=pattern)
+async def ready_and_cleared(dut, rig, control):
+    """Bring rx_core up and clear its error count; a bring-up that does not end ready is reported as a miss.
+
+    Returns the cycles that bring-up took, or None after such a report.
+    """
     await rig.start(control=control)
     taken = await rig.until_settled()
     if taken is None or not int(dut.ready.value):
         found = await rig.outcome(taken)
         report({"passed": False, **found,
                 "summary": f"not ready: state {found['state_name']}, failure code {found['failure']}"})
-        return
+        return None
     await rig.write(ERROR_COUNT, 0)
+    return taken
+
+
+async def bring_up_and_check(dut, pattern, control):
+    rig = Rig(dut, pattern=pattern)
+    taken = await ready_and_cleared(dut, rig, control)
+    if taken is None:
+        return
     await rig.cycles(CHECK_WORDS)
     found = await rig.outcome(taken)
     passed = found["locked"] == 1 and found["errors"] == 0 and found["bits"] >= 64 * (CHECK_WORDS - 4)
@@ -216,14 +227,9 @@ async def prbs31_through_offset_loop(dut):
     """
     ones = (1 << 31) - 1
     rig = Rig(dut, pattern=31, seed=rewind(31, ones, RUN_END + 1), offset_loop=True)
-    await rig.start(control=PRBS31)
-    taken = await rig.until_settled()
-    if taken is None or not int(dut.ready.value):
-        found = await rig.outcome(taken)
-        report({"passed": False, **found,
-                "summary": f"not ready: state {found['state_name']}, failure code {found['failure']}"})
+    taken = await ready_and_cleared(dut, rig, PRBS31)
+    if taken is None:
         return
-    await rig.write(ERROR_COUNT, 0)
     first_bit = bitwise.WORD_BITS * rig.words
     await rig.cycles(LOOP_CHECK_WORDS)
     last_bit = bitwise.WORD_BITS * (rig.words - 4)
