@@ -618,11 +618,9 @@ def run_static(corner, header, boost, cal_mode, sides):
     log = spice.run(rig.dummies_off(deck), corner.folder, "staircase")
     found = [line.split()[1:] for line in log.splitlines() if line.split()[:1] == ["unlooped"]]
     try:
-        held_outputs = tuple(float(word) for word in found[-1])
+        held_front_end, held_summer = (float(word) for word in found[-1])
     except (IndexError, ValueError):
         raise OffsetError("the held-loop operating point printed no front-end and summer outputs") from None
-    if len(held_outputs) != 2:
-        raise OffsetError("the held-loop operating point printed no front-end and summer outputs")
     names = [f"{name}:{side}" for name in [name for name, *_ in STAGES] + ["master"] for side in "pn"]
     time_axis, data = spice.read_table(corner.folder / "staircase.dat", names)
     differences = {name: data[f"{name}:p"] - data[f"{name}:n"] for name, *_ in STAGES}
@@ -653,7 +651,7 @@ def run_static(corner, header, boost, cal_mode, sides):
                        for name, signal in differences.items()},
             "track": track_threshold(levels[:count], master[:count]),
             "beyond": extrapolated_threshold(levels[:count], master[:count]), "areas": read_areas(log, sides),
-            "held": held_outputs, "first": levels[0]}
+            "held": (held_front_end, held_summer), "first": levels[0]}
 
 
 def run_clocked(corner, header, boost, code, centre, span, cycles, name, sides, back=0.0):
