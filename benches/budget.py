@@ -228,7 +228,7 @@ def stop_of(log, bench, corner, what):
 
 def corner_loops(run, corner):
     """A corner's peaking lines, or NotMeasured where the deck stopped before its last code."""
-    path = Path(run) / "spec" / "peaking" / corner / "run.log"
+    path = Path(run) / "spec" / "peaking" / corner / "command.log"
     try:
         return read_peaking_log(path)
     except BudgetError as failure:

@@ -350,7 +350,9 @@ DECK_FIGURES = {
 
 def deck_bench(corner, name):
     folder = corner.folder / name
-    log = spice.run(deck_text(ROOT / "benches" / f"{name}.sp", corner.header, corner.netlist), folder, name)
+    # run the peaking deck on the lane's header, as its bench does
+    header = without_self_heating(corner) if name == "peaking" else corner.header
+    log = spice.run(deck_text(ROOT / "benches" / f"{name}.sp", header, corner.netlist), folder, name)
     for line in log.splitlines():
         if line.startswith(("code ", "return loss:")):
             print(f"crossed: {name}: {line.strip()}", flush=True)

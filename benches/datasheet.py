@@ -39,7 +39,7 @@ CONFIGURATION = ROOT / "signoff" / "lane.toml"
 STAGE_CONFIGURATION = ROOT / "signoff" / "ctle_stage.toml"
 SWEEP_PAGE = ROOT / "doc" / "sweep_temp.rst"
 DESIGN_PATHS = ("cells", "blocks", "layout", "signoff/lane.toml", "signoff/lane.limits.toml")
-DECKS = ("peaking", "rl", "ctle_stage")
+DECKS = ("rl", "ctle_stage")
 LANE_FIGURES = ("bits", "errors", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "model_eye_error_pct")
 MODEL_FIGURES = ("timing_margin_ui", "eye_height_mv", "boost_pick")
 README_BEGIN = "<!-- results table: make datasheet writes the lines up to the end marker -->"
@@ -1324,8 +1324,11 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         "------------------",
         "",
         "The boost code sets the feedback cells' current in both peaking stages. Boost is the gain at 5 GHz over "
-        "the gain at DC of the two stages together. The phase margin is that of each stage's open loop, and the "
-        "table gives the worse of the two stages. Each cell holds the boost (dB) and the margin (°).",
+        "the gain at 10 MHz from the pads to the summers' input, with the front end loaded as rx_lane loads it by "
+        "the three slicers with their DACs and clock buffers (clock held) and the 12 fF route. The "
+        "deck runs the npn13G2 without self-heating, as the lane does. The phase margin is that of each stage's "
+        "open loop, and the table gives the worse of the two stages. Each cell holds the boost (dB) and the "
+        "margin (°).",
         "",
         rst_table(["code", *CORNERS], boost_rows(data["peaking"])),
         "",

@@ -6,7 +6,14 @@ Peaking stages, boost and loop margin over the boost codes
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/summer.spice
+.include cells/cml_latch.spice
+.include cells/clk_buf.spice
+.include cells/trim_dac.spice
+.include cells/tap_dac.spice
+.include cells/dlev_dac.spice
 .include blocks/rx_frontend.spice
+.include blocks/slicer.spice
 
 * step gmin a hundred times apart
 * Every code's operating point starts in dynamic gmin stepping. At ss the bias cell's Widlar device then stopped
@@ -23,15 +30,6 @@ iref vcc iref 100u
 * stepped; at ss the patched reference of the boost fault stopped gmin and source stepping without it.
 rirefs iref 0 10meg
 xb iref ibias ibc irb it0 it1 it2 ih0 ih1 ih2 idl vddl vcc 0 bias
-
-* load the other DAC references with input diodes
-xmt0 it0 it0 0 0 sg13_lv_nmos w=2u l=2u
-xmt1 it1 it1 0 0 sg13_lv_nmos w=2u l=2u
-xmt2 it2 it2 0 0 sg13_lv_nmos w=2u l=2u
-xmh0 ih0 ih0 0 0 sg13_lv_nmos w=2u l=2u
-xmh1 ih1 ih1 0 0 sg13_lv_nmos w=2u l=2u
-xmh2 ih2 ih2 0 0 sg13_lv_nmos w=2u l=2u
-xmdl idl idl 0 0 sg13_lv_nmos w=2u l=2u
 
 * set the boost code, stepped in the control block
 vb0 b0 0 0
@@ -55,16 +53,35 @@ vhold hold 0 dc 1
 shold xfe.xol.lp xfe.xol.ln hold 0 loop_hold
 chold xfe.xol.lp xfe.xol.ln 1
 
-* load with a copy of the summer's data pair
-xqsp sop outp esp 0 npn13G2 Nx=1
-xqsn son outn esn 0 npn13G2 Nx=1
-xrse esp esn 0 rppd w=1u l=1.35u
-xqtp esp ibias etp 0 npn13G2 Nx=1 m=3
-xrtp etp 0 0 rppd w=1u l=2u m=3
-xqtn esn ibias etn 0 npn13G2 Nx=1 m=3
-xrtn etn 0 0 rppd w=1u l=2u m=3
-xrlp vcc sop 0 rppd w=1u l=4.4u m=5
-xrln vcc son 0 rppd w=1u l=4.4u m=5
+* load the front end as rx_lane does
+* The three slicers, their DACs and clock buffers on a static clock, and the route to the summers.
+cw_fep outp 0 12f $ estimated route, 60 um to the three summers
+cw_fen outn 0 12f $ estimated route, 60 um to the three summers
+vclkp clk_sp vcc 0
+vclkn clk_sn vcc -0.3
+rclkp clk_sp clkp 50
+rclkn clk_sn clkn 50
+xck_e clkp clkn cke_p cke_n ibias vcc 0 clk_buf
+xck_o clkp clkn cko_p cko_n ibias vcc 0 clk_buf
+cw_cke_p cke_p 0 6f $ estimated route, 30 um
+cw_cke_n cke_n 0 6f $ estimated route, 30 um
+cw_cko_p cko_p 0 6f $ estimated route, 30 um
+cw_cko_n cko_n 0 6f $ estimated route, 30 um
+xslice_e outp outn mo_p mo_n cke_p cke_n me_p me_n qe_p qe_n itap_e itrim_ep itrim_en ibias vcc 0 slicer
+xslice_o outp outn me_p me_n cko_n cko_p mo_p mo_n qo_p qo_n itap_o itrim_op itrim_on ibias vcc 0 slicer
+xslice_x outp outn mo_p mo_n cke_p cke_n mx_p mx_n qx_p qx_n itap_x itrim_xp itrim_xn ibias vcc 0 slicer legs=8
+cw_me_p me_p 0 8f $ estimated route, 40 um to the odd tap
+cw_me_n me_n 0 8f $ estimated route, 40 um to the odd tap
+cw_mo_p mo_p 0 12f $ estimated route, 60 um to the even and error taps
+cw_mo_n mo_n 0 12f $ estimated route, 60 um to the even and error taps
+xtrim_e z z z z z z it0 itrim_ep itrim_en vddl vcc 0 trim_dac
+xtrim_o z z z z z z it1 itrim_op itrim_on vddl vcc 0 trim_dac
+xtrim_x z z z z z z it2 itrim_xp itrim_xn vddl vcc 0 trim_dac
+xtap_e z z z z z ih0 itap_e vddl vddl vcc 0 tap_dac
+xtap_o z z z z z ih1 itap_o vddl vddl vcc 0 tap_dac
+xtap_x z z z z z ih2 itap_x vddl vddl vcc 0 tap_dac
+xdlev z z z z z z idl itrim_xp itrim_xn vddl vcc 0 dlev_dac
+vzero z 0 0
 
 * Probe each drawn stage's loop without a break. G1, outside the loop, drives the G1 node with a current set
 * by the stage's input alone. 1 F across the Gf output pair's bases (dp to dn) then opens the loop at the same
@@ -163,8 +180,7 @@ xl2d2 d2p d2n td2 0 ctle_load
 
 .control
 set units=degrees
-op
-let vl = v(vddl)
+let vl = @vddl[dc]
 set vlow = "$&vl"
 set step_min = 100
 set margin_min = 1000

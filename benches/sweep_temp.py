@@ -215,9 +215,9 @@ def point_folder(out, bench, temp, corner):
 # Details of each point
 
 def peaking_details(point, folder):
-    log = folder / "run.log"
+    log = folder / "command.log"
     if not log.exists():
-        point.notes.append("no run.log")
+        point.notes.append("no command.log")
         return
     text = log.read_text(errors="replace")
     point.warnings = range_warnings(text)

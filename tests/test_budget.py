@@ -109,7 +109,7 @@ def test_run_folder_reports_what_it_cannot_read(tmp_path):
     for corner in ("tt", "ss"):
         folder = tmp_path / "spec" / "peaking" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(peaking_log())
+        (folder / "command.log").write_text(peaking_log())
     model = tmp_path / "spec" / "model" / "tt"
     model.mkdir(parents=True)
     synthetic_blocks(corner="tt").save(model / "blocks.json")
@@ -135,11 +135,11 @@ def five_corner_run(root, stopped=()):
         peaking.mkdir(parents=True)
         model.mkdir(parents=True)
         if corner in stopped:
-            (peaking / "run.log").write_text(peaking_log([code_line(code) for code in range(3)])
+            (peaking / "command.log").write_text(peaking_log([code_line(code) for code in range(3)])
                                              .replace("boost_top_db = 1.2e+01", "Error: Transient op failed"))
             (model / "command.log").write_text(f"probe_slicer: DFE loop failed after 64.8 CPU s\n{STOP}\n")
             continue
-        (peaking / "run.log").write_text(peaking_log())
+        (peaking / "command.log").write_text(peaking_log())
         synthetic_blocks(corner=corner).save(model / "blocks.json")
 
 
@@ -166,10 +166,10 @@ def test_five_corners_with_one_stopped(tmp_path):
 def test_a_stopped_corner_without_a_failure_line_fails(tmp_path):
     five_corner_run(tmp_path, stopped=("slow_cold",))
     (tmp_path / "spec" / "model" / "slow_cold" / "command.log").write_text("probe_slicer: DFE loop failed\n")
-    (tmp_path / "spec" / "peaking" / "ss" / "run.log").unlink()
+    (tmp_path / "spec" / "peaking" / "ss" / "command.log").unlink()
     _, budgets, failures = budget.read_run(tmp_path)
     assert "slow_cold" not in budgets
-    assert failures == ["peaking at ss: " + f"{tmp_path}/spec/peaking/ss/run.log does not exist",
+    assert failures == ["peaking at ss: " + f"{tmp_path}/spec/peaking/ss/command.log does not exist",
                         "model at slow_cold: " + f"{tmp_path}/spec/model/slow_cold/blocks.json does not exist, and "
                         f"{tmp_path}/spec/model/slow_cold/command.log holds no failure line"]
     (tmp_path / "spec" / "model" / "slow_cold" / "command.log").unlink()
@@ -179,7 +179,7 @@ def test_a_stopped_corner_without_a_failure_line_fails(tmp_path):
 
 def test_a_garbled_line_of_a_stopped_deck_still_fails(tmp_path):
     five_corner_run(tmp_path, stopped=("ss",))
-    log = tmp_path / "spec" / "peaking" / "ss" / "run.log"
+    log = tmp_path / "spec" / "peaking" / "ss" / "command.log"
     log.write_text(log.read_text().replace("margin 94 95 deg", "margin  deg"))
     _, _, failures = budget.read_run(tmp_path, ("ss",))
     assert len(failures) == 1 and "garbled" in failures[0]

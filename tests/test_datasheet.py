@@ -372,7 +372,7 @@ def write_run(root, stopped=(), power=True):
         folders = {bench: root / "spec" / bench / corner for bench in ("peaking", "model", "lane", "rl", "offset")}
         for folder in folders.values():
             folder.mkdir(parents=True)
-        (folders["peaking"] / "run.log").write_text(peaking_lines(corner))
+        (folders["peaking"] / "command.log").write_text(peaking_lines(corner))
         (folders["rl"] / "run.log").write_text(f"return_loss_min_db = {14.3 - 0.1 * shift:.2f}\n")
         (folders["offset"] / "command.log").write_text(
             f"offset: corner {corner}\ntrim_range_mv = {55.4 - shift:.3f}\ntrim_step_max_mv = 1.8{shift}\n")

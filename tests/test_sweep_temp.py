@@ -118,7 +118,7 @@ def test_peaking_details_read_loop_gain_and_warnings(tmp_path):
     from tests.test_budget import peaking_log
 
     print("sweep: a peaking run folder with one range warning")
-    (tmp_path / "run.log").write_text(WARNING + "\n" + peaking_log())
+    (tmp_path / "command.log").write_text(WARNING + "\n" + peaking_log())
     point = sweep_temp.Point("peaking", "ff", 105.0)
     sweep_temp.peaking_details(point, tmp_path)
     assert point.warnings == [WARNING]
