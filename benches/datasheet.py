@@ -1324,8 +1324,8 @@ def document(data, source, power_command, limits=LIMITS, configuration=CONFIGURA
         "------------------",
         "",
         "The boost code sets the feedback cells' current in both peaking stages. Boost is the gain at 5 GHz over "
-        "the gain at 10 MHz from the pads to the summers' input, with the front end loaded as rx_lane loads it by "
-        "the three slicers with their DACs and clock buffers (clock held) and the 12 fF route. The "
+        "the gain at 10 MHz from the pads to the summers' input: the two stages and ctle_buffer, loaded as rx_lane "
+        "loads them by the three slicers with their DACs and clock buffers (clock held) and the 12 fF route. The "
         "deck runs the npn13G2 without self-heating, as the lane does. The phase margin is that of each stage's "
         "open loop, and the table gives the worse of the two stages. Each cell holds the boost (dB) and the "
         "margin (°).",

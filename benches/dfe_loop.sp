@@ -33,13 +33,13 @@ cw_ck ck gnd 20f $ estimated route, 100 um
 cw_ckb ckb gnd 20f $ estimated route, 100 um
 
 * drive the even and error summers with 5 mV that changes sign every even bit, 50 ohm a side
-vep ep_src vcc pulse(-0.2975 -0.3025 10.08n 20p 20p 180p 400p)
-ven en_src vcc pulse(-0.3025 -0.2975 10.08n 20p 20p 180p 400p)
+vep ep_src vcc pulse(-0.1975 -0.2025 10.08n 20p 20p 180p 400p)
+ven en_src vcc pulse(-0.2025 -0.1975 10.08n 20p 20p 180p 400p)
 rep ep_src ep 50
 ren en_src en 50
 
 * hold the odd summer's data input balanced, so its output is the tap alone
-vo o_src vcc dc -0.3
+vo o_src vcc dc -0.2
 rop o_src op 50
 ron o_src on 50
 

@@ -6,6 +6,7 @@ Front end behind the channel, PRBS7 eye over the boost codes
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/ctle_buffer.spice
 .include cells/summer.spice
 .include cells/trim_dac.spice
 .include cells/tap_dac.spice

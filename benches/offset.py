@@ -91,8 +91,8 @@ SUMMER = ("v(xslice_e.sp)", "v(xslice_e.sn)")
 MASTER = ("v(me_p)", "v(me_n)")
 LATCHES = ("mo", "qe", "qx")
 STAGES = (("stage 1 followers", "v(xfe.xs1.fp)", "v(xfe.xs1.fn)"), ("stage 1", "v(xfe.midp)", "v(xfe.midn)"),
-          ("stage 2 followers", "v(xfe.xs2.fp)", "v(xfe.xs2.fn)"), ("stage 2", "v(fep)", "v(fen)"),
-          ("summer", *SUMMER))
+          ("stage 2 followers", "v(xfe.xs2.fp)", "v(xfe.xs2.fn)"), ("stage 2", "v(xfe.out2p)", "v(xfe.out2n)"),
+          ("buffer", "v(fep)", "v(fen)"), ("summer", *SUMMER))
 PAIRS = (("stage 1 followers", ("xfe.xs1.xqfpa", "xfe.xs1.xqfpb"), ("xfe.xs1.xqfna", "xfe.xs1.xqfnb")),
          ("stage 1 G1", ("xfe.xs1.xq1pa", "xfe.xs1.xq1pb"), ("xfe.xs1.xq1na", "xfe.xs1.xq1nb")),
          ("stage 1 substitute", ("xfe.xs1.xqdp",), ("xfe.xs1.xqdn",)),
@@ -102,6 +102,7 @@ PAIRS = (("stage 1 followers", ("xfe.xs1.xqfpa", "xfe.xs1.xqfpb"), ("xfe.xs1.xqf
          ("stage 2 G1", ("xfe.xs2.xq1pa", "xfe.xs2.xq1pb"), ("xfe.xs2.xq1na", "xfe.xs2.xq1nb")),
          ("stage 2 G2", ("xfe.xs2.xg2.xqp",), ("xfe.xs2.xg2.xqn",)),
          ("stage 2 G3", ("xfe.xs2.xg3.xqp",), ("xfe.xs2.xg3.xqn",)),
+         ("buffer", ("xfe.xbuf.xqp",), ("xfe.xbuf.xqn",)),
          ("summer", ("xslice_e.xsum.xqdp",), ("xslice_e.xsum.xqdn",)),
          ("latch", ("xslice_e.xmaster.xqdp",), ("xslice_e.xmaster.xqdn",)),
          ("latch regeneration", ("xslice_e.xmaster.xqrp",), ("xslice_e.xmaster.xqrn",)))
@@ -406,6 +407,13 @@ def extrapolated_threshold(summer, master, codes=8):
             or slope < LINEAR_SHARE * slopes.max()):
         return None
     return float(summer[nearest] - master[nearest] / slope)
+
+
+def threshold_slope(first, level, code):
+    """The clocked threshold's change a code (V), from its level at code 0 and at another code."""
+    if code == 0 or code not in TRIM_CODES:
+        raise OffsetError(f"a threshold slope needs a second code from -32 to 31, not {code}")
+    return (level - first) / code
 
 
 def offset_at(levels, offset_zero, code):
@@ -762,6 +770,7 @@ def measure(arguments, corner, seed):
     print(f"offset: code 0 clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset {raw * 1e3:+.3f} mV",
           flush=True)
+    first_threshold = level
     figures["raw_mv"] = abs(raw)
     figures["raw_unlooped_mv"] = abs(raw + removed)
     print(f"offset: without the loop's correction the offset would be {(raw + removed) * 1e3:+.3f} mV (clocked "
@@ -791,6 +800,35 @@ def measure(arguments, corner, seed):
     print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
           f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
           f"{trimmed * 1e3:+.3f} mV", flush=True)
+
+    # search once more where the clocked threshold moved with the code
+    # In the lane rx_cal decides on the clocked latch, so a threshold that moves as the trim shifts the summer
+    # output is part of what it converges on. The first search takes the threshold of code 0, so where the trimmed
+    # run misses by more than the largest trim step, the threshold is taken as linear in the code between the two
+    # runs, and the search and the trimmed run are made once more.
+    if code != 0 and abs(trimmed) > step:
+        slope = threshold_slope(first_threshold, level, code)
+        print(f"offset: the clocked threshold moved {(level - first_threshold) * 1e3:+.3f} mV from code 0 to code "
+              f"{code}, so rx_cal searches again with it moving {slope * 1e3:+.3f} mV a code", flush=True)
+        try:
+            with cpu.step("offset", "second search in rx_cal"):
+                code, cycles = search(response - slope * TRIM_CODES, corner.folder / "search2", seed, discard,
+                                      memory)
+        except CalibrationFailure as failure:
+            print(f"offset: {failure} in the second search, so this sample has no trimmed offset and trimmed_mv "
+                  f"is not printed.", flush=True)
+            return None, figures
+        predicted = offset_at(live, raw, code) - slope * code
+        print(f"offset: rx_cal found code {code} in {cycles} word clocks; predicted offset with cal released "
+              f"{predicted * 1e3:+.3f} mV", flush=True)
+        with cpu.step("offset", "second trimmed clocked run"):
+            trimmed, level, memory, zero, changes, areas = run_clocked(
+                corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, "trimmed2",
+                sides)
+            same_sample(static["areas"], areas, "second trimmed")
+        print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
+              f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
+              f"{trimmed * 1e3:+.3f} mV", flush=True)
     return code, {**figures, "trimmed_mv": abs(trimmed)}
 
 

@@ -5,6 +5,7 @@ offset loop on the front end, static offsets and closed-loop response
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/ctle_buffer.spice
 .include blocks/rx_frontend.spice
 
 * supplies
@@ -35,9 +36,9 @@ rsp sp padp 50
 rsn sn padn 50
 
 * stand in for the stages' offset
-* A current between the front-end outputs offsets them as a mismatch inside stage 2 would, without the large
+* A current between stage 2's outputs offsets them as a mismatch inside the stage would, without the large
 * input that a static difference at the pads puts on stage 1. 0.1 mA gives about 50 mV with the loop held.
-ioffset outn outp dc 0
+ioffset xfe.out2n xfe.out2p dc 0
 
 * place the front end
 xfe padp padn outp outn cal b0 b1 b2 ibc ibias irb vddl vcc 0 rx_frontend

@@ -6,6 +6,7 @@ Peaking stages, boost and loop margin over the boost codes
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/ctle_buffer.spice
 .include cells/summer.spice
 .include cells/cml_latch.spice
 .include cells/clk_buf.spice

@@ -5,6 +5,7 @@ differential return loss at the pads, untrimmed termination
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/ctle_buffer.spice
 .include blocks/rx_frontend.spice
 
 * supplies

@@ -19,100 +19,100 @@ xbias iref nb ibc irb irt iret irt2 irh ireh irh2 ird vddl vcc gnd bias
 * drive the data at level E through 50 ohm, balanced until the pattern
 * The pattern slots swing 125 mV a side at common modes of vcc-0.275 V and vcc-0.425 V, so each side
 * reaches vcc-0.15 V and vcc-0.55 V.
-vip ips vcc dc -0.3 ac 0.5 pwl(0 -0.3 228000p -0.3 228020p -0.150 228100p -0.150 228120p -0.400 228200p -0.400
-+ 228220p -0.150 228300p -0.150 228320p -0.400 228400p -0.400 228420p -0.400 228500p -0.400 228520p -0.400
-+ 228600p -0.400 228620p -0.150 228700p -0.150 228720p -0.150 228800p -0.150 228820p -0.150 228900p -0.150
-+ 228920p -0.400 229000p -0.400 229020p -0.400 229100p -0.400 229120p -0.150 229200p -0.150 229220p -0.400
-+ 229300p -0.400 229320p -0.150 229400p -0.150 229420p -0.150 229500p -0.150 229520p -0.400 229600p -0.400
-+ 229620p -0.400 229700p -0.400 229720p -0.400 229800p -0.400 229820p -0.150 229900p -0.150 229920p -0.150
-+ 230000p -0.150 230020p -0.150 230100p -0.150 230120p -0.400 230200p -0.400 230220p -0.150 230300p -0.150
-+ 230320p -0.400 230400p -0.400 230420p -0.400 230500p -0.400 230520p -0.400 230600p -0.400 230620p -0.150
-+ 230700p -0.150 230720p -0.150 230800p -0.150 230820p -0.150 230900p -0.150 230920p -0.400 231000p -0.400
-+ 231020p -0.400 231100p -0.400 231120p -0.150 231200p -0.150 231220p -0.400 231300p -0.400 231320p -0.150
-+ 231400p -0.150 231420p -0.150 231500p -0.150 231520p -0.400 231600p -0.400 231620p -0.400 231700p -0.400
-+ 231720p -0.400 231800p -0.400 231820p -0.150 231900p -0.150 231920p -0.150 232000p -0.150 232020p -0.150
-+ 232100p -0.150 232120p -0.400 232200p -0.400 232220p -0.150 232300p -0.150 232320p -0.400 232400p -0.400
-+ 232420p -0.400 232500p -0.400 232520p -0.400 232600p -0.400 232620p -0.150 232700p -0.150 232720p -0.150
-+ 232800p -0.150 232820p -0.150 232900p -0.150 232920p -0.400 233000p -0.400 233020p -0.400 233100p -0.400
-+ 233120p -0.150 233200p -0.150 233220p -0.400 233300p -0.400 233320p -0.150 233400p -0.150 233420p -0.150
-+ 233500p -0.150 233520p -0.400 233600p -0.400 233620p -0.400 233700p -0.400 233720p -0.400 233800p -0.400
-+ 233820p -0.150 233900p -0.150 233920p -0.150 234000p -0.150 234020p -0.150 234100p -0.150 234120p -0.400
-+ 234200p -0.400 234220p -0.150 234300p -0.150 234320p -0.400 234400p -0.400 234420p -0.400 234500p -0.400
-+ 234520p -0.400 234600p -0.400 234620p -0.150 234700p -0.150 234720p -0.150 234800p -0.150 234820p -0.150
-+ 234900p -0.150 234920p -0.400 235000p -0.400 235020p -0.400 235100p -0.400 235120p -0.150 235200p -0.150
-+ 235220p -0.400 235300p -0.400 235320p -0.150 235400p -0.150 235420p -0.150 235500p -0.150 235520p -0.400
-+ 235600p -0.400 235620p -0.400 235700p -0.400 235720p -0.400 235800p -0.400 235820p -0.150 235900p -0.150
-+ 235920p -0.150 236000p -0.150 236020p -0.300 236100p -0.300 236120p -0.550 236200p -0.550 236220p -0.300
-+ 236300p -0.300 236320p -0.550 236400p -0.550 236420p -0.550 236500p -0.550 236520p -0.550 236600p -0.550
-+ 236620p -0.300 236700p -0.300 236720p -0.300 236800p -0.300 236820p -0.300 236900p -0.300 236920p -0.550
-+ 237000p -0.550 237020p -0.550 237100p -0.550 237120p -0.300 237200p -0.300 237220p -0.550 237300p -0.550
-+ 237320p -0.300 237400p -0.300 237420p -0.300 237500p -0.300 237520p -0.550 237600p -0.550 237620p -0.550
-+ 237700p -0.550 237720p -0.550 237800p -0.550 237820p -0.300 237900p -0.300 237920p -0.300 238000p -0.300
-+ 238020p -0.300 238100p -0.300 238120p -0.550 238200p -0.550 238220p -0.300 238300p -0.300 238320p -0.550
-+ 238400p -0.550 238420p -0.550 238500p -0.550 238520p -0.550 238600p -0.550 238620p -0.300 238700p -0.300
-+ 238720p -0.300 238800p -0.300 238820p -0.300 238900p -0.300 238920p -0.550 239000p -0.550 239020p -0.550
-+ 239100p -0.550 239120p -0.300 239200p -0.300 239220p -0.550 239300p -0.550 239320p -0.300 239400p -0.300
-+ 239420p -0.300 239500p -0.300 239520p -0.550 239600p -0.550 239620p -0.550 239700p -0.550 239720p -0.550
-+ 239800p -0.550 239820p -0.300 239900p -0.300 239920p -0.300 240000p -0.300 240020p -0.300 240100p -0.300
-+ 240120p -0.550 240200p -0.550 240220p -0.300 240300p -0.300 240320p -0.550 240400p -0.550 240420p -0.550
-+ 240500p -0.550 240520p -0.550 240600p -0.550 240620p -0.300 240700p -0.300 240720p -0.300 240800p -0.300
-+ 240820p -0.300 240900p -0.300 240920p -0.550 241000p -0.550 241020p -0.550 241100p -0.550 241120p -0.300
-+ 241200p -0.300 241220p -0.550 241300p -0.550 241320p -0.300 241400p -0.300 241420p -0.300 241500p -0.300
-+ 241520p -0.550 241600p -0.550 241620p -0.550 241700p -0.550 241720p -0.550 241800p -0.550 241820p -0.300
-+ 241900p -0.300 241920p -0.300 242000p -0.300 242020p -0.300 242100p -0.300 242120p -0.550 242200p -0.550
-+ 242220p -0.300 242300p -0.300 242320p -0.550 242400p -0.550 242420p -0.550 242500p -0.550 242520p -0.550
-+ 242600p -0.550 242620p -0.300 242700p -0.300 242720p -0.300 242800p -0.300 242820p -0.300 242900p -0.300
-+ 242920p -0.550 243000p -0.550 243020p -0.550 243100p -0.550 243120p -0.300 243200p -0.300 243220p -0.550
-+ 243300p -0.550 243320p -0.300 243400p -0.300 243420p -0.300 243500p -0.300 243520p -0.550 243600p -0.550
-+ 243620p -0.550 243700p -0.550 243720p -0.550 243800p -0.550 243820p -0.300 243900p -0.300 243920p -0.300
-+ 244000p -0.300)
-vin ins vcc dc -0.3 ac -0.5 pwl(0 -0.3 228000p -0.3 228020p -0.400 228100p -0.400 228120p -0.150
-+ 228200p -0.150 228220p -0.400 228300p -0.400 228320p -0.150 228400p -0.150 228420p -0.150 228500p -0.150
-+ 228520p -0.150 228600p -0.150 228620p -0.400 228700p -0.400 228720p -0.400 228800p -0.400 228820p -0.400
-+ 228900p -0.400 228920p -0.150 229000p -0.150 229020p -0.150 229100p -0.150 229120p -0.400 229200p -0.400
-+ 229220p -0.150 229300p -0.150 229320p -0.400 229400p -0.400 229420p -0.400 229500p -0.400 229520p -0.150
-+ 229600p -0.150 229620p -0.150 229700p -0.150 229720p -0.150 229800p -0.150 229820p -0.400 229900p -0.400
-+ 229920p -0.400 230000p -0.400 230020p -0.400 230100p -0.400 230120p -0.150 230200p -0.150 230220p -0.400
-+ 230300p -0.400 230320p -0.150 230400p -0.150 230420p -0.150 230500p -0.150 230520p -0.150 230600p -0.150
-+ 230620p -0.400 230700p -0.400 230720p -0.400 230800p -0.400 230820p -0.400 230900p -0.400 230920p -0.150
-+ 231000p -0.150 231020p -0.150 231100p -0.150 231120p -0.400 231200p -0.400 231220p -0.150 231300p -0.150
-+ 231320p -0.400 231400p -0.400 231420p -0.400 231500p -0.400 231520p -0.150 231600p -0.150 231620p -0.150
-+ 231700p -0.150 231720p -0.150 231800p -0.150 231820p -0.400 231900p -0.400 231920p -0.400 232000p -0.400
-+ 232020p -0.400 232100p -0.400 232120p -0.150 232200p -0.150 232220p -0.400 232300p -0.400 232320p -0.150
-+ 232400p -0.150 232420p -0.150 232500p -0.150 232520p -0.150 232600p -0.150 232620p -0.400 232700p -0.400
-+ 232720p -0.400 232800p -0.400 232820p -0.400 232900p -0.400 232920p -0.150 233000p -0.150 233020p -0.150
-+ 233100p -0.150 233120p -0.400 233200p -0.400 233220p -0.150 233300p -0.150 233320p -0.400 233400p -0.400
-+ 233420p -0.400 233500p -0.400 233520p -0.150 233600p -0.150 233620p -0.150 233700p -0.150 233720p -0.150
-+ 233800p -0.150 233820p -0.400 233900p -0.400 233920p -0.400 234000p -0.400 234020p -0.400 234100p -0.400
-+ 234120p -0.150 234200p -0.150 234220p -0.400 234300p -0.400 234320p -0.150 234400p -0.150 234420p -0.150
-+ 234500p -0.150 234520p -0.150 234600p -0.150 234620p -0.400 234700p -0.400 234720p -0.400 234800p -0.400
-+ 234820p -0.400 234900p -0.400 234920p -0.150 235000p -0.150 235020p -0.150 235100p -0.150 235120p -0.400
-+ 235200p -0.400 235220p -0.150 235300p -0.150 235320p -0.400 235400p -0.400 235420p -0.400 235500p -0.400
-+ 235520p -0.150 235600p -0.150 235620p -0.150 235700p -0.150 235720p -0.150 235800p -0.150 235820p -0.400
-+ 235900p -0.400 235920p -0.400 236000p -0.400 236020p -0.550 236100p -0.550 236120p -0.300 236200p -0.300
-+ 236220p -0.550 236300p -0.550 236320p -0.300 236400p -0.300 236420p -0.300 236500p -0.300 236520p -0.300
-+ 236600p -0.300 236620p -0.550 236700p -0.550 236720p -0.550 236800p -0.550 236820p -0.550 236900p -0.550
-+ 236920p -0.300 237000p -0.300 237020p -0.300 237100p -0.300 237120p -0.550 237200p -0.550 237220p -0.300
-+ 237300p -0.300 237320p -0.550 237400p -0.550 237420p -0.550 237500p -0.550 237520p -0.300 237600p -0.300
-+ 237620p -0.300 237700p -0.300 237720p -0.300 237800p -0.300 237820p -0.550 237900p -0.550 237920p -0.550
-+ 238000p -0.550 238020p -0.550 238100p -0.550 238120p -0.300 238200p -0.300 238220p -0.550 238300p -0.550
-+ 238320p -0.300 238400p -0.300 238420p -0.300 238500p -0.300 238520p -0.300 238600p -0.300 238620p -0.550
-+ 238700p -0.550 238720p -0.550 238800p -0.550 238820p -0.550 238900p -0.550 238920p -0.300 239000p -0.300
-+ 239020p -0.300 239100p -0.300 239120p -0.550 239200p -0.550 239220p -0.300 239300p -0.300 239320p -0.550
-+ 239400p -0.550 239420p -0.550 239500p -0.550 239520p -0.300 239600p -0.300 239620p -0.300 239700p -0.300
-+ 239720p -0.300 239800p -0.300 239820p -0.550 239900p -0.550 239920p -0.550 240000p -0.550 240020p -0.550
-+ 240100p -0.550 240120p -0.300 240200p -0.300 240220p -0.550 240300p -0.550 240320p -0.300 240400p -0.300
-+ 240420p -0.300 240500p -0.300 240520p -0.300 240600p -0.300 240620p -0.550 240700p -0.550 240720p -0.550
-+ 240800p -0.550 240820p -0.550 240900p -0.550 240920p -0.300 241000p -0.300 241020p -0.300 241100p -0.300
-+ 241120p -0.550 241200p -0.550 241220p -0.300 241300p -0.300 241320p -0.550 241400p -0.550 241420p -0.550
-+ 241500p -0.550 241520p -0.300 241600p -0.300 241620p -0.300 241700p -0.300 241720p -0.300 241800p -0.300
-+ 241820p -0.550 241900p -0.550 241920p -0.550 242000p -0.550 242020p -0.550 242100p -0.550 242120p -0.300
-+ 242200p -0.300 242220p -0.550 242300p -0.550 242320p -0.300 242400p -0.300 242420p -0.300 242500p -0.300
-+ 242520p -0.300 242600p -0.300 242620p -0.550 242700p -0.550 242720p -0.550 242800p -0.550 242820p -0.550
-+ 242900p -0.550 242920p -0.300 243000p -0.300 243020p -0.300 243100p -0.300 243120p -0.550 243200p -0.550
-+ 243220p -0.300 243300p -0.300 243320p -0.550 243400p -0.550 243420p -0.550 243500p -0.550 243520p -0.300
-+ 243600p -0.300 243620p -0.300 243700p -0.300 243720p -0.300 243800p -0.300 243820p -0.550 243900p -0.550
-+ 243920p -0.550 244000p -0.550)
+vip ips vcc dc -0.2 ac 0.5 pwl(0 -0.2 228000p -0.2 228020p -0.050 228100p -0.050 228120p -0.300 228200p -0.300
++ 228220p -0.050 228300p -0.050 228320p -0.300 228400p -0.300 228420p -0.300 228500p -0.300 228520p -0.300
++ 228600p -0.300 228620p -0.050 228700p -0.050 228720p -0.050 228800p -0.050 228820p -0.050 228900p -0.050
++ 228920p -0.300 229000p -0.300 229020p -0.300 229100p -0.300 229120p -0.050 229200p -0.050 229220p -0.300
++ 229300p -0.300 229320p -0.050 229400p -0.050 229420p -0.050 229500p -0.050 229520p -0.300 229600p -0.300
++ 229620p -0.300 229700p -0.300 229720p -0.300 229800p -0.300 229820p -0.050 229900p -0.050 229920p -0.050
++ 230000p -0.050 230020p -0.050 230100p -0.050 230120p -0.300 230200p -0.300 230220p -0.050 230300p -0.050
++ 230320p -0.300 230400p -0.300 230420p -0.300 230500p -0.300 230520p -0.300 230600p -0.300 230620p -0.050
++ 230700p -0.050 230720p -0.050 230800p -0.050 230820p -0.050 230900p -0.050 230920p -0.300 231000p -0.300
++ 231020p -0.300 231100p -0.300 231120p -0.050 231200p -0.050 231220p -0.300 231300p -0.300 231320p -0.050
++ 231400p -0.050 231420p -0.050 231500p -0.050 231520p -0.300 231600p -0.300 231620p -0.300 231700p -0.300
++ 231720p -0.300 231800p -0.300 231820p -0.050 231900p -0.050 231920p -0.050 232000p -0.050 232020p -0.050
++ 232100p -0.050 232120p -0.300 232200p -0.300 232220p -0.050 232300p -0.050 232320p -0.300 232400p -0.300
++ 232420p -0.300 232500p -0.300 232520p -0.300 232600p -0.300 232620p -0.050 232700p -0.050 232720p -0.050
++ 232800p -0.050 232820p -0.050 232900p -0.050 232920p -0.300 233000p -0.300 233020p -0.300 233100p -0.300
++ 233120p -0.050 233200p -0.050 233220p -0.300 233300p -0.300 233320p -0.050 233400p -0.050 233420p -0.050
++ 233500p -0.050 233520p -0.300 233600p -0.300 233620p -0.300 233700p -0.300 233720p -0.300 233800p -0.300
++ 233820p -0.050 233900p -0.050 233920p -0.050 234000p -0.050 234020p -0.050 234100p -0.050 234120p -0.300
++ 234200p -0.300 234220p -0.050 234300p -0.050 234320p -0.300 234400p -0.300 234420p -0.300 234500p -0.300
++ 234520p -0.300 234600p -0.300 234620p -0.050 234700p -0.050 234720p -0.050 234800p -0.050 234820p -0.050
++ 234900p -0.050 234920p -0.300 235000p -0.300 235020p -0.300 235100p -0.300 235120p -0.050 235200p -0.050
++ 235220p -0.300 235300p -0.300 235320p -0.050 235400p -0.050 235420p -0.050 235500p -0.050 235520p -0.300
++ 235600p -0.300 235620p -0.300 235700p -0.300 235720p -0.300 235800p -0.300 235820p -0.050 235900p -0.050
++ 235920p -0.050 236000p -0.050 236020p -0.200 236100p -0.200 236120p -0.450 236200p -0.450 236220p -0.200
++ 236300p -0.200 236320p -0.450 236400p -0.450 236420p -0.450 236500p -0.450 236520p -0.450 236600p -0.450
++ 236620p -0.200 236700p -0.200 236720p -0.200 236800p -0.200 236820p -0.200 236900p -0.200 236920p -0.450
++ 237000p -0.450 237020p -0.450 237100p -0.450 237120p -0.200 237200p -0.200 237220p -0.450 237300p -0.450
++ 237320p -0.200 237400p -0.200 237420p -0.200 237500p -0.200 237520p -0.450 237600p -0.450 237620p -0.450
++ 237700p -0.450 237720p -0.450 237800p -0.450 237820p -0.200 237900p -0.200 237920p -0.200 238000p -0.200
++ 238020p -0.200 238100p -0.200 238120p -0.450 238200p -0.450 238220p -0.200 238300p -0.200 238320p -0.450
++ 238400p -0.450 238420p -0.450 238500p -0.450 238520p -0.450 238600p -0.450 238620p -0.200 238700p -0.200
++ 238720p -0.200 238800p -0.200 238820p -0.200 238900p -0.200 238920p -0.450 239000p -0.450 239020p -0.450
++ 239100p -0.450 239120p -0.200 239200p -0.200 239220p -0.450 239300p -0.450 239320p -0.200 239400p -0.200
++ 239420p -0.200 239500p -0.200 239520p -0.450 239600p -0.450 239620p -0.450 239700p -0.450 239720p -0.450
++ 239800p -0.450 239820p -0.200 239900p -0.200 239920p -0.200 240000p -0.200 240020p -0.200 240100p -0.200
++ 240120p -0.450 240200p -0.450 240220p -0.200 240300p -0.200 240320p -0.450 240400p -0.450 240420p -0.450
++ 240500p -0.450 240520p -0.450 240600p -0.450 240620p -0.200 240700p -0.200 240720p -0.200 240800p -0.200
++ 240820p -0.200 240900p -0.200 240920p -0.450 241000p -0.450 241020p -0.450 241100p -0.450 241120p -0.200
++ 241200p -0.200 241220p -0.450 241300p -0.450 241320p -0.200 241400p -0.200 241420p -0.200 241500p -0.200
++ 241520p -0.450 241600p -0.450 241620p -0.450 241700p -0.450 241720p -0.450 241800p -0.450 241820p -0.200
++ 241900p -0.200 241920p -0.200 242000p -0.200 242020p -0.200 242100p -0.200 242120p -0.450 242200p -0.450
++ 242220p -0.200 242300p -0.200 242320p -0.450 242400p -0.450 242420p -0.450 242500p -0.450 242520p -0.450
++ 242600p -0.450 242620p -0.200 242700p -0.200 242720p -0.200 242800p -0.200 242820p -0.200 242900p -0.200
++ 242920p -0.450 243000p -0.450 243020p -0.450 243100p -0.450 243120p -0.200 243200p -0.200 243220p -0.450
++ 243300p -0.450 243320p -0.200 243400p -0.200 243420p -0.200 243500p -0.200 243520p -0.450 243600p -0.450
++ 243620p -0.450 243700p -0.450 243720p -0.450 243800p -0.450 243820p -0.200 243900p -0.200 243920p -0.200
++ 244000p -0.200)
+vin ins vcc dc -0.2 ac -0.5 pwl(0 -0.2 228000p -0.2 228020p -0.300 228100p -0.300 228120p -0.050
++ 228200p -0.050 228220p -0.300 228300p -0.300 228320p -0.050 228400p -0.050 228420p -0.050 228500p -0.050
++ 228520p -0.050 228600p -0.050 228620p -0.300 228700p -0.300 228720p -0.300 228800p -0.300 228820p -0.300
++ 228900p -0.300 228920p -0.050 229000p -0.050 229020p -0.050 229100p -0.050 229120p -0.300 229200p -0.300
++ 229220p -0.050 229300p -0.050 229320p -0.300 229400p -0.300 229420p -0.300 229500p -0.300 229520p -0.050
++ 229600p -0.050 229620p -0.050 229700p -0.050 229720p -0.050 229800p -0.050 229820p -0.300 229900p -0.300
++ 229920p -0.300 230000p -0.300 230020p -0.300 230100p -0.300 230120p -0.050 230200p -0.050 230220p -0.300
++ 230300p -0.300 230320p -0.050 230400p -0.050 230420p -0.050 230500p -0.050 230520p -0.050 230600p -0.050
++ 230620p -0.300 230700p -0.300 230720p -0.300 230800p -0.300 230820p -0.300 230900p -0.300 230920p -0.050
++ 231000p -0.050 231020p -0.050 231100p -0.050 231120p -0.300 231200p -0.300 231220p -0.050 231300p -0.050
++ 231320p -0.300 231400p -0.300 231420p -0.300 231500p -0.300 231520p -0.050 231600p -0.050 231620p -0.050
++ 231700p -0.050 231720p -0.050 231800p -0.050 231820p -0.300 231900p -0.300 231920p -0.300 232000p -0.300
++ 232020p -0.300 232100p -0.300 232120p -0.050 232200p -0.050 232220p -0.300 232300p -0.300 232320p -0.050
++ 232400p -0.050 232420p -0.050 232500p -0.050 232520p -0.050 232600p -0.050 232620p -0.300 232700p -0.300
++ 232720p -0.300 232800p -0.300 232820p -0.300 232900p -0.300 232920p -0.050 233000p -0.050 233020p -0.050
++ 233100p -0.050 233120p -0.300 233200p -0.300 233220p -0.050 233300p -0.050 233320p -0.300 233400p -0.300
++ 233420p -0.300 233500p -0.300 233520p -0.050 233600p -0.050 233620p -0.050 233700p -0.050 233720p -0.050
++ 233800p -0.050 233820p -0.300 233900p -0.300 233920p -0.300 234000p -0.300 234020p -0.300 234100p -0.300
++ 234120p -0.050 234200p -0.050 234220p -0.300 234300p -0.300 234320p -0.050 234400p -0.050 234420p -0.050
++ 234500p -0.050 234520p -0.050 234600p -0.050 234620p -0.300 234700p -0.300 234720p -0.300 234800p -0.300
++ 234820p -0.300 234900p -0.300 234920p -0.050 235000p -0.050 235020p -0.050 235100p -0.050 235120p -0.300
++ 235200p -0.300 235220p -0.050 235300p -0.050 235320p -0.300 235400p -0.300 235420p -0.300 235500p -0.300
++ 235520p -0.050 235600p -0.050 235620p -0.050 235700p -0.050 235720p -0.050 235800p -0.050 235820p -0.300
++ 235900p -0.300 235920p -0.300 236000p -0.300 236020p -0.450 236100p -0.450 236120p -0.200 236200p -0.200
++ 236220p -0.450 236300p -0.450 236320p -0.200 236400p -0.200 236420p -0.200 236500p -0.200 236520p -0.200
++ 236600p -0.200 236620p -0.450 236700p -0.450 236720p -0.450 236800p -0.450 236820p -0.450 236900p -0.450
++ 236920p -0.200 237000p -0.200 237020p -0.200 237100p -0.200 237120p -0.450 237200p -0.450 237220p -0.200
++ 237300p -0.200 237320p -0.450 237400p -0.450 237420p -0.450 237500p -0.450 237520p -0.200 237600p -0.200
++ 237620p -0.200 237700p -0.200 237720p -0.200 237800p -0.200 237820p -0.450 237900p -0.450 237920p -0.450
++ 238000p -0.450 238020p -0.450 238100p -0.450 238120p -0.200 238200p -0.200 238220p -0.450 238300p -0.450
++ 238320p -0.200 238400p -0.200 238420p -0.200 238500p -0.200 238520p -0.200 238600p -0.200 238620p -0.450
++ 238700p -0.450 238720p -0.450 238800p -0.450 238820p -0.450 238900p -0.450 238920p -0.200 239000p -0.200
++ 239020p -0.200 239100p -0.200 239120p -0.450 239200p -0.450 239220p -0.200 239300p -0.200 239320p -0.450
++ 239400p -0.450 239420p -0.450 239500p -0.450 239520p -0.200 239600p -0.200 239620p -0.200 239700p -0.200
++ 239720p -0.200 239800p -0.200 239820p -0.450 239900p -0.450 239920p -0.450 240000p -0.450 240020p -0.450
++ 240100p -0.450 240120p -0.200 240200p -0.200 240220p -0.450 240300p -0.450 240320p -0.200 240400p -0.200
++ 240420p -0.200 240500p -0.200 240520p -0.200 240600p -0.200 240620p -0.450 240700p -0.450 240720p -0.450
++ 240800p -0.450 240820p -0.450 240900p -0.450 240920p -0.200 241000p -0.200 241020p -0.200 241100p -0.200
++ 241120p -0.450 241200p -0.450 241220p -0.200 241300p -0.200 241320p -0.450 241400p -0.450 241420p -0.450
++ 241500p -0.450 241520p -0.200 241600p -0.200 241620p -0.200 241700p -0.200 241720p -0.200 241800p -0.200
++ 241820p -0.450 241900p -0.450 241920p -0.450 242000p -0.450 242020p -0.450 242100p -0.450 242120p -0.200
++ 242200p -0.200 242220p -0.450 242300p -0.450 242320p -0.200 242400p -0.200 242420p -0.200 242500p -0.200
++ 242520p -0.200 242600p -0.200 242620p -0.450 242700p -0.450 242720p -0.450 242800p -0.450 242820p -0.450
++ 242900p -0.450 242920p -0.200 243000p -0.200 243020p -0.200 243100p -0.200 243120p -0.450 243200p -0.450
++ 243220p -0.200 243300p -0.200 243320p -0.450 243400p -0.450 243420p -0.450 243500p -0.450 243520p -0.200
++ 243600p -0.200 243620p -0.200 243700p -0.200 243720p -0.200 243800p -0.200 243820p -0.450 243900p -0.450
++ 243920p -0.450 244000p -0.450)
 rip ips inp 50
 rin ins inn 50
 

@@ -16,7 +16,14 @@ cw_inn inn gnd 10f $ estimated route, 50 um
 xs1 inp inn midp midn cal ibc ifb1 vcc gnd ctle_stage
 cw_midp midp gnd 4f $ estimated route, 20 um
 cw_midn midn gnd 4f $ estimated route, 20 um
-xs2 midp midn outp outn gnd ibc ifb2 vcc gnd ctle_stage
+xs2 midp midn out2p out2n gnd ibc ifb2 vcc gnd ctle_stage
+cw_out2p out2p gnd 2f $ estimated route, 10 um
+cw_out2n out2n gnd 2f $ estimated route, 10 um
+
+* drive the summers
+* Stage 2's outputs are loop nodes, and the three summers would add about 70 fF to each. The buffer keeps them
+* off the loop.
+xbuf out2p out2n outp outn ibc vcc gnd ctle_buffer
 cw_outp outp gnd 6f $ estimated route, 30 um
 cw_outn outn gnd 6f $ estimated route, 30 um
 

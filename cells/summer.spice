@@ -12,17 +12,17 @@ xrwp itrimp outp gnd rsil w=4u l=2u          $ kit resistor as the short route t
 xrwn itrimn outn gnd rsil w=4u l=2u
 
 * shift the data inputs down
-* Each base sits 0.15 V below its input on a 6k over 82k divider, bypassed so the shift is flat in frequency.
+* Each base sits 0.25 V below its input on a 6k over 47k divider, bypassed so the shift is flat in frequency.
 * This keeps the data pair's forward V_BC near 0.15 V with h1, dLev and trim at full scale. Each divider draws
-* 25 uA from the front-end output, 75 uA with all three summers.
-xrup inp bp gnd rppd w=0.5u l=11u
-xrgp bp gnd gnd rppd w=0.5u l=157u
+* 44 uA from the front-end output, 130 uA with all three summers.
+xrup inp bp gnd rppd w=0.5u l=11u            $ 5 kohm at the base keeps its time constant near 0.85 ns
+xrgp bp gnd gnd rppd w=0.5u l=90u
 xcsp inp bp cap_cmim w=10u l=10u
-xcbp bp gnd cap_cmim w=2.5u l=2.5u           $ matches the divider ratio with the bypass
+xcbp bp gnd cap_cmim w=3.3u l=3.3u           $ matches the divider ratio with the bypass
 xrun inn bn gnd rppd w=0.5u l=11u
-xrgn bn gnd gnd rppd w=0.5u l=157u
+xrgn bn gnd gnd rppd w=0.5u l=90u
 xcsn inn bn cap_cmim w=10u l=10u
-xcbn bn gnd cap_cmim w=2.5u l=2.5u
+xcbn bn gnd cap_cmim w=3.3u l=3.3u
 
 * amplify the data, split tails
 xqdp outn bp edp gnd npn13G2 Nx=1

@@ -1129,3 +1129,50 @@ Offset bench with the loop
   gave one to 26.1 mV (``signoff sim signoff/lane.toml offset --corner ss`` on that branch). Three samples stopped
   on the staircase's 20 µV settling checks, because the larger pairs settle more slowly, and the lane with the
   larger devices was not run, so the change is not taken yet.
+
+
+Front-end load and the output buffer
+------------------------------------
+
+The front end drives the three summers through ``ctle_buffer``, a degenerated pair on the ctle line between
+stage 2's outputs and ``fep``/``fen``. Stage 2's outputs are loop nodes, because Gf senses them, so whatever
+they drive sets part of the loop's R·C.
+
+- The peaking deck loaded the front end with a copy of one summer's data pair, its bases straight on the
+  output, while the lane hangs three summers and 12 fF of route there. Each summer's input is its level-shift
+  divider, the 10 µm MIM bypass in series with the small MIM and the data pair's base. An ac probe of the three
+  slicers read 68 fF a side at 5 GHz (differential, ss), against about 12 fF for the copy pair. With the lane's
+  load the loop's peak moved from 4.47 to 3.98 GHz, and boost at code 7 fell to 8.05 dB at ss and 8.07 dB at
+  slow_cold (−2.60 and −2.13 dB at code 0), against 13.10 and 12.87 dB on the copy pair (peaking deck loaded as
+  rx_lane, extracted stage, selft=1, before the buffer).
+- The peaking deck now loads the front end as rx_lane does: the three slicers with their trim, tap and dLev DACs
+  and two clock buffers on a static clock, and the 12 fF route.
+- Removing stage 2's output cross capacitor was not taken. It gives each output about 48 fF differentially,
+  less than the summers add, and stage 1, drawn from the same cell, would need the capacitor back on its own
+  outputs. Smaller summer dividers save only the bottom MIM, about 9 of the 23 fF a summer.
+- ``ctle_buffer`` puts one degenerated npn13G2 pair on each stage-2 output, close to the copy pair that the stage
+  was sized for. Its 110 Ω loads put the output pole near 16 GHz on the summers, and 54 fF across its
+  degeneration puts a zero on that pole, so it is flat to 5 GHz (−0.89 dB at 10 MHz and −0.93 dB at 5 GHz at
+  ss). 2, 3 and 4 µm capacitors left 0.3 to 0.4 dB of roll-off at 5 GHz and 12.46 to 12.53 dB at code 7 at ss,
+  and 8 µm peaked by 0.5 dB, which put code 0 at 2.63 dB at slow_cold. The buffer draws 3.5 mA (8.75 mW at tt).
+- The buffer's outputs sit about 0.1 V above its inputs, so its pair keeps a forward V_BC near 0.25 V at full
+  swing. The summers' dividers therefore shift by 0.25 V in place of 0.15 V (10k over 82k, 3.3 µm bottom MIM),
+  and the data pairs' bases stay where they were, within 4 mV at ss and 32 mV lower at slow_cold.
+- With the slicers' DACs in the deck, gmin stepping with the npn13G2's self-heating on sent the bias cell's Widlar
+  diode to NaN at ff and fast_hot, and the operating point then failed by every method. Source stepping from a
+  0.8 V nodeset on iref converged at ff and failed at tt. With self-heating off, as the lane and its probes run,
+  dynamic gmin stepping converges at all five corners, so the peaking bench is now a command bench
+  (``benches/peaking.py``) that runs the same deck on the lane's model header. Each operating point takes about
+  1,000 iterations of dynamic gmin stepping, and the DACs' 406 MOSFETs double the cost of each, so the deck takes
+  113 to 186 CPU s a corner against about 40 s on the copy pair.
+- The first divider for the 0.25 V shift, 10k over 82k, raised the data pair's base node from 0.85 to 1.5 ns, and
+  every mismatch sample at ss stopped on the offset bench's 20 µV settling check after the return from trim code
+  31 (24 to 34 µV). 6k over 47k keeps 0.85 ns, and each divider draws 44 µA from the buffer.
+- ngspice draws mismatch in netlist order, so the buffer's devices give every device after them, the slicers'
+  among them, another draw, and the 20 samples at tt and ss are a new set. On it ss sample 12 (latch regeneration
+  pair +39 %) gave 8.59 mV after trim. Its clocked threshold moved 8.6 mV between codes 0 and −15, which the
+  bench's search did not see, because it is made on the static staircase and the threshold at code 0. rx_cal in
+  the lane decides on the clocked latch, so where the trimmed run misses by more than a trim step the bench now
+  takes the threshold as linear in the code between its two runs, searches once more and runs the new code:
+  code −12 and 2.96 mV. Sample 14 (summer data pair −38 %) gives the worst raw offset at ss, 49.7 mV
+  (``signoff sim signoff/lane.toml offset --corner ss``, extracted stage).

@@ -441,3 +441,8 @@ Findings on the drawn lane
        ``requirements.txt`` when the file is newer. ``.ci/run`` calls ``make test`` without a pip line of its own.
      - ``make build`` with the Python of an empty venv (``PYTHON=...``) installs the packages and builds, and
        ``make -n test`` shows pip only while the stamp is missing or older than ``requirements.txt``.
+   * - D13
+     - Three summers load stage 2's loop outputs: code 7 gave 8.05 dB at ss.
+     - serious
+     - ``ctle_buffer`` drives the summers.
+     - Peaking bench, loaded as rx_lane, at five corners.

@@ -419,3 +419,14 @@ def test_clocked_corners_fail_on_a_limits_file_without_the_rows(tmp_path, text):
     path.write_text(text)
     with pytest.raises(offset.OffsetError):
         offset.clocked_corners(path)
+
+
+def test_threshold_slope_follows_the_code_and_fails_at_code_0():
+    print("threshold slope: -27.6 mV at code 0 and -19.1 mV at code -15 move -0.57 mV a code; code 0 fails")
+    assert offset.threshold_slope(-27.6 * MV, -19.1 * MV, -15) == pytest.approx(-8.5 * MV / 15)
+    assert offset.threshold_slope(-19.1 * MV, -27.6 * MV, 15) == pytest.approx(-8.5 * MV / 15)
+    assert offset.threshold_slope(1 * MV, 3 * MV, 4) == pytest.approx(0.5 * MV)
+    with pytest.raises(OffsetError, match="second code"):
+        offset.threshold_slope(1 * MV, 3 * MV, 0)
+    with pytest.raises(OffsetError, match="second code"):
+        offset.threshold_slope(1 * MV, 3 * MV, 40)

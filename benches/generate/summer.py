@@ -12,6 +12,8 @@ SLOT = 2e-9
 EDGE = 20e-12
 DATA_BITS = [1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1]
 TAP_BITS = [1, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+# The summers' inputs sit 0.2 V below vcc, at the front-end buffer's outputs.
+INPUT_LEVEL = -0.2
 
 
 def slot_table():
@@ -23,7 +25,7 @@ def slot_table():
 
     # add the pattern slots at two common modes
     pattern_start = len(slots)
-    for common in (-0.275, -0.425):
+    for common in (INPUT_LEVEL + 0.025, INPUT_LEVEL - 0.125):
         for trim, h1, dlev in [(0, 0, 0), (31, 31, 63), (-31, 31, 63), (0, 31, 0)]:
             slots.append((trim, h1, dlev, common, SLOT))
     return slots, pattern_start
@@ -46,8 +48,8 @@ def code_source(name, node, levels, starts):
 def data_sources(slots, pattern_start, starts):
     # hold the inputs balanced until the pattern
     t_pattern = starts[pattern_start]
-    dp = [f"0 -0.3 {ps(t_pattern)} -0.3"]
-    dn = [f"0 -0.3 {ps(t_pattern)} -0.3"]
+    dp = [f"0 {INPUT_LEVEL} {ps(t_pattern)} {INPUT_LEVEL}"]
+    dn = [f"0 {INPUT_LEVEL} {ps(t_pattern)} {INPUT_LEVEL}"]
     hp = [f"0 0 {ps(t_pattern)} 0"]
     hn = [f"0 -0.24 {ps(t_pattern)} -0.24"]
 
@@ -67,8 +69,8 @@ def data_sources(slots, pattern_start, starts):
             hn += [f"{ps(t + EDGE)} {low}", f"{ps(t + 200e-12)} {low}"]
 
     return "\n".join([
-        wrap("vip ips vcc dc -0.3 ac 0.5 pwl(", " ".join(dp)),
-        wrap("vin ins vcc dc -0.3 ac -0.5 pwl(", " ".join(dn)),
+        wrap(f"vip ips vcc dc {INPUT_LEVEL} ac 0.5 pwl(", " ".join(dp)),
+        wrap(f"vin ins vcc dc {INPUT_LEVEL} ac -0.5 pwl(", " ".join(dn)),
         "rip ips inp 50", "rin ins inn 50", "",
         "* drive the taps at level D through 50 ohm, hp high until the pattern",
         wrap("vhp hps vcc pwl(", " ".join(hp)),

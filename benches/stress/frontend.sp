@@ -5,6 +5,7 @@ Front end and slicers behind the channel at 800 mVppd, codes at zero and full sc
 .include cells/boost_dac.spice
 .include cells/bias.spice
 .include cells/offset_loop.spice
+.include cells/ctle_buffer.spice
 .include cells/summer.spice
 .include cells/cml_latch.spice
 .include cells/trim_dac.spice

@@ -7,9 +7,9 @@ half-rate slicers with a direct first DFE tap, and delivers the data as 48-bit w
 sg13_lv CMOS at 1.2 V carries the bias, the trim DACs and the deserialiser.
 
 ```
- driver ─ channel ─ rx_pad ─ rx_term ─ ctle_stage ─┬─ ctle_stage ─┬─┬ slicer (even)  ─ cml_demux4 ─┐
- 800 mVppd, 16 dB   200 fF    100 Ω     ^ boost_dac └── offset_loop ─┘ ├ slicer (odd)   ─ cml_demux4 ─┤ 13 cml2cmos ─ cmos_deser ─ q[47:0]
-                                          (3 b)                        └ slicer (error) ─ cml_demux4 ─┘        cmos_div ─ ck312
+ driver ─ channel ─ rx_pad ─ rx_term ─ ctle_stage ─┬─ ctle_stage ─ ctle_buffer ─┬─┬ slicer (even)  ─ cml_demux4 ─┐
+ 800 mVppd, 16 dB   200 fF    100 Ω     ^ boost_dac └──────── offset_loop ───────┘ ├ slicer (odd)   ─ cml_demux4 ─┤ 13 cml2cmos ─ cmos_deser ─ q[47:0]
+                                          (3 b)                                    └ slicer (error) ─ cml_demux4 ─┘        cmos_div ─ ck312
  bench 5 GHz clock ─ clk_buf ×3 ─ slicers (h1 taken from the opposite phase's master) and cml_div (2.5 GHz I/Q, 1.25 GHz)
  bench iref 100 µA ─ bias (tail line, ΔV_BE/R line for the peaking stages, DAC references)
 ```
@@ -20,6 +20,8 @@ each stage is G1 followed by a loop of G2, G3 and a feedback cell Gf, so that
 H(s) = Gm³R³/((1+sRC)³ + Gm²·Gmf·R³), and the boost is the feedback cell's current, set by a 3-bit DAC. After the
 same paper's section 3.2, a DC-offset canceller (`offset_loop`) senses the front end's output through an on-chip
 low-pass and sinks a current from the net between the two stages, so that the stages' offset falls to its own.
+Stage 2's outputs are nodes of its peaking loop, so a buffer (`ctle_buffer`, a degenerated pair flat to 5 GHz)
+drives the three summers and keeps their load off the loop.
 
 ## Results
 
