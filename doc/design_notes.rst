@@ -1176,3 +1176,10 @@ they drive sets part of the loop's R·C.
   takes the threshold as linear in the code between its two runs, searches once more and runs the new code:
   code −12 and 2.96 mV. Sample 14 (summer data pair −38 %) gives the worst raw offset at ss, 49.7 mV
   (``signoff sim signoff/lane.toml offset --corner ss``, extracted stage).
+- With a 3.3 µm bottom MIM the divider's bypassed ratio sat 7.8 % above its DC ratio at ss, where the data pair's
+  base loads the divider most (0.79 at DC against 0.85 at tt). An input step then left a tail of about 0.9 ns at
+  the summer output, the DFE-loop probe read 2.01 % of the h1 step unsettled for a 16 mV decision at ss, the
+  model took 17.56 mV of latch sensitivity, and its margin at ss fell to −0.037 UI (CI run of 21efe52). A 3.6 µm
+  MIM keeps the bypassed ratio within 6 % of the DC ratio at every corner (+5.9 % at ss, as the former divider
+  had there). The probe then reads 0.96 mV at ss and the model 0.169 UI at code 0 (``signoff sim
+  signoff/lane.toml model --corner ss``, extracted stage).
