@@ -1154,7 +1154,7 @@ they drive sets part of the loop's R·C.
   was sized for. Its 110 Ω loads put the output pole near 16 GHz on the summers, and 54 fF across its
   degeneration puts a zero on that pole, so it is flat to 5 GHz (−0.89 dB at 10 MHz and −0.93 dB at 5 GHz at
   ss). 2, 3 and 4 µm capacitors left 0.3 to 0.4 dB of roll-off at 5 GHz and 12.46 to 12.53 dB at code 7 at ss,
-  and 8 µm peaked by 0.5 dB, which put code 0 at 2.63 dB at slow_cold. The buffer draws 3.5 mA (8.75 mW at tt).
+  and 8 µm peaked by 0.5 dB, which put code 0 at 2.63 dB at slow_cold. The buffer draws 3.77 mA (9.4 mW at tt, metered in the tt lane of the CI run of 1e4eb70).
 - The buffer's outputs sit about 0.1 V above its inputs, so its pair keeps a forward V_BC near 0.25 V at full
   swing. The summers' dividers therefore shift by 0.25 V in place of 0.15 V (10k over 82k, 3.3 µm bottom MIM),
   and the data pairs' bases stay where they were, within 4 mV at ss and 32 mV lower at slow_cold.
@@ -1183,3 +1183,15 @@ they drive sets part of the loop's R·C.
   MIM keeps the bypassed ratio within 6 % of the DC ratio at every corner (+5.9 % at ss, as the former divider
   had there). The probe then reads 0.96 mV at ss and the model 0.169 UI at code 0 (``signoff sim
   signoff/lane.toml model --corner ss``, extracted stage).
+- In the CI run of 1e4eb70 (extracted stage, schematic buffer) the peaking bench gives 13.61 and 13.44 dB at code 7
+  and 1.93 and 2.33 dB at code 0 at ss and slow_cold, a smallest step of 1.23 dB and a worst phase margin of
+  50.1°. The lane carries PRBS7 with no error at the five corners (178 to 182 bits), with an eye of 149.0 and
+  158.3 mV and 0.804 and 0.814 UI at ss and slow_cold and 21.07 pJ/bit at tt, and the model's margin is 0.169 UI
+  at ss. The ss margin was 0.203 UI on the loaded front end without the buffer. Code 0 now has the peaking that
+  the stage was sized for, and its larger pre-cursor is what the margin gives up.
+- The peaking bench took 824 CPU s at the five corners in that run (298 s at fast_hot, where every operating
+  point fell back from dynamic to true gmin stepping) against 40 to 50 s a corner for the lighter deck, and the whole of
+  ``.ci/run`` 232 CPU minutes against the 200 budgeted. The model bench's front-end probe took 272 CPU s at
+  fast_hot against 66 to 141 s elsewhere for the same fallback, and the offset bench's new sample set 5,121 CPU s
+  against 4,591. Open, see the README's run-time section.
+

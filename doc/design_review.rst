@@ -445,4 +445,4 @@ Findings on the drawn lane
      - Three summers load stage 2's loop outputs: code 7 gave 8.05 dB at ss.
      - serious
      - ``ctle_buffer`` drives the summers.
-     - Peaking bench, loaded as rx_lane, at five corners.
+     - Peaking bench loaded as rx_lane, CI run of 1e4eb70: 13.61 and 13.44 dB at ss and slow_cold.
