@@ -154,12 +154,17 @@ def test_failed_bench_still_prints_its_cpu_time(environment, capsys):
     assert re.search(r"^model: \d+ CPU s and \d+ s of wall time in all$", text, re.M)
 
 
-def test_bench_exits_non_zero_outside_signoff(monkeypatch):
-    print("model bench: run without signoff's environment, the command exits non-zero")
+def run_outside_signoff(module):
+    """Run a command bench's module without signoff's environment."""
     import subprocess
     environment = {"PATH": "/usr/bin:/bin", "HOME": str(Path.home())}
-    result = subprocess.run([sys.executable, "-m", "benches.model"], cwd=spice.ROOT, env=environment,
-                            capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", module], cwd=spice.ROOT, env=environment, capture_output=True,
+                          text=True)
+
+
+def test_bench_exits_non_zero_outside_signoff(monkeypatch):
+    print("model bench: run without signoff's environment, the command exits non-zero")
+    result = run_outside_signoff("benches.model")
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
 

@@ -1,19 +1,14 @@
 # Peaking bench
 
-import subprocess
-import sys
-from pathlib import Path
-
 from benches import peaking
 from benches.crossed import deck_text
 from model import spice
+from tests.test_model_bench import run_outside_signoff
 
 
 def test_bench_exits_non_zero_outside_signoff():
     print("peaking bench: run without signoff's environment, the command exits non-zero")
-    environment = {"PATH": "/usr/bin:/bin", "HOME": str(Path.home())}
-    result = subprocess.run([sys.executable, "-m", "benches.peaking"], cwd=spice.ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_outside_signoff("benches.peaking")
     assert result.returncode != 0
     assert "not run by signoff" in result.stderr
 
