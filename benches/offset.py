@@ -793,13 +793,17 @@ def measure(arguments, corner, seed):
           f"offset with cal released {predicted * 1e3:+.3f} mV", flush=True)
 
     # measure the trimmed offset with cal released
-    with cpu.step("offset", "trimmed clocked run"):
-        trimmed, level, memory, zero, changes, areas = run_clocked(
-            corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, "trimmed", sides)
-        same_sample(static["areas"], areas, "trimmed")
-    print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
-          f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
-          f"{trimmed * 1e3:+.3f} mV", flush=True)
+    def trimmed_run(code, predicted, name, step_name):
+        with cpu.step("offset", f"{step_name} clocked run"):
+            trimmed, level, memory, zero, changes, areas = run_clocked(
+                corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, name, sides)
+            same_sample(static["areas"], areas, step_name)
+        print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
+              f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
+              f"{trimmed * 1e3:+.3f} mV", flush=True)
+        return trimmed, level
+
+    trimmed, level = trimmed_run(code, predicted, "trimmed", "trimmed")
 
     # search once more where the clocked threshold moved with the code
     # In the lane rx_cal decides on the clocked latch, so a threshold that moves as the trim shifts the summer
@@ -821,14 +825,7 @@ def measure(arguments, corner, seed):
         predicted = offset_at(live, raw, code) - slope * code
         print(f"offset: rx_cal found code {code} in {cycles} word clocks; predicted offset with cal released "
               f"{predicted * 1e3:+.3f} mV", flush=True)
-        with cpu.step("offset", "second trimmed clocked run"):
-            trimmed, level, memory, zero, changes, areas = run_clocked(
-                corner, header, boost, code, -predicted / gain, TRIMMED_SPAN / gain, TRIMMED_CYCLES, "trimmed2",
-                sides)
-            same_sample(static["areas"], areas, "second trimmed")
-        print(f"offset: code {code} clocked: summer output {zero * 1e3:+.3f} mV at zero input, latch threshold "
-              f"{level * 1e3:+.3f} mV, memory {memory * 1e3:+.3f} mV ({changes} sign changes), offset "
-              f"{trimmed * 1e3:+.3f} mV", flush=True)
+        trimmed, level = trimmed_run(code, predicted, "trimmed2", "second trimmed")
     return code, {**figures, "trimmed_mv": abs(trimmed)}
 
 
